@@ -1,0 +1,69 @@
+# -----------------------------------------------------------------------------
+# Makefile  netlists, characterisation and sign-off of makneuron
+# -----------------------------------------------------------------------------
+
+LEAVES   := bias input_mirror triode_resistor follower_pair output_pair
+BENCHES  := function transfer follower rout loop startup wake step standby supply range
+CONFIG   := signoff/makneuron.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists typical crossings test check clean
+
+all: netlists
+
+# -----------------------------------------------------------------------------
+# Netlists
+# -----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, so it gets a home of its own under build/.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem build/home/.xschem
+	cd xschem && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Typical corner
+# -----------------------------------------------------------------------------
+
+typical: netlists
+	@mkdir -p build/typical
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.txt || exit 1; \
+	    head -1 build/typical/$$bench.txt; \
+	done
+	@signoff sim $(CONFIG) range --corner tt --at vdd=1.62,1.98 > build/typical/range_supply.txt
+	@head -2 build/typical/range_supply.txt
+
+# -----------------------------------------------------------------------------
+# Crossed corners
+# -----------------------------------------------------------------------------
+
+# Each block's shortest bench at the crossings that the ranges allow; the
+# results are recorded in doc/crossings.rst.
+CROSSINGS        := ss_cold_lowres ff_hot_highres ff_hot_lowvdd ss_hot tt_cold
+CROSSING_BENCHES := transfer range startup loop standby
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt || exit 1; \
+	    head -1 build/crossings/$$bench.$$corner.txt; \
+	done; done
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test:
+	python3 xschem/draw.py --check
+	python3 -m pytest -q -p no:cacheprovider tests
+
+check: netlists test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

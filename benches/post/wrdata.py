@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# wrdata.py  reader for ngspice wrdata tables
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+
+class DataError(Exception):
+    pass
+
+
+def default_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise DataError("no data file given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def read(path, width, min_rows):
+    """Return (names, columns) of a table with exactly width columns."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}") from None
+
+    # header
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1)
+            if line.strip()]
+    if not rows:
+        raise DataError(f"{path} is empty")
+    number, names = rows[0]
+    if len(names) != width:
+        raise DataError(f"{path}:{number}: header has {len(names)} names, "
+                        f"expected {width}")
+    for name in names:
+        if _is_number(name):
+            raise DataError(f"{path}:{number}: header line missing "
+                            f"(set wr_vecnames)")
+
+    # data rows
+    columns = [[] for _ in names]
+    for number, fields in rows[1:]:
+        if len(fields) != width:
+            raise DataError(f"{path}:{number}: {len(fields)} columns, "
+                            f"expected {width}")
+        for column, field in zip(columns, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise DataError(f"{path}:{number}: not a number: "
+                                f"{field!r}") from None
+            if not math.isfinite(value):
+                raise DataError(f"{path}:{number}: non-finite value: "
+                                f"{field!r}")
+            column.append(value)
+
+    count = len(columns[0])
+    if count < min_rows:
+        raise DataError(f"{path}: {count} data rows, at least {min_rows} "
+                        f"needed")
+    return names, columns
+
+
+def fail(message):
+    script = os.path.basename(sys.argv[0])
+    print(f"{script}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def report(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

@@ -1,0 +1,28 @@
+* range.sp  follower input range with VO forced
+
+* -----------------------------------------------------------------------------
+* Fixture
+* -----------------------------------------------------------------------------
+* VO is driven by a source in place of the input mirror and triode resistor.
+.param vdd=1.8
+
+vsupply VDD 0 {vdd}
+ven     ENS 0 {vdd}
+ren     ENS EN 1k
+vforce  VO 0 0.9
+xbias   VDD 0 EN VBN VGT ENB ENI    bias
+xpair   VDD 0 VO OUT G1 VBN         follower_pair
+xout    VDD 0 G1 OUT VBN ENI ENB    output_pair
+rload   OUT 0 100k
+cload   OUT 0 2p
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+.control
+dc vforce 0.1 1.8 5m
+set wr_singlescale
+set wr_vecnames
+wrdata range.txt v(out)
+.endc
+.end

@@ -1,0 +1,113 @@
+=============================
+makneuron crossed-corner runs
+=============================
+
+1 Runs
+======
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, by ``make crossings`` (sweeps/crossings.toml, schematic with estimated wire loads). The crossed corners are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+   * - ss_cold_lowres
+     - ss
+     - 1.62
+     - 0
+     - low
+   * - ff_hot_highres
+     - ff
+     - 1.98
+     - 70
+     - high
+   * - ff_hot_lowvdd
+     - ff
+     - 1.62
+     - 70
+     - low
+   * - ss_hot
+     - ss
+     - 1.62
+     - 70
+     - high
+   * - tt_cold
+     - tt
+     - 1.8
+     - 0
+     - typical
+
+2 Results
+=========
+
+The following table gives the figures of that run. Linearity misses at two crossings, and I/Isat4 passes 0.75 at two. Both stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Linearity (%)
+     - Span (V)
+     - I/Isat4
+     - VGT (V)
+     - Feed margin (V)
+     - Range (V)
+     - Start-up (nA)
+     - Phase margin (deg)
+     - Standby (nA)
+   * - ss_cold_lowres
+     - 4.73, missed
+     - 0.419
+     - 0.62
+     - 1.21
+     - 0.29
+     - 0.19 to 1.43
+     - 981
+     - 62.3
+     - 0.023
+   * - ff_hot_highres
+     - 3.33
+     - 0.598
+     - 0.87
+     - 1.11
+     - 0.75
+     - 0.15 to 1.80
+     - 853
+     - 71.7
+     - 29.5
+   * - ff_hot_lowvdd
+     - 4.31, missed
+     - 0.489
+     - 0.66
+     - 1.20
+     - 0.29
+     - 0.16 to 1.57
+     - 1097
+     - 59.7
+     - 14.6
+   * - ss_hot
+     - 3.51
+     - 0.535
+     - 0.72
+     - 1.23
+     - 0.27
+     - 0.13 to 1.50
+     - 878
+     - 71.5
+     - 0.45
+   * - tt_cold
+     - 2.71
+     - 0.481
+     - 0.81
+     - 1.11
+     - 0.59
+     - 0.15 to 1.75
+     - 823
+     - 68.4
+     - 0.072
+
+Phase margin is the least of the three input levels (0.2, 1.1 and 2.0 uA). The range is the window of the forced-VO sweep where OUT follows within 5 mV. VO spans roughly 0.6 to 1.2 V at these corners, inside every window. Note that the span at ff_hot_highres (0.598 V) is 2 mV inside its 0.60 V limit.

@@ -1,0 +1,423 @@
+# -----------------------------------------------------------------------------
+# test_post.py  checks of the measurement post scripts
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+POST  = ROOT / "benches" / "post"
+CASES = ROOT / "tests" / "cases" / "post"
+
+LN = math.log
+
+
+# -----------------------------------------------------------------------------
+# helpers
+# -----------------------------------------------------------------------------
+
+def write_table(path, names, rows):
+    lines = [" " + "".join(f"{name:<17}" for name in names)]
+    for row in rows:
+        lines.append("".join(f" {value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(script, *args, signoff_dir=None):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, str(POST / script),
+                           *map(str, args)],
+                          cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=30)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.partition(" = ")
+        assert equals, line
+        values[name] = float(number)
+    return values
+
+
+def assert_fails(result, text=None):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+    if text is not None:
+        assert text in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# transfer.py
+# -----------------------------------------------------------------------------
+
+# Five points at x = -1, -0.5, 0, 0.5, 1 fit x^3 with slope 0.85, so the
+# worst residual of a*x^3 is 0.3*|a| (at x = +-0.5).
+
+def bowed_transfer(path, slope, bow, step=0.5, outside=True):
+    count = round(2 / step)
+    rows = []
+    if outside:
+        rows.append((0.0, 0.0))
+    for index in range(count + 1):
+        x = -1 + index * step
+        rows.append((1.1e-6 + 0.9e-6 * x, 0.9 + slope * x + bow * x ** 3))
+    if outside:
+        rows.append((2.5e-6, 1.8))
+    return write_table(path, ["i(vsweep)", "v(out)"], rows)
+
+
+def test_transfer_committed_case():
+    values = figures(run("transfer.py", signoff_dir=CASES))
+    assert values["span_v"] == pytest.approx(1.0, rel=1e-6)
+    assert values["nonlinearity_pct"] == pytest.approx(1.5, rel=1e-4)
+
+
+def test_transfer_falling_curve(tmp_path):
+    path = bowed_transfer(tmp_path / "t.txt", slope=-0.45, bow=-0.02)
+    values = figures(run("transfer.py", path))
+    assert values["span_v"] == pytest.approx(-0.94, rel=1e-6)
+    assert values["nonlinearity_pct"] == pytest.approx(100 * 0.006 / 0.94,
+                                                       rel=1e-4)
+
+
+def test_transfer_range_flags(tmp_path):
+    # Between 0.65 uA and 1.55 uA the bow is bow/8 * x'^3 on x' = 2x.
+    path = bowed_transfer(tmp_path / "t.txt", slope=0.45, bow=0.05,
+                          step=0.25)
+    values = figures(run("transfer.py", path, "--lo", 0.65e-6,
+                         "--hi", 1.55e-6))
+    span = 2 * (0.45 / 2 + 0.05 / 8)
+    assert values["span_v"] == pytest.approx(span, rel=1e-6)
+    assert values["nonlinearity_pct"] == pytest.approx(
+        100 * 0.3 * 0.05 / 8 / span, rel=1e-4)
+
+
+def test_transfer_too_few_points(tmp_path):
+    path = bowed_transfer(tmp_path / "t.txt", slope=0.45, bow=0.05)
+    assert_fails(run("transfer.py", path, "--lo", 0.65e-6, "--hi", 1.55e-6))
+
+
+def test_transfer_end_point_missing(tmp_path):
+    path = bowed_transfer(tmp_path / "t.txt", slope=0.45, bow=0.05,
+                          step=0.25)
+    assert_fails(run("transfer.py", path, "--lo", 0.3e-6))
+    assert_fails(run("transfer.py", path, "--hi", 1.9e-6))
+
+
+def test_transfer_zero_span(tmp_path):
+    path = bowed_transfer(tmp_path / "t.txt", slope=0.0, bow=0.0)
+    assert_fails(run("transfer.py", path), "span")
+
+
+# -----------------------------------------------------------------------------
+# settle.py
+# -----------------------------------------------------------------------------
+
+TAU  = 1e-6
+T0   = 1e-6
+
+def first_order_step(path, before, after, stop=21e-6, step=10e-9):
+    rows = []
+    for index in range(round(stop / step) + 1):
+        t = index * step
+        if t <= T0:
+            rows.append((t, before))
+        else:
+            rows.append((t, after + (before - after)
+                         * math.exp(-(t - T0) / TAU)))
+    return write_table(path, ["time", "v(out)"], rows)
+
+
+def piecewise(path, points):
+    return write_table(path, ["time", "v(out)"],
+                       [(t * 1e-6, v) for t, v in points])
+
+
+@pytest.mark.parametrize("before, after, band_of, band_pct, expected", [
+    (0.6, 1.8, "step",  1.0, LN(100)),
+    (1.8, 0.6, "step",  1.0, LN(100)),
+    (0.6, 1.8, "final", 1.0, LN(1.2 / 0.018)),
+    (1.8, 0.6, "final", 1.0, LN(1.2 / 0.006)),
+    (1.8, 0.6, "step",  2.0, LN(50)),
+])
+def test_settle_first_order(tmp_path, before, after, band_of, band_pct,
+                            expected):
+    path = first_order_step(tmp_path / "s.txt", before, after)
+    values = figures(run("settle.py", path, "--start", T0,
+                         "--band-of", band_of, "--band-pct", band_pct))
+    assert values == {"t_settle_us": pytest.approx(expected * TAU * 1e6,
+                                                   rel=1e-4)}
+
+
+def test_settle_default_band_and_name(tmp_path):
+    first_order_step(tmp_path / "settle.txt", 1.8, 0.6)
+    values = figures(run("settle.py", "--start", T0, "--name", "t_fall_us",
+                         signoff_dir=tmp_path))
+    assert values == {"t_fall_us": pytest.approx(LN(200), rel=1e-4)}
+
+
+@pytest.mark.parametrize("excursion, expected", [
+    (1.05, 3.0 + 0.8 - 0.5),
+    (0.96, 3.0 + 0.75 - 0.5),
+])
+def test_settle_last_entry(tmp_path, excursion, expected):
+    # The signal enters the 1 % band at 1 us, leaves it at 3 us and comes
+    # back for good between 3 us and 4 us.
+    points = [(0, 0.0), (1, 1.0), (2, 1.0), (3, excursion)]
+    points += [(t, 1.0) for t in range(4, 101)]
+    path = piecewise(tmp_path / "s.txt", points)
+    values = figures(run("settle.py", path, "--start", 0.5e-6))
+    assert values["t_settle_us"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_settle_inside_from_start(tmp_path):
+    path = first_order_step(tmp_path / "s.txt", 0.6, 1.8)
+    values = figures(run("settle.py", path, "--start", 15e-6))
+    assert values == {"t_settle_us": 0.0}
+
+
+def test_settle_tail_half_band(tmp_path):
+    for level, settles in ((1.003, True), (1.007, False)):
+        points = [(0, 0.0)] + [(t, level) for t in range(1, 97)]
+        points += [(t, 1.0) for t in range(97, 101)]
+        path = piecewise(tmp_path / "s.txt", points)
+        result = run("settle.py", path, "--start", 0)
+        if settles:
+            assert figures(result)["t_settle_us"] == pytest.approx(
+                0.99 / 1.003, rel=1e-6)
+        else:
+            assert_fails(result, "not settled")
+
+
+def test_settle_still_moving(tmp_path):
+    path = piecewise(tmp_path / "s.txt", [(t, 0.01 * t) for t in range(101)])
+    assert_fails(run("settle.py", path, "--start", 0), "not settled")
+
+
+def test_settle_zero_step(tmp_path):
+    path = piecewise(tmp_path / "s.txt", [(t, 1.0) for t in range(101)])
+    assert_fails(run("settle.py", path, "--start", 1e-6, "--band-of", "step"))
+
+
+@pytest.mark.parametrize("start", [-1e-6, 30e-6])
+def test_settle_start_outside_record(tmp_path, start):
+    path = first_order_step(tmp_path / "s.txt", 0.6, 1.8)
+    assert_fails(run("settle.py", path, "--start", start))
+
+
+# -----------------------------------------------------------------------------
+# follower.py
+# -----------------------------------------------------------------------------
+
+def follower_table(path, errors_mv, outside_mv=(-20.0, 15.0)):
+    # Rows at 0 A and 2.2 uA fall outside the default range.
+    currents = [0.2e-6 + index * 0.45e-6 for index in range(len(errors_mv))]
+    currents = [0.0] + currents + [2.2e-6]
+    errors = [outside_mv[0], *errors_mv, outside_mv[1]]
+    rows = []
+    for current, error in zip(currents, errors):
+        vin = 0.5 + 0.3 * current / 1e-6
+        rows.append((current, vin + error / 1000, vin))
+    return write_table(path, ["i(vsweep)", "v(out)", "v(in)"], rows)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ((0.5, 3.0, 0.2, -2.0, 0.1), 3.0),
+    ((0.5, -3.0, 0.2, 2.0, 0.1), -3.0),
+    ((0.5, 2.0, 0.2, -3.0, 0.1), -3.0),
+    ((0.5, -2.0, 0.2, 3.0, 0.1), 3.0),
+])
+def test_follower_worst_error(tmp_path, errors, expected):
+    path = follower_table(tmp_path / "f.txt", errors)
+    values = figures(run("follower.py", path))
+    assert values == {"error_mv": pytest.approx(expected, abs=1e-5)}
+
+
+def test_follower_all_rows(tmp_path):
+    path = follower_table(tmp_path / "f.txt", (0.5, 3.0, 0.2, -2.0, 0.1))
+    values = figures(run("follower.py", path, "--all"))
+    assert values == {"error_mv": pytest.approx(-20.0, abs=1e-5)}
+    path = follower_table(tmp_path / "f.txt", (0.5, 3.0, 0.2, -2.0, 0.1),
+                          outside_mv=(-10.0, 15.0))
+    values = figures(run("follower.py", path, "--all"))
+    assert values == {"error_mv": pytest.approx(15.0, abs=1e-5)}
+
+
+def test_follower_range_flags(tmp_path):
+    # Rows sit at 0.2, 0.65, 1.1, 1.55 and 2.0 uA.
+    path = follower_table(tmp_path / "f.txt", (0.5, 3.0, 0.2, -2.0, 0.1))
+    values = figures(run("follower.py", path, "--lo", 1.1e-6))
+    assert values == {"error_mv": pytest.approx(-2.0, abs=1e-5)}
+    values = figures(run("follower.py", path, "--hi", 0.2e-6))
+    assert values == {"error_mv": pytest.approx(0.5, abs=1e-5)}
+    assert_fails(run("follower.py", path, "--lo", 2.05e-6, "--hi", 2.1e-6))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_follower_tie_takes_first(tmp_path, sign):
+    # 2^-9 V is exact in binary and in the file, so the tie is exact.
+    error = 2.0 ** -9
+    rows = [(0.2e-6, 0.5, 0.5),
+            (0.6e-6, 0.5 + sign * error, 0.5),
+            (1.0e-6, 0.5 - sign * error, 0.5),
+            (1.4e-6, 0.5, 0.5)]
+    path = write_table(tmp_path / "f.txt", ["i(vsweep)", "v(out)", "v(in)"],
+                       rows)
+    values = figures(run("follower.py", path))
+    assert values == {"error_mv": pytest.approx(sign * 1000 * error,
+                                                abs=1e-5)}
+
+
+# -----------------------------------------------------------------------------
+# window.py
+# -----------------------------------------------------------------------------
+
+def window_table(path, inside, descending=False):
+    # Points inside the window are off by 2 to 4.9 mV, the others by 10 mV.
+    rows = []
+    for index in range(19):
+        vin = index * 0.1
+        if index in inside:
+            error = (2.0, -4.9, 4.0)[index % 3]
+        else:
+            error = 10.0 if index % 2 else -10.0
+        rows.append((vin, vin + error / 1000))
+    if descending:
+        rows.reverse()
+    return write_table(path, ["v-sweep", "v(out)"], rows)
+
+
+@pytest.mark.parametrize("inside, lo, hi", [
+    (list(range(2, 6)) + list(range(8, 16)), 0.8, 1.5),
+    (list(range(1, 10)) + list(range(12, 15)), 0.1, 0.9),
+])
+@pytest.mark.parametrize("descending", [False, True])
+def test_window_longest_run(tmp_path, inside, lo, hi, descending):
+    path = window_table(tmp_path / "w.txt", inside, descending)
+    values = figures(run("window.py", path))
+    assert values["range_lo_v"] == pytest.approx(lo, abs=1e-6)
+    assert values["range_hi_v"] == pytest.approx(hi, abs=1e-6)
+    assert values["range_width_v"] == pytest.approx(hi - lo, abs=1e-6)
+
+
+def test_window_tie_takes_first(tmp_path):
+    path = window_table(tmp_path / "w.txt",
+                        list(range(2, 6)) + list(range(10, 14)))
+    values = figures(run("window.py", path))
+    assert values["range_lo_v"] == pytest.approx(0.2, abs=1e-6)
+    assert values["range_hi_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_window_tolerance_flag(tmp_path):
+    path = window_table(tmp_path / "w.txt", list(range(2, 6)))
+    values = figures(run("window.py", path, "--tol-mv", 12))
+    assert values["range_lo_v"] == pytest.approx(0.0, abs=1e-6)
+    assert values["range_hi_v"] == pytest.approx(1.8, abs=1e-6)
+    assert values["range_width_v"] == pytest.approx(1.8, abs=1e-6)
+    assert_fails(run("window.py", path, "--tol-mv", 1))
+
+
+def test_window_sweep_not_monotonic(tmp_path):
+    path = write_table(tmp_path / "w.txt", ["v-sweep", "v(out)"],
+                       [(0.0, 0.0), (0.2, 0.2), (0.1, 0.1), (0.3, 0.3)])
+    assert_fails(run("window.py", path), "monotonic")
+
+
+def test_settle_time_backwards(tmp_path):
+    path = piecewise(tmp_path / "s.txt", [(0, 0.0), (2, 1.0), (1, 1.0),
+                                          (3, 1.0)])
+    assert_fails(run("settle.py", path, "--start", 0), "backwards")
+
+
+# -----------------------------------------------------------------------------
+# bad input, every script
+# -----------------------------------------------------------------------------
+
+def good_transfer(path):
+    return bowed_transfer(path, slope=0.45, bow=0.05, step=0.25,
+                          outside=False)
+
+
+def good_settle(path):
+    return piecewise(path, [(t, 1.0 - math.exp(-t / 5.0))
+                            for t in range(101)])
+
+
+def good_follower(path):
+    return follower_table(path, (0.5, 3.0, 0.2, -2.0, 0.1))
+
+
+def good_window(path):
+    return window_table(path, list(range(2, 9)))
+
+
+SCRIPTS = {
+    "transfer": ("transfer.py", "transfer.txt", [], good_transfer, 5),
+    "settle":   ("settle.py", "settle.txt", ["--start", 0], good_settle, 3),
+    "follower": ("follower.py", "follower.txt", [], good_follower, 1),
+    "window":   ("window.py", "range.txt", [], good_window, 2),
+}
+
+
+def corrupt(path, how, min_rows):
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    if how == "empty":
+        lines = []
+    elif how == "header only":
+        lines = lines[:1]
+    elif how == "no header":
+        lines = lines[1:]
+    elif how == "garbled":
+        fields[-1] = "0.5x"
+    elif how in ("nan", "-nan", "inf"):
+        fields[-1] = how
+    elif how == "short row":
+        fields = fields[:-1]
+    elif how == "long row":
+        fields = fields + fields[-1:]
+    elif how == "too few rows":
+        lines = lines[:min_rows]
+    if how in ("garbled", "nan", "-nan", "inf", "short row", "long row"):
+        lines[middle] = "  ".join(fields)
+    path.write_text("".join(line + "\n" for line in lines))
+
+
+@pytest.mark.parametrize("key", SCRIPTS)
+def test_good_input_passes(tmp_path, key):
+    script, name, args, make, _ = SCRIPTS[key]
+    make(tmp_path / name)
+    assert figures(run(script, *args, signoff_dir=tmp_path))
+    assert figures(run(script, tmp_path / name, *args))
+
+
+@pytest.mark.parametrize("key", SCRIPTS)
+def test_missing_file(tmp_path, key):
+    script, name, args, _, _ = SCRIPTS[key]
+    assert_fails(run(script, *args, signoff_dir=tmp_path))
+    assert_fails(run(script, tmp_path / name, *args))
+    assert_fails(run(script, *args))
+
+
+@pytest.mark.parametrize("how", ["empty", "header only", "no header",
+                                 "garbled", "nan", "-nan", "inf",
+                                 "short row", "long row", "too few rows"])
+@pytest.mark.parametrize("key", SCRIPTS)
+def test_bad_file(tmp_path, key, how):
+    script, name, args, make, min_rows = SCRIPTS[key]
+    path = make(tmp_path / name)
+    corrupt(path, how, min_rows)
+    assert_fails(run(script, path, *args))

@@ -1,0 +1,38 @@
+v {xschem version=3.4.7 file_version=1.2
+* -----------------------------------------------------------------------------
+* follower_pair.sym  Input pair and mirror load of the first stage
+* Typed out by draw.py. Edit draw.py, not this file.
+* -----------------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -70 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=VDD dir=inout}
+L 4 -100 -50 -80 -50 {}
+T {VDD} -75 -56 0 0 0.2 0.2 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=VSS dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {VSS} -75 -36 0 0 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=INP dir=in}
+L 4 -100 -10 -80 -10 {}
+T {INP} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=INN dir=in}
+L 4 -100 10 -80 10 {}
+T {INN} -75 4 0 0 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=G1 dir=out}
+L 4 100 30 80 30 {}
+T {G1} 75 24 0 1 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VBN dir=in}
+L 4 -100 50 -80 50 {}
+T {VBN} -75 44 0 0 0.2 0.2 {}
+T {@symname} -80 -100 0 0 0.25 0.25 {}
+T {@name} -80 75 0 0 0.2 0.2 {}

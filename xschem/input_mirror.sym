@@ -1,0 +1,35 @@
+v {xschem version=3.4.7 file_version=1.2
+* -----------------------------------------------------------------------------
+* input_mirror.sym  Switched 1:1 input current mirror
+* Typed out by draw.py. Edit draw.py, not this file.
+* -----------------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VDD dir=inout}
+L 4 -100 -40 -80 -40 {}
+T {VDD} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VSS dir=inout}
+L 4 -100 -20 -80 -20 {}
+T {VSS} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=IN dir=in}
+L 4 -100 0 -80 0 {}
+T {IN} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=VO dir=out}
+L 4 100 20 80 20 {}
+T {VO} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=ENI dir=in}
+L 4 -100 40 -80 40 {}
+T {ENI} -75 34 0 0 0.2 0.2 {}
+T {@symname} -80 -90 0 0 0.25 0.25 {}
+T {@name} -80 65 0 0 0.2 0.2 {}

@@ -1,0 +1,84 @@
+# makneuron
+
+makneuron is a transresistance neuron hard macro for SKY130 with 1.8 V devices. It turns the summed synapse current of one classifier node (0 to 2 uA into IN) into a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. An input mirror copies the current into a diode-connected M3 in series with a long-channel M4 held in triode, and a follower with a strong loop buffers that node. The enable pin powers the whole macro up in under a microsecond and down to a fraction of a nanoampere, since the classifier runs only for a short window per heartbeat.
+
+The circuit follows the quasi-linear transresistor with an atypical voltage follower of "Versatile Low-Output-Resistance Low-Voltage Current-to-Voltage Analog Converter" (R. Wojtyna, Sections III to VI), carried to the kit's 1.8 V devices with a second input mirror, an lvt follower load and output device, and Miller compensation with a zero resistor.
+
+## 1 Block diagram
+
+The five leaf blocks are xschem schematics, and spice/makneuron.spice connects them.
+
+```
+                                                              VDD
+  IN ──> [input_mirror] ──VO──┬──> [follower_pair] ──G1──> [output_pair] ──┬──> OUT
+         M1:M2 NMOS, M5:M6    │      INP        INN ^       M10, M20, Cc, Rz │    100k || 2p
+         PMOS, M2 switch      │                     └─────────────────────────┘
+                       [triode_resistor]
+                       M3 diode over M4 (triode, gate on VGT)
+  EN ──> [bias] ──> VBN, VGT, ENB, ENI to every block
+         beta multiplier, start-up, VGT replica
+```
+
+## 2 Pins
+
+The macro has the five pins in the following table.
+
+| Pin | Direction | Description |
+|-----|-----------|-------------|
+| VDD | supply    | 1.62 to 1.98 V |
+| VSS | ground    | 0 V |
+| IN  | input     | summing node, 0 to 2 uA flowing in, near 0.4 to 0.7 V |
+| EN  | input     | high enables, VDD logic levels |
+| OUT | output    | quasi-linear in IN, clamped to VSS when disabled |
+
+## 3 Results at the typical corner
+
+The following table gives each row of the specification at tt (1.8 V, 27 C) on the schematic with estimated wire loads. Every figure comes from `signoff run signoff/makneuron.toml` (schematic, corners tt, ss_cold and ff_hot, 30 mismatch samples for the follower error), and `make typical` prints the same figures. The model row has no figure because the model is not built yet.
+
+| Row            | Figure at tt            | Limit            | Status at tt | Worst corner      |
+|----------------|-------------------------|------------------|--------------|-------------------|
+| function_tt    | 114.0 mV smallest step  | 30 mV or more    | met          | tt only           |
+| function       | 114.0 mV                | 30 mV or more    | met          | 112.7 mV ss_cold  |
+| clamp          | below 0.001 mV          | 10 mV or less    | met          | ff_hot, met       |
+| span           | 0.494 V                 | 0.30 to 0.60 V   | met          | ss_cold, met      |
+| linearity      | 3.21 %                  | 4 % or less      | met          | 4.36 % ff_hot, missed |
+| linearity_stretch | 3.21 %               | 2 % or less      | missed (stretch) | 4.36 % ff_hot |
+| follower_error | -5.3 to 8.8 mV (3 sigma)| 25 mV or less    | met          | 9.5 mV ff_hot     |
+| rout           | 63 Ohm                  | 2000 Ohm or less | met          | 79 Ohm ff_hot     |
+| phase_margin   | 67.4 deg (0.2 uA)       | 55 deg or more   | met          | 60.4 deg ff_hot   |
+| startup        | 889 nA                  | 100 nA or more   | met          | 725 nA ss_cold    |
+| wake           | 0.75 us                 | 5 us or less     | met          | 0.91 us ss_cold   |
+| settle_stretch | 0.59 us                 | 2 us or less     | met (stretch)| 0.68 us ss_cold   |
+| standby        | 0.35 nA                 | 200 nA or less   | met          | 29.5 nA ff_hot    |
+| supply         | 27.0 uA                 | 50 uA or less    | met          | tt only           |
+| model          | not built               | 15 mV or less    | open         |                   |
+
+Rows that are not met at every corner, and parts not built yet, are listed in signoff/pending, which CI prints.
+
+## 4 Set-up and use
+
+The machine must carry ngspice, xschem, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+Netlist the schematics and characterise the neuron at the typical corner, printing the figures:
+
+    .ci/install && make typical
+
+Pass the tests (post-script tests and the whole sign-off):
+
+    .ci/install && make check
+
+`make crossings` runs the shortest benches at crossed corners (sweeps/crossings.toml) for design work, outside CI.
+
+## 5 Layout of the repository
+
+The repository is arranged by view, as the following table shows.
+
+| Path       | Holds |
+|------------|-------|
+| xschem/    | the five leaf schematics and symbols, and draw.py that types them out |
+| spice/     | makneuron.spice, the core above the leaves |
+| benches/   | ngspice decks, and post/ with their post scripts |
+| signoff/   | the copied limits, the configuration and the pending list |
+| sweeps/    | configurations for design runs outside CI |
+| doc/       | design review and design notes |
+| tests/     | tests of the post scripts, and their cases |
