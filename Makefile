@@ -31,28 +31,38 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 typical: netlists
 	@mkdir -p build/typical
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.txt || exit 1; \
+	@status=0; \
+	for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.txt || status=1; \
 	    head -1 build/typical/$$bench.txt; \
-	done
-	@signoff sim $(CONFIG) range --corner tt --at vdd=1.62,1.98 > build/typical/range_supply.txt
-	@head -2 build/typical/range_supply.txt
+	done; \
+	signoff sim $(CONFIG) range --corner tt --at vdd=1.62,1.98 > build/typical/range_supply.txt || status=1; \
+	head -2 build/typical/range_supply.txt; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Crossed corners
 # -----------------------------------------------------------------------------
 
-# Each block's shortest bench at the crossings that the ranges allow; the
-# results are recorded in doc/crossings.rst.
+# Each block's shortest bench at the crossings that the ranges allow, and the
+# follower range at the sign-off corners and both supply ends. Every run is
+# made even after a miss, and the target fails if any run missed a row or
+# failed. The results are recorded in doc/crossings.rst.
 CROSSINGS        := ss_cold_lowres ff_hot_highres ff_hot_lowvdd ss_hot tt_cold
 CROSSING_BENCHES := transfer range startup loop standby
 
 crossings: netlists
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt || exit 1; \
+	@status=0; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt || status=1; \
 	    head -1 build/crossings/$$bench.$$corner.txt; \
-	done; done
+	done; done; \
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim sweeps/crossings.toml range --corner $$corner --at vdd=1.62,1.98 > build/crossings/range.$$corner.txt || status=1; \
+	    head -2 build/crossings/range.$$corner.txt; \
+	done; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

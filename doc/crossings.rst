@@ -111,3 +111,26 @@ The following table gives the figures of that run. Linearity misses at two cross
      - 0.072
 
 Phase margin is the least of the three input levels (0.2, 1.1 and 2.0 uA). The range is the window of the forced-VO sweep where OUT follows within 5 mV. VO spans roughly 0.6 to 1.2 V at these corners, inside every window. Note that the span at ff_hot_highres (0.598 V) is 2 mV inside its 0.60 V limit.
+
+3 Follower range at the sign-off corners
+========================================
+
+The same run gives the follower's input range at the sign-off corners and both supply ends, as the following table shows. VO spans 0.65 to 1.14 V at tt, 0.68 to 1.18 V at ss_cold and 0.61 to 1.10 V at ff_hot (function bench levels), so it keeps at least 0.27 V to each end of every window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range at 1.62 V (V)
+     - Range at 1.98 V (V)
+   * - tt
+     - 0.140 to 1.565
+     - 0.130 to 1.800
+   * - ss_cold
+     - 0.175 to 1.455
+     - 0.160 to 1.800
+   * - ff_hot
+     - 0.160 to 1.570
+     - 0.155 to 1.800
+
+``make crossings`` ends with an error because the linearity row is missed at two crossings. Every run is still made and printed.
