@@ -72,8 +72,12 @@ test:
 	python3 xschem/draw.py --check
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# Every configuration in signoff/ is signed off whole; the limits files are
+# included by them and are not configurations of their own.
 check: netlists test
-	signoff run $(CONFIG)
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -115,7 +115,7 @@ Phase margin is the least of the three input levels (0.2, 1.1 and 2.0 uA). The r
 3 Follower range at the sign-off corners
 ========================================
 
-The same run gives the follower's input range at the sign-off corners and both supply ends, as the following table shows. VO spans 0.65 to 1.14 V at tt, 0.68 to 1.18 V at ss_cold and 0.61 to 1.10 V at ff_hot (function bench levels), so it keeps at least 0.27 V to each end of every window.
+The same run gives the follower's input range at the sign-off corners and both supply ends, as the following table shows. VO spans 0.65 to 1.14 V at tt, 0.68 to 1.18 V at ss_cold and 0.61 to 1.10 V at ff_hot (OUT levels of the function bench in ``signoff run signoff/makneuron.toml``, schematic), so it keeps at least 0.27 V to each end of every window.
 
 .. list-table::
    :header-rows: 1

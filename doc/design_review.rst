@@ -32,7 +32,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
    * - R3
      - The lower end of VO had no margin at ff, 70 C.
      - serious
-     - The measured lower end of the follower's range is near 0.15 V, so VO at 0.60 V (ff_hot, 0.2 uA) keeps 0.45 V of margin.
+     - The measured lower end of the follower's range is near 0.15 V, so VO near 0.61 V (ff_hot, 0.2 uA, output level of the function bench) keeps about 0.45 V of margin.
      - range design bench, follower bench at ff_hot
      - range at ff_hot, 1.98 V: 0.155 to 1.80 V. Follower error at ff_hot -4.3 to 9.5 mV at 3 sigma.
    * - R4
@@ -52,7 +52,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - moderate
      - ibias_na is taken 10 us after each ramp ends.
      - startup bench with 1 us and 100 us ramps
-     - tt: 889 nA after both ramps. ss_cold: 725 nA. With the start-up kick device removed from a copy of the bias netlist the bias stays at 0.003 nA (one run at tt).
+     - tt: 889 nA after both ramps. ss_cold: 725 nA. With the start-up kick device (XSUK) deleted from the netlisted bias, the bias stays at 0.003 nA (one ``signoff sim`` run of the startup bench at tt, the netlist restored afterwards).
    * - R7
      - Phase margin near 49 degrees at ff, 70 C with 0.2 uA in.
      - moderate

@@ -1,6 +1,6 @@
 # makneuron
 
-makneuron is a transresistance neuron hard macro for SKY130 with 1.8 V devices. It turns the summed synapse current of one classifier node (0 to 2 uA into IN) into a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. An input mirror copies the current into a diode-connected M3 in series with a long-channel M4 held in triode, and a follower with a strong loop buffers that node. The enable pin wakes the whole macro in under a microsecond and cuts it to tens of nanoamperes at most when off, since the classifier runs only for a short window per heartbeat.
+makneuron is a transresistance neuron hard macro for SKY130 with 1.8 V devices. It turns the summed synapse current of one classifier node (0 to 2 uA into IN) into a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. An input mirror copies the current into a diode-connected M3 in series with a long-channel M4 held in triode, and a follower with a strong loop buffers that node. The enable pin wakes the whole macro in under a microsecond and cuts it to tens of nanoamperes at most when off (0.91 us and 29.5 nA at the worst corners, schematic, from the sign-off run of section 3), since the classifier runs only for a short window per heartbeat.
 
 The circuit follows the quasi-linear transresistor with an atypical voltage follower of "Versatile Low-Output-Resistance Low-Voltage Current-to-Voltage Analog Converter" (R. Wojtyna, Sections III to VI), carried to the kit's 1.8 V devices with a second input mirror, an lvt follower load and output device, and Miller compensation with a zero resistor.
 
@@ -27,7 +27,7 @@ The macro has the five pins in the following table.
 |-----|-----------|-------------|
 | VDD | supply    | 1.62 to 1.98 V |
 | VSS | ground    | 0 V |
-| IN  | input     | summing node, 0 to 2 uA flowing in, near 0.4 to 0.7 V |
+| IN  | input     | summing node, 0 to 2 uA flowing in, 0.47 to 0.67 V over the three corners (schematic) |
 | EN  | input     | high enables, VDD logic levels |
 | OUT | output    | quasi-linear in IN, clamped to VSS when disabled |
 
