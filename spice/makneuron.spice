@@ -2,6 +2,9 @@
 * makneuron.spice  transresistance neuron core
 * -----------------------------------------------------------------------------
 
+* -----------------------------------------------------------------------------
+* Core, OUT strapped to INN
+* -----------------------------------------------------------------------------
 .subckt makneuron VDD VSS IN EN OUT
 
 * bias and enable
@@ -11,8 +14,26 @@ xbias   VDD VSS EN VBN VGT ENB ENI    bias
 xmirror VDD VSS IN VO ENI             input_mirror
 xtriode VO VGT VSS                    triode_resistor
 
-* follower, OUT strapped to INN
+* follower
 xpair   VDD VSS VO OUT G1 VBN         follower_pair
 xout    VDD VSS G1 OUT VBN ENI ENB    output_pair
 
 .ends makneuron
+
+* -----------------------------------------------------------------------------
+* Core with the strap left out, INN on a pin for the loop bench
+* -----------------------------------------------------------------------------
+.subckt makneuron_open VDD VSS IN EN OUT INN
+
+* bias and enable
+xbias   VDD VSS EN VBN VGT ENB ENI    bias
+
+* current to voltage
+xmirror VDD VSS IN VO ENI             input_mirror
+xtriode VO VGT VSS                    triode_resistor
+
+* follower
+xpair   VDD VSS VO INN G1 VBN         follower_pair
+xout    VDD VSS G1 OUT VBN ENI ENB    output_pair
+
+.ends makneuron_open
