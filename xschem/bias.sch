@@ -449,40 +449,3 @@ C {devices/lab_pin.sym} 2100 670 0 0 {name=l74 sig_type=std_logic lab=VSS}
 N 2100 620 2180 620 {lab=VSS}
 C {devices/lab_pin.sym} 2180 620 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {Holds NS low when off} 2270 590 0 0 0.25 0.25 {}
-T {Estimated wire loads} 300 715 0 0 0.4 0.4 {layer=11}
-L 4 300 745 1640 745 {}
-C {devices/capa.sym} 400 840 0 0 {name=C1
-m=1
-value=5f}
-N 400 810 400 790 {lab=EN}
-C {devices/lab_pin.sym} 400 790 0 0 {name=l76 sig_type=std_logic lab=EN}
-N 400 870 400 890 {lab=VSS}
-C {devices/lab_pin.sym} 400 890 0 0 {name=l77 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 840 0 0 {name=C2
-m=1
-value=20f}
-N 680 810 680 790 {lab=VBN}
-C {devices/lab_pin.sym} 680 790 0 0 {name=l78 sig_type=std_logic lab=VBN}
-N 680 870 680 890 {lab=VSS}
-C {devices/lab_pin.sym} 680 890 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 960 840 0 0 {name=C3
-m=1
-value=10f}
-N 960 810 960 790 {lab=VGT}
-C {devices/lab_pin.sym} 960 790 0 0 {name=l80 sig_type=std_logic lab=VGT}
-N 960 870 960 890 {lab=VSS}
-C {devices/lab_pin.sym} 960 890 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1240 840 0 0 {name=C4
-m=1
-value=20f}
-N 1240 810 1240 790 {lab=ENB}
-C {devices/lab_pin.sym} 1240 790 0 0 {name=l82 sig_type=std_logic lab=ENB}
-N 1240 870 1240 890 {lab=VSS}
-C {devices/lab_pin.sym} 1240 890 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1520 840 0 0 {name=C5
-m=1
-value=20f}
-N 1520 810 1520 790 {lab=ENI}
-C {devices/lab_pin.sym} 1520 790 0 0 {name=l84 sig_type=std_logic lab=ENI}
-N 1520 870 1520 890 {lab=VSS}
-C {devices/lab_pin.sym} 1520 890 0 0 {name=l85 sig_type=std_logic lab=VSS}

@@ -61,7 +61,7 @@ BLOCKS = {
                 ("SUO", "nfet_01v8",     "NS ENB VSS VSS",  0.42, 0.5,  1,    3,  6,  "Holds NS low when off"),
             ],
         },
-        [("C1", "EN", "5f"), ("C2", "VBN", "20f"), ("C3", "VGT", "10f"), ("C4", "ENB", "20f"), ("C5", "ENI", "20f")],
+        [],
     ),
     "input_mirror": (
         "Switched 1:1 input current mirror",
@@ -80,7 +80,7 @@ BLOCKS = {
                 ("M2",  "nfet_01v8",     "ND IN VSS VSS",   4,    2,    2,    1,  2,  "1:1 with M1, L=2"),
             ],
         },
-        [("C1", "IN", "10f"), ("C2", "VO", "10f"), ("C3", "ENI", "10f")],
+        [],
     ),
     "triode_resistor": (
         "Diode over triode transresistance load",
@@ -91,7 +91,7 @@ BLOCKS = {
                 ("M4",  "nfet_01v8",     "NX VGT VSS VSS",  1.4,  20,   1,    0,  1,  "Triode, gate on VGT. 1.4/20 against the 0.5/20 replica puts I/Isat near 0.74 at 2 uA (tt)"),
             ],
         },
-        [("C1", "VO", "5f"), ("C2", "VGT", "5f")],
+        [],
     ),
     "follower_pair": (
         "Input pair and mirror load of the first stage",
@@ -109,7 +109,7 @@ BLOCKS = {
                 ("T",   "nfet_01v8",     "NT VBN VSS VSS",  32,   2,    8,    0,  2,  "4x bias unit (about 4 uA), weak inversion for low Vdsat"),
             ],
         },
-        [("CW_INP", "INP", "10f"), ("CW_INN", "INN", "10f"), ("CW_G1", "G1", "10f")],
+        [],
     ),
     "output_pair": (
         "Class-A output stage with Miller compensation",
@@ -129,7 +129,7 @@ BLOCKS = {
                 ("RZ",  "res_high_po",   "NZ OUT VSS",      0.35, 10,   None, 1,  1,  "About 10 kOhm, LHP zero on the output pole"),
             ],
         },
-        [("CW_G1", "G1", "10f"), ("CW_OUT", "OUT", "20f")],
+        [],
     ),
 }
 
@@ -231,9 +231,10 @@ def schematic(block, description, pininfo, sections, loads):
             sheet.place(kit, x, y, nodes, name=name, W=f"{width:g}", L=f"{length:g}", nf=fingers)
             sheet.text(textwrap.fill(reason, REASON_WIDTH), x + 190, y - 30, 0.25)
 
-    # wire loads
+    # wire loads, none once a block is drawn
     y = ORIGIN_Y + PITCH_Y * (last_row + 1)
-    sheet.title("Estimated wire loads", ORIGIN_X - 100, y - 125, LOAD_PITCH * len(loads) - 60)
+    if loads:
+        sheet.title("Estimated wire loads", ORIGIN_X - 100, y - 125, LOAD_PITCH * len(loads) - 60)
     for index, (name, net, value) in enumerate(loads):
         x = ORIGIN_X + LOAD_PITCH * index
         sheet.place("capa", x, y, f"{net} VSS", name=name, value=value)

@@ -135,26 +135,3 @@ N 420 -260 500 -260 {lab=VSS}
 C {devices/lab_pin.sym} 500 -260 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {4x bias unit (about 4 uA), weak
 inversion for low Vdsat} 590 -290 0 0 0.25 0.25 {}
-T {Estimated wire loads} 300 -165 0 0 0.4 0.4 {layer=11}
-L 4 300 -135 1080 -135 {}
-C {devices/capa.sym} 400 -40 0 0 {name=CW_INP
-m=1
-value=10f}
-N 400 -70 400 -90 {lab=INP}
-C {devices/lab_pin.sym} 400 -90 0 0 {name=l21 sig_type=std_logic lab=INP}
-N 400 -10 400 10 {lab=VSS}
-C {devices/lab_pin.sym} 400 10 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 -40 0 0 {name=CW_INN
-m=1
-value=10f}
-N 680 -70 680 -90 {lab=INN}
-C {devices/lab_pin.sym} 680 -90 0 0 {name=l23 sig_type=std_logic lab=INN}
-N 680 -10 680 10 {lab=VSS}
-C {devices/lab_pin.sym} 680 10 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 960 -40 0 0 {name=CW_G1
-m=1
-value=10f}
-N 960 -70 960 -90 {lab=G1}
-C {devices/lab_pin.sym} 960 -90 0 0 {name=l25 sig_type=std_logic lab=G1}
-N 960 -10 960 10 {lab=VSS}
-C {devices/lab_pin.sym} 960 10 0 0 {name=l26 sig_type=std_logic lab=VSS}

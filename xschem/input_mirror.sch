@@ -157,26 +157,3 @@ C {devices/lab_pin.sym} 980 -210 0 0 {name=l23 sig_type=std_logic lab=VSS}
 N 980 -260 1060 -260 {lab=VSS}
 C {devices/lab_pin.sym} 1060 -260 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {1:1 with M1, L=2} 1150 -290 0 0 0.25 0.25 {}
-T {Estimated wire loads} 300 -165 0 0 0.4 0.4 {layer=11}
-L 4 300 -135 1080 -135 {}
-C {devices/capa.sym} 400 -40 0 0 {name=C1
-m=1
-value=10f}
-N 400 -70 400 -90 {lab=IN}
-C {devices/lab_pin.sym} 400 -90 0 0 {name=l25 sig_type=std_logic lab=IN}
-N 400 -10 400 10 {lab=VSS}
-C {devices/lab_pin.sym} 400 10 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 -40 0 0 {name=C2
-m=1
-value=10f}
-N 680 -70 680 -90 {lab=VO}
-C {devices/lab_pin.sym} 680 -90 0 0 {name=l27 sig_type=std_logic lab=VO}
-N 680 -10 680 10 {lab=VSS}
-C {devices/lab_pin.sym} 680 10 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 960 -40 0 0 {name=C3
-m=1
-value=10f}
-N 960 -70 960 -90 {lab=ENI}
-C {devices/lab_pin.sym} 960 -90 0 0 {name=l29 sig_type=std_logic lab=ENI}
-N 960 -10 960 10 {lab=VSS}
-C {devices/lab_pin.sym} 960 10 0 0 {name=l30 sig_type=std_logic lab=VSS}

@@ -161,19 +161,3 @@ N 980 -480 1060 -480 {lab=VSS}
 C {devices/lab_pin.sym} 1060 -480 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {About 10 kOhm, LHP zero on the
 output pole} 1150 -510 0 0 0.25 0.25 {}
-T {Estimated wire loads} 300 275 0 0 0.4 0.4 {layer=11}
-L 4 300 305 800 305 {}
-C {devices/capa.sym} 400 400 0 0 {name=CW_G1
-m=1
-value=10f}
-N 400 370 400 350 {lab=G1}
-C {devices/lab_pin.sym} 400 350 0 0 {name=l26 sig_type=std_logic lab=G1}
-N 400 430 400 450 {lab=VSS}
-C {devices/lab_pin.sym} 400 450 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 400 0 0 {name=CW_OUT
-m=1
-value=20f}
-N 680 370 680 350 {lab=OUT}
-C {devices/lab_pin.sym} 680 350 0 0 {name=l28 sig_type=std_logic lab=OUT}
-N 680 430 680 450 {lab=VSS}
-C {devices/lab_pin.sym} 680 450 0 0 {name=l29 sig_type=std_logic lab=VSS}

@@ -64,19 +64,3 @@ C {devices/lab_pin.sym} 500 -480 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {Triode, gate on VGT. 1.4/20
 against the 0.5/20 replica puts
 I/Isat near 0.74 at 2 uA (tt)} 590 -510 0 0 0.25 0.25 {}
-T {Estimated wire loads} 300 -385 0 0 0.4 0.4 {layer=11}
-L 4 300 -355 800 -355 {}
-C {devices/capa.sym} 400 -260 0 0 {name=C1
-m=1
-value=5f}
-N 400 -290 400 -310 {lab=VO}
-C {devices/lab_pin.sym} 400 -310 0 0 {name=l9 sig_type=std_logic lab=VO}
-N 400 -230 400 -210 {lab=VSS}
-C {devices/lab_pin.sym} 400 -210 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 -260 0 0 {name=C2
-m=1
-value=5f}
-N 680 -290 680 -310 {lab=VGT}
-C {devices/lab_pin.sym} 680 -310 0 0 {name=l11 sig_type=std_logic lab=VGT}
-N 680 -230 680 -210 {lab=VSS}
-C {devices/lab_pin.sym} 680 -210 0 0 {name=l12 sig_type=std_logic lab=VSS}
