@@ -59,7 +59,7 @@ proc via2 {x y} {
 }
 
 proc via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.35}] [expr {$y - 0.19}] [expr {$x + 0.35}] [expr {$y + 0.19}]
     rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
@@ -409,8 +409,6 @@ proc output_pair {} {
     # OUT down through both sink rows
     track M10 14.97 {1 3 5 7 9}
     foreach i {3 5} { m2 [sx M20A $i] 3.585 [sx M20A $i] 14.97 }
-    port_at output_pair OUT [sx M20A 5] 14.97
-    via2 [sx M20A 5] 14.97
 
     # NS from the switch to the sources of M10
     track M10 19.5 {0 2 4 6 8 10}
@@ -423,7 +421,8 @@ proc output_pair {} {
     gate_via M10 10 1
     via1 [sx PU 1] $y
     m2 [sx PU 1] $y [sx PU 1] [py M10 1] [gx M10 10] [py M10 1]
-    lassign [gate_via M10 1 1] xg yg
+    set xg [gx M10 10]
+    set yg [py M10 1]
     via23 $xg $yg
     port_at output_pair G1 $xg $yg
 
@@ -457,6 +456,8 @@ proc output_pair {} {
     m3 28.0 18.0 30.0 18.0
     via1 28.0 6.0
     m2 28.0 6.0 28.0 3.585 [sx CL 0] 3.585
+    via2 28.0 6.0
+    port_at output_pair OUT 28.0 6.0
 
     # supplies
     rail_port output_pair VSS 1.8 [ry M20A -1]
@@ -572,7 +573,7 @@ proc row {x base align devices} {
 proc bias {} {
     global channels
     load bias
-    set x0 8.0
+    set x0 8.5
     set columns {EN 0.5 ENB 1.2 ENI 1.9 VBN 2.6 VBP 3.3 VGT 4.0 NS 4.7 NR 5.4 NA 6.1}
 
     # channel under the NMOS row
@@ -584,7 +585,7 @@ proc bias {} {
         {I1N nfet_01v8 0.5 0.15 1} {I2N nfet_01v8 0.5 0.15 1} {PD2 nfet_01v8 1 0.5 1}
         {MN1 nfet_01v8 4 2 2} {MN2 nfet_01v8 4 2 8} {PDG nfet_01v8 0.42 0.5 1}
         {SUS nfet_01v8 4 0.5 1} {SUK nfet_01v8 0.42 1 1} {SUO nfet_01v8 0.42 0.5 1}}]
-    rect metal1 [expr {$x0 - 1.1}] [expr {$base - 0.145}] [expr {$right + 0.5}] [expr {$base + 0.145}]
+    rect metal1 [expr {$x0 - 1.5}] [expr {$base - 0.145}] [expr {$right + 0.5}] [expr {$base + 0.145}]
     foreach name {I1N I2N PD2 MN1 MN2 PDG SUS SUK SUO} { rail $name -1 }
     set top [expr {$base + 2 * [half_height nfet 4]}]
     set top [channel C1 [expr {$top + 0.8}] {EN ENB VBN VBP NS ENI}]
@@ -652,7 +653,8 @@ proc bias {} {
     well SU1 SU2
     rail SU1 -1
     rail SU2 -1
-    m1 [expr {$x0 - 0.4}] $vdd_low [expr {$x0 - 0.4}] $base [rx SU2 1] $base
+    m1 [expr {$x0 - 0.3}] $vdd_low [expr {$x0 - 0.3}] $base [rx SU2 1] $base
+    rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [rx SU1 -1] [expr {$base + 0.145}]
     strap SU1 0 -1
     hook_strip SU1 1 NA C2
     hook_strip SU2 0 NA C2
@@ -671,7 +673,7 @@ proc bias {} {
     hook_strip MR 0 VGT C3
 
     # VSS from the replica's rail down to the NMOS row
-    set xv [expr {$x0 - 1.0}]
+    set xv [expr {$x0 - 1.3}]
     m1 $xv $base [rx MR -1] $base
     via1 $xv $base
     set low [expr {$channels(C0,VBP) + 0.5 + 0.6}]
@@ -683,5 +685,145 @@ proc bias {} {
         port_at bias $net [dict get $columns $net] $channels($ch,$net)
     }
     rail_port bias VSS $xv $low
-    rail_port bias VDD [expr {$x0 - 0.4}] $vdd_low
+    rail_port bias VDD [expr {$x0 - 0.3}] $vdd_low
 }
+
+# =============================================================================
+# Core
+# =============================================================================
+
+# Block origins in the core
+set origins {
+    output_pair     {0.0  0.0}
+    bias            {0.0  30.0}
+    follower_pair   {61.0 0.0}
+    input_mirror    {61.0 23.0}
+    triode_resistor {61.0 36.0}
+}
+
+proc at {block net} {
+    global ports origins
+    lassign [dict get $origins $block] x0 y0
+    lassign $ports($block,$net) x y
+    return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
+}
+
+# Metal3 and metal4 between ports, a via3 at every corner and port
+proc route {args} {
+    set points {}
+    foreach point $args {
+        if {[string is double [lindex $point 0]]} { lappend points {*}$point } else { lappend points {*}[at {*}$point] }
+    }
+    set layers {}
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        set layer [expr {abs($x1 - $x2) < 1e-6 ? "metal4" : "metal3"}]
+        wire $layer 0.4 $x1 $y1 $x2 $y2
+        lappend layers $layer
+    }
+
+    # a via wherever metal4 meets a corner or a port
+    set before ""
+    foreach {x y} $points after [concat $layers {{}}] {
+        if {"metal4" in [list $before $after]} { via3 $x $y }
+        set before $after
+    }
+}
+
+# The open copy leaves out the strap from OUT to the follower's INN and has
+# INN on a pin of its own.
+proc core {name open} {
+    global origins
+    load $name
+    dict for {block origin} $origins {
+        getcell $block child 0 0 parent {*}$origin
+        identify x$block
+    }
+
+    # VO from the mirror and the triode load into the follower
+    lassign [at input_mirror VO] xo yo
+    route {triode_resistor VO} [list $xo [lindex [at triode_resistor VO] 1]] {input_mirror VO} \
+        [list $xo [lindex [at follower_pair INP] 1]] {follower_pair INP}
+    mark VO metal4 $xo 20.0
+
+    # G1 from the follower over the mirror to the top plate of Cc
+    lassign [at follower_pair G1] xf yf
+    wire metal4 0.4 50.0 27.0 50.0 29.6
+    via3 50.0 29.6
+    route {50.0 29.6} [list $xf 29.6] {follower_pair G1}
+    mark G1 metal3 55.0 29.6
+
+    # OUT back to the follower's INN below the blocks
+    lassign [at output_pair OUT] xa ya
+    lassign [at follower_pair INN] xb yb
+    if {$open} {
+        route {output_pair OUT} [list $xa -1.0] {40.0 -1.0}
+        pin OUT metal3 39.0 -1.0
+        route {follower_pair INN} [list $xb -1.0] {60.0 -1.0}
+        pin INN metal3 61.0 -1.0
+    } else {
+        route {output_pair OUT} [list $xa -1.0] [list $xb -1.0] {follower_pair INN}
+        pin OUT metal3 39.0 -1.0
+    }
+
+    # VBN to the sink and the tail
+    lassign [at bias VBN] xv yv
+    route {bias VBN} [list $xv [lindex [at output_pair VBN] 1]] {output_pair VBN}
+    lassign [at follower_pair VBN] xt yt
+    route [list $xv [lindex [at output_pair VBN] 1]] [list $xv -2.0] [list $xt -2.0] {follower_pair VBN}
+    mark VBN metal3 30.0 -2.0
+
+    # enables
+    lassign [at bias ENB] x y
+    route {bias ENB} [list $x [lindex [at output_pair ENB] 1]] {output_pair ENB}
+    lassign [at bias ENI] x y
+    route {bias ENI} [list $x [lindex [at output_pair ENI] 1]] {output_pair ENI}
+    lassign [at input_mirror ENI] xm ym
+    route {bias ENI} [list $x 67.9] [list $xm 67.9] {input_mirror ENI}
+    lassign [at bias EN] x y
+    wire metal4 0.4 $x $y $x 66.9
+    pin EN metal4 $x 66.9
+
+    # VGT over the bias to the triode
+    lassign [at bias VGT] x y
+    lassign [at triode_resistor VGT] xg yg
+    route {bias VGT} [list $x 67.2] [list $xg 67.2] {triode_resistor VGT}
+    mark VGT metal3 40.0 67.2
+
+    # IN
+    lassign [at input_mirror IN] x y
+    wire metal3 0.4 $x $y 62.8 $y
+    pin IN metal3 63.0 $y
+
+    # VSS under the blocks
+    set rises {}
+    foreach block {output_pair bias follower_pair} { lappend rises [lindex [at $block VSS] 0] }
+    foreach block {output_pair bias follower_pair} {
+        lassign [at $block VSS] x y
+        route [list $x $y] [list $x -3.0]
+    }
+    lassign [at triode_resistor VSS] x y
+    route [list $x $y] [list $x -3.0]
+    via3 {*}[at input_mirror VSS]
+    wire metal3 0.4 [lindex [at output_pair VSS] 0] -3.0 [lindex [at follower_pair VSS] 0] -3.0
+    pin VSS metal3 20.0 -3.0
+
+    # VDD over the blocks
+    lassign [at bias VDD] xb yb
+    route {output_pair VDD} [list $xb [lindex [at output_pair VDD] 1]] {bias VDD} [list $xb 68.6] {61.5 68.6} \
+        {follower_pair VDD}
+    lassign [at input_mirror VDD] x y
+    wire metal3 0.4 61.5 $y $x $y
+    via3 61.5 $y
+    pin VDD metal3 30.0 68.6
+}
+
+input_mirror
+follower_pair
+output_pair
+triode_resistor
+bias
+core makneuron 0
+core makneuron_open 1
+writeall force
+quit -noprompt
