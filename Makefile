@@ -6,9 +6,10 @@ LEAVES   := bias input_mirror triode_resistor follower_pair output_pair
 BENCHES  := function transfer follower rout loop startup wake step standby supply range
 CONFIG   := signoff/makneuron.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists typical crossings test check clean
+.PHONY: all netlists layout picture typical crossings test check clean
 
 all: netlists
 
@@ -24,6 +25,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+# The script writes every .mag into layout/ afresh.
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/makneuron.tcl < /dev/null
+
+# The picture is drawn from the GDS that signoff extract writes.
+picture: layout netlists
+	signoff extract signoff/makneuron_layout.toml makneuron
+	$(PYTHON_EXE) doc/picture.py build/extracted/makneuron.gds doc/makneuron_layout.png
 
 # -----------------------------------------------------------------------------
 # Typical corner
@@ -74,7 +88,7 @@ test:
 
 # Every configuration in signoff/ is signed off whole; the limits files are
 # included by them and are not configurations of their own.
-check: netlists test
+check: netlists layout test
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done

@@ -263,6 +263,7 @@ proc input_mirror {} {
     strap MP 4 1
     strap PK 0 1
     well MP PK
+    m1 17.2 [ry PK 1] 17.2 [ry MP 1] [rx MP 1] [ry MP 1]
 
     # NP from the diodes to both switches
     set y 7.15
