@@ -13,9 +13,9 @@ ren     ENS EN 1k
 iin     0 IN 1.1u
 cin     IN 0 1p
 rin     IN 0 50meg
-xbias   VDD 0 EN VBN VGT ENB ENI    bias
+xbias   VDD 0 EN VBN VGT ENB ENI NR VO    bias
 xmirror VDD 0 IN VO ENI             input_mirror
-xtriode VO VGT 0                    triode_resistor
+xtriode VO VGT NR 0                 triode_resistor
 xpair   VDD 0 VO INN G1 VBN         follower_pair
 xout    VDD 0 G1 OUT VBN ENI ENB    output_pair
 rload   OUT 0 100k

@@ -8,11 +8,11 @@
 .subckt makneuron VDD VSS IN EN OUT
 
 * bias and enable
-xbias   VDD VSS EN VBN VGT ENB ENI    bias
+xbias   VDD VSS EN VBN VGT ENB ENI NR VO    bias
 
 * current to voltage
 xmirror VDD VSS IN VO ENI             input_mirror
-xtriode VO VGT VSS                    triode_resistor
+xtriode VO VGT NR VSS                 triode_resistor
 
 * follower
 xpair   VDD VSS VO OUT G1 VBN         follower_pair
@@ -26,11 +26,11 @@ xout    VDD VSS G1 OUT VBN ENI ENB    output_pair
 .subckt makneuron_open VDD VSS IN EN OUT INN
 
 * bias and enable
-xbias   VDD VSS EN VBN VGT ENB ENI    bias
+xbias   VDD VSS EN VBN VGT ENB ENI NR VO    bias
 
 * current to voltage
 xmirror VDD VSS IN VO ENI             input_mirror
-xtriode VO VGT VSS                    triode_resistor
+xtriode VO VGT NR VSS                 triode_resistor
 
 * follower
 xpair   VDD VSS VO INN G1 VBN         follower_pair

@@ -27,8 +27,8 @@ REASON_WIDTH = 34
 # placed by column and row. Nodes follow the kit symbol's pin order.
 BLOCKS = {
     "bias": (
-        "Beta-multiplier bias with start-up and enable",
-        "VDD:B VSS:B EN:I VBN:O VGT:O ENB:O ENI:O",
+        "Self-biased reference with start-up and enable",
+        "VDD:B VSS:B EN:I VBN:O VGT:O ENB:O ENI:O NR:B VO:O",
         {
             "Enable inverters": [
                 # name   kit              nodes              W     L     nf    col row reason
@@ -37,21 +37,20 @@ BLOCKS = {
                 ("I2P", "pfet_01v8",     "ENI ENB VDD VDD", 1,    0.15, 1,    1,  0,  "Minimum L, drives gates only"),
                 ("I2N", "nfet_01v8",     "ENI ENB VSS VSS", 0.5,  0.15, 1,    1,  1,  "Minimum L, drives gates only"),
             ],
-            "Beta multiplier": [
-                ("MP1", "pfet_01v8",     "VBN VBP VDD VDD", 4,    2,    1,    0,  2,  "1:1 mirror, L=2 for output resistance"),
-                ("MP2", "pfet_01v8",     "VBP VBP VDD VDD", 4,    2,    1,    1,  2,  "1:1 mirror, L=2 for output resistance"),
-                ("MN1", "nfet_01v8",     "VBN VBN VSS VSS", 8,    2,    2,    0,  3,  "Unit diode in weak inversion near 1 uA. L=2 for output resistance and matching"),
-                ("MN2", "nfet_01v8",     "VBP VBN NR VSS",  32,   2,    8,    1,  3,  "Four times MN1. I = n UT ln(4) / R, PTAT"),
-                ("R",   "res_high_po",   "NR VSS VSS",      0.35, 55,   None, 1,  4,  "About 51 kOhm for 1 uA per branch"),
+            "Reference": [
+                ("MP1", "pfet_01v8",     "VBN VBP VDD VDD", 16,   8,    4,    0,  2,  "1:1 mirror. 128 um2 each holds the replica current to a sigma near 3 %"),
+                ("MP2", "pfet_01v8",     "VBP VBP VDD VDD", 16,   8,    4,    1,  2,  "Matched to MP1"),
+                ("MN1", "nfet_01v8",     "VBN VBN VSS VSS", 8,    2,    2,    0,  3,  "Unit diode in weak inversion. VBN sets the follower tail and sink"),
+                ("MN2", "nfet_01v8",     "VBP VBN NR VSS",  64,   2,    16,   1,  3,  "Eight times MN1, so NR sits near UT ln 8 above VSS"),
             ],
             "Power-down": [
                 ("PD1", "pfet_01v8",     "VBP ENI VDD VDD", 1,    0.5,  1,    2,  2,  "Parks VBP at VDD when off"),
                 ("PD2", "nfet_01v8",     "VBN ENB VSS VSS", 1,    0.5,  1,    2,  3,  "Parks VBN at VSS when off"),
             ],
-            "VGT replica": [
-                ("MPR", "pfet_01v8",     "VGT VBP VDD VDD", 4,    2,    1,    3,  2,  "Sized as MP1 and MP2, 1:1 copy into MR"),
-                ("MR",  "nfet_01v8",     "VGT VGT VSS VSS", 0.5,  20,   1,    3,  3,  "L=20 diode in strong inversion (Vov near 0.6 V). Triode resistor M4 shares this gate voltage"),
-                ("PDG", "nfet_01v8",     "VGT ENB VSS VSS", 0.42, 0.5,  1,    3,  4,  "Pulls VGT low when off"),
+            "Replica feed and standing current": [
+                ("MPR", "pfet_01v8",     "VGT VBP VDD VDD", 16,   8,    4,    3,  2,  "Sized as MP1 and MP2, 1:1 copy into the replica"),
+                ("MPS", "pfet_01v8",     "VO VBP VDD VDD",  6,    8,    2,    4,  2,  "About 0.55 uA into VO keeps M3 out of its steepest region and VO defined at zero input"),
+                ("PDG", "nfet_01v8",     "VGT ENB VSS VSS", 0.42, 0.5,  1,    3,  3,  "Pulls VGT low when off"),
             ],
             "Start-up": [
                 ("SU1", "pfet_01v8",     "NA ENB VDD VDD",  0.5,  20,   1,    0,  5,  "L=20 pair pulls NS up near 0.2 uA. W=0.5 because W=0.42 at L=20 has no ss model"),
@@ -83,12 +82,16 @@ BLOCKS = {
         [("C1", "IN", "10f"), ("C2", "VO", "10f"), ("C3", "ENI", "10f")],
     ),
     "triode_resistor": (
-        "Diode over triode transresistance load",
-        "VO:B VGT:I VSS:B",
+        "Diode over triode load with its unit-device reference",
+        "VO:B VGT:B NR:B VSS:B",
         {
             "Load stack": [
-                ("M3",  "nfet_01v8",     "VO VO NX VSS",    1,    4,    1,    0,  0,  "Saturated diode. Its Vgs compression (with body effect) offsets the triode expansion of M4 and sets the VO level"),
-                ("M4",  "nfet_01v8",     "NX VGT VSS VSS",  1.4,  20,   1,    0,  1,  "Triode, gate on VGT. 1.4/20 against the 0.5/20 replica puts I/Isat near 0.74 at 2 uA (tt)"),
+                ("M3",  "nfet_01v8",     "VO VO NX VSS",    1,    6,    1,    0,  0,  "Saturated diode. Its Vgs compression (with body effect) offsets the triode expansion of M4 and sets the VO level"),
+                ("M4",  "nfet_01v8",     "NX VGT VSS VSS",  1.5,  20,   3,    0,  1,  "Triode, three 0.5/20 units against one in MR, so I/Isat4 near 0.61 at 2 uA (tt)"),
+            ],
+            "Reference units": [
+                ("MR",  "nfet_01v8",     "VGT VGT VSS VSS", 0.5,  20,   1,    1,  0,  "Replica diode, one unit. Sets VGT at Vt plus about 0.7 V"),
+                ("MRT", "nfet_01v8",     "NR VGT VSS VSS",  2.5,  20,   5,    1,  1,  "Five units in triode as the reference resistor, so the replica current scales with the unit's own specific current"),
             ],
         },
         [("C1", "VO", "5f"), ("C2", "VGT", "5f")],
