@@ -5,19 +5,67 @@ K {}
 V {}
 S {}
 E {}
-L 4 0 -1000 2490 -1000 {}
-T {input_mirror.sch} 10 -990 0 0 0.5 0.5 {}
-T {Switched 1:1 input current mirror} 10 -955 0 0 0.35 0.35 {}
-T {Typed out by draw.py. Edit draw.py, not this drawing.} 10 -925 0 0 0.3 0.3 {}
-L 4 0 -885 2490 -885 {}
-C {devices/iopin.sym} 100 -780 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 100 -750 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} 100 -720 0 0 {name=p3 lab=IN}
-C {devices/opin.sym} 100 -690 0 0 {name=p4 lab=VO}
-C {devices/ipin.sym} 100 -660 0 0 {name=p5 lab=ENI}
-T {PMOS turnaround} 860 -825 0 0 0.4 0.4 {layer=11}
-L 4 860 -795 2480 -795 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -700 0 0 {name=M5
+L 4 0 -760 1340 -760 {}
+T {input_mirror.sch} 10 -750 0 0 0.5 0.5 {}
+T {Switched 1:1 input current mirror} 10 -715 0 0 0.35 0.35 {}
+L 4 0 -675 1340 -675 {}
+N 100 -560 500 -560 {lab=VDD}
+N 500 -560 580 -560 {lab=VDD}
+N 580 -560 720 -560 {lab=VDD}
+N 720 -560 800 -560 {lab=VDD}
+N 800 -560 1020 -560 {lab=VDD}
+N 1020 -560 1100 -560 {lab=VDD}
+N 580 -450 580 -560 {lab=VDD}
+N 580 -420 500 -420 {lab=VDD}
+N 500 -420 500 -560 {lab=VDD}
+N 1020 -450 1020 -560 {lab=VDD}
+N 1020 -420 1100 -420 {lab=VDD}
+N 1100 -420 1100 -560 {lab=VDD}
+N 720 -530 720 -560 {lab=VDD}
+N 720 -500 800 -500 {lab=VDD}
+N 800 -500 800 -560 {lab=VDD}
+N 620 -420 660 -420 {lab=NP}
+N 660 -420 720 -420 {lab=NP}
+N 720 -420 860 -420 {lab=NP}
+N 860 -420 980 -420 {lab=NP}
+N 720 -470 720 -420 {lab=NP}
+N 580 -390 580 -360 {lab=NP}
+N 580 -360 660 -360 {lab=NP}
+N 660 -360 660 -420 {lab=NP}
+N 580 -360 580 -300 {lab=NP}
+N 640 -500 680 -500 {lab=ENI}
+N 100 -270 540 -270 {lab=ENI}
+N 580 -240 580 -190 {lab=ND}
+N 580 -190 580 -150 {lab=ND}
+N 1020 -390 1020 -330 {lab=VO}
+N 1020 -330 1200 -330 {lab=VO}
+N 100 -180 380 -180 {lab=IN}
+N 380 -150 380 -180 {lab=IN}
+N 380 -180 480 -180 {lab=IN}
+N 480 -180 480 -120 {lab=IN}
+N 420 -120 480 -120 {lab=IN}
+N 480 -120 540 -120 {lab=IN}
+N 580 -270 660 -270 {lab=VSS}
+N 660 -270 660 -120 {lab=VSS}
+N 660 -120 660 -20 {lab=VSS}
+N 580 -120 660 -120 {lab=VSS}
+N 580 -90 580 -20 {lab=VSS}
+N 380 -90 380 -20 {lab=VSS}
+N 380 -120 300 -120 {lab=VSS}
+N 300 -120 300 -20 {lab=VSS}
+N 100 -20 300 -20 {lab=VSS}
+N 300 -20 380 -20 {lab=VSS}
+N 380 -20 580 -20 {lab=VSS}
+N 580 -20 660 -20 {lab=VSS}
+C {devices/iopin.sym} 100 -560 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 100 -20 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 100 -180 0 0 {name=p3 lab=IN}
+C {devices/opin.sym} 1200 -330 0 0 {name=p4 lab=VO}
+C {devices/ipin.sym} 100 -270 0 0 {name=p5 lab=ENI}
+C {devices/lab_pin.sym} 640 -500 0 0 {name=l1 sig_type=std_logic lab=ENI}
+C {devices/lab_wire.sym} 860 -420 0 0 {name=l2 sig_type=std_logic lab=NP}
+C {devices/lab_wire.sym} 580 -190 0 0 {name=l3 sig_type=std_logic lab=ND}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 1 {name=M5
 W=8
 L=2
 nf=2
@@ -30,16 +78,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 980 -670 980 -650 {lab=NP}
-C {devices/lab_pin.sym} 980 -650 0 0 {name=l1 sig_type=std_logic lab=NP}
-N 940 -700 920 -700 {lab=NP}
-C {devices/lab_pin.sym} 920 -700 0 0 {name=l2 sig_type=std_logic lab=NP}
-N 980 -730 980 -750 {lab=VDD}
-C {devices/lab_pin.sym} 980 -750 0 0 {name=l3 sig_type=std_logic lab=VDD}
-N 980 -700 1060 -700 {lab=VDD}
-C {devices/lab_pin.sym} 1060 -700 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {1:1 with M6, L=2 for copy accuracy} 1150 -730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -700 0 0 {name=M6
+T {Matches M6 1:1, L=2 for
+an accurate copy} 300 -455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -420 0 0 {name=M6
 W=8
 L=2
 nf=2
@@ -52,16 +93,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1540 -670 1540 -650 {lab=VO}
-C {devices/lab_pin.sym} 1540 -650 0 0 {name=l5 sig_type=std_logic lab=VO}
-N 1500 -700 1480 -700 {lab=NP}
-C {devices/lab_pin.sym} 1480 -700 0 0 {name=l6 sig_type=std_logic lab=NP}
-N 1540 -730 1540 -750 {lab=VDD}
-C {devices/lab_pin.sym} 1540 -750 0 0 {name=l7 sig_type=std_logic lab=VDD}
-N 1540 -700 1620 -700 {lab=VDD}
-C {devices/lab_pin.sym} 1620 -700 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {1:1 with M5, L=2 for copy accuracy} 1710 -730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -700 0 0 {name=PK
+T {Matches M5 1:1, L=2} 1120 -455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=PK
 W=1
 L=0.5
 nf=1
@@ -74,18 +107,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 2100 -670 2100 -650 {lab=NP}
-C {devices/lab_pin.sym} 2100 -650 0 0 {name=l9 sig_type=std_logic lab=NP}
-N 2060 -700 2040 -700 {lab=ENI}
-C {devices/lab_pin.sym} 2040 -700 0 0 {name=l10 sig_type=std_logic lab=ENI}
-N 2100 -730 2100 -750 {lab=VDD}
-C {devices/lab_pin.sym} 2100 -750 0 0 {name=l11 sig_type=std_logic lab=VDD}
-N 2100 -700 2180 -700 {lab=VDD}
-C {devices/lab_pin.sym} 2180 -700 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {Parks NP at VDD while ENI is low} 2270 -730 0 0 0.25 0.25 {}
-T {Enable switch} 860 -605 0 0 0.4 0.4 {layer=11}
-L 4 860 -575 1360 -575 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -480 0 0 {name=SW
+T {Holds NP at VDD while
+ENI is low} 820 -535 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -270 0 0 {name=SW
 W=2
 L=0.5
 nf=1
@@ -98,20 +122,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 980 -510 980 -530 {lab=NP}
-C {devices/lab_pin.sym} 980 -530 0 0 {name=l13 sig_type=std_logic lab=NP}
-N 940 -480 920 -480 {lab=ENI}
-C {devices/lab_pin.sym} 920 -480 0 0 {name=l14 sig_type=std_logic lab=ENI}
-N 980 -450 980 -430 {lab=ND}
-C {devices/lab_pin.sym} 980 -430 0 0 {name=l15 sig_type=std_logic lab=ND}
-N 980 -480 1060 -480 {lab=VSS}
-C {devices/lab_pin.sym} 1060 -480 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {Opens with ENI low, so a running
-synapse array draws nothing from
-VDD} 1150 -510 0 0 0.25 0.25 {}
-T {NMOS input pair} 300 -385 0 0 0.4 0.4 {layer=11}
-L 4 300 -355 1360 -355 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M1
+T {Opens when ENI is low, so a
+live synapse array draws
+nothing from VDD} 680 -305 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 1 {name=M1
 W=4
 L=2
 nf=2
@@ -124,18 +138,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 420 -290 420 -310 {lab=IN}
-C {devices/lab_pin.sym} 420 -310 0 0 {name=l17 sig_type=std_logic lab=IN}
-N 380 -260 360 -260 {lab=IN}
-C {devices/lab_pin.sym} 360 -260 0 0 {name=l18 sig_type=std_logic lab=IN}
-N 420 -230 420 -210 {lab=VSS}
-C {devices/lab_pin.sym} 420 -210 0 0 {name=l19 sig_type=std_logic lab=VSS}
-N 420 -260 500 -260 {lab=VSS}
-C {devices/lab_pin.sym} 500 -260 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {L=2 keeps copy error from VO swing
-under 1%. Stays a diode when off
-to keep IN defined} 590 -290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -260 0 0 {name=M2
+T {L=2 holds the copy error
+from VO swing under 1 %.
+A diode even when off, so
+IN stays defined} 110 -150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -120 0 0 {name=M2
 W=4
 L=2
 nf=2
@@ -148,35 +155,4 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 980 -290 980 -310 {lab=ND}
-C {devices/lab_pin.sym} 980 -310 0 0 {name=l21 sig_type=std_logic lab=ND}
-N 940 -260 920 -260 {lab=IN}
-C {devices/lab_pin.sym} 920 -260 0 0 {name=l22 sig_type=std_logic lab=IN}
-N 980 -230 980 -210 {lab=VSS}
-C {devices/lab_pin.sym} 980 -210 0 0 {name=l23 sig_type=std_logic lab=VSS}
-N 980 -260 1060 -260 {lab=VSS}
-C {devices/lab_pin.sym} 1060 -260 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {1:1 with M1, L=2} 1150 -290 0 0 0.25 0.25 {}
-T {Estimated wire loads} 300 -165 0 0 0.4 0.4 {layer=11}
-L 4 300 -135 1080 -135 {}
-C {devices/capa.sym} 400 -40 0 0 {name=C1
-m=1
-value=10f}
-N 400 -70 400 -90 {lab=IN}
-C {devices/lab_pin.sym} 400 -90 0 0 {name=l25 sig_type=std_logic lab=IN}
-N 400 -10 400 10 {lab=VSS}
-C {devices/lab_pin.sym} 400 10 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 -40 0 0 {name=C2
-m=1
-value=10f}
-N 680 -70 680 -90 {lab=VO}
-C {devices/lab_pin.sym} 680 -90 0 0 {name=l27 sig_type=std_logic lab=VO}
-N 680 -10 680 10 {lab=VSS}
-C {devices/lab_pin.sym} 680 10 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 960 -40 0 0 {name=C3
-m=1
-value=10f}
-N 960 -70 960 -90 {lab=ENI}
-C {devices/lab_pin.sym} 960 -90 0 0 {name=l29 sig_type=std_logic lab=ENI}
-N 960 -10 960 10 {lab=VSS}
-C {devices/lab_pin.sym} 960 10 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {Matches M1 1:1, L=2} 680 -145 0 0 0.25 0.25 {}
