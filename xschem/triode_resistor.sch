@@ -5,17 +5,30 @@ K {}
 V {}
 S {}
 E {}
-L 4 0 -1000 810 -1000 {}
-T {triode_resistor.sch} 10 -990 0 0 0.5 0.5 {}
-T {Diode over triode transresistance load} 10 -955 0 0 0.35 0.35 {}
-T {Typed out by draw.py. Edit draw.py, not this drawing.} 10 -925 0 0 0.3 0.3 {}
-L 4 0 -885 810 -885 {}
-C {devices/iopin.sym} 100 -780 0 0 {name=p1 lab=VO}
-C {devices/ipin.sym} 100 -750 0 0 {name=p2 lab=VGT}
-C {devices/iopin.sym} 100 -720 0 0 {name=p3 lab=VSS}
-T {Load stack} 300 -825 0 0 0.4 0.4 {layer=11}
-L 4 300 -795 800 -795 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=M3
+L 4 0 -660 900 -660 {}
+T {triode_resistor.sch} 10 -650 0 0 0.5 0.5 {}
+T {Diode over triode transresistance load} 10 -615 0 0 0.35 0.35 {}
+L 4 0 -575 900 -575 {}
+N 100 -480 420 -480 {lab=VO}
+N 420 -480 500 -480 {lab=VO}
+N 500 -480 500 -430 {lab=VO}
+N 420 -480 420 -400 {lab=VO}
+N 420 -400 460 -400 {lab=VO}
+N 500 -370 500 -340 {lab=NX}
+N 500 -340 500 -310 {lab=NX}
+N 100 -280 460 -280 {lab=VGT}
+N 500 -400 580 -400 {lab=VSS}
+N 580 -400 580 -280 {lab=VSS}
+N 500 -280 580 -280 {lab=VSS}
+N 580 -280 580 -180 {lab=VSS}
+N 500 -250 500 -180 {lab=VSS}
+N 100 -180 500 -180 {lab=VSS}
+N 500 -180 580 -180 {lab=VSS}
+C {devices/iopin.sym} 100 -480 0 1 {name=p1 lab=VO}
+C {devices/ipin.sym} 100 -280 0 0 {name=p2 lab=VGT}
+C {devices/iopin.sym} 100 -180 0 1 {name=p3 lab=VSS}
+C {devices/lab_wire.sym} 500 -340 0 0 {name=l1 sig_type=std_logic lab=NX}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=M3
 W=1
 L=4
 nf=1
@@ -28,19 +41,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 420 -730 420 -750 {lab=VO}
-C {devices/lab_pin.sym} 420 -750 0 0 {name=l1 sig_type=std_logic lab=VO}
-N 380 -700 360 -700 {lab=VO}
-C {devices/lab_pin.sym} 360 -700 0 0 {name=l2 sig_type=std_logic lab=VO}
-N 420 -670 420 -650 {lab=NX}
-C {devices/lab_pin.sym} 420 -650 0 0 {name=l3 sig_type=std_logic lab=NX}
-N 420 -700 500 -700 {lab=VSS}
-C {devices/lab_pin.sym} 500 -700 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {Saturated diode. Its Vgs
-compression (with body effect)
-offsets the triode expansion of M4
-and sets the VO level} 590 -730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=M4
+T {Saturated diode. Its Vgs compression,
+with body effect, offsets the triode
+expansion of M4 and sets the VO level} 600 -435 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -280 0 0 {name=M4
 W=1.4
 L=20
 nf=1
@@ -53,30 +57,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 420 -510 420 -530 {lab=NX}
-C {devices/lab_pin.sym} 420 -530 0 0 {name=l5 sig_type=std_logic lab=NX}
-N 380 -480 360 -480 {lab=VGT}
-C {devices/lab_pin.sym} 360 -480 0 0 {name=l6 sig_type=std_logic lab=VGT}
-N 420 -450 420 -430 {lab=VSS}
-C {devices/lab_pin.sym} 420 -430 0 0 {name=l7 sig_type=std_logic lab=VSS}
-N 420 -480 500 -480 {lab=VSS}
-C {devices/lab_pin.sym} 500 -480 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {Triode, gate on VGT. 1.4/20
+T {Triode with its gate on VGT. 1.4/20
 against the 0.5/20 replica puts
-I/Isat near 0.74 at 2 uA (tt)} 590 -510 0 0 0.25 0.25 {}
-T {Estimated wire loads} 300 -385 0 0 0.4 0.4 {layer=11}
-L 4 300 -355 800 -355 {}
-C {devices/capa.sym} 400 -260 0 0 {name=C1
-m=1
-value=5f}
-N 400 -290 400 -310 {lab=VO}
-C {devices/lab_pin.sym} 400 -310 0 0 {name=l9 sig_type=std_logic lab=VO}
-N 400 -230 400 -210 {lab=VSS}
-C {devices/lab_pin.sym} 400 -210 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 -260 0 0 {name=C2
-m=1
-value=5f}
-N 680 -290 680 -310 {lab=VGT}
-C {devices/lab_pin.sym} 680 -310 0 0 {name=l11 sig_type=std_logic lab=VGT}
-N 680 -230 680 -210 {lab=VSS}
-C {devices/lab_pin.sym} 680 -210 0 0 {name=l12 sig_type=std_logic lab=VSS}
+I/Isat near 0.74 at 2 uA (tt)} 600 -315 0 0 0.25 0.25 {}
