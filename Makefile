@@ -69,7 +69,6 @@ crossings: netlists
 # -----------------------------------------------------------------------------
 
 test:
-	python3 xschem/draw.py --check
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # Every configuration in signoff/ is signed off whole; the limits files are

@@ -1,7 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * -----------------------------------------------------------------------------
 * follower_pair.sym  Input pair and mirror load of the first stage
-* Typed out by draw.py. Edit draw.py, not this file.
 * -----------------------------------------------------------------------------
 }
 G {}

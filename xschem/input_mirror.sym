@@ -1,7 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * -----------------------------------------------------------------------------
 * input_mirror.sym  Switched 1:1 input current mirror
-* Typed out by draw.py. Edit draw.py, not this file.
 * -----------------------------------------------------------------------------
 }
 G {}

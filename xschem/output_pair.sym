@@ -1,7 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * -----------------------------------------------------------------------------
 * output_pair.sym  Class-A output stage with Miller compensation
-* Typed out by draw.py. Edit draw.py, not this file.
 * -----------------------------------------------------------------------------
 }
 G {}

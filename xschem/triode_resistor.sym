@@ -1,7 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * -----------------------------------------------------------------------------
 * triode_resistor.sym  Diode over triode transresistance load
-* Typed out by draw.py. Edit draw.py, not this file.
 * -----------------------------------------------------------------------------
 }
 G {}

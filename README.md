@@ -75,7 +75,7 @@ The repository is arranged by view, as the following table shows.
 
 | Path       | Holds |
 |------------|-------|
-| xschem/    | the five leaf schematics and symbols, and draw.py that types them out |
+| xschem/    | the five leaf schematics and symbols |
 | spice/     | makneuron.spice, the core above the leaves |
 | benches/   | ngspice decks, and post/ with their post scripts |
 | signoff/   | the copied limits, the configuration and the pending list |
