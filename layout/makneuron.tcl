@@ -469,28 +469,68 @@ proc output_pair {} {
 # Triode resistor
 # =============================================================================
 
+# M4 (three units), MR (one) and MRT (five) are W = 0.5 um, L = 20 um unit
+# devices stacked with their rings shared, MRT M4 MRT MR M4 MRT MRT M4 MRT
+# from the bottom, between two dummies on VSS. Drains reach their buses on the
+# left, sources the VSS bus on the right.
 proc triode_resistor {} {
     load triode_resistor
+    set buses {NX 0.2 NR 0.95 VGT 1.7}
+    set order {DUMMY MRT M4 MRT MR M4 MRT MRT M4 MRT DUMMY}
+    set x [expr {2.4 + [half_width nfet 0.5 20 1]}]
+    set pitch [expr {2 * [half_height nfet 0.5]}]
 
-    # triode device, gate on VGT
-    mos M4 nfet_01v8 1.4 20 1 10.715 1.485
-    rail M4 -1
-    strap M4 1 -1
-    lassign [gate_via M4 1 1] x y
-    via2 $x $y
-    port_at triode_resistor VGT $x $y
+    set index 0
+    foreach device $order {
+        set name U$index
+        set y [expr {$pitch / 2.0 + $index * $pitch}]
+        mos $name nfet_01v8 0.5 20 1 $x $y
+        via1 [sx $name 1] $y
+        if {$device eq "DUMMY"} {
+            set side [expr {$index == 0 ? -1 : 1}]
+            strip_to_gate $name 0 $side
+            strip_to_gate $name 1 $side
+        } else {
+            set drain [dict get {M4 NX MR VGT MRT NR} $device]
+            set xb [dict get $buses $drain]
+            m1 [sx $name 0] $y $xb $y
+            via1 $xb $y
+            lappend spans($drain) $y
+            if {$index > 1} { m1 $x [py U[expr {$index - 1}] 1] $x [py $name -1] }
+        }
+        if {$device eq "MR"} { strip_to_gate $name 0 1 }
+        incr index
+    }
 
-    # diode above its source end
-    mos M3 nfet_01v8 1 4 1 2.715 4.855
+    # VSS bus and rail
+    set last U[expr {$index - 1}]
+    rail U0 -1
+    m2 [sx U0 1] [ry U0 -1] [sx U0 1] [lindex [geometry $last] 1]
+    via1 [sx U0 1] [ry U0 -1]
+    rail_port triode_resistor VSS [expr {[sx U0 1] - 1.0}] [ry U0 -1]
+
+    # diode on top, its source on NX
+    set y [expr {[ry $last 1] + 0.6 + [half_height nfet 1]}]
+    mos M3 nfet_01v8 1 6 1 [expr {2.4 + [half_width nfet 1 6 1]}] $y
     strip_to_gate M3 1 1
-    via1 [sx M4 0] 1.485
-    via1 [sx M3 0] 4.855
-    m2 [sx M4 0] 1.485 [sx M3 0] 4.855
-    via1 [sx M3 1] 4.855
-    via2 [sx M3 1] 4.855
-    port_at triode_resistor VO [sx M3 1] 4.855
+    m1 [sx M3 0] $y [dict get $buses NX] $y
+    via1 [dict get $buses NX] $y
+    lappend spans(NX) $y
+    via1 [sx M3 1] $y
+    via2 [sx M3 1] $y
+    port_at triode_resistor VO [sx M3 1] $y
 
-    rail_port triode_resistor VSS 3.0 [ry M4 -1]
+    # buses
+    foreach net {NX NR VGT} {
+        set xb [dict get $buses $net]
+        m2 $xb [tcl::mathfunc::min {*}$spans($net)] $xb [tcl::mathfunc::max {*}$spans($net)]
+    }
+    foreach net {NR VGT} {
+        set xb [dict get $buses $net]
+        set yb [tcl::mathfunc::max {*}$spans($net)]
+        via2 $xb $yb
+        port_at triode_resistor $net $xb $yb
+    }
 }
 
 # =============================================================================
@@ -568,121 +608,145 @@ proc row {x base align devices} {
 # Bias
 # =============================================================================
 
-# Rows from the bottom: NMOS with the beta multiplier and the bias resistor,
-# PMOS mirrors and inverters, the long start-up pull-ups, the VGT replica.
-# Strips go to the channel on the far side of the row's gates.
+# Rows from the bottom: MN2, the small NMOS, the small PMOS with the long
+# start-up pull-ups, and the PMOS mirror. Strips go to the channel on the far
+# side of the row's gates.
 proc bias {} {
-    global channels
+    global channels reach
     load bias
     set x0 8.5
     set columns {EN 0.5 ENB 1.2 ENI 1.9 VBN 2.6 VBP 3.3 VGT 4.0 NS 4.7 NR 5.4 NA 6.1}
 
-    # channel under the NMOS row
-    set top [channel C0 0.5 {ENB ENI VBN NR VGT NS VBP}]
+    # MN2, sources on NR
+    row $x0 0.5 -1 {{MN2 nfet_01v8 4 2 16}}
+    rail MN2 -1
+    gate_bar MN2 1
+    set y [lindex [geometry MN2] 1]
+    track MN2 [expr {$y - 1.0}] {0 2 4 6 8 10 12 14 16}
+    track MN2 [expr {$y + 1.0}] {1 3 5 7 9 11 13 15}
+    set top [channel C0 [expr {[ry MN2 1] + 0.8}] {ENB ENI VBN NR VGT NS VBP}]
+    hook NR C0 [sx MN2 0] [expr {$y - 1.0}]
+    hook VBP C0 [sx MN2 1] [expr {$y + 1.0}]
+    hook_gate MN2 16 1 VBN C0
 
-    # NMOS row
+    # small NMOS
     set base [expr {$top + 0.6}]
     set right [row $x0 $base -1 {
         {I1N nfet_01v8 0.5 0.15 1} {I2N nfet_01v8 0.5 0.15 1} {PD2 nfet_01v8 1 0.5 1}
-        {MN1 nfet_01v8 4 2 2} {MN2 nfet_01v8 4 2 8} {PDG nfet_01v8 0.42 0.5 1}
-        {SUS nfet_01v8 4 0.5 1} {SUK nfet_01v8 0.42 1 1} {SUO nfet_01v8 0.42 0.5 1}}]
-    rect metal1 [expr {$x0 - 1.5}] [expr {$base - 0.145}] [expr {$right + 0.5}] [expr {$base + 0.145}]
-    foreach name {I1N I2N PD2 MN1 MN2 PDG SUS SUK SUO} { rail $name -1 }
-    set top [expr {$base + 2 * [half_height nfet 4]}]
-    set top [channel C1 [expr {$top + 0.8}] {EN ENB VBN VBP NS ENI}]
-
+        {MN1 nfet_01v8 4 2 2} {PDG nfet_01v8 0.42 0.5 1} {SUS nfet_01v8 4 0.5 1}
+        {SUK nfet_01v8 0.42 1 1} {SUO nfet_01v8 0.42 0.5 1}}]
+    rect metal1 [expr {$x0 - 1.5}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
+    foreach name {I1N I2N PD2 MN1 PDG SUS SUK SUO} { rail $name -1 }
     foreach {name drain gate} {I1N ENB EN I2N ENI ENB PD2 VBN ENB PDG VGT ENB SUS NS VBN SUK VBP NS SUO NS ENB} {
         strap $name 0 -1
         hook_strip $name 1 $drain C0
+    }
+    set vss_high $base
+    set top [expr {$base + 2 * [half_height nfet 4]}]
+    set top [channel C1 [expr {$top + 0.8}] {EN ENB VBN VBP NS ENI}]
+    foreach {name gate} {I1N EN I2N ENB PD2 ENB PDG ENB SUS VBN SUK NS SUO ENB} {
         hook_gate $name 1 1 $gate C1
     }
-
-    # beta multiplier NMOS, MN2's sources on NR
     gate_bar MN1 1
     strip_to_gate MN1 0 1
     strip_to_gate MN1 2 1
     strap MN1 1 -1
     hook_gate MN1 1 1 VBN C1
-    gate_bar MN2 1
-    hook_gate MN2 8 1 VBN C1
-    set y [lindex [geometry MN2] 1]
-    track MN2 [expr {$y - 1.0}] {0 2 4 6 8}
-    track MN2 [expr {$y + 1.0}] {1 3 5 7}
-    hook NR C0 [sx MN2 0] [expr {$y - 1.0}]
-    hook VBP C1 [sx MN2 1] [expr {$y + 1.0}]
 
-    # bias resistor in four segments, both ends at the bottom
-    set length 13.75
-    set xr [expr {$right + 0.2}]
-    set yr [expr {$base + $length / 2.0 + 2.645}]
-    set end [expr {$length / 2.0 + 1.0}]
-    units internal
-    box values 0 0 0 0
-    set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $length guard 1]
-    units microns
-    for {set index 0} {$index < 4} {incr index} {
-        set xs($index) [expr {$xr + 0.74 + 1.48 * $index}]
-        getcell $res child 0 0 parent $xs($index) $yr
-        identify R$index
-    }
-    m1 $xs(0) [expr {$yr + $end}] $xs(1) [expr {$yr + $end}]
-    m1 $xs(1) [expr {$yr - $end}] $xs(2) [expr {$yr - $end}]
-    m1 $xs(2) [expr {$yr + $end}] $xs(3) [expr {$yr + $end}]
-    m1 $xs(3) [expr {$yr - $end}] $xs(3) $base $right $base
-    via1 $xs(0) [expr {$yr - $end}]
-    hook NR C0 $xs(0) [expr {$yr - $end}]
+    # VSS from MN2's rail up to the small NMOS
+    set xv [expr {$x0 - 1.3}]
+    set low [ry MN2 -1]
+    m1 $xv $low [rx MN2 -1] $low
+    via1 $xv $low
+    m2 $xv $low $xv $vss_high
+    via1 $xv $vss_high
 
-    # PMOS row
-    set base [expr {$top + 0.6 + 2 * [half_height pfet 4] + 0.3}]
+    # small PMOS and start-up pull-ups
+    set base [expr {$top + 0.6 + 2 * [half_height pfet 1] + 0.3}]
     set right [row $x0 $base 1 {
         {I1P pfet_01v8 1 0.15 1} {I2P pfet_01v8 1 0.15 1} {PD1 pfet_01v8 1 0.5 1}
-        {MP1 pfet_01v8 4 2 1} {MP2 pfet_01v8 4 2 1} {MPR pfet_01v8 4 2 1}}]
-    well I1P MPR
-    rect metal1 [expr {$x0 - 0.4}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
-    foreach name {I1P I2P PD1 MP1 MP2 MPR} { rail $name 1 }
+        {SU1 pfet_01v8 0.5 20 1} {SU2 pfet_01v8 0.5 20 1}}]
+    well I1P SU2
+    rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
+    foreach name {I1P I2P PD1 SU1 SU2} { rail $name 1 }
     set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP VBN VGT NA NS}]
-    foreach {name drain gate} {I1P ENB EN I2P ENI ENB PD1 VBP ENI MP1 VBN VBP MP2 VBP VBP MPR VGT VBP} {
+    foreach {name drain gate} {I1P ENB EN I2P ENI ENB PD1 VBP ENI SU1 NA ENB} {
         strap $name 0 1
         hook_strip $name 1 $drain C2
         hook_gate $name 1 -1 $gate C1
     }
-    set vdd_low $base
-
-    # start-up pull-ups
-    set base [expr {$top + 0.9}]
-    row $x0 $base -1 {{SU1 pfet_01v8 0.5 20 1} {SU2 pfet_01v8 0.5 20 1}}
-    well SU1 SU2
-    rail SU1 -1
-    rail SU2 -1
-    m1 [expr {$x0 - 0.3}] $vdd_low [expr {$x0 - 0.3}] $base [rx SU2 1] $base
-    rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [rx SU1 -1] [expr {$base + 0.145}]
-    strap SU1 0 -1
-    hook_strip SU1 1 NA C2
     hook_strip SU2 0 NA C2
     hook_strip SU2 1 NS C2
-    set top [expr {$base + 2 * [half_height pfet 0.5]}]
-    set top [channel C3 [expr {$top + 0.8}] {ENB VGT}]
-    hook_gate SU1 1 1 ENB C3
-    hook_gate SU2 1 1 ENB C3
+    hook_gate SU2 1 -1 ENB C1
+    set vdd_low $base
 
-    # VGT replica
-    set base [expr {$top + 0.6 + 2 * [half_height nfet 0.5]}]
-    row $x0 $base 1 {{MR nfet_01v8 0.5 20 1}}
-    rail MR 1
-    strip_to_gate MR 0 1
-    strap MR 1 1
-    hook_strip MR 0 VGT C3
+    # PMOS mirror, MP1 (a), MP2 (b) and MPR (c) in three rows of four
+    # fingers, a b b c, b c c a, c a a b, with MPS above them
+    set xm [expr {$x0 + [half_width pfet 4 8 4]}]
+    set y0 [expr {$top + 0.9 + [half_height pfet 4]}]
+    set pitch [expr {2 * [half_height pfet 4]}]
+    set rows {{VBN VBP VGT} {VBP VGT VBN} {VGT VBN VBP}}
+    set xr [expr {$xm + [half_width pfet 4 8 4] + 0.8}]
+    set right_columns [dict create VBN $xr VBP [expr {$xr + 0.8}] VGT [expr {$xr + 1.6}]]
+    set lanes {VBN -1.0 VBP 0.0 VGT 1.0}
+    set index 0
+    foreach nets $rows {
+        set name MPA$index
+        set y [expr {$y0 + $index * $pitch}]
+        mos $name pfet_01v8 4 8 4 $xm $y
+        rail $name 1
+        gate_bar $name 1
+        gate_bar $name -1
+        strap $name 1 1
+        strap $name 3 1
+        foreach strip {0 2 4} net $nets {
+            set yt [expr {$y + [dict get $lanes $net]}]
+            set xc [dict get $right_columns $net]
+            via1 [sx $name $strip] $yt
+            m2 [sx $name $strip] $yt $xc $yt
+            via23 $xc $yt
+            lappend spans($net) $yt
+        }
+        if {$index > 0} {
+            foreach k {1 4} {
+                gate_via $name $k -1
+                gate_via MPA[expr {$index - 1}] $k 1
+                m2 [gx $name $k] [py $name -1] [gx $name $k] [py MPA[expr {$index - 1}] 1]
+            }
+        }
+        rect metal1 [expr {$x0 - 0.415}] [expr {[ry $name 1] - 0.145}] [rx $name -1] [expr {[ry $name 1] + 0.145}]
+        incr index
+    }
+    hook_gate MPA0 1 -1 VBP C2
+    foreach net {VBN VBP VGT} {
+        set xc [dict get $right_columns $net]
+        lappend reach(C2,$net) $xc
+        via3 $xc $channels(C2,$net)
+        m4 $xc $channels(C2,$net) $xc [tcl::mathfunc::max {*}$spans($net)]
+    }
 
-    # VSS from the replica's rail down to the NMOS row
-    set xv [expr {$x0 - 1.3}]
-    m1 $xv $base [rx MR -1] $base
-    via1 $xv $base
-    set low [expr {$channels(C0,VBP) + 0.5 + 0.6}]
-    m2 $xv $base $xv $low
-    via1 $xv $low
+    # MPS, the standing current into VO
+    set last MPA2
+    set y [expr {[ry $last 1] + 0.6 + [half_height pfet 3]}]
+    mos MPS pfet_01v8 3 8 2 $xm $y
+    rail MPS 1
+    gate_bar MPS -1
+    strap MPS 0 1
+    strap MPS 2 1
+    gate_via MPS 1 -1
+    gate_via $last 2 1
+    m2 [gx MPS 1] [py MPS -1] [gx $last 2] [py $last 1]
+    rect nwell [expr {[rx MPA0 -1] - 0.27}] [expr {[ry MPA0 -1] - 0.27}] [expr {[rx MPA0 1] + 0.27}] [expr {[ry MPS 1] + 0.27}]
+    rect metal1 [expr {$x0 - 0.415}] [expr {[ry MPS 1] - 0.145}] [rx MPS -1] [expr {[ry MPS 1] + 0.145}]
+    via1 [sx MPS 1] $y
+    via2 [sx MPS 1] $y
+    port_at bias VO [sx MPS 1] $y
+
+    # VDD up the left edge of the PMOS rows
+    m1 [expr {$x0 - 0.3}] $vdd_low [expr {$x0 - 0.3}] [ry MPS 1]
 
     draw_channels $columns
-    foreach {net ch} {EN C1 ENB C1 ENI C1 VBN C1 VGT C2} {
+    foreach {net ch} {EN C1 ENB C1 ENI C1 VBN C1 VGT C2 NR C0} {
         port_at bias $net [dict get $columns $net] $channels($ch,$net)
     }
     rail_port bias VSS $xv $low
@@ -732,7 +796,7 @@ proc route {args} {
 }
 
 # The open copy leaves out the strap from OUT to the follower's INN and has
-# INN on a pin of its own.
+# INN on a pin of its own. Routes above the bias run at the heights below.
 proc core {name open} {
     global origins
     load $name
@@ -740,11 +804,14 @@ proc core {name open} {
         getcell $block child 0 0 parent {*}$origin
         identify x$block
     }
+    set over {VGT 86.6 NR 87.3 ENI 88.0 VDD 88.7 EN 89.4}
 
-    # VO from the mirror and the triode load into the follower
+    # VO from the mirror, the standing current and the triode load into the follower
     lassign [at input_mirror VO] xo yo
-    route {triode_resistor VO} [list $xo [lindex [at triode_resistor VO] 1]] {input_mirror VO} \
-        [list $xo [lindex [at follower_pair INP] 1]] {follower_pair INP}
+    lassign [at bias VO] xs ys
+    lassign [at triode_resistor VO] xt yt
+    route {bias VO} [list $xo $ys] [list $xo $yt] {triode_resistor VO}
+    route [list $xo $yt] {input_mirror VO} [list $xo [lindex [at follower_pair INP] 1]] {follower_pair INP}
     mark VO metal4 $xo 20.0
 
     # G1 from the follower over the mirror to the top plate of Cc
@@ -780,16 +847,18 @@ proc core {name open} {
     lassign [at bias ENI] x y
     route {bias ENI} [list $x [lindex [at output_pair ENI] 1]] {output_pair ENI}
     lassign [at input_mirror ENI] xm ym
-    route {bias ENI} [list $x 67.9] [list $xm 67.9] {input_mirror ENI}
+    route {bias ENI} [list $x [dict get $over ENI]] [list $xm [dict get $over ENI]] {input_mirror ENI}
     lassign [at bias EN] x y
-    wire metal4 0.4 $x $y $x 66.9
-    pin EN metal4 $x 66.9
+    wire metal4 0.4 $x $y $x [dict get $over EN]
+    pin EN metal4 $x [dict get $over EN]
 
-    # VGT over the bias to the triode
-    lassign [at bias VGT] x y
-    lassign [at triode_resistor VGT] xg yg
-    route {bias VGT} [list $x 67.2] [list $xg 67.2] {triode_resistor VGT}
-    mark VGT metal3 40.0 67.2
+    # VGT and NR over the bias to the triode
+    foreach net {VGT NR} {
+        lassign [at bias $net] x y
+        lassign [at triode_resistor $net] xg yg
+        route [list $x $y] [list $x [dict get $over $net]] [list $xg [dict get $over $net]] [list triode_resistor $net]
+    }
+    mark VGT metal3 40.0 [dict get $over VGT]
 
     # IN
     lassign [at input_mirror IN] x y
@@ -797,26 +866,22 @@ proc core {name open} {
     pin IN metal3 63.0 $y
 
     # VSS under the blocks
-    set rises {}
-    foreach block {output_pair bias follower_pair} { lappend rises [lindex [at $block VSS] 0] }
-    foreach block {output_pair bias follower_pair} {
+    foreach block {output_pair bias follower_pair input_mirror triode_resistor} {
         lassign [at $block VSS] x y
         route [list $x $y] [list $x -3.0]
     }
-    lassign [at triode_resistor VSS] x y
-    route [list $x $y] [list $x -3.0]
-    via3 {*}[at input_mirror VSS]
-    wire metal3 0.4 [lindex [at output_pair VSS] 0] -3.0 [lindex [at follower_pair VSS] 0] -3.0
+    wire metal3 0.4 [lindex [at output_pair VSS] 0] -3.0 [lindex [at triode_resistor VSS] 0] -3.0
     pin VSS metal3 20.0 -3.0
 
-    # VDD over the blocks
+    # VDD over the blocks, down between the bias and the right column
     lassign [at bias VDD] xb yb
-    route {output_pair VDD} [list $xb [lindex [at output_pair VDD] 1]] {bias VDD} [list $xb 68.6] {61.5 68.6} \
-        {follower_pair VDD}
+    set high [dict get $over VDD]
+    route {output_pair VDD} [list $xb [lindex [at output_pair VDD] 1]] {bias VDD} [list $xb $high] [list 60.3 $high] \
+        [list 60.3 [lindex [at follower_pair VDD] 1]] {follower_pair VDD}
     lassign [at input_mirror VDD] x y
-    wire metal3 0.4 61.5 $y $x $y
-    via3 61.5 $y
-    pin VDD metal3 30.0 68.6
+    wire metal3 0.4 60.3 $y $x $y
+    via3 60.3 $y
+    pin VDD metal3 30.0 $high
 }
 
 input_mirror
