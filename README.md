@@ -57,7 +57,7 @@ Rows that are not met at every corner, and parts not built yet, are listed in si
 
 ## 4 Set-up and use
 
-The machine must carry ngspice, xschem, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The machine must carry ngspice, xschem, Magic, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Netlist the schematics and characterise the neuron at the typical corner, printing the figures:
 
@@ -67,7 +67,7 @@ Pass the tests (post-script tests and the whole sign-off):
 
     .ci/install && make check
 
-`make crossings` runs the shortest benches at crossed corners (sweeps/crossings.toml) for design work, outside CI.
+`make crossings` runs the shortest benches at crossed corners (sweeps/crossings.toml) for design work, outside CI. `make layout` draws the core into layout/, and `make picture` redraws doc/makneuron_layout.png with KLayout's Python module (`PYTHON_EXE`).
 
 ## 5 Layout of the repository
 
@@ -77,8 +77,32 @@ The repository is arranged by view, as the following table shows.
 |------------|-------|
 | xschem/    | the five leaf schematics and symbols |
 | spice/     | makneuron.spice, the core above the leaves |
+| layout/    | makneuron.tcl, which draws the core and its open copy in Magic |
 | benches/   | ngspice decks, and post/ with their post scripts |
-| signoff/   | the copied limits, the configuration and the pending list |
+| signoff/   | the copied limits, the configurations and the pending list |
 | sweeps/    | configurations for design runs outside CI |
 | doc/       | design review and design notes |
-| tests/     | tests of the post scripts, and their cases |
+| tests/     | tests of the post scripts, their cases, and the planted faults |
+
+## 6 Layout
+
+layout/makneuron.tcl draws the five blocks as subcells with the kit's device generators, places them in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 88.4 by 92.8 um (8205 um2 of cell area in `signoff run signoff/makneuron_layout.toml`), and the Miller capacitor (27 by 27 um) takes its lower middle. VO, G1, VBN and VGT are labelled in the top cell, so benches can probe v(xdut.vo) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS of that run.
+
+The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
+
+| Devices       | Drawing |
+|---------------|---------|
+| M1, M2        | one row of six 2/2 um fingers, dummy M1 M2 M2 M1 dummy, dummies on IN |
+| M5, M6        | one row of six 4/2 um fingers in the same order, dummies on NP |
+| MA, MB        | one row of six 5/1 um fingers, dummy MA MB MB MA dummy, dummies on ND |
+| LA, LB        | one row of six 5/4 um fingers in the same order, dummies on ND |
+| M4, MR, MRT   | nine 0.5/20 um units stacked, MRT M4 MRT MR M4 MRT MRT M4 MRT, between two dummies on VSS |
+| MP1, MP2, MPR | three rows of four 4/8 um fingers, MP1 MP2 MP2 MPR, MP2 MPR MPR MP1, MPR MP1 MP1 MP2 |
+
+The layout configuration judges both cells with Magic's and KLayout's DRC, netgen's LVS, and the function bench on the extracted core. The following table gives the figures of that run.
+
+| Check                              | Result |
+|------------------------------------|--------|
+| DRC, Magic and KLayout             | no errors in either cell |
+| LVS                                | both cells match |
+| function.min_step_mv, extracted    | 95.6 mV at tt, 98.3 mV at ss_cold, 97.8 mV at ff_hot (30 mV or more) |
