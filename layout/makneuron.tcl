@@ -146,10 +146,11 @@ proc ry {name side} {
 
 proc rx {name side} {
     lassign [geometry $name] x y w l nf
-    return [expr {$x + $side * ($nf / 2.0 * ($l + 0.29) + 0.57)}]
+    return [expr {$x + $side * [half_width $l $nf]}]
 }
 
-proc half_width {kit w l nf} {
+# Width of the guard ring beside the device centre
+proc half_width {l nf} {
     return [expr {$nf / 2.0 * ($l + 0.29) + 0.57}]
 }
 
@@ -477,7 +478,7 @@ proc triode_resistor {} {
     load triode_resistor
     set buses {NX 0.2 NR 0.95 VGT 1.7}
     set order {DUMMY MRT M4 MRT MR M4 MRT MRT M4 MRT DUMMY}
-    set x [expr {2.4 + [half_width nfet 0.5 20 1]}]
+    set x [expr {2.4 + [half_width 20 1]}]
     set pitch [expr {2 * [half_height nfet 0.5]}]
 
     set index 0
@@ -511,7 +512,7 @@ proc triode_resistor {} {
 
     # diode on top, its source on NX
     set y [expr {[ry $last 1] + 0.6 + [half_height nfet 1]}]
-    mos M3 nfet_01v8 1 6 1 [expr {2.4 + [half_width nfet 1 6 1]}] $y
+    mos M3 nfet_01v8 1 6 1 [expr {2.4 + [half_width 6 1]}] $y
     strip_to_gate M3 1 1
     m1 [sx M3 0] $y [dict get $buses NX] $y
     via1 [dict get $buses NX] $y
@@ -596,7 +597,7 @@ proc draw_channels {columns} {
 proc row {x base align devices} {
     foreach device $devices {
         lassign $device name kit w l nf
-        set half [half_width $kit $w $l $nf]
+        set half [half_width $l $nf]
         set x [expr {$x + $half}]
         mos $name $kit $w $l $nf $x [expr {$base - $align * [half_height $kit $w]}]
         set x [expr {$x + $half + 0.6}]
@@ -682,11 +683,11 @@ proc bias {} {
 
     # PMOS mirror, MP1 (a), MP2 (b) and MPR (c) in three rows of four
     # fingers, a b b c, b c c a, c a a b, with MPS above them
-    set xm [expr {$x0 + [half_width pfet 4 8 4]}]
+    set xm [expr {$x0 + [half_width 8 4]}]
     set y0 [expr {$top + 0.9 + [half_height pfet 4]}]
     set pitch [expr {2 * [half_height pfet 4]}]
     set rows {{VBN VBP VGT} {VBP VGT VBN} {VGT VBN VBP}}
-    set xr [expr {$xm + [half_width pfet 4 8 4] + 0.8}]
+    set xr [expr {$xm + [half_width 8 4] + 0.8}]
     set right_columns [dict create VBN $xr VBP [expr {$xr + 0.8}] VGT [expr {$xr + 1.6}]]
     set lanes {VBN -1.0 VBP 0.0 VGT 1.0}
     set index 0
