@@ -86,7 +86,7 @@ The repository is arranged by view, as the following table shows.
 
 ## 6 Layout
 
-layout/makneuron.tcl draws the five blocks as subcells with the kit's device generators, places them in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 88.4 by 92.8 um (8205 um2 of cell area in `signoff run signoff/makneuron_layout.toml`), and the Miller capacitor (27 by 27 um) takes its lower middle. VO, G1, VBN and VGT are labelled in the top cell, so benches can probe v(xdut.vo) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS of that run.
+layout/makneuron.tcl draws the five blocks as subcells with the kit's device generators, places them in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 88.4 by 92.8 um (8205 um2 of cell area in `signoff run signoff/makneuron_layout.toml`), and the Miller capacitor (27 by 27 um) takes its lower middle. VO, G1, VBN and VGT are labelled in the top cell, so benches can probe v(xdut.vo) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
