@@ -4,6 +4,7 @@
 * Fixture
 * -----------------------------------------------------------------------------
 .param vdd=1.8
+.param vsense=0.6
 .include spice/makneuron.spice
 
 * fast ramp, 1 us
@@ -27,17 +28,32 @@ rloads  OUTS 0 100k
 cloads  OUTS 0 2p
 
 * -----------------------------------------------------------------------------
+* Bias sense
+* -----------------------------------------------------------------------------
+* Each sense device copies the bias unit (W=8 L=2 nf=2) with its gate on the
+* labelled net VBN, so it reads the bias current without a device probe. The
+* drain is held near the diode's own Vgs to keep the copy 1:1.
+vsensef SENSEF 0 {vsense}
+xsensef SENSEF xfast.vbn 0 0 sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0363 nrs=0.0363 mult=1 m=1
+vsenses SENSES 0 {vsense}
+xsenses SENSES xslow.vbn 0 0 sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0363 nrs=0.0363 mult=1 m=1
+
+* -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
 * Sampled 10 us after each ramp ends, so no displacement current is counted.
 .control
-save @m.xfast.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xslow.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save i(vsensef) i(vsenses) xfast.vbn xslow.vbn
 tran 20n 112u uic
-meas tran ibias_fast find @m.xfast.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] at=12u
-meas tran ibias_slow find @m.xslow.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] at=111u
-let ibias_na = 1e9 * ibias_fast
+meas tran ibias_fast find i(vsensef) at=12u
+meas tran ibias_slow find i(vsenses) at=111u
+meas tran vbn_fast find v(xfast.vbn) at=12u
+meas tran vbn_slow find v(xslow.vbn) at=111u
+let ibias_na = -1e9 * ibias_fast
 print ibias_na
-let ibias_na = 1e9 * ibias_slow
+let ibias_na = -1e9 * ibias_slow
 print ibias_na
 .endc
 .end

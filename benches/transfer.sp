@@ -25,21 +25,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata transfer.txt v(out)
 
-* triode device at full scale
-* I/Isat4 follows from Vds4/Vdsat4 by the triode law, with BSIM's own vdsat.
-alter iin dc=2u
-op
-let vds4 = v(xdut.xtriode.nx)
-let vdsat4 = @m.xdut.xtriode.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let vds4_over_vdsat4 = vds4 / vdsat4
-let i4_over_isat4 = 1 - (1 - vds4_over_vdsat4)^2
-print vds4_over_vdsat4 i4_over_isat4
-
-* VGT headroom of the replica's PMOS feed
-let vgt_v = v(xdut.vgt)
-let feed_margin_v = v(vdd) - vgt_v - abs(@m.xdut.xbias.xmpr.msky130_fd_pr__pfet_01v8[vdsat])
-print vgt_v feed_margin_v
-
 * output with no input current, where VO leaves the follower's range
 alter iin dc=0
 op
