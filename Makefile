@@ -2,11 +2,14 @@
 # Makefile  netlists, characterisation and sign-off of makneuron
 # -----------------------------------------------------------------------------
 
-LEAVES   := bias input_mirror triode_resistor follower_pair output_pair
-BENCHES  := function transfer follower rout loop startup wake step standby supply range
-CONFIG   := signoff/makneuron.toml
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LEAVES         := bias input_mirror triode_resistor follower_pair output_pair
+BENCHES        := function transfer follower rout loop startup wake wake_zero step standby supply
+DESIGN_BENCHES := triode outstage range
+CONFIG         := signoff/makneuron.toml
+DESIGN         := sweeps/design.toml
+JOBS           := 2
+XSCHEMRC       := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS       := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists typical crossings test check clean
 
@@ -29,14 +32,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Typical corner
 # -----------------------------------------------------------------------------
 
+# The design benches probe devices, so they run on the schematic only.
 typical: netlists
 	@mkdir -p build/typical
 	@status=0; \
 	for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.txt || status=1; \
+	    signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) > build/typical/$$bench.txt 2>&1 || status=1; \
 	    head -1 build/typical/$$bench.txt; \
 	done; \
-	signoff sim $(CONFIG) range --corner tt --at vdd=1.62,1.98 > build/typical/range_supply.txt || status=1; \
+	for bench in $(DESIGN_BENCHES); do \
+	    signoff sim $(DESIGN) $$bench --corner tt --schematic > build/typical/$$bench.txt 2>&1 || status=1; \
+	    head -1 build/typical/$$bench.txt; \
+	done; \
+	signoff sim $(DESIGN) range --corner tt --schematic --at vdd=1.62,1.98 > build/typical/range_supply.txt 2>&1 || status=1; \
 	head -2 build/typical/range_supply.txt; \
 	exit $$status
 
@@ -44,24 +52,34 @@ typical: netlists
 # Crossed corners
 # -----------------------------------------------------------------------------
 
-# Each block's shortest bench at the crossings that the ranges allow, and the
-# follower range at the sign-off corners and both supply ends. Every run is
-# made even after a miss, and the target fails if any run missed a row or
-# failed. The results are recorded in doc/crossings.rst.
-CROSSINGS        := ss_cold_lowres ff_hot_highres ff_hot_lowvdd ss_hot tt_cold
-CROSSING_BENCHES := transfer range startup loop standby
+# Every bench runs at each crossing that the ranges allow, and the follower
+# range also runs at the sign-off corners and both supply ends. A run that
+# misses a binding row or fails is marked and the next one goes ahead, and
+# the target fails at the end. The results are recorded in doc/crossings.rst.
+CROSSINGS     := ss_cold_lowres ff_hot_highres ff_hot_lowvdd ss_hot tt_cold
+RANGE_CORNERS := tt ss_cold ff_hot
 
 crossings: netlists
 	@mkdir -p build/crossings
 	@status=0; \
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt || status=1; \
-	    head -1 build/crossings/$$bench.$$corner.txt; \
-	done; done; \
-	for corner in tt ss_cold ff_hot; do \
-	    signoff sim sweeps/crossings.toml range --corner $$corner --at vdd=1.62,1.98 > build/crossings/range.$$corner.txt || status=1; \
-	    head -2 build/crossings/range.$$corner.txt; \
+	run() { \
+	    out=build/crossings/$$1.$$2.txt; shift 2; \
+	    if signoff sim sweeps/crossings.toml "$$@" -j $(JOBS) > $$out 2>&1; then mark=ok; \
+	    else mark=MISS; status=1; fi; \
+	    printf '%-5s %s\n' $$mark "$$(head -1 $$out)"; \
+	}; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(BENCHES); do \
+	        run $$bench $$corner $$bench --corner $$corner; \
+	    done; \
+	    for bench in $(DESIGN_BENCHES); do \
+	        run $$bench $$corner $$bench --corner $$corner --schematic; \
+	    done; \
 	done; \
+	for corner in $(RANGE_CORNERS); do \
+	    run range_supply $$corner range --corner $$corner --schematic --at vdd=1.62,1.98; \
+	done; \
+	[ $$status = 0 ] || echo "crossings: a run missed a row or failed, see build/crossings/"; \
 	exit $$status
 
 # -----------------------------------------------------------------------------

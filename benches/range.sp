@@ -19,10 +19,18 @@ cload   OUT 0 2p
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The tail current is a device probe, so this bench runs with --schematic only.
 .control
-dc vforce 0.1 1.8 5m
+
+* device names
+set tail = @m.xpair.xt.msky130_fd_pr__nfet_01v8
+
+* The sweep passes 1.98 V so that the top of the window is found at every
+* supply and not cut off by the sweep.
+save v(out) {$tail}[id]
+dc vforce 0.1 2.0 5m
 set wr_singlescale
 set wr_vecnames
-wrdata range.txt v(out)
+wrdata range.txt v(out) {$tail}[id]
 .endc
 .end

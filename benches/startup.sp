@@ -47,13 +47,13 @@ xsenses SENSES xslow.vbn 0 0 sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2
 .control
 save i(vsensef) i(vsenses) xfast.vbn xslow.vbn
 tran 20n 112u uic
-meas tran ibias_fast find i(vsensef) at=12u
-meas tran ibias_slow find i(vsenses) at=111u
+meas tran isense_fast find i(vsensef) at=12u
+meas tran isense_slow find i(vsenses) at=111u
 meas tran vbn_fast find v(xfast.vbn) at=12u
 meas tran vbn_slow find v(xslow.vbn) at=111u
-let ibias_na = -1e9 * ibias_fast
+let ibias_na = -1e9 * isense_fast
 print ibias_na
-let ibias_na = -1e9 * ibias_slow
+let ibias_na = -1e9 * isense_slow
 print ibias_na
 .endc
 .end

@@ -211,6 +211,89 @@ def test_settle_zero_step(tmp_path):
     assert_fails(run("settle.py", path, "--start", 1e-6, "--band-of", "step"))
 
 
+@pytest.mark.parametrize("band_min_mv, expected", [
+    (5.0, LN(0.55 / 0.005)),
+    (0.1, LN(0.55 / 0.0005)),
+    (0.0, LN(0.55 / 0.0005)),
+])
+def test_settle_band_floor(tmp_path, band_min_mv, expected):
+    # 1 % of a 0.05 V final value is 0.5 mV, under a 5 mV floor.
+    path = first_order_step(tmp_path / "s.txt", 0.6, 0.05, stop=31e-6)
+    values = figures(run("settle.py", path, "--start", T0,
+                         "--band-min-mv", band_min_mv))
+    assert values == {"t_settle_us": pytest.approx(expected * TAU * 1e6,
+                                                   rel=1e-4)}
+
+
+def test_settle_band_floor_negative(tmp_path):
+    path = first_order_step(tmp_path / "s.txt", 0.6, 0.05)
+    assert_fails(run("settle.py", path, "--start", T0,
+                     "--band-min-mv", -1))
+
+
+def test_settle_committed_case():
+    # Both columns leave 1 us. The first ramps 0.1 V a us to 0.2 V (5 mV
+    # floor), the second falls 0.2 V a us to 0.6 V (6 mV, 1 %).
+    values = run("settle.py", "--start", 1e-6, "--band-min-mv", 5,
+                 "--name", "t_wake_us", signoff_dir=CASES)
+    assert values.returncode == 0, values.stderr
+    assert values.stdout.split("\n")[:2] == ["t_wake_us = 1.95",
+                                             "t_wake_us = 2.97"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_settle_columns_in_order(tmp_path, order):
+    taus = (1e-6, 3e-6)
+    rows = []
+    for index in range(4001):
+        t = index * 10e-9
+        levels = [1.0 - math.exp(-max(0.0, t - T0) / taus[k]) for k in order]
+        rows.append((t, *levels))
+    path = write_table(tmp_path / "s.txt", ["time", "v(a)", "v(b)"], rows)
+    result = run("settle.py", path, "--start", T0, "--band-of", "step")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 2
+    for line, k in zip(lines, order):
+        name, _, number = line.partition(" = ")
+        assert name == "t_settle_us"
+        assert float(number) == pytest.approx(LN(100) * taus[k] * 1e6,
+                                              rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", [1, 2])
+def test_settle_one_column_unsettled(tmp_path, bad):
+    rows = []
+    for t in range(101):
+        level = [1.0, 1.0]
+        level[bad - 1] = 0.01 * t
+        rows.append((t * 1e-6, *level))
+    path = write_table(tmp_path / "s.txt", ["time", "v(a)", "v(b)"], rows)
+    assert_fails(run("settle.py", path, "--start", 0),
+                 f"v({'ab'[bad - 1]}): not settled")
+
+
+@pytest.mark.parametrize("how", ["garbled", "nan", "short row"])
+def test_settle_bad_middle_column(tmp_path, how):
+    rows = [(t * 1e-6, 1.0, 1.0) for t in range(101)]
+    path = write_table(tmp_path / "s.txt", ["time", "v(a)", "v(b)"], rows)
+    lines = path.read_text().splitlines()
+    fields = lines[50].split()
+    if how == "short row":
+        fields = fields[:2]
+    else:
+        fields[1] = "0.5x" if how == "garbled" else "nan"
+    lines[50] = "  ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run("settle.py", path, "--start", 0))
+
+
+def test_settle_time_column_only(tmp_path):
+    path = write_table(tmp_path / "s.txt", ["time"],
+                       [(t * 1e-6,) for t in range(10)])
+    assert_fails(run("settle.py", path, "--start", 0), "at least 2")
+
+
 @pytest.mark.parametrize("start", [-1e-6, 30e-6])
 def test_settle_start_outside_record(tmp_path, start):
     path = first_order_step(tmp_path / "s.txt", 0.6, 1.8)
@@ -284,7 +367,13 @@ def test_follower_tie_takes_first(tmp_path, sign):
 # window.py
 # -----------------------------------------------------------------------------
 
-def window_table(path, inside, descending=False):
+def ramp_tail(vin):
+    # Flat 1 uA above 0.5 V, falling linearly to 0 at 0 V, so 90 % of a
+    # flat reference sits at 0.45 V.
+    return 1e-6 * min(1.0, vin / 0.5)
+
+
+def window_table(path, inside, descending=False, tail=ramp_tail):
     # Points inside the window are off by 2 to 4.9 mV, the others by 10 mV.
     rows = []
     for index in range(19):
@@ -293,45 +382,115 @@ def window_table(path, inside, descending=False):
             error = (2.0, -4.9, 4.0)[index % 3]
         else:
             error = 10.0 if index % 2 else -10.0
-        rows.append((vin, vin + error / 1000))
+        rows.append((vin, vin + error / 1000, tail(vin)))
     if descending:
         rows.reverse()
-    return write_table(path, ["v-sweep", "v(out)"], rows)
+    return write_table(path, ["v-sweep", "v(out)", "i(tail)"], rows)
 
 
-@pytest.mark.parametrize("inside, lo, hi", [
+def test_window_committed_case():
+    # Tracks from 0.2 to 0.9 V. The tail is 4.0 uA at the middle (0.55 V)
+    # and crosses 3.6 uA two thirds of the way from 0.4 to 0.5 V.
+    values = figures(run("window.py", signoff_dir=CASES))
+    assert values == {
+        "range_lo_v":    pytest.approx(0.4 + 0.1 * 2 / 3, abs=1e-6),
+        "range_hi_v":    pytest.approx(0.9, abs=1e-6),
+        "range_width_v": pytest.approx(0.5 - 0.1 * 2 / 3, abs=1e-6),
+        "track_lo_v":    pytest.approx(0.2, abs=1e-6),
+        "tail_mid_ua":   pytest.approx(4.0, abs=1e-6),
+    }
+
+
+@pytest.mark.parametrize("inside, track_lo, hi", [
     (list(range(2, 6)) + list(range(8, 16)), 0.8, 1.5),
     (list(range(1, 10)) + list(range(12, 15)), 0.1, 0.9),
 ])
 @pytest.mark.parametrize("descending", [False, True])
-def test_window_longest_run(tmp_path, inside, lo, hi, descending):
+def test_window_longest_run(tmp_path, inside, track_lo, hi, descending):
     path = window_table(tmp_path / "w.txt", inside, descending)
     values = figures(run("window.py", path))
-    assert values["range_lo_v"] == pytest.approx(lo, abs=1e-6)
+    assert values["range_lo_v"] == pytest.approx(0.45, abs=1e-6)
     assert values["range_hi_v"] == pytest.approx(hi, abs=1e-6)
-    assert values["range_width_v"] == pytest.approx(hi - lo, abs=1e-6)
+    assert values["range_width_v"] == pytest.approx(hi - 0.45, abs=1e-6)
+    assert values["track_lo_v"] == pytest.approx(track_lo, abs=1e-6)
+    assert values["tail_mid_ua"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_window_tie_takes_first(tmp_path):
+    # The first run, 0.2 to 0.5 V, has its middle at 0.35 V on the slope.
     path = window_table(tmp_path / "w.txt",
                         list(range(2, 6)) + list(range(10, 14)))
     values = figures(run("window.py", path))
-    assert values["range_lo_v"] == pytest.approx(0.2, abs=1e-6)
+    assert values["track_lo_v"] == pytest.approx(0.2, abs=1e-6)
     assert values["range_hi_v"] == pytest.approx(0.5, abs=1e-6)
+    assert values["tail_mid_ua"] == pytest.approx(0.7, abs=1e-6)
+    assert values["range_lo_v"] == pytest.approx(0.9 * 0.35, abs=1e-6)
 
 
 def test_window_tolerance_flag(tmp_path):
     path = window_table(tmp_path / "w.txt", list(range(2, 6)))
     values = figures(run("window.py", path, "--tol-mv", 12))
-    assert values["range_lo_v"] == pytest.approx(0.0, abs=1e-6)
+    assert values["track_lo_v"] == pytest.approx(0.0, abs=1e-6)
     assert values["range_hi_v"] == pytest.approx(1.8, abs=1e-6)
-    assert values["range_width_v"] == pytest.approx(1.8, abs=1e-6)
+    assert values["range_lo_v"] == pytest.approx(0.45, abs=1e-6)
     assert_fails(run("window.py", path, "--tol-mv", 1))
 
 
-def test_window_sweep_not_monotonic(tmp_path):
+def test_window_tail_flag(tmp_path):
+    path = window_table(tmp_path / "w.txt", list(range(2, 16)))
+    values = figures(run("window.py", path, "--tail-pct", 50))
+    assert values["range_lo_v"] == pytest.approx(0.25, abs=1e-6)
+    for bad in (0, 100):
+        assert_fails(run("window.py", path, "--tail-pct", bad))
+
+
+def test_window_reference_at_middle(tmp_path):
+    # Above 0.5 V the tail rises 10 % a volt, so the reference is 1.075 uA
+    # at the run's middle (1.25 V) and not the value at either end.
+    def sloped(vin):
+        return ramp_tail(vin) * (1 + 0.1 * max(0.0, vin - 0.5))
+    path = window_table(tmp_path / "w.txt", list(range(8, 18)),
+                        tail=sloped)
+    values = figures(run("window.py", path))
+    assert values["tail_mid_ua"] == pytest.approx(1.075, abs=1e-6)
+    assert values["range_lo_v"] == pytest.approx(0.5 * 0.9675, abs=1e-6)
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_window_fall_nearest_middle(tmp_path, descending):
+    # The tail dips below 90 % at 0.7 V and again below 0.5 V. The limit
+    # is the dip nearer the middle of the run, whatever the sweep's order.
+    def dipped(vin):
+        return 0.5e-6 if abs(vin - 0.7) < 1e-9 else ramp_tail(vin)
+    path = window_table(tmp_path / "w.txt", list(range(2, 18)), descending,
+                        tail=dipped)
+    values = figures(run("window.py", path))
+    assert values["range_lo_v"] == pytest.approx(0.7 + 0.1 * 0.4 / 0.5,
+                                                 abs=1e-6)
+
+
+def test_window_tail_never_falls(tmp_path):
+    path = window_table(tmp_path / "w.txt", list(range(2, 16)),
+                        tail=lambda vin: 1e-6)
+    assert_fails(run("window.py", path), "stays above")
+
+
+def test_window_tail_sign(tmp_path):
+    path = window_table(tmp_path / "w.txt", list(range(2, 16)),
+                        tail=lambda vin: -ramp_tail(vin))
+    assert_fails(run("window.py", path), "not positive")
+
+
+def test_window_two_columns(tmp_path):
     path = write_table(tmp_path / "w.txt", ["v-sweep", "v(out)"],
-                       [(0.0, 0.0), (0.2, 0.2), (0.1, 0.1), (0.3, 0.3)])
+                       [(0.1 * k, 0.1 * k) for k in range(10)])
+    assert_fails(run("window.py", path), "expected 3")
+
+
+def test_window_sweep_not_monotonic(tmp_path):
+    path = write_table(tmp_path / "w.txt", ["v-sweep", "v(out)", "i(tail)"],
+                       [(0.0, 0.0, 1e-6), (0.2, 0.2, 1e-6),
+                        (0.1, 0.1, 1e-6), (0.3, 0.3, 1e-6)])
     assert_fails(run("window.py", path), "monotonic")
 
 
@@ -367,7 +526,7 @@ SCRIPTS = {
     "transfer": ("transfer.py", "transfer.txt", [], good_transfer, 5),
     "settle":   ("settle.py", "settle.txt", ["--start", 0], good_settle, 3),
     "follower": ("follower.py", "follower.txt", [], good_follower, 1),
-    "window":   ("window.py", "range.txt", [], good_window, 2),
+    "window":   ("window.py", "range.txt", [], good_window, 3),
 }
 
 

@@ -22,9 +22,12 @@ def value_at(time, signal, instant):
     return signal[-1]
 
 
-def measure(time, signal, start, band_of, band_pct, tail_pct):
+def measure(time, signal, start, band_of, band_pct, tail_pct,
+            band_min_mv=0.0):
     if band_pct <= 0:
         raise wrdata.DataError("--band-pct must be positive")
+    if band_min_mv < 0:
+        raise wrdata.DataError("--band-min-mv must not be negative")
     if not 0 < tail_pct < 100:
         raise wrdata.DataError("--tail-pct must be between 0 and 100")
     for index in range(1, len(time)):
@@ -43,7 +46,7 @@ def measure(time, signal, start, band_of, band_pct, tail_pct):
         reference = abs(final - value_at(time, signal, start))
         if reference == 0:
             raise wrdata.DataError("step is zero")
-    band = band_pct / 100 * reference
+    band = max(band_pct / 100 * reference, band_min_mv / 1000)
     if band == 0:
         raise wrdata.DataError("band is zero")
 
@@ -73,7 +76,8 @@ def measure(time, signal, start, band_of, band_pct, tail_pct):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Settling time of a step response.")
+        description="Settling time of a step response, for each signal "
+                    "column of the table.")
     parser.add_argument("path", nargs="?",
                         help="data file (default $SIGNOFF_DIR/settle.txt)")
     parser.add_argument("--start", type=float, required=True,
@@ -84,6 +88,9 @@ def main():
                              "(default final)")
     parser.add_argument("--band-pct", type=float, default=1.0,
                         help="band in percent (default 1.0)")
+    parser.add_argument("--band-min-mv", type=float, default=0.0,
+                        help="least band in mV, used where the percentage "
+                             "gives less (default 0)")
     parser.add_argument("--tail-pct", type=float, default=5.0,
                         help="end of the record that must hold within half "
                              "the band, in percent of the record (default 5)")
@@ -91,14 +98,22 @@ def main():
                         help="figure name (default t_settle_us)")
     args = parser.parse_args()
 
+    # one figure for each signal column, in the order of the table
     try:
         path = args.path or wrdata.default_path("settle.txt")
-        _, (time, signal) = wrdata.read(path, 2, MIN_POINTS)
-        settling = measure(time, signal, args.start, args.band_of,
-                           args.band_pct, args.tail_pct)
+        names, (time, *signals) = wrdata.read(path, None, MIN_POINTS)
+        figures = []
+        for name, signal in zip(names[1:], signals):
+            try:
+                settling = measure(time, signal, args.start, args.band_of,
+                                   args.band_pct, args.tail_pct,
+                                   args.band_min_mv)
+            except wrdata.DataError as error:
+                raise wrdata.DataError(f"{name}: {error}") from None
+            figures.append((args.name, settling * 1e6))
     except wrdata.DataError as error:
         wrdata.fail(error)
-    wrdata.report([(args.name, settling * 1e6)])
+    wrdata.report(figures)
 
 
 if __name__ == "__main__":

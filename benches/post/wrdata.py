@@ -20,7 +20,10 @@ def default_path(name):
 
 
 def read(path, width, min_rows):
-    """Return (names, columns) of a table with exactly width columns."""
+    """Return (names, columns) of a table with exactly width columns.
+
+    A width of None takes the header's, which must name at least two.
+    """
     try:
         with open(path, encoding="ascii", errors="replace") as handle:
             lines = handle.read().splitlines()
@@ -33,6 +36,11 @@ def read(path, width, min_rows):
     if not rows:
         raise DataError(f"{path} is empty")
     number, names = rows[0]
+    if width is None:
+        width = len(names)
+        if width < 2:
+            raise DataError(f"{path}:{number}: header has {width} names, "
+                            f"expected at least 2")
     if len(names) != width:
         raise DataError(f"{path}:{number}: header has {len(names)} names, "
                         f"expected {width}")
