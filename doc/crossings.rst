@@ -5,7 +5,7 @@ makneuron crossed-corner runs
 1 Runs
 ======
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, by ``make crossings`` (sweeps/crossings.toml, schematic with estimated wire loads). The crossed corners are listed in the following table.
+``make crossings`` runs every bench once at each crossing that the specification's ranges allow, outside CI (sweeps/crossings.toml, which includes the design benches of sweeps/design.toml). The design benches (triode, outstage, range) run on the schematic with ``--schematic``, and the others on whatever the sign-off configuration simulates. Each result is written to build/crossings/BENCH.CORNER.txt, one line is printed for each run, and the target fails at the end if any run missed a binding row or failed. The crossed corners are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ Each block's shortest bench was run once at the crossings that the specification
 2 Results
 =========
 
-The following table gives the figures of that run. Linearity misses at two crossings, and I/Isat4 passes 0.75 at two. Both stand in signoff/pending.
+The following table gives the figures of an earlier run of the shortest benches (transfer, range, startup, loop and standby), on the schematic with estimated wire loads. Linearity misses at two crossings, and I/Isat4 passes 0.75 at two. Both stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -110,12 +110,12 @@ The following table gives the figures of that run. Linearity misses at two cross
      - 68.4
      - 0.072
 
-Phase margin is the least of the three input levels (0.2, 1.1 and 2.0 uA). The range is the window of the forced-VO sweep where OUT follows within 5 mV. VO spans roughly 0.6 to 1.2 V at these corners, inside every window. Note that the span at ff_hot_highres (0.598 V) is 2 mV inside its 0.60 V limit.
+Phase margin is the least of the three input levels (0.2, 1.1 and 2.0 uA). The range is the window of the forced-VO sweep where OUT follows within 5 mV, as the range bench reported it before its lower limit moved to the tail current. VO spans roughly 0.6 to 1.2 V at these corners, inside every window. Note that the span at ff_hot_highres (0.598 V) is 2 mV inside its 0.60 V limit.
 
 3 Follower range at the sign-off corners
 ========================================
 
-The same run gives the follower's input range at the sign-off corners and both supply ends, as the following table shows. VO spans 0.65 to 1.14 V at tt, 0.68 to 1.18 V at ss_cold and 0.61 to 1.10 V at ff_hot (OUT levels of the function bench in ``signoff run signoff/makneuron.toml``, schematic), so it keeps at least 0.27 V to each end of every window.
+The same run gives the follower's input range at the sign-off corners and both supply ends, as the following table shows. VO spans 0.65 to 1.14 V at tt, 0.68 to 1.18 V at ss_cold and 0.61 to 1.10 V at ff_hot (OUT levels of the function bench in ``signoff run signoff/makneuron.toml``, schematic), so it keeps at least 0.27 V to each end of every window. The lower ends in this table are where OUT still follows at DC, which overstates the range. The range bench now reports the VO where the follower's tail current falls to 90 % of its value at the middle of the window, which is 0.541 V at tt, 0.561 V at ss_cold and 0.516 V at ff_hot at the corners' own supplies (``signoff sim sweeps/design.toml range --schematic`` at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -133,4 +133,4 @@ The same run gives the follower's input range at the sign-off corners and both s
      - 0.160 to 1.570
      - 0.155 to 1.800
 
-``make crossings`` ends with an error because the linearity row is missed at two crossings. Every run is still made and printed.
+That run ended with an error because the linearity row is missed at two crossings. Every run is still made and printed.

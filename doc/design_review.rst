@@ -21,7 +21,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - M4 saturates inside the input range at ss_cold, since the replica current that sets its saturation falls with PTAT over R.
      - serious
      - M4 sized against the replica (1.4/20 against 0.5/20) for I/Isat4 near 0.75 at typical, VO of 0.65 to 1.14 V at tt. The rule of 0.75 or less at every corner is not yet met, and linearity misses at ff_hot. Both stand in signoff/pending.
-     - transfer bench (span, linearity), which prints Vds4/Vdsat4 and I/Isat4 at 2.0 uA
+     - transfer bench (span, linearity), and the triode design bench, which prints Vds4/Vdsat4 and I/Isat4 at 2.0 uA on the schematic
      - tt: Vds4/Vdsat4 0.51, I/Isat4 0.76, linearity 3.21 %. ss_cold: 0.60, 0.84, 2.31 %. ff_hot: 0.41, 0.65, 4.36 % (missed). ss 70 C 1.62 V (make crossings): 0.47, 0.72, 3.51 %. tt 0 C: 0.57, 0.81, 2.71 %.
    * - R2
      - With pfet_01v8 the follower's upper input limit sits about 0.4 V too low.
@@ -51,13 +51,13 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - The start-up figure was sampled while the fast supply ramp was still rising.
      - moderate
      - ibias_na is taken 10 us after each ramp ends.
-     - startup bench with 1 us and 100 us ramps
-     - tt: 889 nA after both ramps. ss_cold: 725 nA. With the start-up kick device (XSUK) deleted from the netlisted bias, the bias stays at 0.003 nA (one ``signoff sim`` run of the startup bench at tt, the netlist restored afterwards).
+     - startup bench with 1 us and 100 us ramps, reading the bias current through a sense copy of the bias unit whose gate is on VBN
+     - tt: 893 nA after both ramps, against 889 nA from the device probe that the sense copy replaced. ss_cold: 731 and 726 nA. ff_hot: 1160 nA (``signoff sim`` of the startup bench at each corner). With the start-up kick device (XSUK) deleted from a copy of the netlisted bias, the sense copy reads 0.004 nA at tt.
    * - R7
      - Phase margin near 49 degrees at ff, 70 C with 0.2 uA in.
      - moderate
      - M20 sinks about 10 uA, Rz of about 10 kOhm with Cc of about 1.5 pF.
-     - loop bench at 0.2, 1.1 and 2.0 uA, printing M10's current and gm
+     - loop bench at 0.2, 1.1 and 2.0 uA, and the outstage design bench, which prints M10's current and gm at the same levels
      - tt: 67.4, 70.3 and 71.4 deg with M10 at 15.5, 18.3 and 21.0 uA and gm10 of 228, 265 and 299 uS. ff_hot: 60.4, 62.8 and 64.0 deg with M10 at 17.6, 20.6 and 23.2 uA.
 
 2 Second review of the plan
@@ -89,3 +89,49 @@ A second reading of the plan and the specification gave three cases. Each was ru
      - held in part
      - ``make crossings`` ran the transfer, range, startup, loop and standby benches at five crossings. At ss, 0 C, 1.62 V, low resistance VGT is 1.21 V and the replica's feed keeps 0.29 V beyond its Vdsat, so the headroom holds. Linearity misses there (4.73 %) and at ff, 70 C, 1.62 V, low resistance (4.31 %).
      - signoff/pending, crossing_linearity, and doc/crossings.rst
+
+3 Review of the first transistor-level neuron
+=============================================
+
+The schematic design was reviewed again once it ran at every corner. The following table keeps each finding with the row or bench that covers it. Figures come from ``signoff sim`` of the named bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 15 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure from this design
+   * - R8
+     - Span and linearity leave their limits under mismatch, because M4 runs close to saturation.
+     - serious
+     - The triode resistor's operating point and a replica current that does not follow the resistor corner are not built yet.
+     - span_mismatch row (every one of 30 samples at tt, ss_cold and ff_hot), linearity_mismatch stretch row on the same samples
+     - span 0.432 to 0.572 V at tt, 0.423 to 0.656 V at ss_cold (missed), 0.445 to 0.541 V at ff_hot. Nonlinearity 2.32 to 4.45 % at tt, 2.37 to 11.7 % at ss_cold, 3.37 to 5.22 % at ff_hot. Both in signoff/pending.
+   * - R9
+     - With IN at zero, OUT after wake is a leftover of the power-down state.
+     - serious
+     - The standing current into VO is not built yet.
+     - wake_zero and wake_zero_final rows (wake at 0 and 20 nA, 50 us record, final value against the enabled operating point)
+     - IN at 0: 43.8 us and 96.2 mV at tt, 42.5 us and 93.5 mV at ss_cold, 44.1 us and 77.2 mV at ff_hot. 20 nA: 5.79, 6.89 and 4.75 us, final error under 0.001 mV. Both in signoff/pending.
+   * - R10
+     - The range bench overstated the follower's lower input limit by about 0.4 V.
+     - moderate
+     - The range design bench reports the VO where the tail current falls to 90 % of its value at the middle of the tracking window.
+     - range design bench (range_lo_v, range_hi_v)
+     - range_lo_v 0.541 V at tt, 0.561 V at ss_cold, 0.516 V at ff_hot.
+   * - R11
+     - The leaf schematics are written by a program and carry no wires.
+     - style
+     - not built yet
+     - reading the sheets at review
+     - xschem/draw.py still writes the sheets.
+   * - R12
+     - Device probes do not survive extraction.
+     - plan
+     - Benches that judge rows measure at labelled nets (VO, VBN) and source currents. Device probes moved to the triode, outstage and range design benches in sweeps/design.toml, which run with ``--schematic``.
+     - every row on the extracted core, once it is drawn
+     - startup reads VBN through a sense copy of the bias unit, and loop instantiates makneuron_open.

@@ -46,12 +46,21 @@ The following table gives each row of the specification at tt (1.8 V, 27 C) on t
 | follower_error | -5.3 to 8.8 mV (3 sigma)| 25 mV or less    | met          | 9.5 mV ff_hot     |
 | rout           | 63 Ohm                  | 2000 Ohm or less | met          | 79 Ohm ff_hot     |
 | phase_margin   | 67.4 deg (0.2 uA)       | 55 deg or more   | met          | 60.4 deg ff_hot   |
-| startup        | 889 nA                  | 100 nA or more   | met          | 725 nA ss_cold    |
+| startup        | 893 nA                  | 100 nA or more   | met          | 726 nA ss_cold    |
 | wake           | 0.75 us                 | 5 us or less     | met          | 0.91 us ss_cold   |
 | settle_stretch | 0.59 us                 | 2 us or less     | met (stretch)| 0.68 us ss_cold   |
 | standby        | 0.35 nA                 | 200 nA or less   | met          | 29.5 nA ff_hot    |
 | supply         | 27.0 uA                 | 50 uA or less    | met          | tt only           |
 | model          | not built               | 15 mV or less    | open         |                   |
+
+The startup figures come from `signoff sim signoff/makneuron.toml startup` at each corner, since the bench now reads the bias current through a sense copy of the bias unit on VBN. The project adds the rows in the following table, whose figures come from `signoff sim` of the named bench at each corner (30 samples for the mismatch rows).
+
+| Row                | Figure at tt                       | Limit          | Status at tt     | Worst corner            |
+|--------------------|------------------------------------|----------------|------------------|-------------------------|
+| wake_zero          | 43.8 us (IN at 0), 5.79 us (20 nA) | 5 us or less   | missed           | 44.1 us ff_hot          |
+| wake_zero_final    | 96.2 mV (IN at 0)                  | -5 to 5 mV     | missed           | 96.2 mV tt              |
+| span_mismatch      | 0.432 to 0.572 V                   | 0.30 to 0.60 V | met              | 0.656 V ss_cold, missed |
+| linearity_mismatch | 2.32 to 4.45 %                     | 4 % or less    | missed (stretch) | 11.7 % ss_cold          |
 
 Rows that are not met at every corner, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -67,7 +76,9 @@ Pass the tests (post-script tests and the whole sign-off):
 
     .ci/install && make check
 
-`make crossings` runs the shortest benches at crossed corners (sweeps/crossings.toml) for design work, outside CI.
+`make crossings` runs every bench at the crossed corners (sweeps/crossings.toml) for design work, outside CI. The design benches (triode, outstage and range) probe devices, so they are listed in sweeps/design.toml, which no sign-off run reads, and run on the schematic:
+
+    signoff sim sweeps/design.toml triode --corner tt --schematic
 
 ## 5 Layout of the repository
 
