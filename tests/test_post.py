@@ -234,11 +234,11 @@ def test_settle_band_floor_negative(tmp_path):
 def test_settle_committed_case():
     # Both columns leave 1 us. The first ramps 0.1 V a us to 0.2 V (5 mV
     # floor), the second falls 0.2 V a us to 0.6 V (6 mV, 1 %).
-    values = run("settle.py", "--start", 1e-6, "--band-min-mv", 5,
+    result = run("settle.py", "--start", 1e-6, "--band-min-mv", 5,
                  "--name", "t_wake_us", signoff_dir=CASES)
-    assert values.returncode == 0, values.stderr
-    assert values.stdout.split("\n")[:2] == ["t_wake_us = 1.95",
-                                             "t_wake_us = 2.97"]
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["t_wake_us = 1.95",
+                                          "t_wake_us = 2.97"]
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -286,6 +286,13 @@ def test_settle_bad_middle_column(tmp_path, how):
     lines[50] = "  ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     assert_fails(run("settle.py", path, "--start", 0))
+
+
+def test_settle_time_repeated(tmp_path):
+    rows = [(t * 1e-6, 1.0, t * 1e-6, 1.0) for t in range(101)]
+    path = write_table(tmp_path / "s.txt", ["time", "v(a)", "time", "v(b)"],
+                       rows)
+    assert_fails(run("settle.py", path, "--start", 0), "wr_singlescale")
 
 
 def test_settle_time_column_only(tmp_path):

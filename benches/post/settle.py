@@ -102,6 +102,9 @@ def main():
     try:
         path = args.path or wrdata.default_path("settle.txt")
         names, (time, *signals) = wrdata.read(path, None, MIN_POINTS)
+        if names[0] in names[1:]:
+            raise wrdata.DataError(f"{path}: {names[0]} repeats in the "
+                                   f"header (set wr_singlescale)")
         figures = []
         for name, signal in zip(names[1:], signals):
             try:
