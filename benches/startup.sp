@@ -4,7 +4,6 @@
 * Fixture
 * -----------------------------------------------------------------------------
 .param vdd=1.8
-.param vsense=0.6
 .include spice/makneuron.spice
 
 * fast ramp, 1 us
@@ -33,6 +32,7 @@ cloads  OUTS 0 2p
 * Each sense device copies the bias unit (W=8 L=2 nf=2) with its gate on the
 * labelled net VBN, so it reads the bias current without a device probe. The
 * drain is held near the diode's own Vgs to keep the copy 1:1.
+.param vsense=0.6
 vsensef SENSEF 0 {vsense}
 xsensef SENSEF xfast.vbn 0 0 sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0363 nrs=0.0363 mult=1 m=1

@@ -53,7 +53,7 @@ The following table gives each row of the specification at tt (1.8 V, 27 C) on t
 | supply         | 27.0 uA                 | 50 uA or less    | met          | tt only           |
 | model          | not built               | 15 mV or less    | open         |                   |
 
-The startup figures come from `signoff sim signoff/makneuron.toml startup` at each corner, since the bench now reads the bias current through a sense copy of the bias unit on VBN. The project adds the rows in the following table, whose figures come from `signoff sim` of the named bench at each corner (30 samples for the mismatch rows).
+The startup bench reads the bias current through a sense copy of the bias unit whose gate is on VBN. The project adds the rows in the following table, judged in the same sign-off run (30 mismatch samples at each corner for the mismatch rows).
 
 | Row                | Figure at tt                       | Limit          | Status at tt     | Worst corner            |
 |--------------------|------------------------------------|----------------|------------------|-------------------------|
