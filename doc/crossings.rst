@@ -44,78 +44,114 @@ makneuron crossed-corner runs
 2 Results
 =========
 
-The following table gives the figures of an earlier run of the shortest benches (transfer, range, startup, loop and standby), on the schematic with estimated wire loads. Linearity misses at two crossings, and I/Isat4 passes 0.75 at two. Both stand in signoff/pending.
+The following table gives the figures of one ``make crossings`` run at commit 13a657f, on the schematic of the redesigned reference (MOS-resistor beta multiplier, standing current into VO), without wire loads. Every bench ran and every row was met at every crossing, and the target ended without error. The follower error is the signed extreme over 30 samples, the phase margin the least of the three input levels, the wake at zero input the slower of IN at 0 and at 20 nA, and the standby current the largest of the three input levels. I/Isat4 and the replica's feed margin come from the triode design bench, and the follower range from the range design bench (VO where the tail current falls to 90 % of its mid-window value, and where OUT leaves VO by 5 mV at the top).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Linearity (%)
+     - Smallest step (mV)
      - Span (V)
-     - I/Isat4
-     - VGT (V)
-     - Feed margin (V)
-     - Range (V)
-     - Start-up (nA)
+     - Linearity (%)
+     - Follower error at 1.62 V, 30 samples (mV)
+     - Rout (Ohm)
      - Phase margin (deg)
+     - Start-up (nA)
+     - Wake (us)
+     - Wake at 0 and 20 nA (us)
+     - Settling (us)
      - Standby (nA)
+     - Supply (uA)
+     - I/Isat4
+     - Feed margin (V)
+     - Follower range (V)
    * - ss_cold_lowres
-     - 4.73, missed
-     - 0.419
-     - 0.62
-     - 1.21
-     - 0.29
-     - 0.19 to 1.43
-     - 981
-     - 62.3
-     - 0.023
+     - 96.0
+     - 0.394
+     - 1.04
+     - -1.4 to 7.6
+     - 54
+     - 62.7
+     - 1303
+     - 0.82
+     - 2.13
+     - 0.37
+     - 0.024
+     - 36.5
+     - 0.64
+     - 0.17
+     - 0.588 to 1.395
    * - ff_hot_highres
-     - 3.33
-     - 0.598
-     - 0.87
-     - 1.11
-     - 0.75
-     - 0.15 to 1.80
-     - 853
-     - 71.7
+     - 99.7
+     - 0.410
+     - 1.28
+     - -0.5 to 8.4
+     - 65
+     - 76.8
+     - 1692
+     - 0.76
+     - 2.29
+     - 0.38
      - 29.5
+     - 43.1
+     - 0.56
+     - 0.43
+     - 0.538 to 1.930
    * - ff_hot_lowvdd
-     - 4.31, missed
-     - 0.489
-     - 0.66
-     - 1.20
-     - 0.29
-     - 0.16 to 1.57
-     - 1097
-     - 59.7
-     - 14.6
+     - 99.3
+     - 0.407
+     - 1.16
+     - -0.5 to 8.4
+     - 71
+     - 60.6
+     - 1589
+     - 0.88
+     - 1.86
+     - 0.37
+     - 14.5
+     - 40.8
+     - 0.58
+     - 0.11
+     - 0.525 to 1.570
    * - ss_hot
-     - 3.51
-     - 0.535
-     - 0.72
-     - 1.23
-     - 0.27
-     - 0.13 to 1.50
-     - 878
-     - 71.5
-     - 0.45
+     - 114.8
+     - 0.469
+     - 0.93
+     - -1.1 to 8.0
+     - 59
+     - 74.3
+     - 1351
+     - 0.99
+     - 1.82
+     - 0.42
+     - 0.43
+     - 37.7
+     - 0.64
+     - 0.07
+     - 0.554 to 1.440
    * - tt_cold
-     - 2.71
-     - 0.481
-     - 0.81
-     - 1.11
-     - 0.59
-     - 0.15 to 1.75
-     - 823
-     - 68.4
-     - 0.072
+     - 89.0
+     - 0.367
+     - 1.27
+     - -1.2 to 7.6
+     - 47
+     - 71.0
+     - 1486
+     - 0.71
+     - 2.19
+     - 0.35
+     - 0.073
+     - 39.4
+     - 0.60
+     - 0.36
+     - 0.579 to 1.640
 
-Phase margin is the least of the three input levels (0.2, 1.1 and 2.0 uA). The range is the window of the forced-VO sweep where OUT follows within 5 mV, as the range bench reported it before its lower limit moved to the tail current. VO spans roughly 0.6 to 1.2 V at these corners, inside every window. Note that the span at ff_hot_highres (0.598 V) is 2 mV inside its 0.60 V limit.
+VO runs from the output level at 0.2 uA to that at 2.0 uA of the function bench, 0.82 to 1.23 V at ff_hot_lowvdd, 0.86 to 1.33 V at ss_hot and 0.86 to 1.25 V at ss_cold_lowres. It keeps at least 0.23 V above the follower's lower limit and 0.11 V below its upper limit at every crossing, the tightest being ss_hot at the top. The replica's feed keeps the least headroom at ss_hot (0.07 V beyond its Vdsat), and it stays saturated there over 30 mismatch samples (0.04 to 0.09 V, doc/failure_linearity_corners.rst).
 
 3 Follower range at the sign-off corners
 ========================================
 
-The same run gives the follower's input range at the sign-off corners and both supply ends, as the following table shows. VO spans 0.65 to 1.14 V at tt, 0.68 to 1.18 V at ss_cold and 0.61 to 1.10 V at ff_hot (OUT levels of the function bench in ``signoff run signoff/makneuron.toml``, schematic), so it keeps at least 0.27 V to each end of every window. The lower ends in this table are where OUT still follows at DC, which overstates the range. The range bench now reports the VO where the follower's tail current falls to 90 % of its value at the middle of the window, which is 0.541 V at tt, 0.561 V at ss_cold and 0.516 V at ff_hot at the corners' own supplies (``signoff sim sweeps/design.toml range --schematic`` at each corner).
+The same run gives the follower's input range at the sign-off corners and both supply ends, as the following table shows. VO spans 0.84 to 1.24 V at tt, 0.86 to 1.25 V at ss_cold and 0.83 to 1.24 V at ff_hot (function bench levels, ``signoff sim`` at each corner, schematic), so it keeps at least 0.25 V to the lower limit and 0.14 V to the upper limit at 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -124,13 +160,11 @@ The same run gives the follower's input range at the sign-off corners and both s
      - Range at 1.62 V (V)
      - Range at 1.98 V (V)
    * - tt
-     - 0.140 to 1.565
-     - 0.130 to 1.800
+     - 0.559 to 1.460
+     - 0.572 to 1.850
    * - ss_cold
-     - 0.175 to 1.455
-     - 0.160 to 1.800
+     - 0.588 to 1.395
+     - 0.602 to 1.785
    * - ff_hot
-     - 0.160 to 1.570
-     - 0.155 to 1.800
-
-That run ended with an error because the linearity row is missed at two crossings. Every run is still made and printed.
+     - 0.525 to 1.570
+     - 0.538 to 1.930
