@@ -146,7 +146,7 @@ The following table gives the figures of one ``make crossings`` run at commit 13
      - 0.36
      - 0.579 to 1.640
 
-VO runs from the output level at 0.2 uA to that at 2.0 uA of the function bench, 0.82 to 1.23 V at ff_hot_lowvdd, 0.86 to 1.33 V at ss_hot and 0.86 to 1.25 V at ss_cold_lowres. It keeps at least 0.23 V above the follower's lower limit and 0.11 V below its upper limit at every crossing, the tightest being ss_hot at the top. The replica's feed keeps the least headroom at ss_hot (0.07 V beyond its Vdsat), and it stays saturated there over 30 mismatch samples (0.04 to 0.09 V, doc/failure_linearity_corners.rst).
+VO runs from the output level at 0.2 uA to that at 2.0 uA of the function bench, 0.82 to 1.23 V at ff_hot_lowvdd, 0.86 to 1.33 V at ss_hot and 0.86 to 1.25 V at ss_cold_lowres. It keeps at least 0.23 V above the follower's lower limit and 0.11 V below its upper limit at every crossing, the tightest being ss_hot at the top. The replica's feed keeps the least headroom at ss_hot (0.07 V beyond its Vdsat), and it stays saturated there over 30 mismatch samples (0.04 to 0.09 V, see the design note on linearity at the fast hot corner, section 3).
 
 3 Follower range at the sign-off corners
 ========================================
