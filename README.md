@@ -120,15 +120,21 @@ The layout configuration judges both cells with Magic's and KLayout's DRC, netge
 | LVS                                | both cells match |
 | function.min_step_mv, extracted    | 95.6 mV at tt, 98.3 mV at ss_cold, 97.8 mV at ff_hot (30 mV or more) |
 
-signoff/makneuron.toml lists makneuron and makneuron_open with their layout, so every bench simulates the extracted core. The following table gives the rows of `signoff run -j 2 signoff/makneuron.toml` on that netlist. Span, linearity, phase margin and start-up are not measured on it yet and stand in signoff/pending.
+signoff/makneuron.toml lists makneuron and makneuron_open with their layout, so every bench simulates the extracted core, and the loop bench simulates makneuron_open. The following table gives the rows of `signoff run -j 2 signoff/makneuron.toml` on those netlists, which ends in SIGNOFF OPEN with only the model row open.
 
-| Row            | Figure at tt             | Worst corner        | Limit            |
-|----------------|--------------------------|---------------------|------------------|
-| function       | 95.6 mV smallest step    | 95.6 mV tt          | 30 mV or more    |
-| clamp          | below 0.001 mV           | ff_hot, met         | 10 mV or less    |
-| follower_error | -4.7 to 8.7 mV (3 sigma) | 9.5 mV ff_hot       | 25 mV or less    |
-| rout           | 48.6 Ohm                 | 64.4 Ohm ff_hot     | 2000 Ohm or less |
-| wake           | 0.92 us                  | 1.08 us ss_cold     | 5 us or less     |
-| settle_stretch | 0.37 us                  | 0.40 us ss_cold     | 2 us or less     |
-| standby        | 0.42 nA                  | 29.6 nA ff_hot      | 200 nA or less   |
-| supply         | 39.8 uA                  | tt only             | 50 uA or less    |
+| Row             | Figure at tt              | Worst corner          | Limit            |
+|-----------------|---------------------------|-----------------------|------------------|
+| function        | 95.6 mV smallest step     | 95.6 mV tt            | 30 mV or more    |
+| clamp           | below 0.001 mV            | ff_hot, met           | 10 mV or less    |
+| span            | 0.393 V                   | 0.403 V ss_cold       | 0.30 to 0.60 V   |
+| span_mismatch   | 0.369 V, lowest sample    | 0.438 V, highest      | 0.30 to 0.60 V   |
+| linearity       | 1.21 %                    | 1.35 % ff_hot         | 4 % or less      |
+| follower_error  | -4.7 to 8.7 mV (3 sigma)  | 9.5 mV ff_hot         | 25 mV or less    |
+| rout            | 48.6 Ohm                  | 64.4 Ohm ff_hot       | 2000 Ohm or less |
+| phase_margin    | 69.1 deg                  | 62.0 deg ff_hot       | 55 deg or more   |
+| startup         | 1502 nA                   | 1282 nA ss_cold       | 100 nA or more   |
+| wake            | 0.92 us                   | 1.08 us ss_cold       | 5 us or less     |
+| wake_zero       | 2.58 us                   | 2.65 us ss_cold       | 5 us or less     |
+| settle_stretch  | 0.37 us                   | 0.40 us ss_cold       | 2 us or less     |
+| standby         | 0.42 nA                   | 29.6 nA ff_hot        | 200 nA or less   |
+| supply          | 39.8 uA                   | tt only               | 50 uA or less    |
