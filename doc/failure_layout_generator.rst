@@ -1,6 +1,6 @@
-===================================================
+================================================
 Design note: traps of the kit's device generator
-===================================================
+================================================
 
 1 Failure
 =========

@@ -1,6 +1,6 @@
-===================================================
+=====================================================
 Design note: a PMOS source tied only through its well
-===================================================
+=====================================================
 
 1 Failure
 =========
