@@ -892,5 +892,7 @@ triode_resistor
 bias
 core makneuron 0
 core makneuron_open 1
+# the empty start-up cell would otherwise be written too
+cellname delete (UNNAMED)
 writeall force
 quit -noprompt
