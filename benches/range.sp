@@ -3,8 +3,13 @@
 * -----------------------------------------------------------------------------
 * Fixture
 * -----------------------------------------------------------------------------
-* VO is driven by a source in place of the input mirror and triode resistor.
+* VO is driven by a source in place of the input mirror. The leaves are read
+* from their netlists, because the sign-off lists only the drawn core.
 .param vdd=1.8
+.include build/xschem/bias.spice
+.include build/xschem/triode_resistor.spice
+.include build/xschem/follower_pair.spice
+.include build/xschem/output_pair.spice
 
 vsupply VDD 0 {vdd}
 ven     ENS 0 {vdd}
