@@ -111,4 +111,4 @@ check: netlists layout test
 	done
 
 clean:
-	rm -rf build
+	rm -rf build layout/*.mag
