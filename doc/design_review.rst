@@ -28,7 +28,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - serious
      - The follower load and M10 are pfet_01v8_lvt.
      - range design bench at 1.62 and 1.98 V, follower_error row
-     - Upper limit at 1.62 V: 1.460 V at tt, 1.395 V at ss_cold, 1.570 V at ff_hot. VO at 2.0 uA is at most 1.25 V at these corners, so at least 0.14 V stays to spare. Follower error -4.7 to 8.7 mV at 3 sigma at tt, 9.5 mV at worst (ff_hot, 1.98 V).
+     - Upper limit at 1.62 V: 1.460 V at tt, 1.395 V at ss_cold, 1.570 V at ff_hot. VO at 2.0 uA is at most 1.26 V at these corners (function bench levels), so at least 0.13 V stays to spare. Follower error -4.7 to 8.7 mV at 3 sigma at tt, 9.5 mV at worst (ff_hot, 1.98 V).
    * - R3
      - The lower end of VO had no margin at ff, 70 C.
      - serious
