@@ -65,7 +65,7 @@ The project adds the rows in the following table, judged in the same run. The wa
 | span_mismatch      | 0.369 to 0.421 V         | 0.378 to 0.438 V ss_cold | 0.30 to 0.60 V | met |
 | linearity_mismatch | 0.88 to 1.52 %           | 1.61 % ff_hot           | 4 % or less    | met (stretch) |
 
-The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 95.6, 98.3 and 97.8 mV at tt, ss_cold and ff_hot on the extracted core. Each block's benches were also run once at five crossed corners on the schematic (`make crossings`), where every row held. Those results are in doc/crossings.rst.
+The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 95.6, 98.3 and 97.8 mV at tt, ss_cold and ff_hot on the extracted core. Every bench was also run once at five crossed corners on the extracted core (`make crossings`, outside CI), where every row held. Those results are in doc/crossings.rst.
 
 Rows that are not met at every corner, and parts not built yet, are listed in signoff/pending, which CI prints.
 
