@@ -302,8 +302,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Eight times MN1, so NR sits
-near UT ln 8 above VSS} 1720 -475 0 0 0.25 0.25 {}
+T {Eight times MN1. NR sits
+about 75 mV above VSS (tt)} 1720 -475 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -620 0 0 {name=PD1
 W=1
 L=0.5

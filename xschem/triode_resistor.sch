@@ -81,7 +81,7 @@ model=nfet_01v8
 spiceprefix=X}
 T {Triode, three 0.5/20 units
 against one in MR, so I/Isat4
-near 0.61 at 2 uA (tt)} 110 -275 0 0 0.25 0.25 {}
+near 0.60 at 2 uA (tt)} 110 -275 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -240 0 0 {name=MR
 W=0.5
 L=20
@@ -96,8 +96,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 T {Replica diode, one unit,
-sets VGT at Vt plus
-about 0.7 V} 795 -285 0 0 0.25 0.25 {}
+sets VGT near 1.35 V
+(tt)} 795 -285 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -240 0 0 {name=MRT
 W=2.5
 L=20
