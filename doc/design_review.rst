@@ -22,7 +22,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - serious
      - The replica current comes from a beta multiplier that closes through five 0.5/20 um units in triode (MRT), cut from the same unit as M4 (three units) and the replica MR (one unit), so Isat4 follows the unit's own specific current and not a resistor. I/Isat4 at 2.0 uA is held near 0.6, and a standing current into VO removes M3's steepest region.
      - span and linearity rows, span_mismatch row, and the triode design bench (Vds4/Vdsat4 and I/Isat4 at 2.0 uA)
-     - Linearity 1.21 % at tt, 0.91 % at ss_cold, 1.35 % at ff_hot. I/Isat4 0.60, 0.64 and 0.56 (triode bench). At the five crossings I/Isat4 stays between 0.56 and 0.64 and linearity between 0.93 and 1.28 % (``make crossings``, schematic).
+     - Linearity 1.21 % at tt, 0.91 % at ss_cold, 1.35 % at ff_hot. I/Isat4 0.60, 0.64 and 0.56 (triode bench, schematic). At the five crossings linearity stays between 0.84 and 1.35 % on the extracted core and I/Isat4 between 0.56 and 0.64 on the schematic (``make crossings`` at commit efec022).
    * - R2
      - With pfet_01v8 the follower's upper input limit sits about 0.4 V too low.
      - serious
@@ -110,7 +110,7 @@ The first schematic design was reviewed again once it ran at every corner. The f
      - serious
      - The resistor is taken out of the replica current (R1), the replica, the reference units and M4 are one 0.5/20 um unit interleaved in one stack, and the reference's PMOS mirror grows to 16/8 um. This was the first of three allowed attempts, recorded in the design note on linearity at the fast hot corner.
      - span_mismatch row (every one of 30 samples at tt, ss_cold and ff_hot), linearity_mismatch stretch row, triode design bench with 30 samples
-     - Span 0.369 to 0.421 V at tt, 0.378 to 0.438 V at ss_cold, 0.379 to 0.426 V at ff_hot. Nonlinearity 0.55 to 1.61 % over all 90 samples. I/Isat4 at mean plus 3 sigma 0.66, 0.71 and 0.62 (schematic).
+     - Span 0.369 to 0.421 V at tt, 0.378 to 0.438 V at ss_cold, 0.379 to 0.426 V at ff_hot. Nonlinearity 0.55 to 1.61 % over all 90 samples. I/Isat4 at mean plus 3 sigma 0.66, 0.71 and 0.62 (30-sample transfer runs on the schematic with estimated wire loads at commit 3818d9b, before the wire loads were removed).
    * - R9
      - With IN at zero, OUT after wake is a leftover of the power-down state.
      - serious
