@@ -12,7 +12,7 @@ XSCHEMRC       := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS       := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture typical crossings test check clean
+.PHONY: all netlists layout picture typical crossings test model-test check clean
 
 all: netlists
 
@@ -102,6 +102,19 @@ crossings: netlists
 
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
+	$(MAKE) --no-print-directory model-test
+
+# A bench that stops early can leave vvp with exit status 0, so the PASS line
+# is required too.
+MODEL_LOG := build/model/makneuron_tb.log
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -I model -o build/model/makneuron_tb.vvp model/makneuron.sv model/makneuron_tb.sv
+	@vvp -n build/model/makneuron_tb.vvp > $(MODEL_LOG) 2>&1; status=$$?; \
+	grep 'makneuron_tb: ' $(MODEL_LOG); \
+	[ $$status = 0 ] && grep -q '^makneuron_tb: PASS' $(MODEL_LOG) || \
+	    { echo "model-test: failed, see $(MODEL_LOG)"; exit 1; }
 
 # Every configuration in signoff/ is signed off whole; the limits files are
 # included by them and are not configurations of their own.
