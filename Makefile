@@ -110,7 +110,7 @@ MODEL_LOG := build/model/makneuron_tb.log
 
 model-test:
 	@mkdir -p build/model
-	iverilog -g2012 -Wall -I model -o build/model/makneuron_tb.vvp model/makneuron.sv model/makneuron_tb.sv
+	iverilog -g2012 -Wall -I model/tt -o build/model/makneuron_tb.vvp model/makneuron.sv model/makneuron_tb.sv
 	@vvp -n build/model/makneuron_tb.vvp > $(MODEL_LOG) 2>&1; status=$$?; \
 	grep 'makneuron_tb: ' $(MODEL_LOG); \
 	[ $$status = 0 ] && grep -q '^makneuron_tb: PASS' $(MODEL_LOG) || \

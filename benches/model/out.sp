@@ -1,0 +1,29 @@
+* out.sp  whole-circuit sweep of OUT for the model comparison
+
+* -----------------------------------------------------------------------------
+* Fixture
+* -----------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+vsupply VDD 0 {vdd}
+ven     ENS 0 {vdd}
+ren     ENS EN 1k
+iin     0 IN 0
+cin     IN 0 1p
+rin     IN 0 50meg
+xdut    VDD 0 IN EN OUT makneuron
+rload   OUT 0 100k
+cload   OUT 0 2p
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+* A 10 nA grid puts four points between two points of the model's table.
+.control
+dc iin 0 2.0u 10n
+set wr_singlescale
+set wr_vecnames
+wrdata out.txt v(out)
+.endc
+.end

@@ -1,0 +1,29 @@
+* vo.sp  model table, VO against input current
+
+* -----------------------------------------------------------------------------
+* Fixture
+* -----------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+vsupply VDD 0 {vdd}
+ven     ENS 0 {vdd}
+ren     ENS EN 1k
+iin     0 IN 0
+cin     IN 0 1p
+rin     IN 0 50meg
+xdut    VDD 0 IN EN OUT makneuron
+rload   OUT 0 100k
+cload   OUT 0 2p
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+* The table runs from zero in 50 nA steps, so its low end is simulated points.
+.control
+dc iin 0 2.0u 50n
+set wr_singlescale
+set wr_vecnames
+wrdata vo.txt v(xdut.vo)
+.endc
+.end
