@@ -26,14 +26,18 @@ vinj    INJ 0 dc 0 ac 1
 * Run
 * -----------------------------------------------------------------------------
 * A failed measure keeps its old value, so both are dropped after each level
-* and a miss at the next one stops the run.
+* and a miss at the next one stops the run. The braces end the variable name
+* in each table's name, since ngspice would read the dot after it as part of it.
 .control
+set wr_singlescale
+set wr_vecnames
 foreach level 0.2u 1.1u 2.0u
   alter iin dc=$level
   ac dec 40 10 1g
   let gain = -v(out) / v(inn)
   let gain_db = db(gain)
   let phase_deg = 180 / pi * cph(gain)
+  wrdata loop_{$level}.txt gain_db phase_deg
   meas ac f_unity when gain_db=0 fall=1
   meas ac phase_unity find phase_deg at=f_unity
   let pm_deg = 180 + phase_unity
