@@ -12,7 +12,7 @@ XSCHEMRC       := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS       := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture typical crossings test check clean
+.PHONY: all netlists layout picture typical crossings plots test check clean
 
 all: netlists
 
@@ -95,6 +95,28 @@ crossings: netlists
 	done; \
 	[ $$status = 0 ] || echo "crossings: a run missed a row or failed, see build/crossings/"; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+
+# Each run gets a folder of its own, because signoff sim empties its output
+# folder first and a second corner would wipe the first. The command is kept
+# beside the folder, and doc/plots.py prints it under the plot it went into.
+PLOT_RUNS    := $(foreach bench,transfer follower wake,$(foreach corner,tt ss_cold ff_hot,$(bench).$(corner))) loop.tt
+PLOT_FOLDERS := $(foreach run,$(PLOT_RUNS),build/plots/$(run)/spec/$(subst .,/,$(run)))
+
+# matplotlib is pinned for this target alone: python3 -m pip install 'matplotlib==3.9.2'
+plots: netlists layout
+	@mkdir -p build/plots
+	@for run in $(PLOT_RUNS); do \
+	    command="signoff sim $(CONFIG) $${run%%.*} --corner $${run#*.} --samples 0 --out build/plots/$$run"; \
+	    echo "$$command"; \
+	    $$command > build/plots/$$run.log 2>&1 || { cat build/plots/$$run.log; echo "plots: $$command failed"; exit 1; }; \
+	    echo "$$command" > build/plots/$$run.log.cmd; \
+	    head -1 build/plots/$$run.log; \
+	done
+	python3 doc/plots.py --out doc $(PLOT_FOLDERS)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
