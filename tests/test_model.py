@@ -112,8 +112,9 @@ def delayed_rise(final, start, delay, tau):
 def test_wake_fit_of_a_delayed_first_order_rise():
     time, signal = record(delayed_rise(1.0, 1e-6, 0.4e-6, 0.1e-6),
                           0, 16e-6, 1e-9)
-    delay, tau, t_wake, final = model.wake_fit(time, signal, 1e-6)
+    delay, tau, t_wake, final, peak = model.wake_fit(time, signal, 1e-6)
     assert final == pytest.approx(1.0, rel=1e-6)
+    assert peak == pytest.approx(1.0, rel=1e-6)
     assert t_wake == pytest.approx(0.4e-6 + 0.1e-6 * LN100, rel=2e-3)
     assert delay == pytest.approx(0.4e-6 + 0.1e-6 * LN2, rel=2e-3)
     assert tau == pytest.approx(0.1e-6 * (LN100 - LN2) / LN100, rel=5e-3)
@@ -128,8 +129,9 @@ def test_wake_fit_of_a_snap_with_overshoot():
             return 0.0
         return 0.8 * (1 + 0.5 * math.exp(-(t - 1.44e-6) / 0.3e-6))
     time, values = record(signal, 0, 16e-6, 1e-9)
-    delay, tau, t_wake, final = model.wake_fit(time, values, 1e-6)
+    delay, tau, t_wake, final, peak = model.wake_fit(time, values, 1e-6)
     assert final == pytest.approx(0.8, rel=1e-6)
+    assert peak == pytest.approx(1.2, rel=1e-6)
     assert delay == pytest.approx(0.44e-6, abs=2e-9)
     assert t_wake == pytest.approx(0.44e-6 + 0.3e-6 * math.log(50), rel=2e-3)
     assert tau == pytest.approx(0.3e-6 * math.log(50) / LN100, rel=5e-3)

@@ -124,5 +124,5 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Four bias units (about 4 uA),
+T {Four bias units (about 6 uA),
 weak inversion for a low Vdsat} 620 -135 0 0 0.25 0.25 {}

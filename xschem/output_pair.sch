@@ -108,8 +108,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 T {Class-A sink, ten bias units
-(about 10 uA) keep M10
-above 16 uA} 360 -270 0 0 0.25 0.25 {}
+(about 15 uA) keep M10
+above 22 uA} 360 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -580 0 0 {name=PU
 W=1
 L=0.5
