@@ -211,7 +211,180 @@ The macro is signed off at the three corners in the following table.
 5 Electrical characteristics
 ============================
 
-The table of this section is filled from the sign-off run (``signoff run signoff/makneuron.toml``, extracted core).
+Every figure of this section is on the extracted core (Magic, capacitance only) and comes from one ``signoff run signoff/makneuron.toml`` at the three sign-off corners, which ended in SIGNOFF PASS. Mid-scale is 1.1 uA, and the load is 100 kOhm in parallel with 2 pF. The worst crossing is the least favourable of the five crossed corners of ``make crossings`` at commit efec022 (the crossed-corner record, section 2), which ran the same benches on the same extracted core outside CI.
+
+5.1 Nominal figures
+-------------------
+
+The following table gives each row of the specification at the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 9 9 9 15 12
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Worst crossing
+     - Limit
+   * - OUT at zero input (V)
+     - IN = 0 (transfer bench)
+     - 0.794
+     - 0.806
+     - 0.781
+     -
+     -
+   * - OUT at 0.2 uA (V)
+     - function bench level
+     - 0.845
+     - 0.857
+     - 0.834
+     -
+     -
+   * - OUT at 2.0 uA (V)
+     - function bench level
+     - 1.237
+     - 1.259
+     - 1.234
+     -
+     -
+   * - Smallest step (mV)
+     - 0.2 to 2.0 uA staircase
+     - 95.6
+     - 98.3
+     - 97.8
+     - 88.8 tt_cold
+     - 30 or more
+   * - Span (V)
+     - 0.2 to 2.0 uA
+     - 0.393
+     - 0.403
+     - 0.402
+     - 0.366 tt_cold, 0.476 ss_hot
+     - 0.30 to 0.60
+   * - Deviation from the best-fit line (% of span)
+     - 0.2 to 2.0 uA
+     - 1.21
+     - 0.91
+     - 1.35
+     - 1.35 ff_hot_highres
+     - 4 or less (2, stretch)
+   * - Output resistance (Ohm)
+     - 1 kHz, mid-scale
+     - 48.6
+     - 54.8
+     - 64.4
+     - 70 ff_hot_lowvdd
+     - 2000 or less
+   * - Phase margin (deg)
+     - least of 0.2, 1.1 and 2.0 uA
+     - 69.1
+     - 75.0
+     - 62.0
+     - 60.6 ff_hot_lowvdd
+     - 55 or more
+   * - Bias current after a supply ramp (nA)
+     - EN held high
+     - 1502
+     - 1282
+     - 1723
+     - 1281 ss_cold_lowres
+     - 100 or more
+   * - Wake-up to 1 % (us)
+     - mid-scale, bias from zero
+     - 0.92
+     - 1.08
+     - 0.91
+     - 1.25 ss_hot
+     - 5 or less
+   * - Wake-up to 1 % or 5 mV (us)
+     - IN at 0 and 20 nA, slower of the two
+     - 2.58
+     - 2.65
+     - 2.54
+     - 2.64 ss_cold_lowres
+     - 5 or less
+   * - Settling to 1 % (us)
+     - 0.5 to 1.5 uA step
+     - 0.37
+     - 0.40
+     - 0.37
+     - 0.44 ss_hot
+     - 2 or less (stretch)
+   * - Output when disabled (mV)
+     - mid-scale
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     -
+     - 10 or less
+   * - Supply current when disabled (nA)
+     - largest of IN at 0, 1.1 and 2.0 uA
+     - 0.42
+     - 0.09
+     - 29.6
+     - 29.6 ff_hot_highres
+     - 200 or less
+   * - Supply current when enabled (uA)
+     - mid-scale, with input mirror and load
+     - 39.8
+     -
+     -
+     - 44.2 ff_hot_highres
+     - 50 or less at tt
+   * - Model against transistors (mV)
+     - largest over 0 to 2.0 uA
+     - 1.41
+     - 1.59
+     - 1.16
+     -
+     - 15 or less
+
+The output levels come from the function and transfer benches of the same run. OUT overshoots during wake-up before it settles, to a peak of 1.33 V at tt, 1.18 V at ss_cold and 1.61 V at ff_hot at mid-scale, and 1.17, 1.00 and 1.48 V with IN at 0 (model bench of the same run). The overshoot lasts a few hundred nanoseconds and falls inside the wake-up times above. The specification sets no limit on it, but a next stage that samples early will see it.
+
+5.2 Spread over mismatch
+------------------------
+
+The same run draws 30 fixed-seed mismatch samples at each corner for the rows in the following table. The follower error is the mean plus and minus 3 sigma of the signed largest error over 0.2 to 2.0 uA, at both supply ends. The span and the linearity are the lowest and highest of the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 16 12
+
+   * - Parameter
+     - Supply (V)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Follower error, 3 sigma (mV)
+     - 1.62
+     - -4.7 to 8.7
+     - -5.2 to 8.6
+     - -3.9 to 9.4
+     - -25 to 25
+   * - Follower error, 3 sigma (mV)
+     - 1.98
+     - -4.7 to 8.7
+     - -5.1 to 8.5
+     - -3.8 to 9.5
+     - -25 to 25
+   * - Span (V)
+     - corner
+     - 0.369 to 0.421
+     - 0.378 to 0.438
+     - 0.379 to 0.426
+     - 0.30 to 0.60
+   * - Deviation from the best-fit line (%)
+     - corner
+     - 0.88 to 1.52
+     - 0.55 to 1.27
+     - 1.07 to 1.61
+     - 4 or less (stretch row)
+
+At the crossings the follower error over 30 samples at 1.62 V stays within -1.8 to 7.1 mV (``make crossings`` at commit efec022).
 
 6 Changes from the published transresistor
 ===========================================
@@ -609,7 +782,165 @@ The core measures 88.4 by 92.8 um (8205 um2 of cell area in ``signoff run signof
 8 Model
 =======
 
-This section gives the real-number model of the macro and its error against the extracted core along the transfer curve.
+model/makneuron.sv is a real-number SystemVerilog model of the macro for the chip's own simulations. It takes its parameters from block simulations of the extracted core at one corner, and the committed set model/tt/makneuron_params.svh holds the typical corner. Both the set and its figures below come from the model bench (benches/post/model.py), which ``signoff run signoff/makneuron.toml`` runs at every corner and ``make model-params`` runs to write the set.
+
+8.1 Equations
+-------------
+
+The model computes its settled output from the input current as the following table shows. The time constants then act on that value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Quantity
+     - Equation
+     - Source of its parameters
+   * - Input
+     - IN clipped to 0 .. 2.0 uA
+     - the specification's input range
+   * - VO
+     - linear interpolation in 41 points, 0 to 2.0 uA in 50 nA steps
+     - DC sweep of VO on the whole core (vo.sp)
+   * - Follower
+     - VF = VO_MID + FOLLOWER_OFFSET + FOLLOWER_GAIN (VO - VO_MID)
+     - least-squares line of OUT on a forced VO over the table's range, 100 kOhm load (follower.sp)
+   * - Load
+     - OUT = VF (RLOAD_CHAR + ROUT) / RLOAD_CHAR x RLOAD / (RLOAD + ROUT)
+     - output resistance at 1 kHz, mid-scale (rout.sp)
+   * - Wake-up
+     - OUT = 0 for the delay after EN rises, then first order with the wake time constant
+     - wake-up from zero bias at IN = 0 and 1.1 uA (wake.sp), interpolated in IN between them
+   * - Input step
+     - first order with STEP_TAU once OUT has come within 1 % after the wake-up
+     - 0.5 to 1.5 uA step (step.sp)
+   * - Disabled
+     - OUT = 0
+     - clamp row below 0.001 mV
+
+The wake delay is the time at which OUT first rises through half its final value, and the wake time constant puts the 1 % point of a first-order rise from that delay where the transistors enter their 1 % band. The step time constant is the 1 % settling time over ln 100.
+
+8.2 Parameters at each corner
+-----------------------------
+
+The model bench gives the parameters in the following table (``signoff run signoff/makneuron.toml``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VO at 0, 1.1 and 2.0 uA (V)
+     - 0.792, 1.042, 1.235
+     - 0.804, 1.058, 1.257
+     - 0.778, 1.036, 1.232
+   * - FOLLOWER_OFFSET (mV)
+     - 1.97
+     - 1.61
+     - 2.76
+   * - FOLLOWER_GAIN
+     - 0.9998
+     - 1.0001
+     - 0.9996
+   * - ROUT (Ohm)
+     - 48.6
+     - 54.8
+     - 64.4
+   * - WAKE_DELAY_ZERO, WAKE_TAU_ZERO (us)
+     - 0.426, 0.467
+     - 0.674, 0.429
+     - 0.313, 0.483
+   * - WAKE_DELAY_MID, WAKE_TAU_MID (us)
+     - 0.429, 0.106
+     - 0.684, 0.086
+     - 0.315, 0.130
+   * - STEP_TAU (us)
+     - 0.080
+     - 0.087
+     - 0.081
+
+8.3 Accuracy
+------------
+
+The model bench runs the model in Icarus over 0 to 2.0 uA in 10 nA steps into 100 kOhm and compares it with a separate DC sweep of OUT on the whole extracted core (out.sp), four points between each two points of the table. The following table gives the largest difference and the wake-up times of both views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest error, 0 to 2.0 uA (mV)
+     - 1.41 at 10 nA
+     - 1.59 at 10 nA
+     - 1.16 at 10 nA
+   * - Wake-up at mid-scale, transistors and model (us)
+     - 0.916, 0.918
+     - 1.081, 1.083
+     - 0.912, 0.914
+   * - Wake-up at IN = 0, transistors and model (us)
+     - 2.576, 2.580
+     - 2.648, 2.649
+     - 2.536, 2.538
+
+The largest error sits between the first two points of the table, where VO bends most. The model does not carry the overshoot of section 5.1, and its rise before the 1 % point is smoother than that of the transistors. At IN = 0 the transistors approach their final value more slowly than one time constant describes after the 1 % point, still 1.9 mV from it 4 us after EN at tt against 0.4 mV in the model (wake.sp record of the model bench). The table holds at the corner's own supply and temperature, and mismatch is not modelled.
+
+8.4 Wake-sample-sleep records
+-----------------------------
+
+model/makneuron_tb.sv runs 1000 windows on the model with the typical set, each enabling the neuron for 5 us, sampling OUT 4 us after EN and disabling it for 20 us. The input levels come from a fixed seed and include zero and full scale. Every sample must lie within 1 mV of the settled transfer value, OUT must never be NaN while enabled and must be 0 V while disabled. ``make test`` runs it in Icarus, so CI runs it too. With the typical set the worst sample error is 0.38 mV, and every window settled within 3.55 us, the slowest being a wake at zero input. The testbench then checks the bad inputs below. Its own figures are tested on two parameter sets of tests/cases/model, one with a known wake-up, whose settling time and sample error it must report, and one whose wake is too slow, which it must fail.
+
+8.5 Use
+-------
+
+The model's ports are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - iin
+     - input real
+     - current into IN (A)
+   * - en
+     - input logic
+     - enable
+   * - vdd
+     - input real
+     - supply (V)
+   * - out
+     - output real
+     - OUT (V)
+
+The load is the parameter RLOAD (100 kOhm by default), and TIME_STEP (5 ns) sets how often OUT is updated while it settles. A settled model waits for its inputs to change, so long sleeps cost nothing. Compile it with the corner's parameter folder on the include path, for example ``iverilog -g2012 -I model/tt model/makneuron.sv ...``. A set for another corner is written by ``make model-params CORNER=ss_cold`` into model/ss_cold/.
+
+Bad inputs give an output that no checker can take for a valid level. An unknown EN (X or Z) or a supply outside 1.62 to 1.98 V makes OUT NaN with a warning, and the next valid enable wakes the model from zero. A current above 2.0 uA or below zero is clipped to the end of the table with one warning for each excursion.
 
 9 Plots
 =======
+
+Every plot is drawn by doc/plots.py through ``make plots``, from ``signoff sim signoff/makneuron.toml BENCH --corner C --samples 0`` runs on the extracted core, one for each bench and corner. The transfer curve at the three corners is shown below.
+
+.. image:: plot_transfer.png
+   :alt: OUT against IN at tt, ss_cold and ff_hot
+
+The follower error, OUT less VO, over the input range at the three corners is shown below.
+
+.. image:: plot_follower.png
+   :alt: Follower error against IN at tt, ss_cold and ff_hot
+
+The wake-up at mid-scale, with the bias starting from zero, is shown below.
+
+.. image:: plot_wake.png
+   :alt: OUT against time after EN rises at tt, ss_cold and ff_hot
+
+The loop gain and phase of the follower at tt, for three input levels on makneuron_open, are shown below.
+
+.. image:: plot_loop.png
+   :alt: Loop gain and phase against frequency at tt
+

@@ -81,9 +81,9 @@ A second reading of the plan and the specification gave three cases. Each was ru
      - every row of ``signoff run signoff/makneuron.toml``
    * - 2
      - A model fitted from 0.2 to 2.0 uA gives about 0.75 V at zero input, where the circuit collapses.
-     - not built yet
-     - The standing current now holds OUT at 0.79 V with IN at 0 (tt, transfer bench on the extracted core), so the output no longer collapses there. The rule (a table from 0 to 0.2 uA and a comparison from 0 to 2.0 uA) stands in the pending item for the model.
-     - signoff/pending, makneuron:spec:model and model
+     - fixed
+     - The standing current holds OUT at 0.79 V with IN at 0 (tt, transfer bench on the extracted core), so the output no longer collapses there. The model's table of VO runs from 0 to 2.0 uA in 50 nA steps of simulated points, with no fit, and the model is compared with the transistors from 0 to 2.0 uA.
+     - model row, within 1.41, 1.59 and 1.16 mV at tt, ss_cold and ff_hot, largest at 10 nA
    * - 3
      - No runs at crossed corners, and VGT headroom at ss, 0 C, 1.62 V with low resistance.
      - fixed
@@ -128,10 +128,51 @@ The first schematic design was reviewed again once it ran at every corner. The f
      - style
      - The five sheets are kept by hand in xschem, drawn with wires, each device's sizing reason beside it. The program that typed them out is removed. The netlists were compared device for device with the typed-out ones, and differed only in the removed wire-load capacitors.
      - reading the sheets
-     - xschem/*.sch
+     - ``xschem/*.sch``
    * - R12
      - Device probes do not survive extraction.
      - plan
      - Benches that judge rows measure at labelled nets (VO, VBN) and source currents. Device probes moved to the triode, outstage and range design benches in sweeps/design.toml, which run with ``--schematic``.
      - every row of ``signoff run signoff/makneuron.toml`` on the extracted core
-     - The run ends with every row judged on the extracted netlists, and only the model row open.
+     - The run ends with every row judged on the extracted netlists, in SIGNOFF PASS.
+
+4 Review of the model and the datasheet
+=======================================
+
+The model, its bench and the datasheet were reviewed against the extracted core once the model ran at every corner. The following table keeps each finding. Figures are from the model bench of ``signoff run signoff/makneuron.toml`` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 15 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure from this design
+   * - R13
+     - OUT does not rise first-order after EN. It stays near 0 V for 0.3 to 0.7 us, snaps up with an overshoot and then settles, more slowly at zero input. A first-order fit to the rise alone would call the output settled about 2 us early at IN = 0.
+     - serious
+     - The wake delay is the time of the first rise through half the final value, and the time constant puts the 1 % point of the model on that of the transistors. Both are taken at IN = 0 and at mid-scale and interpolated between them.
+     - model bench, which prints the wake-up time of the transistors and of the model in Icarus at both levels
+     - 2.576 against 2.580 us at IN = 0 and 0.916 against 0.918 us at mid-scale (tt). The other corners agree within 3 ns.
+   * - R14
+     - The wake-up overshoots. OUT peaks at 1.61 V at ff_hot with IN at mid-scale, against a final value of 1.04 V, and a next stage that samples early sees it. The model does not carry it.
+     - moderate
+     - No change to the circuit, since the specification judges the wake-up at its 1 % point and the overshoot falls inside it. The peaks are given in the datasheet (sections 5.1 and 8.3).
+     - model bench, wake_peak_v and wake_peak_zero_v
+     - Peak 1.33, 1.18 and 1.61 V at mid-scale and 1.17, 1.00 and 1.48 V at IN = 0, at tt, ss_cold and ff_hot.
+   * - R15
+     - At IN = 0 the transistors approach their final value more slowly after the 1 % point than one time constant describes. The records of the model, sampled 4 us after EN against a 1 mV tolerance, pass where the transistors would be 1.9 mV off at tt.
+     - moderate
+     - No change to the model. The datasheet gives the transistors' figure beside the model's (section 8.3), so the sample time is chosen with it in view.
+     - model bench wake record at IN = 0, and the model's testbench
+     - Transistors 1.9 mV and model 0.4 mV from the final value 4 us after EN at IN = 0 (tt).
+   * - R16
+     - A follower that clips at the top of VO would hide in a model that takes the follower's offset and gain at one level, and in a comparison made only at the table's own points.
+     - serious
+     - The follower is characterised by forcing VO over the whole range of the table, and the model is compared with a separate DC sweep of OUT on the whole core, in 10 nA steps, four points between each two points of the table.
+     - model row, and the follower_load fault (the mirror load drawn as pfet_01v8), which the row must catch
+     - With the fault the model misses the transistors by 305 mV at tt and 374 mV at ss_cold (``signoff sim`` of the model bench on the patched copy), so the row fails.
+

@@ -15,7 +15,7 @@ VO is Vgs3 plus Vds4. Over 0.2 to 2.0 uA the compression of Vgs3 carries most of
 3 Fix
 =====
 
-The resistor is taken out of the replica current. The beta multiplier now closes through five 0.5/20 um nfet_01v8 units in triode, with their gate on VGT, in place of the res_high_po. The replica MR is one such unit and M4 is three, all in triode_resistor. With NR held near UT ln 8 above VSS by the 8:1 pair, the loop settles where Vov of the replica is a fixed multiple of UT, so the replica current follows the unit's own specific current and M4's saturation current follows the same device. I/Isat4 no longer depends on the resistor corner and moves only with temperature and the slope factor. The PMOS mirror of the reference grows to 16/8 um (128 um2 a device), and a 6/8 um copy (MPS) puts about 0.55 uA into VO, which keeps M3 out of its steepest region. M3 became 1/6 um to set the span near 0.40 V.
+The resistor is taken out of the replica current. The beta multiplier now closes through five 0.5/20 um nfet_01v8 units in triode, with their gate on VGT, in place of the res_high_po. The replica MR is one such unit and M4 is three, all in triode_resistor. With NR held near n UT ln 8 above VSS by the 8:1 pair (about 75 mV at tt), the loop settles where Vov of the replica is a fixed multiple of UT, so the replica current follows the unit's own specific current and M4's saturation current follows the same device. I/Isat4 no longer depends on the resistor corner and moves only with temperature and the slope factor. The PMOS mirror of the reference grows to 16/8 um (128 um2 a device), and a 6/8 um copy (MPS) puts about 0.55 uA into VO, which keeps M3 out of its steepest region. M3 became 1/6 um to set the span near 0.40 V.
 
 This is the first of the three attempts that were allowed, and it met every target. The figures below are on the schematic with estimated wire loads at commit 3818d9b, from ``signoff sim signoff/makneuron.toml transfer --corner C`` and ``signoff sim sweeps/crossings.toml transfer --corner C``, each once nominal and once with ``--samples 30``. I/Isat4 comes from the device probe of M4's vdsat at 2.0 uA.
 

@@ -1,0 +1,60 @@
+# -----------------------------------------------------------------------------
+# test_model_tb.py  the wake-sample-sleep testbench on known parameter sets
+# -----------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+MODEL = ROOT / "model"
+
+
+def run_testbench(parameters, build):
+    binary = build / "makneuron_tb.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(parameters), "-o", str(binary),
+         str(MODEL / "makneuron.sv"), str(MODEL / "makneuron_tb.sv")],
+        capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True,
+                          text=True, timeout=300)
+
+
+def summary(output):
+    match = re.search(r"worst sample error ([0-9.]+) mV, every window "
+                      r"settled within ([0-9.]+) us", output)
+    assert match, output
+    return float(match.group(1)), float(match.group(2))
+
+
+# The straight table ends at 1.0 V, so full scale is the slowest window and
+# also the largest error at the 4 us sample, 1 V exp(-3 us / 0.3 us).
+def test_known_wake_gives_known_figures(tmp_path):
+    result = run_testbench(CASES / "linear", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "makneuron_tb: PASS" in result.stdout
+    worst_mv, settled_us = summary(result.stdout)
+    assert settled_us == pytest.approx(1.0 + 0.3 * math.log(1000), abs=0.01)
+    assert worst_mv == pytest.approx(1e3 * math.exp(-10), rel=0.05)
+
+
+def test_slow_wake_fails_the_records(tmp_path):
+    result = run_testbench(CASES / "slow", tmp_path)
+    assert result.returncode != 0
+    assert "makneuron_tb: FAIL window 0 at 0 A" in result.stdout + result.stderr
+    assert "makneuron_tb: PASS" not in result.stdout
+
+
+def test_missing_parameter_set_fails(tmp_path):
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(tmp_path), "-o",
+         str(tmp_path / "makneuron_tb.vvp"), str(MODEL / "makneuron.sv"),
+         str(MODEL / "makneuron_tb.sv")],
+        capture_output=True, text=True, timeout=120)
+    assert compiled.returncode != 0
+    assert "makneuron_params.svh" in compiled.stderr

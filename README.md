@@ -36,7 +36,7 @@ The macro has the five pins in the following table.
 
 ## 3 Results
 
-The following table gives each row of the specification at tt (1.8 V, 27 C) and at its worst corner. Every figure is on the extracted core (Magic, capacitance only) and comes from one `signoff run signoff/makneuron.toml` at the corners tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), with 30 fixed-seed mismatch samples for the follower error at 1.62 and 1.98 V and for the span rows. That run ends in SIGNOFF OPEN, with only the model row open.
+The following table gives each row of the specification at tt (1.8 V, 27 C) and at its worst corner. Every figure is on the extracted core (Magic, capacitance only) and comes from one `signoff run signoff/makneuron.toml` at the corners tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), with 30 fixed-seed mismatch samples for the follower error at 1.62 and 1.98 V and for the span rows. The model row compares the real-number model with the transistors (section 5). That run ends in SIGNOFF PASS, with both planted circuit faults caught.
 
 | Row               | Figure at tt              | Worst corner             | Limit            | Status |
 |-------------------|---------------------------|--------------------------|------------------|--------|
@@ -54,7 +54,7 @@ The following table gives each row of the specification at tt (1.8 V, 27 C) and 
 | settle_stretch    | 0.37 us                   | 0.40 us ss_cold          | 2 us or less     | met (stretch) |
 | standby           | 0.42 nA                   | 29.6 nA ff_hot           | 200 nA or less   | met |
 | supply            | 39.8 uA                   | tt only                  | 50 uA or less    | met |
-| model             | not built                 |                          | 15 mV or less    | open |
+| model             | 1.41 mV                   | 1.59 mV ss_cold          | 15 mV or less    | met |
 
 The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state with IN at 0 and at 20 nA, and compare the output 50 us after enable with its operating point.
 
@@ -67,17 +67,17 @@ The project adds the rows in the following table, judged in the same run. The wa
 
 The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 95.6, 98.3 and 97.8 mV at tt, ss_cold and ff_hot on the extracted core. Every bench was also run once at five crossed corners on the extracted core (`make crossings`, outside CI), where every row held. Those results are in doc/crossings.rst.
 
-Rows that are not met at every corner, and parts not built yet, are listed in signoff/pending, which CI prints.
+The datasheet, doc/datasheet.rst, gives these figures with the worst crossing and the mismatch spreads, the sizes of every device, the changes from the published circuit, the model and the plots. Rows that are not met at every corner, and parts not built yet, would be listed in signoff/pending, which CI prints. It holds none at present.
 
 ## 4 Set-up and use
 
-The machine must carry ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not install. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The machine must carry ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (which .ci/install takes from the Debian package where it is missing), the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not install. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Netlist the schematics and characterise the neuron at the typical corner, printing the figures:
 
     .ci/install && make typical
 
-Pass the tests (post-script tests, then the layout, and the whole sign-off of both configurations with their planted faults):
+Pass the tests (the tests of the post scripts and of the model bench's measurements, the model's wake-sample-sleep testbench in Icarus, then the layout, and the whole sign-off of both configurations with their planted faults):
 
     .ci/install && make check
 
@@ -85,9 +85,27 @@ Pass the tests (post-script tests, then the layout, and the whole sign-off of bo
 
     signoff sim sweeps/design.toml triode --corner tt --schematic
 
-`make layout` draws the core into layout/, and `make picture` redraws doc/makneuron_layout.png with KLayout's Python module (`PYTHON_EXE`).
+`make layout` draws the core into layout/, and `make picture` redraws doc/makneuron_layout.png with KLayout's Python module (`PYTHON_EXE`). `make plots` reruns the transfer, follower, wake and loop benches on the extracted core and redraws the datasheet's plots with doc/plots.py. It needs matplotlib 3.9.2 from the package registry (`python3 -m pip install 'matplotlib==3.9.2'`), which CI does not install, since CI draws no plots.
 
-## 5 Layout of the repository
+The three planted faults are the following. Each is a patch that signoff applies to a copy of the project, and each must turn a passing check into a failing one.
+
+| Fault         | Configuration        | Slip                                                        | Caught by |
+|---------------|----------------------|-------------------------------------------------------------|-----------|
+| startup_kick  | makneuron.toml        | the kick device SUK left out of the bias and its layout      | startup row |
+| follower_load | makneuron.toml        | the follower's mirror load drawn as pfet_01v8, not lvt       | model row (the follower clips at the top of VO) |
+| layout_via    | makneuron_layout.toml | one via3 on G1 left out of the layout                        | LVS |
+
+## 5 Model
+
+model/makneuron.sv is a real-number SystemVerilog model for the chip's own simulations. It carries the transfer curve as a table of VO from 0 to 2.0 uA, the follower's offset and gain, the output resistance into the load, the wake-up delay and time constant, the settling after an input step, and the clamp while EN is low. Its parameters come from block simulations of the extracted core at one corner, made by the model bench of signoff/makneuron.toml, and the typical set is committed as model/tt/makneuron_params.svh. Against a whole-circuit sweep of OUT on the extracted core it is within 1.41, 1.59 and 1.16 mV at tt, ss_cold and ff_hot from 0 to 2.0 uA (`signoff run signoff/makneuron.toml`).
+
+Instantiate it with its ports `iin` (real, A), `en` (logic), `vdd` (real, V) and `out` (real, V), and set the load with the parameter `RLOAD` (100 kOhm by default). Compile it with the corner's folder on the include path:
+
+    iverilog -g2012 -I model/tt model/makneuron.sv your_bench.sv
+
+`make model-params CORNER=ss_cold` writes the set of another corner into model/ss_cold/. An unknown EN or a supply outside 1.62 to 1.98 V gives a NaN at OUT and a warning, and a current outside 0 to 2.0 uA is clipped with a warning. model/makneuron_tb.sv runs 1000 wake-sample-sleep windows on the model, and `make test` runs it. The datasheet, section 8, gives the equations, the parameters at each corner and what the model leaves out.
+
+## 6 Layout of the repository
 
 The repository is arranged by view, as the following table shows.
 
@@ -96,13 +114,14 @@ The repository is arranged by view, as the following table shows.
 | xschem/    | the five leaf schematics and symbols |
 | spice/     | makneuron.spice, the core above the leaves |
 | layout/    | makneuron.tcl, which draws the core and its open copy in Magic |
-| benches/   | ngspice decks, and post/ with their post scripts |
+| benches/   | ngspice decks, post/ with their post scripts, and model/ with the model bench's decks and Icarus sweep |
+| model/     | the real-number model, its wake-sample-sleep testbench, and the typical parameter set in tt/ |
 | signoff/   | the copied limits, the configurations and the pending list |
 | sweeps/    | configurations for design runs outside CI |
-| doc/       | design review and design notes |
-| tests/     | tests of the post scripts, their cases, and the planted faults |
+| doc/       | datasheet, design review, design notes, and the plots with their scripts |
+| tests/     | tests of the post scripts and the model bench, their cases, and the planted faults |
 
-## 6 Layout
+## 7 Layout
 
 layout/makneuron.tcl draws the five blocks as subcells with the kit's device generators, places them in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 88.4 by 92.8 um (8205 um2 of cell area in `signoff run signoff/makneuron_layout.toml`), and the Miller capacitor (27 by 27 um) takes its lower middle. VO, G1, VBN and VGT are labelled in the top cell, so benches can probe v(xdut.vo) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
