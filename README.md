@@ -89,11 +89,11 @@ Pass the tests (the tests of the post scripts and of the model bench's measureme
 
 The three planted faults are the following. Each is a patch that signoff applies to a copy of the project, and each must turn a passing check into a failing one.
 
-| Fault         | Configuration        | Slip                                                        | Caught by |
-|---------------|----------------------|-------------------------------------------------------------|-----------|
-| startup_kick  | makneuron.toml        | the kick device SUK left out of the bias and its layout      | startup row |
-| follower_load | makneuron.toml        | the follower's mirror load drawn as pfet_01v8, not lvt       | model row (the follower clips at the top of VO) |
-| layout_via    | makneuron_layout.toml | one via3 on G1 left out of the layout                        | LVS |
+| Fault         | Configuration         | Slip                                                    | Caught by                                       |
+|---------------|-----------------------|---------------------------------------------------------|-------------------------------------------------|
+| startup_kick  | makneuron.toml        | the kick device SUK left out of the bias and its layout | startup row                                     |
+| follower_load | makneuron.toml        | the follower's mirror load drawn as pfet_01v8, not lvt  | model row (the follower clips at the top of VO) |
+| layout_via    | makneuron_layout.toml | one via3 on G1 left out of the layout                   | LVS                                             |
 
 ## 5 Model
 
