@@ -787,7 +787,7 @@ model/makneuron.sv is a real-number SystemVerilog model of the macro for the chi
 8.1 Equations
 -------------
 
-The model computes its settled output from the input current as the following table shows. The time constants then act on that value.
+The model computes its settled output from the input current as the following table shows. The time constants then act on that value. The decks named in the table are those of benches/model/.
 
 .. list-table::
    :header-rows: 1

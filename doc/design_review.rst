@@ -156,7 +156,7 @@ The model, its bench and the datasheet were reviewed against the extracted core 
      - serious
      - The wake delay is the time of the first rise through half the final value, and the time constant puts the 1 % point of the model on that of the transistors. Both are taken at IN = 0 and at mid-scale and interpolated between them.
      - model bench, which prints the wake-up time of the transistors and of the model in Icarus at both levels
-     - 2.576 against 2.580 us at IN = 0 and 0.916 against 0.918 us at mid-scale (tt). The other corners agree within 3 ns.
+     - 2.576 against 2.580 us at IN = 0 and 0.916 against 0.918 us at mid-scale (tt). At every corner the two agree within 5 ns, the model's update step.
    * - R14
      - The wake-up overshoots. OUT peaks at 1.61 V at ff_hot with IN at mid-scale, against a final value of 1.04 V, and a next stage that samples early sees it. The model does not carry it.
      - moderate
