@@ -6,7 +6,7 @@ The circuit follows the quasi-linear transresistor with an atypical voltage foll
 
 ## 1 Block diagram
 
-The five leaf blocks are xschem schematics, spice/makneuron.spice connects them, and layout/makneuron.tcl draws the core.
+The five leaf blocks are xschem schematics, spice/makneuron.spice connects them, and the Magic scripts in layout/ draw the core.
 
 ```
                                                               VDD
@@ -113,7 +113,7 @@ The repository is arranged by view, as the following table shows.
 |------------|-------|
 | xschem/    | the five leaf schematics and symbols |
 | spice/     | makneuron.spice, the core above the leaves |
-| layout/    | makneuron.tcl, which draws the core and its open copy in Magic |
+| layout/    | the Magic scripts, one a block and named after its schematic, procs.tcl with the procedures that they share, and makneuron.tcl, which places the blocks in the core and its open copy |
 | benches/   | ngspice decks, post/ with their post scripts, and model/ with the model bench's decks and Icarus sweep |
 | model/     | the real-number model, its wake-sample-sleep testbench, and the typical parameter set in tt/ |
 | signoff/   | the copied limits, the configurations and the pending list |
@@ -123,7 +123,7 @@ The repository is arranged by view, as the following table shows.
 
 ## 7 Layout
 
-layout/makneuron.tcl draws the five blocks as subcells with the kit's device generators, places them in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 88.4 by 92.8 um (8205 um2 of cell area in `signoff run signoff/makneuron_layout.toml`), and the Miller capacitor (27 by 27 um) takes its lower middle. VO, G1, VBN and VGT are labelled in the top cell, so benches can probe v(xdut.vo) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
+Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 88.4 by 92.8 um (8205 um2 of cell area in `signoff run signoff/makneuron_layout.toml`), and the Miller capacitor (27 by 27 um) takes its lower middle. VO, G1, VBN and VGT are labelled in the top cell, so benches can probe v(xdut.vo) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
