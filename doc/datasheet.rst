@@ -771,7 +771,7 @@ The following table lists every device of the five blocks as the netlists give t
      - 1
      - Zero resistor from NZ to OUT, about 10 kOhm, for a left-half-plane zero on the output pole
 
-The matched devices are drawn in common rows between dummies whose drain, gate and source sit on one net, so LVS drops them. M4, MR and MRT are nine 0.5/20 um units stacked in the order MRT M4 MRT MR M4 MRT MRT M4 MRT, between two dummies on VSS.
+The matched devices are drawn in common rows between dummies whose drain, gate and source sit on one net, so LVS drops them. M4, MR and MRT are nine 0.5/20 um units stacked in the order MRT MRT M4 M4 MR MRT MRT M4 MRT, between two dummies on VSS, so MR sits at the centre and the centroids of M4 and MRT fall on it.
 
 The core measures 88.4 by 92.8 um (8205 um2 of cell area in ``signoff run signoff/makneuron_layout.toml``), and the Miller capacitor takes its lower middle. The layout is shown below, drawn from the GDS that ``signoff extract`` writes.
 

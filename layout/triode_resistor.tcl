@@ -3,13 +3,15 @@
 # -----------------------------------------------------------------------------
 
 # M4 (three units), MR (one) and MRT (five) are W = 0.5 um, L = 20 um unit
-# devices stacked with their rings shared, MRT M4 MRT MR M4 MRT MRT M4 MRT
-# from the bottom, between two dummies on VSS. Drains reach their buses on the
-# left, sources the VSS bus on the right.
+# devices stacked with their rings shared, between two dummies on VSS. From
+# the bottom the order is MRT MRT M4 M4 MR MRT MRT M4 MRT, so MR sits in the
+# fifth place and M4 (places 3, 4, 8) and MRT (1, 2, 6, 7, 9) have their
+# centroids on it exactly, with M4 as close to MR as that allows. Drains
+# reach their buses on the left, sources the VSS bus on the right.
 proc triode_resistor {} {
     load triode_resistor
     set buses {NX 0.2 NR 0.95 VGT 1.7}
-    set order {DUMMY MRT M4 MRT MR M4 MRT MRT M4 MRT DUMMY}
+    set order {DUMMY MRT MRT M4 M4 MR MRT MRT M4 MRT DUMMY}
     set x [expr {2.4 + [half_width 20 1]}]
     set pitch [expr {2 * [half_height nfet 0.5]}]
 

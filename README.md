@@ -133,7 +133,7 @@ The matched devices are drawn as the following table shows. A dummy has drain, g
 | M5, M6        | one row of six 4/2 um fingers in the same order, dummies on NP |
 | MA, MB        | one row of six 5/1 um fingers, dummy MA MB MB MA dummy, dummies on ND |
 | LA, LB        | one row of six 5/4 um fingers in the same order, dummies on ND |
-| M4, MR, MRT   | nine 0.5/20 um units stacked, MRT M4 MRT MR M4 MRT MRT M4 MRT, between two dummies on VSS |
+| M4, MR, MRT   | nine 0.5/20 um units stacked, MRT MRT M4 M4 MR MRT MRT M4 MRT, between two dummies on VSS, with MR at the centre and the centroids of M4 and MRT on it |
 | MP1, MP2, MPR | three rows of four 4/8 um fingers, MP1 MP2 MP2 MPR, MP2 MPR MPR MP1, MPR MP1 MP1 MP2 |
 
 The layout configuration judges both cells with Magic's and KLayout's DRC, netgen's LVS, and the function bench on the extracted core. The following table gives the figures of that run.
