@@ -70,7 +70,7 @@ The core contains five leaf blocks. The bias block makes every internal referenc
          +--------------+      | |  | LA:LB lvt, T  |         | CC, RZ         |  |
                                | |  +---------------+         +----------------+  |
       MPS from bias ---------->+ +------------------------------------------------+
-      (about 0.55 uA)          |
+      (about 0.75 uA)          |
                       +--------+--------+
          VGT <------->| triode_resistor |<-------> NR
                       | M3 over M4      |
@@ -437,7 +437,7 @@ The beta multiplier has a state with no current. While the macro is enabled, SU1
 6.4 Standing current into VO
 ----------------------------
 
-In the published stage the current falls to zero with the input current (Section VII), and the quasi-linear range starts near 0.1 uA. Here MPS, a 6/8 um copy of the reference PMOS, puts about 0.55 uA into VO while the macro is enabled. This keeps M3 out of its steepest region, which helps the linearity, and it holds VO inside the follower's range at zero input. OUT sits at 0.79 V with IN at 0 (tt, transfer bench on the extracted core), so after a wake with no input the output settles to its operating point rather than to a leftover of the power-down state. Waking with IN at 0 and at 20 nA takes 2.58 us at tt and 2.65 us at ss_cold, against 5 us, and the output 50 us after enable lies within 0.002 mV of its operating point at every corner. MPS is cut with the rest of the bias in power-down.
+In the published stage the current falls to zero with the input current (Section VII), and the quasi-linear range starts near 0.1 uA. Here MPS, an 8/8 um copy of the reference PMOS, puts about 0.75 uA into VO while the macro is enabled. This keeps M3 out of its steepest region, which helps the linearity, and it holds VO inside the follower's range at zero input. OUT sits at 0.79 V with IN at 0 (tt, transfer bench on the extracted core), so after a wake with no input the output settles to its operating point rather than to a leftover of the power-down state. Waking with IN at 0 and at 20 nA takes 2.58 us at tt and 2.65 us at ss_cold, against 5 us, and the output 50 us after enable lies within 0.002 mV of its operating point at every corner. MPS is cut with the rest of the bias in power-down.
 
 6.5 Miller compensation and zero resistor
 -----------------------------------------
@@ -605,10 +605,10 @@ The following table lists every device of the five blocks as the netlists give t
    * - bias
      - MPS
      - pfet_01v8
-     - 6
+     - 8
      - 8
      - 2
-     - Standing current of about 0.55 uA into VO
+     - Standing current of about 0.75 uA into VO
    * - bias
      - PDG
      - nfet_01v8
@@ -771,9 +771,9 @@ The following table lists every device of the five blocks as the netlists give t
      - 1
      - Zero resistor from NZ to OUT, about 10 kOhm, for a left-half-plane zero on the output pole
 
-The matched devices are drawn in common rows between dummies whose drain, gate and source sit on one net, so LVS drops them. M4, MR and MRT are nine 0.5/20 um units stacked in the order MRT MRT M4 M4 MR MRT MRT M4 MRT, between two dummies on VSS, so MR sits at the centre and the centroids of M4 and MRT fall on it.
+The matched devices are drawn in common rows between dummies whose drain, gate and source sit on one net, so LVS drops them. M4, MR and MRT are nine 0.5/20 um units stacked in the order MRT MRT M4 M4 MR MRT MRT M4 MRT, between two dummies on VSS, so MR sits at the centre and the centroids of M4 and MRT fall on it. MP1, MP2, MPR and MPS of the bias are 4/8 um fingers in five rows, from the bottom MPR MPR, MP2 MP2 MP1 MP1, MPS MPS, MP1 MP1 MP2 MP2 and MPR MPR, each padded to six fingers with dummies on VDD, so that their four centroids fall on the centre of the array.
 
-The core measures 88.4 by 92.8 um (8205 um2 of cell area in ``signoff run signoff/makneuron_layout.toml``), and the Miller capacitor takes its lower middle. The layout is shown below, drawn from the GDS that ``signoff extract`` writes.
+The core measures 88.4 by 97.5 um (8618 um2 of cell area in ``signoff run signoff/makneuron_layout.toml``), and the Miller capacitor takes its lower middle. The layout is shown below, drawn from the GDS that ``signoff extract`` writes.
 
 .. image:: makneuron_layout.png
    :alt: Layout of the makneuron core

@@ -114,7 +114,7 @@ The first schematic design was reviewed again once it ran at every corner. The f
    * - R9
      - With IN at zero, OUT after wake is a leftover of the power-down state.
      - serious
-     - MPS, a 6/8 um copy of the reference's PMOS, puts about 0.55 uA into VO while enabled, and is cut with the bias in power-down.
+     - MPS, an 8/8 um copy of the reference's PMOS, puts about 0.75 uA into VO while enabled, and is cut with the bias in power-down.
      - wake_zero and wake_zero_final rows (wake at 0 and 20 nA, 50 us record, final value against the operating point with EN high)
      - Wake 2.58 us at tt and 2.65 us at ss_cold, at worst. The final value lies within 0.002 mV of the operating point at every corner.
    * - R10

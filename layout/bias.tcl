@@ -63,7 +63,7 @@ proc bias {} {
     well I1P SU2
     rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
     foreach name {I1P I2P PD1 SU1 SU2} { rail $name 1 }
-    set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP VBN VGT NA NS}]
+    set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP NA NS}]
     foreach {name drain gate} {I1P ENB EN I2P ENI ENB PD1 VBP ENI SU1 NA ENB} {
         strap $name 0 1
         hook_strip $name 1 $drain C2
@@ -74,73 +74,102 @@ proc bias {} {
     hook_gate SU2 1 -1 ENB C1
     set vdd_low $base
 
-    # PMOS mirror, MP1 (a), MP2 (b) and MPR (c) in three rows of four
-    # fingers, a b b c, b c c a, c a a b, with MPS above them
-    set xm [expr {$x0 + [half_width 8 4]}]
-    set y0 [expr {$top + 0.9 + [half_height pfet 4]}]
+    # PMOS mirror
+    # Rows of 4/8 um fingers on VBP from the bottom, each pair of fingers on
+    # one drain strip. Rows are padded to one width with dummies on VDD. MP1
+    # and MP2 cross in rows 2 and 4, MPR takes rows 1 and 5 and MPS the
+    # centre, so all four centroids fall on the centre of row 3 (0 um off).
+    # A drain net with a column joins it on metal3. Any other becomes a port
+    # of the block, so it must have one pair of fingers only.
+    set mirror {
+        {MPR MPR}
+        {MP2 MP2 MP1 MP1}
+        {MPS MPS}
+        {MP1 MP1 MP2 MP2}
+        {MPR MPR}
+    }
+    set drains {MP1 VBN MP2 VBP MPR VGT MPS VO}
+    set lanes {-1.0 1.0 0.0}
+    set width [expr {[tcl::mathfunc::max {*}[lmap fingers $mirror {llength $fingers}]] + 2}]
+    set xm [expr {$x0 + [half_width 8 $width]}]
     set pitch [expr {2 * [half_height pfet 4]}]
-    set rows {{VBN VBP VGT} {VBP VGT VBN} {VGT VBN VBP}}
-    set xr [expr {$xm + [half_width 8 4] + 0.8}]
-    set right_columns [dict create VBN $xr VBP [expr {$xr + 0.8}] VGT [expr {$xr + 1.6}]]
-    set lanes {VBN -1.0 VBP 0.0 VGT 1.0}
+    set y0 [expr {$top + 0.9 + $pitch / 2.0}]
+
     set index 0
-    foreach nets $rows {
+    foreach fingers $mirror {
         set name MPA$index
         set y [expr {$y0 + $index * $pitch}]
-        mos $name pfet_01v8 4 8 4 $xm $y
+        set first [expr {($width - [llength $fingers]) / 2 + 1}]
+        set last [expr {$first + [llength $fingers] - 1}]
+        mos $name pfet_01v8 4 8 $width $xm $y
         rail $name 1
-        gate_bar $name 1
-        gate_bar $name -1
-        strap $name 1 1
-        strap $name 3 1
-        foreach strip {0 2 4} net $nets {
-            set yt [expr {$y + [dict get $lanes $net]}]
-            set xc [dict get $right_columns $net]
-            via1 [sx $name $strip] $yt
-            m2 [sx $name $strip] $yt $xc $yt
-            via23 $xc $yt
-            lappend spans($net) $yt
-        }
+        rect metal1 [expr {$x0 - 0.415}] [expr {[ry $name 1] - 0.145}] [rx $name -1] [expr {[ry $name 1] + 0.145}]
+
+        # gates on VBP, dummies on VDD
+        gate_bar $name 1 $first $last
+        gate_bar $name -1 $first $last
+        gate_bar $name -1 1 [expr {$first - 1}]
+        gate_bar $name -1 [expr {$last + 1}] $width
+        strip_to_gate $name 0 -1
+        strip_to_gate $name $width -1
         if {$index > 0} {
-            foreach k {1 4} {
+            set below MPA[expr {$index - 1}]
+            foreach k [lsort -unique [list [expr {max($first, $below_first)}] [expr {min($last, $below_last)}]]] {
                 gate_via $name $k -1
-                gate_via MPA[expr {$index - 1}] $k 1
-                m2 [gx $name $k] [py $name -1] [gx $name $k] [py MPA[expr {$index - 1}] 1]
+                gate_via $below $k 1
+                m2 [gx $name $k] [py $name -1] [gx $name $k] [py $below 1]
+            }
+        } else {
+            hook_gate $name $first -1 VBP C2
+        }
+
+        # drain strips to lanes, the rest to VDD
+        set row_nets {}
+        for {set i 0} {$i <= $width} {incr i} {
+            set offset [expr {$i - $first}]
+            if {$offset < 0 || $offset >= [llength $fingers] || $offset % 2} {
+                strap $name $i 1
+                continue
+            }
+            set device [lindex $fingers $offset]
+            if {[lindex $fingers $offset+1] ne $device} { error "bias: $name fingers $offset and [expr {$offset + 1}] share a drain" }
+            set net [dict get $drains $device]
+            if {$net ni $row_nets} { lappend row_nets $net }
+            set yl [expr {$y + [lindex $lanes [lsearch $row_nets $net]]}]
+            via1 [sx $name $i] $yl
+            if {[dict exists $columns $net]} {
+                set channels($name,$net) $yl
+                hook $net $name [sx $name $i] $yl
+            } else {
+                via2 [sx $name $i] $yl
+                port_at bias $net [sx $name $i] $yl
             }
         }
-        rect metal1 [expr {$x0 - 0.415}] [expr {[ry $name 1] - 0.145}] [rx $name -1] [expr {[ry $name 1] + 0.145}]
+
+        # centroids
+        for {set k $first} {$k <= $last} {incr k} {
+            set device [lindex $fingers [expr {$k - $first}]]
+            dict lappend centroid_x $device [gx $name $k]
+            dict lappend centroid_y $device $y
+        }
+        set below_first $first
+        set below_last $last
         incr index
     }
-    hook_gate MPA0 1 -1 VBP C2
-    foreach net {VBN VBP VGT} {
-        set xc [dict get $right_columns $net]
-        lappend reach(C2,$net) $xc
-        via3 $xc $channels(C2,$net)
-        m4 $xc $channels(C2,$net) $xc [tcl::mathfunc::max {*}$spans($net)]
+    set top_row MPA[expr {$index - 1}]
+    rect nwell [expr {[rx MPA0 -1] - 0.27}] [expr {[ry MPA0 -1] - 0.27}] [expr {[rx MPA0 1] + 0.27}] [expr {[ry $top_row 1] + 0.27}]
+    set yc [expr {$y0 + ($index - 1) * $pitch / 2.0}]
+    dict for {device xs} $centroid_x {
+        set ys [dict get $centroid_y $device]
+        puts [format "bias: %s centroid %.3f, %.3f um from the array centre" $device \
+            [expr {[tcl::mathop::+ {*}$xs] / [llength $xs] - $xm}] [expr {[tcl::mathop::+ {*}$ys] / [llength $ys] - $yc}]]
     }
 
-    # MPS, the standing current into VO
-    set last MPA2
-    set y [expr {[ry $last 1] + 0.6 + [half_height pfet 3]}]
-    mos MPS pfet_01v8 3 8 2 $xm $y
-    rail MPS 1
-    gate_bar MPS -1
-    strap MPS 0 1
-    strap MPS 2 1
-    gate_via MPS 1 -1
-    gate_via $last 2 1
-    m2 [gx MPS 1] [py MPS -1] [gx $last 2] [py $last 1]
-    rect nwell [expr {[rx MPA0 -1] - 0.27}] [expr {[ry MPA0 -1] - 0.27}] [expr {[rx MPA0 1] + 0.27}] [expr {[ry MPS 1] + 0.27}]
-    rect metal1 [expr {$x0 - 0.415}] [expr {[ry MPS 1] - 0.145}] [rx MPS -1] [expr {[ry MPS 1] + 0.145}]
-    via1 [sx MPS 1] $y
-    via2 [sx MPS 1] $y
-    port_at bias VO [sx MPS 1] $y
-
     # VDD up the left edge of the PMOS rows
-    m1 [expr {$x0 - 0.3}] $vdd_low [expr {$x0 - 0.3}] [ry MPS 1]
+    m1 [expr {$x0 - 0.3}] $vdd_low [expr {$x0 - 0.3}] [ry $top_row 1]
 
     draw_channels $columns
-    foreach {net ch} {EN C1 ENB C1 ENI C1 VBN C1 VGT C2 NR C0} {
+    foreach {net ch} {EN C1 ENB C1 ENI C1 VBN C1 VGT C0 NR C0} {
         port_at bias $net [dict get $columns $net] $channels($ch,$net)
     }
     rail_port bias VSS $xv $low

@@ -56,16 +56,28 @@ proc route {args} {
     }
 }
 
-# The open copy leaves out the strap from OUT to the follower's INN and has
-# INN on a pin of its own. Routes above the bias run at the heights below.
-proc core {name open} {
+# Routes above the bias run from 1.4 um over its top, 0.7 um apart
+proc heights {} {
     global origins
+    load bias
+    select top cell
+    set y [expr {[lindex [dict get $origins bias] 1] + [lindex [box values] 3] + 1.4}]
+    foreach net {VGT NR ENI VDD EN} {
+        dict set over $net $y
+        set y [expr {$y + 0.7}]
+    }
+    return $over
+}
+
+# The open copy leaves out the strap from OUT to the follower's INN and has
+# INN on a pin of its own.
+proc core {name open} {
+    global origins over
     load $name
     dict for {block origin} $origins {
         getcell $block child 0 0 parent {*}$origin
         identify x$block
     }
-    set over {VGT 86.6 NR 87.3 ENI 88.0 VDD 88.7 EN 89.4}
 
     # VO from the mirror, the standing current and the triode load into the follower
     lassign [at input_mirror VO] xo yo
@@ -151,6 +163,7 @@ follower_pair
 output_pair
 triode_resistor
 bias
+set over [heights]
 core makneuron 0
 core makneuron_open 1
 # the empty start-up cell would otherwise be written too

@@ -172,12 +172,13 @@ proc rail {name side} {
     }
 }
 
-# Join the gate pads of one row with metal1
-proc gate_bar {name side} {
+# Join the gate pads of one row, or of gates first to last, with metal1
+proc gate_bar {name side {first 1} {last ""}} {
     lassign [geometry $name] x y w l nf
+    if {$last eq ""} { set last $nf }
     set y [py $name $side]
     set half [expr {$l / 2.0 - 0.02}]
-    rect metal1 [expr {[gx $name 1] - $half}] [expr {$y - 0.115}] [expr {[gx $name $nf] + $half}] [expr {$y + 0.115}]
+    rect metal1 [expr {[gx $name $first] - $half}] [expr {$y - 0.115}] [expr {[gx $name $last] + $half}] [expr {$y + 0.115}]
 }
 
 # Strip i up or down onto the gate bar, for diodes

@@ -350,7 +350,7 @@ spiceprefix=X}
 T {Sized as MP1 and MP2 for
 a 1:1 copy into the replica} 2290 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -700 0 0 {name=MPS
-W=6
+W=8
 L=8
 nf=2
 mult=1
@@ -362,7 +362,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {About 0.55 uA into VO keeps
+T {About 0.75 uA into VO keeps
 M3 out of its steepest region
 and VO defined at zero input} 2900 -735 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 -420 0 0 {name=PDG

@@ -13,7 +13,7 @@ The five leaf blocks are xschem schematics, spice/makneuron.spice connects them,
   IN ──> [input_mirror] ──VO──┬──> [follower_pair] ──G1──> [output_pair] ──┬──> OUT
          M1:M2 NMOS, M5:M6    │      INP        INN ^       M10, M20, Cc, Rz │    100k || 2p
          PMOS, M2 switch      │                     └─────────────────────────┘
-                              ├──< MPS standing current, about 0.55 uA (bias)
+                              ├──< MPS standing current, about 0.75 uA (bias)
                        [triode_resistor]
                        M3 diode over M4 (triode, gate on VGT)
                        MR replica diode and MRT reference units, all 0.5/20 um
@@ -65,7 +65,7 @@ The project adds the rows in the following table, judged in the same run. The wa
 | span_mismatch      | 0.369 to 0.421 V         | 0.378 to 0.438 V ss_cold | 0.30 to 0.60 V | met |
 | linearity_mismatch | 0.88 to 1.52 %           | 1.61 % ff_hot           | 4 % or less    | met (stretch) |
 
-The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 95.6, 98.3 and 97.8 mV at tt, ss_cold and ff_hot on the extracted core. Every bench was also run once at five crossed corners on the extracted core (`make crossings`, outside CI), where every row held. Those results are in doc/crossings.rst.
+The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 95.9, 98.4 and 97.9 mV at tt, ss_cold and ff_hot on the extracted core. Every bench was also run once at five crossed corners on the extracted core (`make crossings`, outside CI), where every row held. Those results are in doc/crossings.rst.
 
 The datasheet, doc/datasheet.rst, gives these figures with the worst crossing and the mismatch spreads, the sizes of every device, the changes from the published circuit, the model and the plots. Rows that are not met at every corner, and parts not built yet, would be listed in signoff/pending, which CI prints. It holds none at present.
 
@@ -123,7 +123,7 @@ The repository is arranged by view, as the following table shows.
 
 ## 7 Layout
 
-Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 88.4 by 92.8 um (8205 um2 of cell area in `signoff run signoff/makneuron_layout.toml`), and the Miller capacitor (27 by 27 um) takes its lower middle. VO, G1, VBN and VGT are labelled in the top cell, so benches can probe v(xdut.vo) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
+Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 88.4 by 97.5 um (8618 um2 of cell area in `signoff run signoff/makneuron_layout.toml`), and the Miller capacitor (27 by 27 um) takes its lower middle. VO, G1, VBN and VGT are labelled in the top cell, so benches can probe v(xdut.vo) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
@@ -134,7 +134,7 @@ The matched devices are drawn as the following table shows. A dummy has drain, g
 | MA, MB        | one row of six 5/1 um fingers, dummy MA MB MB MA dummy, dummies on ND |
 | LA, LB        | one row of six 5/4 um fingers in the same order, dummies on ND |
 | M4, MR, MRT   | nine 0.5/20 um units stacked, MRT MRT M4 M4 MR MRT MRT M4 MRT, between two dummies on VSS, with MR at the centre and the centroids of M4 and MRT on it |
-| MP1, MP2, MPR | three rows of four 4/8 um fingers, MP1 MP2 MP2 MPR, MP2 MPR MPR MP1, MPR MP1 MP1 MP2 |
+| MP1, MP2, MPR, MPS | five rows of 4/8 um fingers, from the bottom MPR MPR, MP2 MP2 MP1 MP1, MPS MPS, MP1 MP1 MP2 MP2, MPR MPR, each padded to six fingers with dummies on VDD at both ends, so that all four centroids fall on the centre of the array |
 
 The layout configuration judges both cells with Magic's and KLayout's DRC, netgen's LVS, and the function bench on the extracted core. The following table gives the figures of that run.
 
@@ -142,6 +142,6 @@ The layout configuration judges both cells with Magic's and KLayout's DRC, netge
 |------------------------------------|--------|
 | DRC, Magic and KLayout             | no errors in either cell |
 | LVS                                | both cells match |
-| function.min_step_mv, extracted    | 95.6 mV at tt, 98.3 mV at ss_cold, 97.8 mV at ff_hot (30 mV or more) |
+| function.min_step_mv, extracted    | 95.9 mV at tt, 98.4 mV at ss_cold, 97.9 mV at ff_hot (30 mV or more) |
 
 signoff/makneuron.toml lists makneuron and makneuron_open with their layout, so every bench of section 3 simulates the extracted core, and the loop bench simulates makneuron_open.
