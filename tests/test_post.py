@@ -508,6 +508,352 @@ def test_settle_time_backwards(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# wake.py
+# -----------------------------------------------------------------------------
+
+# Breakpoints are in us, with currents in uA. Every one sits on the 10 ns
+# grid, so the sampled tables are exactly piecewise linear and every figure
+# below is worked by hand from the breakpoints.
+
+GRID_NS = 10
+STOP_US = 12.0
+
+
+def grid():
+    return [index * GRID_NS * 1e-9
+            for index in range(round(STOP_US * 1000 / GRID_NS) + 1)]
+
+
+def sampled(points, times, scale=1.0):
+    values = []
+    for t in times:
+        t_us = round(t * 1e6, 9)
+        for (t0, y0), (t1, y1) in zip(points, points[1:]):
+            if t0 <= t_us <= t1:
+                fraction = (t_us - t0) / (t1 - t0)
+                values.append(scale * (y0 + fraction * (y1 - y0)))
+                break
+        else:
+            values.append(scale * points[-1][1])
+    return values
+
+
+def edge_at(t, vdd):
+    return [(t - 0.01, 0.0), (t, vdd / 2), (t + 0.01, vdd)]
+
+
+def enable(vdd):
+    return [(0, 0.0), *edge_at(1.0, vdd), (STOP_US, vdd)]
+
+
+def bump_level(vdd):
+    # OUT peaks 0.3 V over its final 1.0 V, the supply current holds 200 uA
+    # for 200 ns over a settled 40 uA, and READY rises at 1.2 us with VGT at
+    # half its final value. A large spike before EN and a 10 ns spike after
+    # it must not set the peak.
+    return {
+        "en":    enable(vdd),
+        "out":   [(0, 0.0), (1.0, 0.0), (1.5, 1.3), (2.5, 1.0),
+                  (STOP_US, 1.0)],
+        "idd":   [(0, 0.01), (0.5, 0.01), (0.51, 5000), (0.52, 0.01),
+                  (1.0, 0.01), (1.1, 200), (1.3, 200), (1.4, 40),
+                  (1.99, 40), (2.0, 1040), (2.01, 40), (STOP_US, 40)],
+        "vgt":   [(0, 0.0), (1.0, 0.0), (1.4, 1.4), (STOP_US, 1.4)],
+        "ready": [(0, 0.0), (1.19, 0.0), *edge_at(1.2, vdd)[1:],
+                  (STOP_US, vdd)],
+    }
+
+
+def ramp_level(vdd):
+    # OUT ramps to 0.4 V, so the 5 mV floor sets the band, the supply
+    # current holds 90 uA for 100 ns over a settled 30 uA, and READY rises
+    # at 2.0 us with VGT already final.
+    return {
+        "en":    enable(vdd),
+        "out":   [(0, 0.0), (1.0, 0.0), (3.0, 0.4), (STOP_US, 0.4)],
+        "idd":   [(0, 0.01), (1.0, 0.01), (1.01, 90), (1.11, 90),
+                  (1.12, 30), (STOP_US, 30)],
+        "vgt":   [(0, 0.0), (1.0, 0.0), (1.6, 1.2), (STOP_US, 1.2)],
+        "ready": [(0, 0.0), (1.99, 0.0), *edge_at(2.0, vdd)[1:],
+                  (STOP_US, vdd)],
+    }
+
+
+def bump_expected(vdd):
+    charge = 10.0005 + 40 + 12 + 40 * (2.5 - 1 / 30 - 1.4) + 10
+    window = 10.0005 + 40 + 12 + 40 * (6.0 - 1.4) + 10
+    return {"t_wake_us":       1.5 - 1 / 30,
+            "overshoot_mv":    300.0,
+            "idd_peak_ratio":  5.0,
+            "vgt_ready_ratio": 0.5,
+            "energy_pj":       vdd * charge}, vdd * window
+
+
+def ramp_expected(vdd):
+    charge = 0.45005 + 9 + 0.6 + 30 * (2.975 - 1.12)
+    window = 0.45005 + 9 + 0.6 + 30 * (6.0 - 1.12)
+    return {"t_wake_us":       1.975,
+            "overshoot_mv":    0.0,
+            "idd_peak_ratio":  3.0,
+            "vgt_ready_ratio": 1.0,
+            "energy_pj":       vdd * charge}, vdd * window
+
+
+def wake_table(path, levels, vdd=1.8, times=None, ringing=True):
+    # The supply current alternates by 2.8 uA from one sample to the next,
+    # as the simulator's does. Over an even number of steps it adds nothing,
+    # and up to a wake point between samples it adds under 1e-4 of the
+    # energy.
+    times = times or grid()
+    names = ["time", "v(vdd)"]
+    columns = [times, [vdd] * len(times)]
+    for number, level in enumerate(levels):
+        for key in ("en", "out", "idd", "vgt", "ready"):
+            names.append(f"{key}_{number}")
+            scale = 1e-6 if key == "idd" else 1.0
+            values = sampled(level[key], times, scale)
+            if key == "idd" and ringing:
+                values = [value + 1.4e-6 * (-1) ** index
+                          for index, value in enumerate(values)]
+            columns.append(values)
+    return write_table(path, names, list(zip(*columns)))
+
+
+def wake_lines(result):
+    assert result.returncode == 0, result.stderr
+    lines = []
+    for line in result.stdout.splitlines():
+        name, equals, number = line.partition(" = ")
+        assert equals, line
+        lines.append((name, float(number)))
+    return lines
+
+
+def assert_wake(lines, levels, sample, window):
+    names = ["t_wake_us", "overshoot_mv", "idd_peak_ratio",
+             "vgt_ready_ratio", "energy_pj"]
+    expected = [(name, level[name]) for level in levels for name in names]
+    expected += [("sample_energy_pj", sample), ("window_energy_pj", window)]
+    assert [name for name, _ in lines] == [name for name, _ in expected]
+    for (_, value), (name, answer) in zip(lines, expected):
+        assert value == pytest.approx(answer, rel=1e-4, abs=1e-5), name
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.62])
+def test_wake_known_answers(tmp_path, vdd):
+    bump, bump_window = bump_expected(vdd)
+    ramp, ramp_window = ramp_expected(vdd)
+    path = wake_table(tmp_path / "w.txt", [bump_level(vdd), ramp_level(vdd)],
+                      vdd)
+    for group, window in ((1, bump_window), (2, ramp_window)):
+        lines = wake_lines(run("wake.py", path, "--window-group", group))
+        assert_wake(lines, [bump, ramp], bump["energy_pj"], window)
+
+
+def test_wake_worst_energy_either_order(tmp_path):
+    bump, _ = bump_expected(1.8)
+    ramp, ramp_window = ramp_expected(1.8)
+    path = wake_table(tmp_path / "w.txt", [ramp_level(1.8), bump_level(1.8)])
+    lines = wake_lines(run("wake.py", path))
+    assert_wake(lines, [ramp, bump], bump["energy_pj"], ramp_window)
+
+
+def test_wake_committed_case():
+    # The bump level alone, sampled at its breakpoints only.
+    bump, window = bump_expected(1.8)
+    lines = wake_lines(run("wake.py", signoff_dir=CASES))
+    assert_wake(lines, [bump], bump["energy_pj"], window)
+
+
+def test_wake_flags(tmp_path):
+    # A 200 ns mean still peaks at 200 uA, while the settled mean over the
+    # last 10 us takes in half of the 10 pC spike at 2 us. A 2 % band ends
+    # the wake at 2.5 - 1/15 us.
+    path = wake_table(tmp_path / "w.txt", [bump_level(1.8)])
+    values = figures(run("wake.py", path, "--average", 200e-9,
+                         "--band-pct", 2, "--settled", 10e-6,
+                         "--window", 0.5e-6))
+    assert values["idd_peak_ratio"] == pytest.approx(200 / 40.5, rel=1e-5)
+    assert values["t_wake_us"] == pytest.approx(1.5 - 1 / 15, rel=1e-5)
+    assert values["window_energy_pj"] == pytest.approx(
+        1.8 * (10.0005 + 40 + 12 + 40 * 0.1), rel=1e-5)
+
+
+def test_wake_ready_high_at_enable(tmp_path):
+    # READY already high when EN rises counts as asserted at the edge,
+    # where VGT is still 0 V.
+    level = bump_level(1.8)
+    level["ready"] = [(0, 1.8), (STOP_US, 1.8)]
+    path = wake_table(tmp_path / "w.txt", [level])
+    assert figures(run("wake.py", path))["vgt_ready_ratio"] == \
+        pytest.approx(0.0, abs=1e-9)
+
+
+def test_wake_ready_before_enable(tmp_path):
+    # A READY pulse that ends before EN rises is not the ready edge.
+    level = bump_level(1.8)
+    level["ready"] = [(0, 0.0), (0.3, 0.0), (0.31, 1.8), (0.6, 1.8),
+                      (0.61, 0.0), *level["ready"][1:]]
+    path = wake_table(tmp_path / "w.txt", [level])
+    assert figures(run("wake.py", path))["vgt_ready_ratio"] == \
+        pytest.approx(0.5, rel=1e-5)
+
+
+def test_wake_ready_never_rises(tmp_path):
+    level = bump_level(1.8)
+    level["ready"] = [(0, 0.0), (STOP_US, 0.0)]
+    path = wake_table(tmp_path / "w.txt", [bump_level(1.8), level])
+    assert_fails(run("wake.py", path), "out_1: ready never rises")
+
+
+@pytest.mark.parametrize("enable_points", [
+    [(0, 0.0), (STOP_US, 0.0)],
+    [(0, 0.0), *edge_at(1.0, 1.8), (1.5, 1.8), (1.51, 0.0),
+     *edge_at(2.0, 1.8)[1:], (STOP_US, 1.8)],
+])
+def test_wake_enable_edges(tmp_path, enable_points):
+    level = bump_level(1.8)
+    level["en"] = enable_points
+    path = wake_table(tmp_path / "w.txt", [level])
+    assert_fails(run("wake.py", path), "rising edges, expected 1")
+
+
+def test_wake_supply_sign(tmp_path):
+    level = bump_level(1.8)
+    level["idd"] = [(t, -value) for t, value in level["idd"]]
+    path = wake_table(tmp_path / "w.txt", [level], ringing=False)
+    assert_fails(run("wake.py", path), "not positive")
+
+
+def test_wake_not_settled(tmp_path):
+    level = bump_level(1.8)
+    level["out"] = [(0, 0.0), (1.0, 0.0), (STOP_US, 1.0)]
+    path = wake_table(tmp_path / "w.txt", [level])
+    assert_fails(run("wake.py", path), "not settled")
+
+
+def test_wake_window_past_record(tmp_path):
+    path = wake_table(tmp_path / "w.txt", [bump_level(1.8)])
+    assert_fails(run("wake.py", path, "--window", 12e-6), "outside")
+
+
+@pytest.mark.parametrize("flags", [["--window-group", 0],
+                                   ["--window-group", 3],
+                                   ["--average", 0],
+                                   ["--settled", -1e-6]])
+def test_wake_bad_flags(tmp_path, flags):
+    path = wake_table(tmp_path / "w.txt", [bump_level(1.8),
+                                           ramp_level(1.8)])
+    assert_fails(run("wake.py", path, *flags))
+
+
+def test_wake_column_missing(tmp_path):
+    path = wake_table(tmp_path / "w.txt", [bump_level(1.8)])
+    lines = [" ".join(line.split()[:-1])
+             for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run("wake.py", path), "groups of 5")
+
+
+# -----------------------------------------------------------------------------
+# drop.py
+# -----------------------------------------------------------------------------
+
+def dropped_instance(vo_peak, g1_peak, vgt_peak, vdd=1.8, g1_rest=1.8):
+    # EN is high from 1.0 to 1.3 us and again from 1.5 us. The first wake
+    # peaks at 1.6 V, the second at 1.35 V over a final 1.25 V, so the
+    # re-wake ends at 2.875 us with a 12.5 mV band.
+    def hump(peak, rest):
+        return [(0, rest), (1.2, rest), (1.4, peak), (1.6, rest),
+                (STOP_US, rest)]
+    return {
+        "en":  [(0, 0.0), *edge_at(1.0, vdd), (1.29, vdd), (1.3, vdd / 2),
+                (1.31, 0.0), (1.49, 0.0), *edge_at(1.5, vdd)[1:],
+                (STOP_US, vdd)],
+        "out": [(0, 0.0), (1.0, 0.0), (1.2, 1.6), (1.31, 0.0), (1.5, 0.0),
+                (2.0, 1.35), (3.0, 1.25), (STOP_US, 1.25)],
+        "vo":  hump(vo_peak, 0.9),
+        "g1":  hump(g1_peak, g1_rest),
+        "vgt": hump(vgt_peak, 1.3),
+    }
+
+
+def drop_table(path, instances, vdd=1.8, times=None):
+    times = times or grid()
+    names = ["time", "v(vdd)"]
+    columns = [times, [vdd] * len(times)]
+    for number, instance in enumerate(instances):
+        for key in ("en", "out", "vo", "g1", "vgt"):
+            names.append(f"{key}_{number}")
+            columns.append(sampled(instance[key], times))
+    return write_table(path, names, list(zip(*columns)))
+
+
+@pytest.mark.parametrize("peaks, g1_rest, over", [
+    ((2.05, 1.8, 1.85), 1.8, 0.25),
+    ((1.85, 1.8, 2.05), 1.8, 0.25),
+    ((1.5, 2.05, 1.85), 1.8, 0.25),
+    ((1.5, 1.7, 1.4), 1.6, -0.1),
+])
+def test_drop_known_answers(tmp_path, peaks, g1_rest, over):
+    path = drop_table(tmp_path / "d.txt",
+                      [dropped_instance(*peaks, g1_rest=g1_rest)])
+    values = figures(run("drop.py", path))
+    assert values == {"over_vdd_v":   pytest.approx(over, abs=1e-5),
+                      "t_wake_us":    pytest.approx(1.375, rel=1e-5),
+                      "overshoot_mv": pytest.approx(100.0, rel=1e-5)}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_drop_instances_in_order(tmp_path, order):
+    peaks = [(2.05, 1.8, 1.85), (1.8, 1.8, 1.9)]
+    overs = [0.25, 0.1]
+    path = drop_table(tmp_path / "d.txt",
+                      [dropped_instance(*peaks[k]) for k in order])
+    lines = wake_lines(run("drop.py", path))
+    assert [name for name, _ in lines] == ["over_vdd_v", "t_wake_us",
+                                           "overshoot_mv"] * 2
+    for position, k in enumerate(order):
+        assert lines[3 * position][1] == pytest.approx(overs[k], abs=1e-5)
+
+
+def test_drop_committed_case():
+    values = figures(run("drop.py", signoff_dir=CASES))
+    assert values == {"over_vdd_v":   pytest.approx(0.25, abs=1e-5),
+                      "t_wake_us":    pytest.approx(1.375, rel=1e-5),
+                      "overshoot_mv": pytest.approx(100.0, rel=1e-5)}
+
+
+def test_drop_edge_count(tmp_path):
+    path = drop_table(tmp_path / "d.txt", [dropped_instance(2.05, 1.8, 1.85)])
+    assert_fails(run("drop.py", path, "--edges", 1), "expected 1")
+    assert_fails(run("drop.py", path, "--edges", 3), "expected 3")
+    assert_fails(run("drop.py", path, "--edges", 0))
+
+
+def test_drop_single_wake(tmp_path):
+    # With one enable edge the first wake is timed, from 1.0 us to the
+    # last exit from 1.25 V +- 12.5 mV on its fall at 1.31 us.
+    instance = dropped_instance(2.05, 1.8, 1.85)
+    instance["en"] = enable(1.8)
+    instance["out"] = [(0, 0.0), (1.0, 0.0), (1.2, 1.6), (1.31, 1.25),
+                       (STOP_US, 1.25)]
+    path = drop_table(tmp_path / "d.txt", [instance])
+    values = figures(run("drop.py", path, "--edges", 1))
+    assert values["t_wake_us"] == pytest.approx(
+        0.2 + 0.11 * (0.35 - 0.0125) / 0.35, rel=1e-5)
+    assert values["overshoot_mv"] == pytest.approx(350.0, rel=1e-5)
+
+
+def test_drop_column_missing(tmp_path):
+    path = drop_table(tmp_path / "d.txt", [dropped_instance(2.05, 1.8, 1.85)])
+    lines = [" ".join(line.split()[:-1])
+             for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run("drop.py", path), "groups of 5")
+
+
+# -----------------------------------------------------------------------------
 # bad input, every script
 # -----------------------------------------------------------------------------
 
@@ -529,11 +875,21 @@ def good_window(path):
     return window_table(path, list(range(2, 9)))
 
 
+def good_wake(path):
+    return wake_table(path, [bump_level(1.8)])
+
+
+def good_drop(path):
+    return drop_table(path, [dropped_instance(2.05, 1.8, 1.85)])
+
+
 SCRIPTS = {
     "transfer": ("transfer.py", "transfer.txt", [], good_transfer, 5),
     "settle":   ("settle.py", "settle.txt", ["--start", 0], good_settle, 3),
     "follower": ("follower.py", "follower.txt", [], good_follower, 1),
     "window":   ("window.py", "range.txt", [], good_window, 3),
+    "wake":     ("wake.py", "wake.txt", [], good_wake, 3),
+    "drop":     ("drop.py", "drop.txt", [], good_drop, 3),
 }
 
 

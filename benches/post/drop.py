@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# drop.py  nodes above VDD and re-wake after a dropped enable
+# -----------------------------------------------------------------------------
+
+import argparse
+
+import wake
+import wrdata
+
+MIN_POINTS = 3
+GROUP      = ("en", "out", "vo", "g1", "vgt")
+
+
+def instance(time, vdd, columns, args):
+    en, out, *nodes = columns
+    highest = max(max(sample) - supply
+                  for *sample, supply in zip(*nodes, vdd))
+    start = wake.one_edge("enable", time, en, vdd, args.edges, args.edges)
+    settling, overshoot = wake.wake(time, out, start, args.band_pct,
+                                    args.band_min_mv, args.tail_pct)
+    return [("over_vdd_v", highest),
+            ("t_wake_us", settling * 1e6),
+            ("overshoot_mv", overshoot * 1e3)]
+
+
+def measure(names, columns, args):
+    time, vdd, *rest = columns
+    wake.check_time(names, time)
+    if not rest or len(rest) % len(GROUP):
+        raise wrdata.DataError(f"{len(rest)} columns after time and VDD, "
+                               f"expected groups of {len(GROUP)} "
+                               f"({', '.join(GROUP)})")
+    if args.edges < 1:
+        raise wrdata.DataError("--edges must be 1 or more")
+
+    figures = []
+    for first in range(0, len(rest), len(GROUP)):
+        label = names[2 + first + 1]
+        try:
+            figures += instance(time, vdd, rest[first:first + len(GROUP)],
+                                args)
+        except wrdata.DataError as error:
+            raise wrdata.DataError(f"{label}: {error}") from None
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Highest of VO, G1 and VGT above VDD over the whole "
+                    "record, and the wake from the last enable edge. The "
+                    "table holds time, VDD and, for each instance, EN, OUT, "
+                    "VO, G1 and VGT. Overshoot is the peak of OUT after that "
+                    "edge less its final value.")
+    parser.add_argument("path", nargs="?",
+                        help="data file (default $SIGNOFF_DIR/drop.txt)")
+    parser.add_argument("--edges", type=int, default=2,
+                        help="rising edges of EN in the record; the wake is "
+                             "timed from the last (default 2)")
+    parser.add_argument("--band-pct", type=float, default=1.0,
+                        help="wake band in percent of final (default 1.0)")
+    parser.add_argument("--band-min-mv", type=float, default=5.0,
+                        help="least wake band in mV (default 5)")
+    parser.add_argument("--tail-pct", type=float, default=5.0,
+                        help="end of the record that must hold within half "
+                             "the band, in percent of the record (default 5)")
+    args = parser.parse_args()
+
+    try:
+        path = args.path or wrdata.default_path("drop.txt")
+        names, columns = wrdata.read(path, None, MIN_POINTS)
+        figures = measure(names, columns, args)
+    except wrdata.DataError as error:
+        wrdata.fail(error)
+    wrdata.report(figures)
+
+
+if __name__ == "__main__":
+    main()
