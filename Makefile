@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 LEAVES         := bias input_mirror triode_resistor follower_pair output_pair
-BENCHES        := function transfer follower rout loop startup wake wake_zero step standby supply
+BENCHES        := function transfer follower rout loop startup wake wake_zero wake_levels wake_drop input_zero step standby supply
 DESIGN_BENCHES := triode outstage range
 CONFIG         := signoff/makneuron.toml
 DESIGN         := sweeps/design.toml
