@@ -8,15 +8,15 @@
 .subckt makneuron VDD VSS IN EN OUT
 
 * bias and enable
-xbias   VDD VSS EN VBN VGT ENB ENI NR VO    bias
+xbias   VDD VSS EN VBN VGT ENB ENI NR IN READY  bias
 
 * current to voltage
-xmirror VDD VSS IN VO ENI             input_mirror
+xmirror VDD VSS IN VO READY           input_mirror
 xtriode VO VGT NR VSS                 triode_resistor
 
 * follower
 xpair   VDD VSS VO OUT G1 VBN         follower_pair
-xout    VDD VSS G1 OUT VBN ENI ENB    output_pair
+xout    VDD VSS G1 OUT VBN READY ENB  output_pair
 
 .ends makneuron
 
@@ -26,14 +26,14 @@ xout    VDD VSS G1 OUT VBN ENI ENB    output_pair
 .subckt makneuron_open VDD VSS IN EN OUT INN
 
 * bias and enable
-xbias   VDD VSS EN VBN VGT ENB ENI NR VO    bias
+xbias   VDD VSS EN VBN VGT ENB ENI NR IN READY  bias
 
 * current to voltage
-xmirror VDD VSS IN VO ENI             input_mirror
+xmirror VDD VSS IN VO READY           input_mirror
 xtriode VO VGT NR VSS                 triode_resistor
 
 * follower
 xpair   VDD VSS VO INN G1 VBN         follower_pair
-xout    VDD VSS G1 OUT VBN ENI ENB    output_pair
+xout    VDD VSS G1 OUT VBN READY ENB  output_pair
 
 .ends makneuron_open
