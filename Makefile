@@ -46,8 +46,9 @@ picture: layout netlists
 # Typical corner
 # -----------------------------------------------------------------------------
 
-# The design benches probe devices, so they run on the schematic only.
-typical: netlists
+# Every bench simulates the drawn core, so the layout is drawn first. The
+# design benches probe devices, so they run on the schematic only.
+typical: netlists layout
 	@mkdir -p build/typical
 	@status=0; \
 	for bench in $(BENCHES); do \
@@ -70,10 +71,10 @@ typical: netlists
 # range also runs at the sign-off corners and both supply ends. A run that
 # misses a binding row or fails is marked and the next one goes ahead, and
 # the target fails at the end. The results are recorded in doc/crossings.rst.
-CROSSINGS     := ss_cold_lowres ff_hot_highres ff_hot_lowvdd ss_hot tt_cold
+CROSSINGS     := ss_cold_lowres ff_hot_highres ff_hot_lowvdd ss_hot tt_cold ff_cold
 RANGE_CORNERS := tt ss_cold ff_hot
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@status=0; \
 	run() { \
