@@ -1,6 +1,6 @@
-======================================================
+=========================================================
 Design note: the ready edge disturbed the bias it trusted
-======================================================
+=========================================================
 
 1 Failure
 =========

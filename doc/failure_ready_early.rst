@@ -1,6 +1,6 @@
-===================================================
+=================================================
 Design note: a ready signal that trusted the bias
-===================================================
+=================================================
 
 1 Failure
 =========
