@@ -39,8 +39,11 @@ T {ENI} 75 34 0 1 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=NR dir=inout}
 L 4 -100 60 -80 60 {}
 T {NR} -75 54 0 0 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=VO dir=out}
+B 5 97.5 77.5 102.5 82.5 {name=IN dir=out}
 L 4 100 80 80 80 {}
-T {VO} 75 74 0 1 0.2 0.2 {}
+T {IN} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=READY dir=out}
+L 4 100 60 80 60 {}
+T {READY} 75 54 0 1 0.2 0.2 {}
 T {@symname} -80 -130 0 0 0.25 0.25 {}
 T {@name} -80 105 0 0 0.2 0.2 {}

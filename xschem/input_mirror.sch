@@ -33,8 +33,8 @@ N 580 -390 580 -360 {lab=NP}
 N 580 -360 660 -360 {lab=NP}
 N 660 -360 660 -420 {lab=NP}
 N 580 -360 580 -300 {lab=NP}
-N 640 -500 680 -500 {lab=ENI}
-N 100 -270 540 -270 {lab=ENI}
+N 640 -500 680 -500 {lab=READY}
+N 100 -270 540 -270 {lab=READY}
 N 580 -240 580 -190 {lab=ND}
 N 580 -190 580 -150 {lab=ND}
 N 1020 -390 1020 -330 {lab=VO}
@@ -61,8 +61,8 @@ C {devices/iopin.sym} 100 -560 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 100 -20 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 100 -180 0 0 {name=p3 lab=IN}
 C {devices/opin.sym} 1200 -330 0 0 {name=p4 lab=VO}
-C {devices/ipin.sym} 100 -270 0 0 {name=p5 lab=ENI}
-C {devices/lab_pin.sym} 640 -500 0 0 {name=l1 sig_type=std_logic lab=ENI}
+C {devices/ipin.sym} 100 -270 0 0 {name=p5 lab=READY}
+C {devices/lab_pin.sym} 640 -500 0 0 {name=l1 sig_type=std_logic lab=READY}
 C {devices/lab_wire.sym} 860 -420 0 0 {name=l2 sig_type=std_logic lab=NP}
 C {devices/lab_wire.sym} 580 -190 0 0 {name=l3 sig_type=std_logic lab=ND}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 1 {name=M5
@@ -108,7 +108,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 T {Holds NP at VDD while
-ENI is low} 820 -535 0 0 0.25 0.25 {}
+READY is low} 820 -535 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -270 0 0 {name=SW
 W=2
 L=0.5
@@ -122,7 +122,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Opens when ENI is low, so a
+T {Opens while READY is low, so a
 live synapse array draws
 nothing from VDD} 680 -305 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 1 {name=M1

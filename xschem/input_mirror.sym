@@ -27,8 +27,8 @@ T {IN} -75 -6 0 0 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=VO dir=out}
 L 4 100 20 80 20 {}
 T {VO} 75 14 0 1 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=ENI dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=READY dir=in}
 L 4 -100 40 -80 40 {}
-T {ENI} -75 34 0 0 0.2 0.2 {}
+T {READY} -75 34 0 0 0.2 0.2 {}
 T {@symname} -80 -90 0 0 0.25 0.25 {}
 T {@name} -80 65 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ N 700 -480 780 -480 {lab=VDD}
 N 780 -480 780 -620 {lab=VDD}
 N 700 -590 700 -550 {lab=NS}
 N 700 -550 700 -510 {lab=NS}
-N 100 -580 260 -580 {lab=ENI}
+N 100 -580 260 -580 {lab=READY}
 N 620 -620 660 -620 {lab=ENB}
 N 880 -200 940 -200 {lab=ENB}
 N 100 -480 300 -480 {lab=G1}
@@ -58,7 +58,7 @@ C {devices/iopin.sym} 100 -100 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 100 -480 0 0 {name=p3 lab=G1}
 C {devices/opin.sym} 1160 -300 0 0 {name=p4 lab=OUT}
 C {devices/ipin.sym} 600 -200 0 0 {name=p5 lab=VBN}
-C {devices/ipin.sym} 100 -580 0 0 {name=p6 lab=ENI}
+C {devices/ipin.sym} 100 -580 0 0 {name=p6 lab=READY}
 C {devices/ipin.sym} 620 -620 0 0 {name=p7 lab=ENB}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l1 sig_type=std_logic lab=ENB}
 C {devices/lab_wire.sym} 700 -550 0 0 {name=l2 sig_type=std_logic lab=NS}
@@ -123,7 +123,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {Pulls G1 to VDD when off} 110 -665 0 0 0.25 0.25 {}
+T {Pulls G1 to VDD until READY} 110 -665 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -200 0 0 {name=CL
 W=1
 L=0.5

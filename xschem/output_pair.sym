@@ -30,9 +30,9 @@ T {OUT} 75 -6 0 1 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VBN dir=in}
 L 4 -100 20 -80 20 {}
 T {VBN} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=ENI dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=READY dir=in}
 L 4 -100 40 -80 40 {}
-T {ENI} -75 34 0 0 0.2 0.2 {}
+T {READY} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=ENB dir=in}
 L 4 -100 60 -80 60 {}
 T {ENB} -75 54 0 0 0.2 0.2 {}
