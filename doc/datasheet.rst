@@ -717,10 +717,10 @@ The following table lists every device of the five blocks as the netlists give t
    * - follower_pair
      - T
      - nfet_01v8
-     - 32
+     - 16
      - 2
-     - 8
-     - Tail of four bias units, weak inversion for a low Vdsat
+     - 4
+     - Tail of two bias units, weak inversion for a low Vdsat
    * - output_pair
      - SW
      - pfet_01v8
@@ -738,10 +738,10 @@ The following table lists every device of the five blocks as the netlists give t
    * - output_pair
      - M20
      - nfet_01v8
-     - 80
+     - 16
      - 2
-     - 20
-     - Class-A sink of ten bias units
+     - 4
+     - Class-A sink of two bias units, keeps M10 above 10 uA
    * - output_pair
      - PU
      - pfet_01v8
@@ -759,17 +759,17 @@ The following table lists every device of the five blocks as the netlists give t
    * - output_pair
      - CC
      - cap_mim_m3_1
-     - 27
-     - 27
+     - 25
+     - 25
      - MF 1
-     - Miller capacitor from G1 to NZ, about 1.5 pF
+     - Miller capacitor from G1 to NZ, about 1.3 pF
    * - output_pair
      - RZ
      - res_high_po
      - 0.35
-     - 10
+     - 24
      - 1
-     - Zero resistor from NZ to OUT, about 10 kOhm, for a left-half-plane zero on the output pole
+     - Zero resistor from NZ to OUT, about 24 kOhm, for a left-half-plane zero on the output pole
 
 The matched devices are drawn in common rows between dummies whose drain, gate and source sit on one net, so LVS drops them. M4, MR and MRT are nine 0.5/20 um units stacked in the order MRT M4 MRT MR M4 MRT MRT M4 MRT, between two dummies on VSS.
 

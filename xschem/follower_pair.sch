@@ -112,9 +112,9 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 T {Matched to MA} 770 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=T
-W=32
+W=16
 L=2
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,5 +124,5 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Four bias units (about 6 uA),
+T {Two bias units (about 3 uA),
 weak inversion for a low Vdsat} 620 -135 0 0 0.25 0.25 {}

@@ -95,9 +95,9 @@ spiceprefix=X}
 T {LVT for swing, wide for gm at
 the lowest load current} 800 -515 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -200 0 0 {name=M20
-W=80
+W=16
 L=2
-nf=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,9 +107,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Class-A sink, ten bias units
-(about 15 uA) keep M10
-above 22 uA} 360 -270 0 0 0.25 0.25 {}
+T {Class-A sink, two bias units
+(about 3 uA) keep M10
+above 10 uA} 360 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -580 0 0 {name=PU
 W=1
 L=0.5
@@ -139,19 +139,19 @@ model=nfet_01v8
 spiceprefix=X}
 T {Clamps OUT to VSS when off} 1080 -235 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -420 0 0 {name=CC
-W=27
-L=27
+W=25
+L=25
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
 T {Miller cap,
-about 1.5 pF} 500 -445 0 0 0.25 0.25 {}
+about 1.3 pF} 500 -445 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -330 2 1 {name=RZ
 W=0.35
-L=10
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {About 10 kOhm, for a
+T {About 24 kOhm, for a
 LHP zero on the
 output pole} 500 -370 0 0 0.25 0.25 {}
