@@ -1,53 +1,113 @@
 # -----------------------------------------------------------------------------
-# bias.tcl  beta-multiplier bias, enables and start-up
+# bias.tcl  beta-multiplier bias, enables, start-up and ready
 # -----------------------------------------------------------------------------
 
-# Rows from the bottom: MN2, the small NMOS, the small PMOS with the long
-# start-up pull-ups, and the PMOS mirror. Strips go to the channel on the far
-# side of the row's gates.
+# Small devices of one finger. Strip 0 is the source on the row's supply
+# unless a source net is given, strip 1 the drain.
+proc small_devices {table drain_ch gate_ch side} {
+    foreach entry $table {
+        lassign $entry name drain gate source
+        if {$source eq ""} {
+            strap $name 0 $side
+        } else {
+            hook_strip $name 0 $source $drain_ch
+        }
+        hook_strip $name 1 $drain $drain_ch
+        hook_gate $name 1 [expr {-$side}] $gate $gate_ch
+    }
+}
+
+# Rows from the bottom: the loop and follower NMOS with MT, the small NMOS
+# with CX, the small PMOS with the long start-up pull-ups, and the PMOS array.
+# Every net has a metal4 column at the left edge.
 proc bias {} {
     global channels reach
     load bias
-    set x0 8.5
-    set columns {EN 0.5 ENB 1.2 ENI 1.9 VBN 2.6 VBP 3.3 VGT 4.0 NS 4.7 NR 5.4 NA 6.1}
+    set nets {EN ENB ENI READY VBN VBP VBR VGT NR NS NA SN CMP CMPB CMPD X XB IN}
+    set columns {}
+    set index 0
+    foreach net $nets {
+        dict set columns $net [expr {0.5 + $index * 0.7}]
+        incr index
+    }
+    set x0 [expr {[lindex $columns end] + 2.4}]
+
+    # =========================================================================
+    # Loop and follower NMOS
+    # =========================================================================
+
+    set right [row $x0 0.5 -1 {
+        {MN2 nfet_01v8 4 2 7} {MN1 nfet_01v8 4 2 1} {MNF nfet_01v8 4 2 2}
+        {MT nfet_01v8 0.5 20 1}}]
+    foreach name {MN2 MN1 MNF MT} { rail $name -1 }
+    rect metal1 [expr {$x0 - 1.5}] [expr {0.5 - 0.145}] [expr {$right - 0.3}] [expr {0.5 + 0.145}]
+    set top [channel C0 [expr {[ry MN2 1] + 0.8}] {NR VBR VBN CMP VGT VBP ENB ENI NS SN CMPB CMPD X XB READY}]
 
     # MN2, sources on NR
-    row $x0 0.5 -1 {{MN2 nfet_01v8 4 2 16}}
-    rail MN2 -1
-    gate_bar MN2 1
     set y [lindex [geometry MN2] 1]
-    track MN2 [expr {$y - 1.0}] {0 2 4 6 8 10 12 14 16}
-    track MN2 [expr {$y + 1.0}] {1 3 5 7 9 11 13 15}
-    set top [channel C0 [expr {[ry MN2 1] + 0.8}] {ENB ENI VBN NR VGT NS VBP}]
+    gate_bar MN2 1
+    track MN2 [expr {$y - 1.0}] {0 2 4 6}
+    track MN2 [expr {$y + 1.0}] {1 3 5 7}
     hook NR C0 [sx MN2 0] [expr {$y - 1.0}]
     hook VBP C0 [sx MN2 1] [expr {$y + 1.0}]
-    hook_gate MN2 16 1 VBN C0
+    hook_gate MN2 7 1 VBR C0
 
-    # small NMOS
+    # MN1 and MNF diodes
+    gate_bar MN1 1
+    strap MN1 0 -1
+    strip_to_gate MN1 1 1
+    hook_gate MN1 1 1 VBR C0
+    gate_bar MNF 1
+    strap MNF 0 -1
+    strap MNF 2 -1
+    strip_to_gate MNF 1 1
+    hook_gate MNF 1 1 VBN C0
+
+    # MT
+    strap MT 0 -1
+    hook_strip MT 1 CMP C0
+    hook_gate MT 1 1 VGT C0
+
+    # =========================================================================
+    # Small NMOS and CX
+    # =========================================================================
+
     set base [expr {$top + 0.6}]
     set right [row $x0 $base -1 {
         {I1N nfet_01v8 0.5 0.15 1} {I2N nfet_01v8 0.5 0.15 1} {PD2 nfet_01v8 1 0.5 1}
-        {MN1 nfet_01v8 4 2 2} {PDG nfet_01v8 0.42 0.5 1} {SUS nfet_01v8 4 0.5 1}
-        {SUK nfet_01v8 0.42 1 1} {SUO nfet_01v8 0.42 0.5 1}}]
+        {PD3 nfet_01v8 1 0.5 1} {PDG nfet_01v8 0.42 0.5 1} {SUO nfet_01v8 0.42 0.5 1}
+        {NKD nfet_01v8 0.42 1 1}
+        {SUK nfet_01v8 2.52 1 4}
+        {MNS nfet_01v8 1 2 1} {SUS nfet_01v8 1.5 2 1} {NSR nfet_01v8 1.68 1 1}
+        {RPD nfet_01v8 0.42 0.5 1} {RCM nfet_01v8 0.42 0.5 1} {I5N nfet_01v8 0.42 0.5 1}
+        {I6N nfet_01v8 0.42 0.5 1} {I3N nfet_01v8 0.42 0.5 1} {I4N nfet_01v8 0.5 0.15 1}
+        {CX nfet_01v8 6 4 3}}]
     rect metal1 [expr {$x0 - 1.5}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
-    foreach name {I1N I2N PD2 MN1 PDG SUS SUK SUO} { rail $name -1 }
-    foreach {name drain gate} {I1N ENB EN I2N ENI ENB PD2 VBN ENB PDG VGT ENB SUS NS VBN SUK VBP NS SUO NS ENB} {
-        strap $name 0 -1
-        hook_strip $name 1 $drain C0
-    }
+    foreach name {I1N I2N PD2 PD3 PDG SUO NKD SUK MNS SUS NSR RPD RCM I5N I6N I3N I4N CX} { rail $name -1 }
     set vss_high $base
-    set top [expr {$base + 2 * [half_height nfet 4]}]
-    set top [channel C1 [expr {$top + 0.8}] {EN ENB VBN VBP NS ENI}]
-    foreach {name gate} {I1N EN I2N ENB PD2 ENB PDG ENB SUS VBN SUK NS SUO ENB} {
-        hook_gate $name 1 1 $gate C1
-    }
-    gate_bar MN1 1
-    strip_to_gate MN1 0 1
-    strip_to_gate MN1 2 1
-    strap MN1 1 -1
-    hook_gate MN1 1 1 VBN C1
+    set top [expr {$base + 2 * [half_height nfet 6]}]
+    set top [channel C1 [expr {$top + 0.8}] {NS SN CMPD EN ENB CMP CMPB X XB ENI}]
+    small_devices {
+        {I1N ENB  EN}   {I2N ENI   ENB}  {PD2 VBR  ENB}  {PD3 VBN  ENB}
+        {PDG VGT  ENB}  {SUO NS    ENB}  {NKD NS   NS}   {MNS SN   SN}
+        {SUS NS   SN}   {NSR X     NS}   {RPD X    ENB}  {RCM X    CMPD}
+        {I5N CMPB CMP}  {I6N CMPD  CMPB} {I3N XB   X}    {I4N READY XB}
+    } C0 C1 -1
 
-    # VSS from MN2's rail up to the small NMOS
+    # SUK, drains on VBP
+    set y [lindex [geometry SUK] 1]
+    foreach i {0 2 4} { strap SUK $i -1 }
+    track SUK [expr {$y + 0.6}] {1 3}
+    hook VBP C0 [sx SUK 3] [expr {$y + 0.6}]
+    gate_bar SUK 1
+    hook_gate SUK 1 1 NS C1
+
+    # CX, a gate on X over VSS
+    foreach i {0 1 2 3} { strap CX $i -1 }
+    gate_bar CX 1
+    hook_gate CX 2 1 X C1
+
+    # VSS from the first rail up to the small NMOS
     set xv [expr {$x0 - 1.3}]
     set low [ry MN2 -1]
     m1 $xv $low [rx MN2 -1] $low
@@ -55,63 +115,93 @@ proc bias {} {
     m2 $xv $low $xv $vss_high
     via1 $xv $vss_high
 
-    # small PMOS and start-up pull-ups
+    # =========================================================================
+    # Small PMOS and start-up pull-ups
+    # =========================================================================
+
     set base [expr {$top + 0.6 + 2 * [half_height pfet 1] + 0.3}]
     set right [row $x0 $base 1 {
-        {I1P pfet_01v8 1 0.15 1} {I2P pfet_01v8 1 0.15 1} {PD1 pfet_01v8 1 0.5 1}
+        {I1P pfet_01v8 1 0.15 1} {I2P pfet_01v8 1 0.5 1} {PD1 pfet_01v8 1 0.5 1}
+        {PCU pfet_01v8 0.42 0.5 1} {I5P pfet_01v8 0.42 0.5 1} {I6P pfet_01v8 0.42 0.5 1}
+        {I3P pfet_01v8 0.42 0.5 1} {I4P pfet_01v8 1 0.15 1}
         {SU1 pfet_01v8 0.5 20 1} {SU2 pfet_01v8 0.5 20 1}}]
     well I1P SU2
     rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
-    foreach name {I1P I2P PD1 SU1 SU2} { rail $name 1 }
-    set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP NA NS}]
-    foreach {name drain gate} {I1P ENB EN I2P ENI ENB PD1 VBP ENI SU1 NA ENB} {
-        strap $name 0 1
-        hook_strip $name 1 $drain C2
-        hook_gate $name 1 -1 $gate C1
-    }
-    hook_strip SU2 0 NA C2
-    hook_strip SU2 1 NS C2
-    hook_gate SU2 1 -1 ENB C1
+    foreach name {I1P I2P PD1 PCU I5P I6P I3P I4P SU1 SU2} { rail $name 1 }
+    set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP CMP CMPB CMPD XB READY NA NS}]
+    small_devices {
+        {I1P ENB  EN}   {I2P ENI   ENB}  {PD1 VBP  ENI}  {PCU CMP  ENI}
+        {I5P CMPB CMP}  {I6P CMPD  CMPB} {I3P XB   X}    {I4P READY XB}
+        {SU1 NA   ENB}  {SU2 NS    ENB   NA}
+    } C2 C1 1
     set vdd_low $base
 
-    # PMOS mirror
-    # Rows of 4/8 um fingers on VBP from the bottom, each pair of fingers on
-    # one drain strip. Rows are padded to one width with dummies on VDD. MP1
-    # and MP2 cross in rows 2 and 4, MPR takes rows 1 and 5 and MPS the
-    # centre, so all four centroids fall on the centre of row 3 (0 um off).
-    # A drain net with a column joins it on metal3. Any other becomes a port
-    # of the block, so it must have one pair of fingers only.
-    set mirror {
-        {MPR MPR}
-        {MP2 MP2 MP1 MP1}
-        {MPS MPS}
-        {MP1 MP1 MP2 MP2}
-        {MPR MPR}
+    # =========================================================================
+    # PMOS array
+    # =========================================================================
+
+    # Rows of 2/4 um fingers on VBP from the bottom, a dash for a dummy. Pairs
+    # of fingers share a drain strip. A device of odd count ends a row with
+    # one finger, and the dummy beyond it sits on that finger's drain. Rows 4
+    # and 3 are rows 0 and 1 turned about the centre, and row 2 holds four
+    # pairs of MPR balanced about the centre with MPS's pair and single.
+    # MP1, MP2, MPF, MPR and MPS have their centroids on the centre of row 2.
+    # PT is 1.23 um right of it, PSN 6.44 um right and 3.66 um down, and RPU
+    # 21.45 um left and 7.32 um up.
+    set array {
+        {-   MPR MPR MP1 MP1 MPF MPF MP2 MP2 PT  PT  PT  -  }
+        {-   MP2 MP2 MPF MPF MP1 MP1 PSN PSN MPR MPR -   -  }
+        {-   MPR MPR MPS MPS MPR MPR MPR MPR MPR MPR MPS -  }
+        {-   -   MPR MPR PT  PT  MP1 MP1 MPF MPF MP2 MP2 -  }
+        {-   RPU PT  PT  MP2 MP2 MPF MPF MP1 MP1 MPR MPR -  }
     }
-    set drains {MP1 VBN MP2 VBP MPR VGT MPS VO}
-    set lanes {-1.0 1.0 0.0}
-    set width [expr {[tcl::mathfunc::max {*}[lmap fingers $mirror {llength $fingers}]] + 2}]
-    set xm [expr {$x0 + [half_width 8 $width]}]
-    set pitch [expr {2 * [half_height pfet 4]}]
+    set drains {MP1 VBR MP2 VBP MPF VBN MPR VGT MPS IN PSN SN PT CMP RPU X}
+    set lanes {-1.05 -0.35 0.35 1.05 1.75 2.45}
+    set width [llength [lindex $array 0]]
+    set xm [expr {$x0 + [half_width 4 $width]}]
+    set pitch [expr {2 * [half_height pfet 2]}]
     set y0 [expr {$top + 0.9 + $pitch / 2.0}]
 
     set index 0
-    foreach fingers $mirror {
+    foreach fingers $array {
         set name MPA$index
         set y [expr {$y0 + $index * $pitch}]
-        set first [expr {($width - [llength $fingers]) / 2 + 1}]
-        set last [expr {$first + [llength $fingers] - 1}]
-        mos $name pfet_01v8 4 8 $width $xm $y
+        mos $name pfet_01v8 2 4 $width $xm $y
         rail $name 1
         rect metal1 [expr {$x0 - 0.415}] [expr {[ry $name 1] - 0.145}] [rx $name -1] [expr {[ry $name 1] + 0.145}]
 
-        # gates on VBP, dummies on VDD
+        # strip nets, from the left strip of the first finger
+        set devices [lsearch -all -inline -not $fingers -]
+        foreach start [list VDD [dict get $drains [lindex $devices 0]]] {
+            set strips [list $start]
+            foreach device $fingers {
+                set net [lindex $strips end]
+                if {$device ne "-"} {
+                    set drain [dict get $drains $device]
+                    set net [expr {$net eq "VDD" ? $drain : ($net eq $drain ? "VDD" : "")}]
+                    if {$net eq ""} break
+                }
+                lappend strips $net
+            }
+            if {[llength $strips] == $width + 1} break
+        }
+        if {[llength $strips] != $width + 1} { error "bias: row $index has no valid strips" }
+        set placed [lsearch -all -not $fingers -]
+        set first [expr {[lindex $placed 0] + 1}]
+        set last [expr {[lindex $placed end] + 1}]
+        if {[llength $placed] != $last - $first + 1} { error "bias: row $index has a dummy inside" }
+
+        # gates on VBP, end dummies on their outer strip
         gate_bar $name 1 $first $last
         gate_bar $name -1 $first $last
-        gate_bar $name -1 1 [expr {$first - 1}]
-        gate_bar $name -1 [expr {$last + 1}] $width
-        strip_to_gate $name 0 -1
-        strip_to_gate $name $width -1
+        if {$first > 1} {
+            gate_bar $name -1 1 [expr {$first - 1}]
+            strip_to_gate $name 0 -1
+        }
+        if {$last < $width} {
+            gate_bar $name -1 [expr {$last + 1}] $width
+            strip_to_gate $name $width -1
+        }
         if {$index > 0} {
             set below MPA[expr {$index - 1}]
             foreach k [lsort -unique [list [expr {max($first, $below_first)}] [expr {min($last, $below_last)}]]] {
@@ -123,32 +213,26 @@ proc bias {} {
             hook_gate $name $first -1 VBP C2
         }
 
-        # drain strips to lanes, the rest to VDD
+        # VDD strips to the rail, drain strips to lanes
         set row_nets {}
         for {set i 0} {$i <= $width} {incr i} {
-            set offset [expr {$i - $first}]
-            if {$offset < 0 || $offset >= [llength $fingers] || $offset % 2} {
+            set net [lindex $strips $i]
+            if {$net eq "VDD"} {
                 strap $name $i 1
                 continue
             }
-            set device [lindex $fingers $offset]
-            if {[lindex $fingers $offset+1] ne $device} { error "bias: $name fingers $offset and [expr {$offset + 1}] share a drain" }
-            set net [dict get $drains $device]
             if {$net ni $row_nets} { lappend row_nets $net }
             set yl [expr {$y + [lindex $lanes [lsearch $row_nets $net]]}]
-            via1 [sx $name $i] $yl
-            if {[dict exists $columns $net]} {
-                set channels($name,$net) $yl
-                hook $net $name [sx $name $i] $yl
-            } else {
-                via2 [sx $name $i] $yl
-                port_at bias $net [sx $name $i] $yl
-            }
+            via1 [sx $name $i] $y
+            set channels($name,$net) $yl
+            hook $net $name [sx $name $i] $y
+            rect metal2 [expr {[sx $name $i] - 0.185}] $y [expr {[sx $name $i] + 0.185}] $yl
         }
 
         # centroids
-        for {set k $first} {$k <= $last} {incr k} {
-            set device [lindex $fingers [expr {$k - $first}]]
+        for {set k 1} {$k <= $width} {incr k} {
+            set device [lindex $fingers [expr {$k - 1}]]
+            if {$device eq "-"} continue
             dict lappend centroid_x $device [gx $name $k]
             dict lappend centroid_y $device $y
         }
@@ -161,17 +245,21 @@ proc bias {} {
     set yc [expr {$y0 + ($index - 1) * $pitch / 2.0}]
     dict for {device xs} $centroid_x {
         set ys [dict get $centroid_y $device]
-        puts [format "bias: %s centroid %.3f, %.3f um from the array centre" $device \
+        puts [format "bias: %-4s %2d fingers, centroid %6.3f, %6.3f um from the array centre" $device [llength $xs] \
             [expr {[tcl::mathop::+ {*}$xs] / [llength $xs] - $xm}] [expr {[tcl::mathop::+ {*}$ys] / [llength $ys] - $yc}]]
     }
 
     # VDD up the left edge of the PMOS rows
     m1 [expr {$x0 - 0.3}] $vdd_low [expr {$x0 - 0.3}] [ry $top_row 1]
 
+    # =========================================================================
+    # Columns and ports
+    # =========================================================================
+
     draw_channels $columns
-    foreach {net ch} {EN C1 ENB C1 ENI C1 VBN C1 VGT C0 NR C0} {
+    foreach {net ch} {EN C1 ENB C1 VBN C0 VGT C0 NR C0 READY C0 IN MPA2} {
         port_at bias $net [dict get $columns $net] $channels($ch,$net)
     }
-    rail_port bias VSS $xv $low
+    rail_port bias VSS [expr {[rx MT 1] - 0.6}] $low
     rail_port bias VDD [expr {$x0 - 0.3}] $vdd_low
 }

@@ -18,14 +18,14 @@ foreach block {input_mirror follower_pair output_pair triode_resistor bias} {
 # Core
 # =============================================================================
 
-# Block origins in the core
-set origins {
-    output_pair     {0.0  0.0}
-    bias            {0.0  30.0}
-    follower_pair   {61.0 0.0}
-    input_mirror    {61.0 23.0}
-    triode_resistor {61.0 36.0}
-}
+# Block origins in the core, the right column at x = right
+set right 80.0
+set origins [list \
+    output_pair     {0.0 0.0} \
+    bias            {0.0 30.0} \
+    follower_pair   [list $right 0.0] \
+    input_mirror    [list $right 23.0] \
+    triode_resistor [list $right 36.0]]
 
 proc at {block net} {
     global ports origins
@@ -62,7 +62,7 @@ proc heights {} {
     load bias
     select top cell
     set y [expr {[lindex [dict get $origins bias] 1] + [lindex [box values] 3] + 1.4}]
-    foreach net {VGT NR ENI VDD EN} {
+    foreach net {VGT NR READY IN VDD EN} {
         dict set over $net $y
         set y [expr {$y + 0.7}]
     }
@@ -72,19 +72,17 @@ proc heights {} {
 # The open copy leaves out the strap from OUT to the follower's INN and has
 # INN on a pin of its own.
 proc core {name open} {
-    global origins over
+    global origins over right
     load $name
     dict for {block origin} $origins {
         getcell $block child 0 0 parent {*}$origin
         identify x$block
     }
 
-    # VO from the mirror, the standing current and the triode load into the follower
+    # VO from the mirror and the triode load into the follower
     lassign [at input_mirror VO] xo yo
-    lassign [at bias VO] xs ys
     lassign [at triode_resistor VO] xt yt
-    route {bias VO} [list $xo $ys] [list $xo $yt] {triode_resistor VO}
-    route [list $xo $yt] {input_mirror VO} [list $xo [lindex [at follower_pair INP] 1]] {follower_pair INP}
+    route {triode_resistor VO} [list $xo $yt] {input_mirror VO} [list $xo [lindex [at follower_pair INP] 1]] {follower_pair INP}
     mark VO metal4 $xo 20.0
 
     # G1 from the follower over the mirror to the top plate of Cc
@@ -100,8 +98,8 @@ proc core {name open} {
     if {$open} {
         route {output_pair OUT} [list $xa -1.0] {40.0 -1.0}
         pin OUT metal3 39.0 -1.0
-        route {follower_pair INN} [list $xb -1.0] {60.0 -1.0}
-        pin INN metal3 61.0 -1.0
+        route {follower_pair INN} [list $xb -1.0] [list [expr {$right - 1.0}] -1.0]
+        pin INN metal3 $right -1.0
     } else {
         route {output_pair OUT} [list $xa -1.0] [list $xb -1.0] {follower_pair INN}
         pin OUT metal3 39.0 -1.0
@@ -114,13 +112,14 @@ proc core {name open} {
     route [list $xv [lindex [at output_pair VBN] 1]] [list $xv -2.0] [list $xt -2.0] {follower_pair VBN}
     mark VBN metal3 30.0 -2.0
 
-    # enables
+    # enables and ready
     lassign [at bias ENB] x y
     route {bias ENB} [list $x [lindex [at output_pair ENB] 1]] {output_pair ENB}
-    lassign [at bias ENI] x y
-    route {bias ENI} [list $x [lindex [at output_pair ENI] 1]] {output_pair ENI}
+    lassign [at bias READY] x y
+    route {bias READY} [list $x [lindex [at output_pair ENI] 1]] {output_pair ENI}
     lassign [at input_mirror ENI] xm ym
-    route {bias ENI} [list $x [dict get $over ENI]] [list $xm [dict get $over ENI]] {input_mirror ENI}
+    route {bias READY} [list $x [dict get $over READY]] [list $xm [dict get $over READY]] {input_mirror ENI}
+    mark READY metal3 [expr {$xm - 2.0}] [dict get $over READY]
     lassign [at bias EN] x y
     wire metal4 0.4 $x $y $x [dict get $over EN]
     pin EN metal4 $x [dict get $over EN]
@@ -133,10 +132,12 @@ proc core {name open} {
     }
     mark VGT metal3 40.0 [dict get $over VGT]
 
-    # IN
+    # IN, with the standing current from the bias over its top
     lassign [at input_mirror IN] x y
-    wire metal3 0.4 $x $y 62.8 $y
-    pin IN metal3 63.0 $y
+    wire metal3 0.4 $x $y [expr {$right + 1.8}] $y
+    pin IN metal3 [expr {$right + 2.0}] $y
+    lassign [at bias IN] xs ys
+    route {bias IN} [list $xs [dict get $over IN]] [list $x [dict get $over IN]] {input_mirror IN}
 
     # VSS under the blocks
     foreach block {output_pair bias follower_pair input_mirror triode_resistor} {
@@ -149,11 +150,14 @@ proc core {name open} {
     # VDD over the blocks, down between the bias and the right column
     lassign [at bias VDD] xb yb
     set high [dict get $over VDD]
-    route {output_pair VDD} [list $xb [lindex [at output_pair VDD] 1]] {bias VDD} [list $xb $high] [list 60.3 $high] \
-        [list 60.3 [lindex [at follower_pair VDD] 1]] {follower_pair VDD}
+    set xd [expr {$right - 0.7}]
+    # VDD leaves the output pair left of G1's metal4 to Cc
+    lassign [at output_pair VDD] xp yp
+    route {output_pair VDD} [list 11.5 $yp] {11.5 28.9} [list $xb 28.9] {bias VDD} [list $xb $high] [list $xd $high] \
+        [list $xd [lindex [at follower_pair VDD] 1]] {follower_pair VDD}
     lassign [at input_mirror VDD] x y
-    wire metal3 0.4 60.3 $y $x $y
-    via3 60.3 $y
+    wire metal3 0.4 $xd $y $x $y
+    via3 $xd $y
     pin VDD metal3 30.0 $high
 }
 

@@ -245,9 +245,20 @@ proc channel {name base nets} {
     return [expr {$base + ($index - 1) * $track_pitch + 0.5}]
 }
 
+# A metal2 drop that comes too close to another net's drop is reported, since
+# drops from the rows above and below a channel share its height.
 proc hook {net ch x y} {
-    global channels reach
+    global channels reach drops
     set ty $channels($ch,$net)
+    set low [expr {min($y, $ty) - 0.3}]
+    set high [expr {max($y, $ty) + 0.3}]
+    foreach drop [expr {[info exists drops] ? $drops : {}}] {
+        lassign $drop other ox olow ohigh
+        if {$other ne $net && abs($ox - $x) < 0.55 && $low < $ohigh && $olow < $high} {
+            puts "hook: $net at $x, $y meets $other at $ox"
+        }
+    }
+    lappend drops [list $net $x $low $high]
     m2 $x $y $x $ty
     via2 $x $ty
     lappend reach($ch,$net) $x
