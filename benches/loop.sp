@@ -17,10 +17,11 @@ rload   OUT 0 100k
 cload   OUT 0 2p
 
 * loop break
-* A large L closes the loop at DC and a large C injects the AC test signal.
-lbreak  OUT INN 1e6
-cbreak  INN INJ 1
-vinj    INJ 0 dc 0 ac 1
+* A series source injects the AC test signal between OUT and INN and closes
+* the loop at DC, so the operating point is the closed follower's. OUT drives
+* INN's gate, whose impedance stays hundreds of times OUT's up to the crossover,
+* so the ratio of the two sides is the loop gain.
+vinj    INN OUT dc 0 ac 1
 
 * -----------------------------------------------------------------------------
 * Run

@@ -15,7 +15,7 @@ T {Follower bias} 2180 -900 0 0 0.4 0.4 {layer=11}
 T {Replica feed and standing current} 2580 -900 0 0 0.4 0.4 {layer=11}
 T {Ready comparator} 2980 -900 0 0 0.4 0.4 {layer=11}
 T {Ready delay and gate} 3780 -900 0 0 0.4 0.4 {layer=11}
-T {Every PMOS on VBP is a 2/4 um unit of one array} 1600 -860 0 0 0.25 0.25 {}
+T {Every PMOS on VBP is a 1/2 um unit of one array, small so that VBP settles fast} 1600 -860 0 0 0.25 0.25 {}
 N 100 -800 220 -800 {lab=VDD}
 N 220 -800 260 -800 {lab=VDD}
 N 260 -800 420 -800 {lab=VDD}
@@ -464,8 +464,8 @@ spiceprefix=X}
 T {Holds NS low
 when off} 670 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=PSN
-W=4
-L=4
+W=2
+L=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -569,8 +569,8 @@ spiceprefix=X}
 T {Parks VBR
 at VSS when off} 1670 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=MP2
-W=16
-L=4
+W=8
+L=2
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,8 +598,8 @@ spiceprefix=X}
 T {Seven times MN1, weak
 inversion, 1.5 uA with MRT} 1870 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=MP1
-W=16
-L=4
+W=8
+L=2
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,8 +627,8 @@ spiceprefix=X}
 T {Small loop diode,
 so VBR charges fast} 2070 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -700 0 0 {name=MPF
-W=16
-L=4
+W=8
+L=2
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -673,9 +673,9 @@ spiceprefix=X}
 T {Parks VBN
 at VSS when off} 2470 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -700 0 0 {name=MPR
-W=32
-L=4
-nf=16
+W=24
+L=2
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -685,8 +685,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {Sixteen units, 3 uA
-into the two-unit MR} 2670 -740 0 0 0.22 0.22 {}
+T {24 units, 4.5 uA into the
+three-unit MR, so VGT
+settles fast} 2670 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 0 {name=PDG
 W=0.42
 L=0.5
@@ -703,8 +704,8 @@ spiceprefix=X}
 T {Pulls VGT low
 when off} 2670 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -700 0 0 {name=MPS
-W=6
-L=4
+W=3
+L=2
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -718,8 +719,8 @@ spiceprefix=X}
 T {Three units, about
 0.56 uA into IN} 2870 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -700 0 0 {name=PT
-W=14
-L=4
+W=7
+L=2
 nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -731,7 +732,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 T {Seven units against
-MT's half of MPR: trips
+MT's third of MPR: trips
 at 7/8 of VGT's feed} 3070 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -100 0 0 {name=MT
 W=0.5
@@ -817,8 +818,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -700 0 0 {name=RPU
-W=2
-L=4
+W=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -833,9 +834,9 @@ T {One unit charges CX,
 so the delay follows
 the bias current} 3870 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -100 0 0 {name=CX
-W=18
+W=10
 L=4
-nf=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -845,9 +846,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {MOS capacitor, sized
-for VGT's settling
-at ss_cold} 3870 -140 0 0 0.22 0.22 {}
+T {MOS capacitor, about
+0.35 pF, sized for VGT's
+settling at ss_cold} 3870 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -100 0 0 {name=RPD
 W=0.42
 L=0.5
