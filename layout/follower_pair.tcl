@@ -10,11 +10,11 @@ proc follower_pair {} {
     set x 13.44
 
     # tail
-    mos T nfet_01v8 4 2 8 $x 2.785
+    mos T nfet_01v8 4 2 4 $x 2.785
     rail T -1
     gate_bar T -1
-    foreach i {0 2 4 6 8} { strap T $i -1 }
-    track T 3.585 {1 3 5 7}
+    foreach i {0 2 4} { strap T $i -1 }
+    track T 3.585 {1 3}
     lassign [gate_via T 1 -1] xb yb
     via2 $xb $yb
     port_at follower_pair VBN $xb $yb

@@ -22,10 +22,12 @@ foreach block {input_mirror follower_pair output_pair triode_resistor bias} {
 set right 80.0
 set origins [list \
     output_pair     {0.0 0.0} \
-    bias            {0.0 30.0} \
+    bias            {0.0 26.2} \
     follower_pair   [list $right 0.0] \
     input_mirror    [list $right 23.0] \
     triode_resistor [list $right 36.0]]
+
+set low [lindex [dict get $origins bias] 1]
 
 proc at {block net} {
     global ports origins
@@ -72,7 +74,7 @@ proc heights {} {
 # The open copy leaves out the strap from OUT to the follower's INN and has
 # INN on a pin of its own.
 proc core {name open} {
-    global origins over right
+    global origins over right low
     load $name
     dict for {block origin} $origins {
         getcell $block child 0 0 parent {*}$origin
@@ -85,24 +87,33 @@ proc core {name open} {
     route {triode_resistor VO} [list $xo $yt] {input_mirror VO} [list $xo [lindex [at follower_pair INP] 1]] {follower_pair INP}
     mark VO metal4 $xo 20.0
 
-    # G1 from the follower over the mirror to the top plate of Cc
-    lassign [at follower_pair G1] xf yf
-    wire metal4 0.4 50.0 27.0 50.0 29.6
-    via3 50.0 29.6
-    route {50.0 29.6} [list $xf 29.6] {follower_pair G1}
-    mark G1 metal3 55.0 29.6
+    # Metal3 must keep 1.34 um from the plates of Cc, so G1 and OUT pass it on
+    # metal4 and drop to metal3 at x = clear.
+    set clear 56.0
 
-    # OUT back to the follower's INN below the blocks
+    # G1 from the top plate of Cc over its right edge to the follower
+    lassign [at output_pair G1] xc yc
+    lassign [at follower_pair G1] xf yf
+    set yg [expr {$low - 0.4}]
+    path metal4 0.4 $xc $yc $xc $yg $clear $yg $clear 22.0
+    via3 $clear 22.0
+    route [list $clear 22.0] [list $xf 22.0] {follower_pair G1}
+    mark G1 metal3 60.0 22.0
+
+    # OUT under Cc back to the follower's INN
     lassign [at output_pair OUT] xa ya
     lassign [at follower_pair INN] xb yb
+    path metal4 0.4 $xa $ya $xa -1.0 $clear -1.0
+    via3 $xa $ya
+    via3 $clear -1.0
     if {$open} {
-        route {output_pair OUT} [list $xa -1.0] {40.0 -1.0}
-        pin OUT metal3 39.0 -1.0
+        wire metal3 0.4 $clear -1.0 62.0 -1.0
+        pin OUT metal3 60.0 -1.0
         route {follower_pair INN} [list $xb -1.0] [list [expr {$right - 1.0}] -1.0]
         pin INN metal3 $right -1.0
     } else {
-        route {output_pair OUT} [list $xa -1.0] [list $xb -1.0] {follower_pair INN}
-        pin OUT metal3 39.0 -1.0
+        route [list $clear -1.0] [list $xb -1.0] {follower_pair INN}
+        pin OUT metal3 60.0 -1.0
     }
 
     # VBN to the sink and the tail
@@ -153,7 +164,8 @@ proc core {name open} {
     set xd [expr {$right - 0.7}]
     # VDD leaves the output pair left of G1's metal4 to Cc
     lassign [at output_pair VDD] xp yp
-    route {output_pair VDD} [list 11.5 $yp] {11.5 28.9} [list $xb 28.9] {bias VDD} [list $xb $high] [list $xd $high] \
+    set yd [expr {$low - 1.1}]
+    route {output_pair VDD} [list 11.5 $yp] [list 11.5 $yd] [list $xb $yd] {bias VDD} [list $xb $high] [list $xd $high] \
         [list $xd [lindex [at follower_pair VDD] 1]] {follower_pair VDD}
     lassign [at input_mirror VDD] x y
     wire metal3 0.4 $xd $y $x $y
