@@ -123,7 +123,7 @@ The repository is arranged by view, as the following table shows.
 
 ## 7 Layout
 
-Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 103.0 um (11066 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top, the Miller capacitor (27 by 27 um) the lower middle, and the follower, input mirror and triode stack the right column. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
+Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 99.2 um (10658 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. The output pair is placed under it, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
@@ -133,6 +133,7 @@ The matched devices are drawn as the following table shows. A dummy has drain, g
 | M5, M6        | one row of six 4/2 um fingers in the same order, dummies on NP |
 | MA, MB        | one row of six 5/1 um fingers, dummy MA MB MB MA dummy, dummies on ND |
 | LA, LB        | one row of six 5/4 um fingers in the same order, dummies on ND |
+| T, M20        | four 4/2 um fingers each, two units of the bias's MNF, T under the follower pair and M20 under M10 |
 | M4, MR, MRT   | ten 0.5/20 um units stacked, MRT MRT M4 M4 MR MR MRT MRT MRT M4, between two dummies on VSS, with MR at the centre, M4's centroid 0.35 um above it and MRT's 0.21 um below it |
 | MP1, MP2, MPF, MPR, MPS, PSN, PT, RPU | five rows of thirteen 2/4 um fingers with dummies at both ends, given below, with the centroids of MP1, MP2, MPF, MPR and MPS on the centre of the array |
 | MN2, MN1, MNF, MT | one row of separate devices, MN2 (seven 4/2 um fingers), MN1 (one), MNF (two) and MT (one 0.5/20 um unit) on the side of the triode stack |
@@ -161,6 +162,6 @@ The layout configuration judges both cells with Magic's and KLayout's DRC, netge
 |------------------------------------|--------|
 | DRC, Magic and KLayout             | no errors in either cell |
 | LVS                                | both cells match |
-| function.min_step_mv, extracted    | 95.2 mV at tt, 98.2 mV at ss_cold, 97.0 mV at ff_hot (30 mV or more) |
+| function.min_step_mv, extracted    | 95.1 mV at tt, 98.1 mV at ss_cold, 97.0 mV at ff_hot (30 mV or more) |
 
 signoff/makneuron.toml lists makneuron and makneuron_open with their layout, so every bench of section 3 simulates the extracted core, and the loop bench simulates makneuron_open.
