@@ -81,11 +81,11 @@ proc bias {} {
         {MNS nfet_01v8 1 2 1} {SUS nfet_01v8 1.5 2 1} {NSR nfet_01v8 1.68 1 1}
         {RPD nfet_01v8 0.42 0.5 1} {RCM nfet_01v8 0.42 0.5 1} {I5N nfet_01v8 0.42 0.5 1}
         {I6N nfet_01v8 0.42 0.5 1} {I3N nfet_01v8 0.42 0.5 1} {I4N nfet_01v8 0.5 0.15 1}
-        {CX nfet_01v8 6 4 3}}]
+        {CX nfet_01v8 5 4 2}}]
     rect metal1 [expr {$x0 - 1.5}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
     foreach name {I1N I2N PD2 PD3 PDG SUO NKD SUK MNS SUS NSR RPD RCM I5N I6N I3N I4N CX} { rail $name -1 }
     set vss_high $base
-    set top [expr {$base + 2 * [half_height nfet 6]}]
+    set top [expr {$base + 2 * [half_height nfet 5]}]
     set top [channel C1 [expr {$top + 0.8}] {NS SN CMPD EN ENB CMP CMPB X XB ENI}]
     small_devices {
         {I1N ENB  EN}   {I2N ENI   ENB}  {PD2 VBR  ENB}  {PD3 VBN  ENB}
@@ -103,9 +103,9 @@ proc bias {} {
     hook_gate SUK 1 1 NS C1
 
     # CX, a gate on X over VSS
-    foreach i {0 1 2 3} { strap CX $i -1 }
+    foreach i {0 1 2} { strap CX $i -1 }
     gate_bar CX 1
-    hook_gate CX 2 1 X C1
+    hook_gate CX 1 1 X C1
 
     # VSS from the first rail up to the small NMOS
     set xv [expr {$x0 - 1.3}]
@@ -140,113 +140,160 @@ proc bias {} {
     # PMOS array
     # =========================================================================
 
-    # Rows of 2/4 um fingers on VBP from the bottom, a dash for a dummy. Pairs
-    # of fingers share a drain strip. A device of odd count ends a row with
-    # one finger, and the dummy beyond it sits on that finger's drain. Rows 4
-    # and 3 are rows 0 and 1 turned about the centre, and row 2 holds four
-    # pairs of MPR balanced about the centre with MPS's pair and single.
-    # MP1, MP2, MPF, MPR and MPS have their centroids on the centre of row 2.
-    # PT is 1.23 um right of it, PSN 6.44 um right and 3.66 um down, and RPU
-    # 21.45 um left and 7.32 um up.
+    # Rows of 1/2 um units on VBP from the bottom, one token a column on a
+    # common pitch: a dot is outside the row, a dash a dummy and a bar a break
+    # in the diffusion one column wide. Pairs of units share a drain strip,
+    # so a single unit can only end a run of diffusion. The rows have rings
+    # of their own, 0.6 um apart, which leaves room for four drain lanes in
+    # each. Rows 0 and 1 are rows 4 and 3 turned about the centre, except
+    # that PSN takes the place of MPS's pair and MPS's single in row 0 has
+    # no partner, so MP1, MP2, MPF, MPR and MPS share the centre exactly.
+    # PT is the whole of row 2, centred, with its open drain end on the
+    # break, so CMP carries no dummy gate and needs one lane. PSN is 5.73 um
+    # right of the centre and 3.26 um down, and RPU 11.45 um right.
     set array {
-        {-   MPR MPR MP1 MP1 MPF MPF MP2 MP2 PT  PT  PT  -  }
-        {-   MP2 MP2 MPF MPF MP1 MP1 PSN PSN MPR MPR -   -  }
-        {-   MPR MPR MPS MPS MPR MPR MPR MPR MPR MPR MPS -  }
-        {-   -   MPR MPR PT  PT  MP1 MP1 MPF MPF MP2 MP2 -  }
-        {-   RPU PT  PT  MP2 MP2 MPF MPF MP1 MP1 MPR MPR -  }
+        {-   MPR MPR MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPS -   .   .  }
+        {.   -   MPR MPR MPF MPF MPR MPR MP1 MP1 PSN PSN MPF MPF MPR MPR -  }
+        {.   .   .   .   -   PT  PT  PT  PT  PT  PT  PT  |   RPU -   .   .  }
+        {-   MPR MPR MPF MPF MPS MPS MP1 MP1 MPR MPR MPF MPF MPR MPR -   .  }
+        {.   .   .   -   MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPR MPR -  }
     }
     set drains {MP1 VBR MP2 VBP MPF VBN MPR VGT MPS IN PSN SN PT CMP RPU X}
-    set lanes {-1.05 -0.35 0.35 1.05 1.75 2.45}
-    set width [llength [lindex $array 0]]
-    set xm [expr {$x0 + [half_width 4 $width]}]
-    set pitch [expr {2 * [half_height pfet 2]}]
-    set y0 [expr {$top + 0.9 + $pitch / 2.0}]
+    set lanes {-1.05 -0.35 0.35 1.05}
+    set columns_wide [llength [lindex $array 0]]
+    set centre [expr {($columns_wide - 1) / 2}]
+    set unit_pitch 2.29
+    set xm [expr {$x0 + $centre * $unit_pitch + [half_width 2 1]}]
+    set pitch [expr {2 * [half_height pfet 1] + 0.6}]
+    set y0 [expr {$top + 0.9 + [half_height pfet 1]}]
+    set rows [llength $array]
 
     set index 0
-    foreach fingers $array {
+    foreach tokens $array {
         set name MPA$index
         set y [expr {$y0 + $index * $pitch}]
-        mos $name pfet_01v8 2 4 $width $xm $y
-        rail $name 1
-        rect metal1 [expr {$x0 - 0.415}] [expr {[ry $name 1] - 0.145}] [rx $name -1] [expr {[ry $name 1] + 0.145}]
 
-        # strip nets, from the left strip of the first finger
-        set devices [lsearch -all -inline -not $fingers -]
-        foreach start [list VDD [dict get $drains [lindex $devices 0]]] {
-            set strips [list $start]
-            foreach device $fingers {
-                set net [lindex $strips end]
-                if {$device ne "-"} {
-                    set drain [dict get $drains $device]
-                    set net [expr {$net eq "VDD" ? $drain : ($net eq $drain ? "VDD" : "")}]
-                    if {$net eq ""} break
-                }
-                lappend strips $net
+        # runs of diffusion, each one device of the kit
+        set segments {}
+        set run {}
+        for {set column 0} {$column <= $columns_wide} {incr column} {
+            set token [expr {$column < $columns_wide ? [lindex $tokens $column] : "."}]
+            if {$token in {. |}} {
+                if {[llength $run]} { lappend segments $run }
+                set run {}
+            } else {
+                lappend run $column
             }
-            if {[llength $strips] == $width + 1} break
         }
-        if {[llength $strips] != $width + 1} { error "bias: row $index has no valid strips" }
-        set placed [lsearch -all -not $fingers -]
-        set first [expr {[lindex $placed 0] + 1}]
-        set last [expr {[lindex $placed end] + 1}]
-        if {[llength $placed] != $last - $first + 1} { error "bias: row $index has a dummy inside" }
 
-        # gates on VBP, end dummies on their outer strip
-        gate_bar $name 1 $first $last
-        gate_bar $name -1 $first $last
-        if {$first > 1} {
-            gate_bar $name -1 1 [expr {$first - 1}]
-            strip_to_gate $name 0 -1
+        set real {}
+        set row_nets {}
+        set part 0
+        foreach run $segments {
+            set first_column [lindex $run 0]
+            set last_column [lindex $run end]
+            set fingers [lmap column $run { lindex $tokens $column }]
+            set nf [llength $run]
+            set segment ${name}_$part
+            incr part
+            mos $segment pfet_01v8 1 2 $nf [expr {$xm + (($first_column + $last_column) / 2.0 - $centre) * $unit_pitch}] $y
+            rail $segment 1
+
+            # strip nets, from the left strip of the first finger
+            set devices [lsearch -all -inline -not $fingers -]
+            foreach start [list VDD [dict get $drains [lindex $devices 0]]] {
+                set strips [list $start]
+                foreach device $fingers {
+                    set net [lindex $strips end]
+                    if {$device ne "-"} {
+                        set drain [dict get $drains $device]
+                        set net [expr {$net eq "VDD" ? $drain : ($net eq $drain ? "VDD" : "")}]
+                        if {$net eq ""} break
+                    }
+                    lappend strips $net
+                }
+                if {[llength $strips] == $nf + 1} break
+            }
+            if {[llength $strips] != $nf + 1} { error "bias: row $index has no valid strips" }
+            set placed [lsearch -all -not $fingers -]
+            set first [expr {[lindex $placed 0] + 1}]
+            set last [expr {[lindex $placed end] + 1}]
+            if {[llength $placed] != $last - $first + 1} { error "bias: row $index has a dummy inside" }
+            foreach k $placed { lappend real [expr {$first_column + $k}] }
+
+            # end dummies on their outer strip
+            if {$first > 1} {
+                gate_bar $segment -1 1 [expr {$first - 1}]
+                strip_to_gate $segment 0 -1
+            }
+            if {$last < $nf} {
+                gate_bar $segment -1 [expr {$last + 1}] $nf
+                strip_to_gate $segment $nf -1
+            }
+
+            # VDD strips to the rail, drain strips to lanes
+            for {set i 0} {$i <= $nf} {incr i} {
+                set net [lindex $strips $i]
+                if {$net eq "VDD"} {
+                    strap $segment $i 1
+                    continue
+                }
+                if {$net ni $row_nets} { lappend row_nets $net }
+                if {[llength $row_nets] > [llength $lanes]} { error "bias: row $index has more nets than lanes" }
+                set yl [expr {$y + [lindex $lanes [lsearch $row_nets $net]]}]
+                via1 [sx $segment $i] $y
+                set channels($name,$net) $yl
+                hook $net $name [sx $segment $i] $y
+                rect metal2 [expr {[sx $segment $i] - 0.185}] $y [expr {[sx $segment $i] + 0.185}] $yl
+            }
         }
-        if {$last < $width} {
-            gate_bar $name -1 [expr {$last + 1}] $width
-            strip_to_gate $name $width -1
+        set segment_first ${name}_0
+        set segment_last $segment
+
+        # VBP bars over every unit of the row, across its breaks
+        set x_first [expr {$xm + ([lindex $real 0] - $centre) * $unit_pitch}]
+        set x_last [expr {$xm + ([lindex $real end] - $centre) * $unit_pitch}]
+        foreach side {1 -1} {
+            set yp [py $segment_first $side]
+            rect metal1 [expr {$x_first - 0.98}] [expr {$yp - 0.115}] [expr {$x_last + 0.98}] [expr {$yp + 0.115}]
         }
+        set ring [ry $segment_first 1]
+        rect metal1 [expr {$x0 - 0.415}] [expr {$ring - 0.145}] [expr {[rx $segment_last 1] + 0.115}] [expr {$ring + 0.145}]
+
+        # VBP down to the row below at the ends of the columns both use
         if {$index > 0} {
-            set below MPA[expr {$index - 1}]
-            foreach k [lsort -unique [list [expr {max($first, $below_first)}] [expr {min($last, $below_last)}]]] {
-                gate_via $name $k -1
-                gate_via $below $k 1
-                m2 [gx $name $k] [py $name -1] [gx $name $k] [py $below 1]
+            set common [lsort -integer [lmap column $real { expr {$column in $below_real ? $column : [continue]} }]]
+            foreach column [lsort -unique [list [lindex $common 0] [lindex $common end]]] {
+                set xg [expr {$xm + ($column - $centre) * $unit_pitch}]
+                set yt [py $segment_first -1]
+                set yb [py $below 1]
+                via1 $xg $yt h
+                via1 $xg $yb h
+                m2 $xg $yt $xg $yb
             }
         } else {
-            hook_gate $name $first -1 VBP C2
-        }
-
-        # VDD strips to the rail, drain strips to lanes
-        set row_nets {}
-        for {set i 0} {$i <= $width} {incr i} {
-            set net [lindex $strips $i]
-            if {$net eq "VDD"} {
-                strap $name $i 1
-                continue
-            }
-            if {$net ni $row_nets} { lappend row_nets $net }
-            set yl [expr {$y + [lindex $lanes [lsearch $row_nets $net]]}]
-            via1 [sx $name $i] $y
-            set channels($name,$net) $yl
-            hook $net $name [sx $name $i] $y
-            rect metal2 [expr {[sx $name $i] - 0.185}] $y [expr {[sx $name $i] + 0.185}] $yl
+            set xg [expr {$xm + ([lindex $real 0] - $centre) * $unit_pitch}]
+            via1 $xg [py $segment_first -1] h
+            hook VBP C2 $xg [py $segment_first -1]
         }
 
         # centroids
-        for {set k 1} {$k <= $width} {incr k} {
-            set device [lindex $fingers [expr {$k - 1}]]
-            if {$device eq "-"} continue
-            dict lappend centroid_x $device [gx $name $k]
-            dict lappend centroid_y $device $y
+        foreach column $real {
+            set device [lindex $tokens $column]
+            dict lappend centroid_x $device [expr {($column - $centre) * $unit_pitch}]
+            dict lappend centroid_y $device [expr {($index - ($rows - 1) / 2.0) * $pitch}]
         }
-        set below_first $first
-        set below_last $last
+        set below $segment_first
+        set below_real $real
         incr index
     }
-    set top_row MPA[expr {$index - 1}]
-    rect nwell [expr {[rx MPA0 -1] - 0.27}] [expr {[ry MPA0 -1] - 0.27}] [expr {[rx MPA0 1] + 0.27}] [expr {[ry $top_row 1] + 0.27}]
-    set yc [expr {$y0 + ($index - 1) * $pitch / 2.0}]
+    set top_row $below
+    rect nwell [expr {$x0 - 0.27}] [expr {$y0 - [half_height pfet 1] - 0.27}] \
+        [expr {$xm + $centre * $unit_pitch + [half_width 2 1] + 0.27}] [expr {[ry $top_row 1] + 0.27}]
     dict for {device xs} $centroid_x {
         set ys [dict get $centroid_y $device]
-        puts [format "bias: %-4s %2d fingers, centroid %6.3f, %6.3f um from the array centre" $device [llength $xs] \
-            [expr {[tcl::mathop::+ {*}$xs] / [llength $xs] - $xm}] [expr {[tcl::mathop::+ {*}$ys] / [llength $ys] - $yc}]]
+        puts [format "bias: %-4s %2d units, centroid %6.3f, %6.3f um from the array centre" $device [llength $xs] \
+            [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]
     }
 
     # VDD up the left edge of the PMOS rows
@@ -257,7 +304,7 @@ proc bias {} {
     # =========================================================================
 
     draw_channels $columns
-    foreach {net ch} {EN C1 ENB C1 VBN C0 VGT C0 NR C0 READY C0 IN MPA2} {
+    foreach {net ch} {EN C1 ENB C1 VBN C0 VGT C0 NR C0 READY C0 IN MPA3} {
         port_at bias $net [dict get $columns $net] $channels($ch,$net)
     }
     rail_port bias VSS [expr {[rx MT 1] - 0.6}] $low

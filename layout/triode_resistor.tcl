@@ -2,17 +2,15 @@
 # triode_resistor.tcl  M3 diode over the stack of triode units
 # -----------------------------------------------------------------------------
 
-# M4 (three units), MR (two) and MRT (five) are W = 0.5 um, L = 20 um unit
-# devices stacked with their rings shared, between two dummies on VSS. From
-# the bottom the order is MRT MRT M4 M4 MR MR MRT MRT MRT M4, so MR sits in
-# places 5 and 6 with its centroid at 5.5, M4 (places 3, 4, 10) at 5.67 and
-# MRT (1, 2, 7, 8, 9) at 5.4. Ten places cannot put an odd count on a half
-# place, so M4 is 0.35 um above MR and MRT 0.21 um below it. Drains reach
-# their buses on the left, sources the VSS bus on the right.
+# M4, MR and MRT are W = 0.5 um, L = 20 um units, three, three and five of
+# them, stacked with their rings shared between two dummies on VSS. From the
+# bottom the order is M4 MRT MRT MRT MR MR MR M4 M4 MRT MRT, which puts all
+# three centroids exactly on place 5, the middle of MR. Drains reach their
+# buses on the left, sources the VSS bus on the right.
 proc triode_resistor {} {
     load triode_resistor
     set buses {NX 0.2 NR 0.95 VGT 1.7}
-    set order {DUMMY MRT MRT M4 M4 MR MR MRT MRT MRT M4 DUMMY}
+    set order {DUMMY M4 MRT MRT MRT MR MR MR M4 M4 MRT MRT DUMMY}
     set x [expr {2.4 + [half_width 20 1]}]
     set pitch [expr {2 * [half_height nfet 0.5]}]
 
