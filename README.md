@@ -123,7 +123,7 @@ The repository is arranged by view, as the following table shows.
 
 ## 7 Layout
 
-Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 99.2 um (10658 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. The output pair is placed under it, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
+Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 94.7 um (10169 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. The output pair is placed under it, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
@@ -134,27 +134,27 @@ The matched devices are drawn as the following table shows. A dummy has drain, g
 | MA, MB        | one row of six 5/1 um fingers, dummy MA MB MB MA dummy, dummies on ND |
 | LA, LB        | one row of six 5/4 um fingers in the same order, dummies on ND |
 | T, M20        | four 4/2 um fingers each, two units of the bias's MNF, T under the follower pair and M20 under M10 |
-| M4, MR, MRT   | ten 0.5/20 um units stacked, MRT MRT M4 M4 MR MR MRT MRT MRT M4, between two dummies on VSS, with MR at the centre, M4's centroid 0.35 um above it and MRT's 0.21 um below it |
-| MP1, MP2, MPF, MPR, MPS, PSN, PT, RPU | five rows of thirteen 2/4 um fingers with dummies at both ends, given below, with the centroids of MP1, MP2, MPF, MPR and MPS on the centre of the array |
+| M4, MR, MRT   | eleven 0.5/20 um units stacked from the bottom as M4 MRT MRT MRT MR MR MR M4 M4 MRT MRT, between two dummies on VSS, with all three centroids on the middle unit of MR |
+| MP1, MP2, MPF, MPR, MPS, PSN, PT, RPU | five rows of 1/2 um units with dummies at both ends, given below, with the centroids of MP1, MP2, MPF, MPR and MPS on the centre of the array |
 | MN2, MN1, MNF, MT | one row of separate devices, MN2 (seven 4/2 um fingers), MN1 (one), MNF (two) and MT (one 0.5/20 um unit) on the side of the triode stack |
 
-The PMOS array is drawn as the following table shows, from the bottom row up. A dash is a dummy. Pairs of fingers share a drain strip, and a device of odd count ends a row with a single finger whose outer dummy sits on that finger's drain. Rows 3 and 4 are rows 1 and 0 turned about the centre, and row 2 balances four pairs of MPR about the centre with the pair and single finger of MPS.
+The PMOS array is drawn as the following table shows, from the bottom row up, with the columns on one pitch of 2.29 um. A dash is a dummy, a dot lies outside the row and a bar is a break in the diffusion one column wide. Pairs of units share a drain strip, so a single unit can only end a run of diffusion. Each row has a guard ring of its own, which leaves room for four drain lanes in every row. Rows 0 and 1 are rows 4 and 3 turned about the centre, except that PSN takes the place of the pair of MPS and the single unit of MPS in row 0 has no partner.
 
-| Row | Fingers, left to right |
-|-----|------------------------|
-| 4   | - RPU PT PT MP2 MP2 MPF MPF MP1 MP1 MPR MPR - |
-| 3   | - - MPR MPR PT PT MP1 MP1 MPF MPF MP2 MP2 - |
-| 2   | - MPR MPR MPS MPS MPR MPR MPR MPR MPR MPR MPS - |
-| 1   | - MP2 MP2 MPF MPF MP1 MP1 PSN PSN MPR MPR - - |
-| 0   | - MPR MPR MP1 MP1 MPF MPF MP2 MP2 PT PT PT - |
+| Row | Units, left to right |
+|-----|----------------------|
+| 4   | . . . - MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPR MPR - |
+| 3   | - MPR MPR MPF MPF MPS MPS MP1 MP1 MPR MPR MPF MPF MPR MPR - . |
+| 2   | . . . . - PT PT PT PT PT PT PT \| RPU - . . |
+| 1   | . - MPR MPR MPF MPF MPR MPR MP1 MP1 PSN PSN MPF MPF MPR MPR - |
+| 0   | - MPR MPR MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPS - . . |
 
-The devices that cannot share the centre are placed as close to it as their counts allow. The following table gives their centroids.
+PT fills the middle row on its own, centred, with its open drain end on the break. CMP therefore carries no dummy gate and needs a single lane, because its fall time sets the wake-up time. PSN and RPU sit next to PT and off the centre, as the following table gives.
 
-| Device | Fingers | Centroid from the array centre (x, y) |
-|--------|---------|---------------------------------------|
-| PT     | 7       | 1.23 um, 0 um |
-| PSN    | 2       | 6.44 um, -3.66 um |
-| RPU    | 1       | -21.45 um, 7.32 um |
+| Device | Units | Centroid from the array centre (x, y) |
+|--------|-------|---------------------------------------|
+| PT     | 7     | 0 um, 0 um |
+| PSN    | 2     | 5.73 um, -3.26 um |
+| RPU    | 1     | 11.45 um, 0 um |
 
 The layout configuration judges both cells with Magic's and KLayout's DRC, netgen's LVS, and the function bench on the extracted core. The following table gives the figures of that run.
 
@@ -162,6 +162,6 @@ The layout configuration judges both cells with Magic's and KLayout's DRC, netge
 |------------------------------------|--------|
 | DRC, Magic and KLayout             | no errors in either cell |
 | LVS                                | both cells match |
-| function.min_step_mv, extracted    | 95.1 mV at tt, 98.1 mV at ss_cold, 97.0 mV at ff_hot (30 mV or more) |
+| function.min_step_mv, extracted    | 94.9 mV at tt, 97.8 mV at ss_cold, 96.7 mV at ff_hot (30 mV or more) |
 
 signoff/makneuron.toml lists makneuron and makneuron_open with their layout, so every bench of section 3 simulates the extracted core, and the loop bench simulates makneuron_open.
