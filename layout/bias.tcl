@@ -23,13 +23,17 @@ proc small_devices {table drain_ch gate_ch side} {
 proc bias {} {
     global channels reach
     load bias
-    set nets {EN ENB ENI READY VBN VBP VBR VGT NR NS NA SN CMP CMPB CMPD X XB IN}
+    # CMP is kept a track or a column away from every other net, since
+    # coupling into it, above all from VGT and CMPB as they swing the other
+    # way, slows the ready comparator and with it the wake-up.
+    set nets {EN ENB ENI READY VBN VBP VBR VGT NR NS NA SN CMPB CMPD X XB IN - CMP}
     set columns {}
     set index 0
     foreach net $nets {
         dict set columns $net [expr {0.5 + $index * 0.7}]
         incr index
     }
+    dict unset columns -
     set x0 [expr {[lindex $columns end] + 2.4}]
 
     # =========================================================================
@@ -41,7 +45,7 @@ proc bias {} {
         {MT nfet_01v8 0.5 20 1}}]
     foreach name {MN2 MN1 MNF MT} { rail $name -1 }
     rect metal1 [expr {$x0 - 1.5}] [expr {0.5 - 0.145}] [expr {$right - 0.3}] [expr {0.5 + 0.145}]
-    set top [channel C0 [expr {[ry MN2 1] + 0.8}] {NR VBR VBN CMP VGT VBP ENB ENI NS SN CMPB CMPD X XB READY}]
+    set top [channel C0 [expr {[ry MN2 1] + 0.8}] {CMP - NR VBR VBN VGT VBP ENB ENI NS SN CMPB CMPD X XB READY}]
 
     # MN2, sources on NR
     set y [lindex [geometry MN2] 1]
@@ -86,7 +90,7 @@ proc bias {} {
     foreach name {I1N I2N PD2 PD3 PDG SUO NKD SUK MNS SUS NSR RPD RCM I5N I6N I3N I4N CX} { rail $name -1 }
     set vss_high $base
     set top [expr {$base + 2 * [half_height nfet 5]}]
-    set top [channel C1 [expr {$top + 0.8}] {NS SN CMPD EN ENB CMP CMPB X XB ENI}]
+    set top [channel C1 [expr {$top + 0.8}] {NS SN CMPD EN ENB CMPB X XB ENI - CMP}]
     small_devices {
         {I1N ENB  EN}   {I2N ENI   ENB}  {PD2 VBR  ENB}  {PD3 VBN  ENB}
         {PDG VGT  ENB}  {SUO NS    ENB}  {NKD NS   NS}   {MNS SN   SN}
@@ -128,7 +132,7 @@ proc bias {} {
     well I1P SU2
     rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
     foreach name {I1P I2P PD1 PCU I5P I6P I3P I4P SU1 SU2} { rail $name 1 }
-    set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP CMP CMPB CMPD XB READY NA NS}]
+    set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP CMPB CMPD XB READY NA NS - CMP}]
     small_devices {
         {I1P ENB  EN}   {I2P ENI   ENB}  {PD1 VBP  ENI}  {PCU CMP  ENI}
         {I5P CMPB CMP}  {I6P CMPD  CMPB} {I3P XB   X}    {I4P READY XB}
@@ -186,8 +190,22 @@ proc bias {} {
             }
         }
 
-        set real {}
+        # lanes spread out when the row has fewer nets than lanes
         set row_nets {}
+        foreach token $tokens {
+            if {[dict exists $drains $token] && [dict get $drains $token] ni $row_nets} {
+                lappend row_nets [dict get $drains $token]
+            }
+        }
+        set count [llength $row_nets]
+        if {$count > [llength $lanes]} { error "bias: row $index has more nets than lanes" }
+        set row_lanes {}
+        foreach net $row_nets position [lsearch -all $row_nets *] {
+            set step [expr {$count > 1 ? ([llength $lanes] - 1.0) / ($count - 1) : 0}]
+            dict set row_lanes $net [lindex $lanes [expr {round($position * $step)}]]
+        }
+
+        set real {}
         set part 0
         foreach run $segments {
             set first_column [lindex $run 0]
@@ -238,9 +256,7 @@ proc bias {} {
                     strap $segment $i 1
                     continue
                 }
-                if {$net ni $row_nets} { lappend row_nets $net }
-                if {[llength $row_nets] > [llength $lanes]} { error "bias: row $index has more nets than lanes" }
-                set yl [expr {$y + [lindex $lanes [lsearch $row_nets $net]]}]
+                set yl [expr {$y + [dict get $row_lanes $net]}]
                 via1 [sx $segment $i] $y
                 set channels($name,$net) $yl
                 hook $net $name [sx $segment $i] $y
