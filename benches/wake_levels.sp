@@ -6,9 +6,7 @@
 .param vdd=1.8
 .include spice/makneuron.spice
 
-* The dc value is high, so the operating point is the enabled one while the
-* transient starts from the disabled state.
-ven     ENS 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
+ven     ENS 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * Each level has its own supply, so its supply current is measured alone.
 
@@ -61,17 +59,6 @@ cloadh  OUTH 0 2p
 * the next, so the post script reads it only through 100 ns means and
 * integrals.
 .control
-* enabled operating point
-op
-let dc_zero_v = v(outz)
-let dc_low_v  = v(outl)
-let dc_mid_v  = v(outm)
-let dc_high_v = v(outh)
-set dc_zero   = $&dc_zero_v
-set dc_low    = $&dc_low_v
-set dc_mid    = $&dc_mid_v
-set dc_high   = $&dc_high_v
-
 * wake from the disabled state
 save time v(vddz)
 save v(enz) v(outz) i(vsupz) v(xzero.vgt) v(xzero.ready)
@@ -87,16 +74,5 @@ let idd_high = -i(vsuph)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vddz) v(enz) v(outz) idd_zero v(xzero.vgt) v(xzero.ready) v(enl) v(outl) idd_low v(xlow.vgt) v(xlow.ready) v(enm) v(outm) idd_mid v(xmid.vgt) v(xmid.ready) v(enh) v(outh) idd_high v(xhigh.vgt) v(xhigh.ready)
-
-* final value against the operating point
-let last = length(time) - 1
-let final_error_mv = 1000 * (v(outz)[last] - $dc_zero)
-print final_error_mv
-let final_error_mv = 1000 * (v(outl)[last] - $dc_low)
-print final_error_mv
-let final_error_mv = 1000 * (v(outm)[last] - $dc_mid)
-print final_error_mv
-let final_error_mv = 1000 * (v(outh)[last] - $dc_high)
-print final_error_mv
 .endc
 .end

@@ -673,9 +673,9 @@ spiceprefix=X}
 T {Parks VBN
 at VSS when off} 2470 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -700 0 0 {name=MPR
-W=24
+W=40
 L=2
-nf=24
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -685,9 +685,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {24 units, 4.5 uA into the
-three-unit MR, so VGT
-settles fast} 2670 -740 0 0 0.22 0.22 {}
+T {40 units, 7.5 uA into the
+five-unit MR: VGT's settling
+sets the wake-up time} 2670 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 0 {name=PDG
 W=0.42
 L=0.5
@@ -732,7 +732,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 T {Seven units against
-MT's third of MPR: trips
+MT's fifth of MPR: trips
 at 7/8 of VGT's feed} 3070 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -100 0 0 {name=MT
 W=0.5
@@ -834,9 +834,9 @@ T {One unit charges CX,
 so the delay follows
 the bias current} 3870 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -100 0 0 {name=CX
-W=10
+W=7
 L=4
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -847,7 +847,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 T {MOS capacitor, about
-0.35 pF, sized for VGT's
+0.24 pF, sized for VGT's
 settling at ss_cold} 3870 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -100 0 0 {name=RPD
 W=0.42

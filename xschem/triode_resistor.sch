@@ -80,12 +80,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 T {Triode, three 0.5/20 units
-against three in MR, so I/Isat4
+against five in MR, so I/Isat4
 near 0.60 at 2 uA (tt)} 110 -275 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -240 0 0 {name=MR
-W=1.5
+W=2.5
 L=20
-nf=3
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,9 +95,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Replica diode, three 0.5/20
-units on 4.5 uA from MPR, so
-VGT settles three times as
+T {Replica diode, five 0.5/20
+units on 7.5 uA from MPR, so
+VGT settles five times as
 fast at the same overdrive} 795 -285 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -240 0 0 {name=MRT
 W=2.5
