@@ -922,7 +922,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -700 0 0 {name=I4P
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -933,9 +933,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {Drives the mirror
-switch and M10's
-gate release} 4870 -740 0 0 0.22 0.22 {}
+T {L 0.5 um, as I2P: off in
+standby with VDD across it.
+Drives the mirror switch
+and M10's gate release} 4870 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -100 0 0 {name=I4N
 W=0.5
 L=0.15
