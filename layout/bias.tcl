@@ -85,11 +85,11 @@ proc bias {} {
         {MNS nfet_01v8 1 2 1} {SUS nfet_01v8 1.5 2 1} {NSR nfet_01v8 1.68 1 1}
         {RPD nfet_01v8 0.42 0.5 1} {RCM nfet_01v8 0.42 0.5 1} {I5N nfet_01v8 0.42 0.5 1}
         {I6N nfet_01v8 0.42 0.5 1} {I3N nfet_01v8 0.42 0.5 1} {I4N nfet_01v8 0.5 0.15 1}
-        {CX nfet_01v8 5 4 2}}]
+        {CX nfet_01v8 7 4 1}}]
     rect metal1 [expr {$x0 - 1.5}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
     foreach name {I1N I2N PD2 PD3 PDG SUO NKD SUK MNS SUS NSR RPD RCM I5N I6N I3N I4N CX} { rail $name -1 }
     set vss_high $base
-    set top [expr {$base + 2 * [half_height nfet 5]}]
+    set top [expr {$base + 2 * [half_height nfet 7]}]
     set top [channel C1 [expr {$top + 0.8}] {NS SN CMPD EN ENB CMPB X XB ENI - CMP}]
     small_devices {
         {I1N ENB  EN}   {I2N ENI   ENB}  {PD2 VBR  ENB}  {PD3 VBN  ENB}
@@ -106,10 +106,13 @@ proc bias {} {
     gate_bar SUK 1
     hook_gate SUK 1 1 NS C1
 
-    # CX, a gate on X over VSS
-    foreach i {0 1 2} { strap CX $i -1 }
+    # CX, a gate on X over VSS, its drop 1.2 um right of the gate's middle
+    # to clear SU1's ENB drop from the row above
+    foreach i {0 1} { strap CX $i -1 }
     gate_bar CX 1
-    hook_gate CX 1 1 X C1
+    set xg [expr {[gx CX 1] + 1.2}]
+    via1 $xg [py CX 1] h
+    hook X C1 $xg [py CX 1]
 
     # VSS from the first rail up to the small NMOS
     set xv [expr {$x0 - 1.3}]
@@ -127,7 +130,7 @@ proc bias {} {
     set right [row $x0 $base 1 {
         {I1P pfet_01v8 1 0.15 1} {I2P pfet_01v8 1 0.5 1} {PD1 pfet_01v8 1 0.5 1}
         {PCU pfet_01v8 0.42 0.5 1} {I5P pfet_01v8 0.42 0.5 1} {I6P pfet_01v8 0.42 0.5 1}
-        {I3P pfet_01v8 0.42 0.5 1} {I4P pfet_01v8 1 0.15 1}
+        {I3P pfet_01v8 0.42 0.5 1} {I4P pfet_01v8 1 0.5 1}
         {SU1 pfet_01v8 0.5 20 1} {SU2 pfet_01v8 0.5 20 1}}]
     well I1P SU2
     rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
@@ -152,15 +155,16 @@ proc bias {} {
     # each. Rows 0 and 1 are rows 4 and 3 turned about the centre, except
     # that PSN takes the place of MPS's pair and MPS's single in row 0 has
     # no partner, so MP1, MP2, MPF, MPR and MPS share the centre exactly.
-    # PT is the whole of row 2, centred, with its open drain end on the
-    # break, so CMP carries no dummy gate and needs one lane. PSN is 5.73 um
-    # right of the centre and 3.26 um down, and RPU 11.45 um right.
+    # PT is centred in row 2 with its open drain end on the break, so CMP
+    # carries no dummy gate and needs one lane. Only RPU shares the row, to
+    # keep CMP's lane a track away from the other net. PSN lies under PT,
+    # 8.02 um right of the centre and 3.26 um down, and RPU 11.45 um right.
     set array {
-        {-   MPR MPR MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPS -   .   .  }
-        {.   -   MPR MPR MPF MPF MPR MPR MP1 MP1 PSN PSN MPF MPF MPR MPR -  }
-        {.   .   .   .   -   PT  PT  PT  PT  PT  PT  PT  |   RPU -   .   .  }
-        {-   MPR MPR MPF MPF MPS MPS MP1 MP1 MPR MPR MPF MPF MPR MPR -   .  }
-        {.   .   .   -   MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPR MPR -  }
+        {-   MPR MPR MPR MPR MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPR MPR MPS -   .   .  }
+        {-   MPR MPR MPR MPR MPF MPF MPR MPR MPR MPR MP1 MP1 PSN PSN MPF MPF MPR MPR -   .  }
+        {.   .   .   .   .   .   -   PT  PT  PT  PT  PT  PT  PT  |   RPU -   .   .   .   .  }
+        {.   -   MPR MPR MPF MPF MPS MPS MP1 MP1 MPR MPR MPR MPR MPF MPF MPR MPR MPR MPR -  }
+        {.   .   .   -   MPR MPR MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPR MPR MPR MPR -  }
     }
     set drains {MP1 VBR MP2 VBP MPF VBN MPR VGT MPS IN PSN SN PT CMP RPU X}
     set lanes {-1.05 -0.35 0.35 1.05}

@@ -2,15 +2,17 @@
 # triode_resistor.tcl  M3 diode over the stack of triode units
 # -----------------------------------------------------------------------------
 
-# M4, MR and MRT are W = 0.5 um, L = 20 um units, three, three and five of
+# M4, MR and MRT are W = 0.5 um, L = 20 um units, three, five and five of
 # them, stacked with their rings shared between two dummies on VSS. From the
-# bottom the order is M4 MRT MRT MRT MR MR MR M4 M4 MRT MRT, which puts all
-# three centroids exactly on place 5, the middle of MR. Drains reach their
-# buses on the left, sources the VSS bus on the right.
+# bottom the order is M4 MRT MRT MR MRT MR MR MR M4 MR M4 MRT MRT, which puts
+# all three centroids exactly on place 7, the middle unit of MR. M4 has no
+# exact centroid when MR's five units are one group at the centre, so two of
+# them sit one place out on either side. Drains reach their buses on the
+# left, sources the VSS bus on the right.
 proc triode_resistor {} {
     load triode_resistor
     set buses {NX 0.2 NR 0.95 VGT 1.7}
-    set order {DUMMY M4 MRT MRT MRT MR MR MR M4 M4 MRT MRT DUMMY}
+    set order {DUMMY M4 MRT MRT MR MRT MR MR MR M4 MR M4 MRT MRT DUMMY}
     set x [expr {2.4 + [half_width 20 1]}]
     set pitch [expr {2 * [half_height nfet 0.5]}]
 
