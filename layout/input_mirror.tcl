@@ -40,11 +40,11 @@ proc input_mirror {} {
     via1 [sx SW 1] 1.535
     m2 [sx MP 6] $y 17.2 $y 17.2 1.535 [sx SW 1] 1.535
 
-    # ENI to both switch gates
+    # READY to both switch gates
     m1 [gx SW 1] [py SW 1] [gx PK 1] [py PK -1]
     via1 [gx SW 1] 4.8
     via2 [gx SW 1] 4.8
-    port_at input_mirror ENI [gx SW 1] 4.8
+    port_at input_mirror READY [gx SW 1] 4.8
 
     # IN and VO
     lassign [gate_via MN 3 1] x y

@@ -127,9 +127,9 @@ proc core {name open} {
     lassign [at bias ENB] x y
     route {bias ENB} [list $x [lindex [at output_pair ENB] 1]] {output_pair ENB}
     lassign [at bias READY] x y
-    route {bias READY} [list $x [lindex [at output_pair ENI] 1]] {output_pair ENI}
-    lassign [at input_mirror ENI] xm ym
-    route {bias READY} [list $x [dict get $over READY]] [list $xm [dict get $over READY]] {input_mirror ENI}
+    route {bias READY} [list $x [lindex [at output_pair READY] 1]] {output_pair READY}
+    lassign [at input_mirror READY] xm ym
+    route {bias READY} [list $x [dict get $over READY]] [list $xm [dict get $over READY]] {input_mirror READY}
     mark READY metal3 [expr {$xm - 2.0}] [dict get $over READY]
     lassign [at bias EN] x y
     wire metal4 0.4 $x $y $x [dict get $over EN]

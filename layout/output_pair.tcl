@@ -68,10 +68,10 @@ proc output_pair {} {
     m3 $xe $ye $xc $ye $xc $yc
     port_at output_pair ENB $xe $ye
 
-    # ENI to the pull-up
+    # READY to the pull-up
     lassign [gate_via PU 1 -1] x y
     via2 $x $y
-    port_at output_pair ENI $x $y
+    port_at output_pair READY $x $y
 
     # Miller capacitor and zero resistor
     set xr 24.0
