@@ -104,7 +104,7 @@ crossings: netlists layout
 # Each run gets a folder of its own, because signoff sim empties its output
 # folder first and a second corner would wipe the first. The command is kept
 # beside the folder, and doc/plots.py prints it under the plot it went into.
-PLOT_RUNS    := $(foreach bench,transfer follower wake,$(foreach corner,tt ss_cold ff_hot,$(bench).$(corner))) loop.tt
+PLOT_RUNS    := $(foreach bench,transfer follower wake_levels,$(foreach corner,tt ss_cold ff_hot,$(bench).$(corner))) loop.tt
 PLOT_FOLDERS := $(foreach run,$(PLOT_RUNS),build/plots/$(run)/spec/$(subst .,/,$(run)))
 
 # matplotlib is pinned for this target alone: python3 -m pip install 'matplotlib==3.9.2'

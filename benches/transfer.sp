@@ -30,6 +30,13 @@ alter iin dc=0
 op
 let vout_zero_v = v(out)
 let vo_zero_v = v(xdut.vo)
-print vout_zero_v vo_zero_v
+let in_zero_v = v(in)
+print vout_zero_v vo_zero_v in_zero_v
+
+* summing node at full scale
+alter iin dc=2.0u
+op
+let in_full_v = v(in)
+print in_full_v
 .endc
 .end

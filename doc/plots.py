@@ -16,20 +16,30 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
+import wake as wake_post
 import wrdata
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
-LEVELS  = ["0.2u", "1.1u", "2.0u"]
-EN_RISE = 1e-6
-WAKE_US = (-0.5, 5.0)
-SIZE    = (6.4, 4.2)
-DPI     = 100
+CORNERS   = ["tt", "ss_cold", "ff_hot"]
+LEVELS    = ["0.2u", "1.1u", "2.0u"]
+EN_RISE   = 1e-6
+AVERAGE   = 100e-9
+
+WAKE_US   = (-0.5, 5.0)
+SIZE      = (6.4, 4.2)
+WAKE_SIZE = (9.6, 5.6)
+DPI       = 100
+
+# instances of the wake bench, their node tags and inputs in uA
+WAKE_LEVELS = [("zero", "z", 0.0), ("low", "l", 0.2), ("mid", "m", 1.1), ("high", "h", 2.0)]
+WAKE_HEADER = ["time", "v(vddz)"] + [name for level, tag, _ in WAKE_LEVELS
+                                     for name in (f"v(en{tag})", f"v(out{tag})", f"idd_{level}",
+                                                  f"v(x{level}.vgt)", f"v(x{level}.ready)")]
 
 # table of each bench: file, header, rows, first and last scale value
 TABLES = {
     "transfer": ("transfer.txt", ["i-sweep", "v(out)"], 37, 0.2e-6, 2.0e-6),
     "follower": ("follower.txt", ["i-sweep", "v(out)", "v(xdut.vo)"], 37, 0.2e-6, 2.0e-6),
-    "wake":     ("settle.txt", ["time", "v(out)"], 1000, 0.0, 21e-6),
+    "wake_levels": ("wake.txt", WAKE_HEADER, 1000, 0.0, 12e-6),
     "loop":     ("loop_{level}.txt", ["frequency", "gain_db", "phase_deg"], 300, 10.0, 1e9),
 }
 
@@ -112,7 +122,7 @@ def collect(folders):
             raise wrdata.DataError(f"{folder}: second run of {run.bench} at {run.corner}")
         runs[run.bench, run.corner] = run
 
-    for bench in ["transfer", "follower", "wake"]:
+    for bench in ["transfer", "follower", "wake_levels"]:
         for corner in CORNERS:
             if (bench, corner) not in runs:
                 raise wrdata.DataError(f"no run of {bench} at {corner}")
@@ -156,14 +166,41 @@ def follower(runs):
     return figure, [runs["follower", corner] for corner in CORNERS]
 
 
+# The supply current rings by a few uA on every time step, so it is drawn
+# as the trailing mean over the window of the wake_supply_peak row.
+def trailing_average(time, signal):
+    total = wake_post.cumulative(time, signal)
+    instants = [t for t in time if t >= time[0] + AVERAGE]
+    return instants, [wake_post.integral(time, signal, total, t - AVERAGE, t) / AVERAGE
+                      for t in instants]
+
+
 def wake(runs):
-    figure, axes = corner_plot(runs, "wake", lambda columns: ([1e6 * (time - EN_RISE) for time in columns[0]], columns[1]))
-    # The view ends at the 5 us limit of the wake row, as the output is flat after it.
-    axes.set_xlim(*WAKE_US)
-    axes.set_xlabel("time after EN rises (µs)")
-    axes.set_ylabel("OUT (V)")
-    axes.set_title("Wake-up at IN = 1.1 µA, extracted core, tt, ss_cold, ff_hot")
-    return figure, [runs["wake", corner] for corner in CORNERS]
+    figure, panels = pyplot.subplots(2, len(CORNERS), sharex=True, sharey="row", figsize=WAKE_SIZE, dpi=DPI)
+    for column, corner in enumerate(CORNERS):
+        run = runs["wake_levels", corner]
+        columns = run.table()
+        time = [1e6 * (value - EN_RISE) for value in columns[0]]
+        out_axes, idd_axes = panels[0][column], panels[1][column]
+        for index, (level, tag, current) in enumerate(WAKE_LEVELS):
+            out = columns[2 + 5 * index + 1]
+            idd = columns[2 + 5 * index + 2]
+            label = f"IN = {current:.1f} µA"
+            out_axes.plot(time, out, label=label)
+            average_time, average = trailing_average(columns[0], idd)
+            idd_axes.plot([1e6 * (value - EN_RISE) for value in average_time],
+                          [1e6 * value for value in average], label=label)
+        out_axes.set_title(run.label, fontsize="medium")
+        idd_axes.set_xlabel("time after EN rises (µs)")
+        for axes in (out_axes, idd_axes):
+            axes.grid(True, alpha=0.3)
+            # The view ends at the 5 us limit of the wake rows, as every output is flat after it.
+            axes.set_xlim(*WAKE_US)
+    panels[0][0].set_ylabel("OUT (V)")
+    panels[1][0].set_ylabel("supply current, 100 ns mean (µA)")
+    panels[0][0].legend(fontsize="small")
+    figure.suptitle("Wake-up at four input levels, extracted core")
+    return figure, [runs["wake_levels", corner] for corner in CORNERS]
 
 
 def loop(runs):

@@ -372,7 +372,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {Minimum size,
+T {Minimum L,
 drives gates only} 270 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=I1N
 W=0.5
@@ -387,7 +387,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Minimum size} 270 -140 0 0 0.22 0.22 {}
+T {Minimum L} 270 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=I2P
 W=1
 L=0.5
@@ -417,7 +417,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Minimum size} 470 -140 0 0 0.22 0.22 {}
+T {Minimum L} 470 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=SU1
 W=0.5
 L=20

@@ -138,8 +138,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {L=2 holds the copy error
-from VO swing under 1 %.
+T {L=2 for an accurate copy.
 A diode even when off, so
 IN stays defined} 110 -150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -120 0 0 {name=M2
