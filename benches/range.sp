@@ -15,10 +15,14 @@ vsupply VDD 0 {vdd}
 ven     ENS 0 {vdd}
 ren     ENS EN 1k
 vforce  VO 0 0.9
-xbias   VDD 0 EN VBN VGT ENB ENI NR VO    bias
-xtriode VO VGT NR 0                 triode_resistor
-xpair   VDD 0 VO OUT G1 VBN         follower_pair
-xout    VDD 0 G1 OUT VBN ENI ENB    output_pair
+xbias   VDD 0 EN VBN VGT ENB ENI NR IN READY bias
+xtriode VO VGT NR 0                          triode_resistor
+xpair   VDD 0 VO OUT G1 VBN                  follower_pair
+xout    VDD 0 G1 OUT VBN READY ENB           output_pair
+
+* The input mirror is left out, so the standing current is taken at about the
+* input diode's Vgs.
+vin     IN 0 0.6
 rload   OUT 0 100k
 cload   OUT 0 2p
 
