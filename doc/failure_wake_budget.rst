@@ -5,7 +5,7 @@ Design note: the wake missed its budget of 2 us
 1 Failure
 =========
 
-The plan budgets the wake at 2 us or less at every input level and corner. On the extracted core of commit 580ded3 the slowest of the four levels (0, 0.2, 1.1 and 2.0 uA) settles to 1 % or 5 mV in 2.67 us at tt, 3.70 us at ss_cold and 2.13 us at ff_hot (``signoff sim signoff/makneuron.toml wake_levels --corner C --samples 0``). The specification's 5 us is met at every level and corner, so the miss is held as the project's row wake_budget, which stays open.
+The plan budgets the wake at 2 us or less at every input level and corner. On the extracted core of commit 580ded3 the slowest of the four levels (0, 0.2, 1.1 and 2.0 uA) settles to 1 % or 5 mV in 2.67 us at tt, 3.70 us at ss_cold and 2.13 us at ff_hot (``signoff sim signoff/makneuron.toml wake_levels --corner C --samples 0``). The specification's 5 us is met at every level and corner, so the budget is printed as the project's stretch row wake_budget, which gates nothing, and stays open in signoff/pending.
 
 2 Cause
 =======
@@ -44,4 +44,4 @@ The third attempt is the present bias, unchanged at 580ded3 but for the ready dr
 4 Status
 ========
 
-The budget stays open as the row wake_budget in signoff/pending, with the figures of section 1. The energy of a sample is met at every corner with the present wake (the sample_energy row). A further attempt would have to speed up the reference loop itself, which none of the three changed.
+The budget stays open in signoff/pending, with the figures of section 1, and the stretch row wake_budget prints it in every sign-off run. The energy of a sample is met at every corner with the present wake (the sample_energy row). A further attempt would have to speed up the reference loop itself, which none of the three changed.
