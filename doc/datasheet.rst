@@ -5,7 +5,9 @@ makneuron datasheet
 1 Description
 =============
 
-makneuron is a transresistance neuron hard macro for SKY130, built from 1.8 V devices. It takes the summed synapse current of one classifier node (0 to 2 uA flowing into IN) and gives a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. A switched input mirror copies the current into VO, where a saturated diode M3 stands over a long-channel M4 held in triode, and the compression of the one offsets the expansion of the other. A two-stage follower with lvt input devices, a class-A output device and Miller compensation buffers VO inside a strong loop. The bias is a beta multiplier that closes through nfet units in triode, cut from the same 0.5/20 um unit as M4 and its gate replica, so the operating point of M4 follows the device itself and not a resistor corner. The bias also puts a small standing current into VO, which keeps the node defined at zero input. EN powers the whole macro up and down, because the classifier runs only for a short window per heartbeat. At the worst corners on the extracted core the macro wakes in 1.08 us and draws 29.6 nA when disabled (``signoff run signoff/makneuron.toml``).
+makneuron is a transresistance neuron hard macro for SKY130, built from 1.8 V devices. It takes the summed synapse current of one classifier node (0 to 2 uA flowing into IN) and gives a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. A switched input mirror copies the current into VO, where a saturated diode M3 stands over a long-channel M4 held in triode, and the compression of the one offsets the expansion of the other. A two-stage follower with lvt input devices, a class-A output device and Miller compensation buffers VO inside a strong loop. The bias is a beta multiplier that closes through nfet units in triode, cut from the same 0.5/20 um unit as M4 and its gate replica, so the operating point of M4 follows the device itself and not a resistor corner. The bias also puts a small standing current into IN, which holds the summing node one Vgs up at zero input.
+
+EN powers the whole macro up and down, because the classifier runs only for a short window per heartbeat. The wake is ordered: a current-limited kick starts the bias, a comparator on VGT raises READY once the gate of M4 has reached its level, and only READY closes the input mirror's switch and releases the output device. The output therefore rises once, without overshoot or a supply surge, to a settled sample at every input level. At the worst level and corner on the extracted core the macro settles 3.89 us (IN at 20 nA, ss_cold) after EN, a settled sample costs at most 103.2 pJ, and the macro draws at most 0.35 nA when disabled (``signoff run signoff/makneuron.toml``).
 
 2 Pins
 ======
@@ -31,7 +33,7 @@ The macro has the five pins in the following table.
    * - IN
      - input
      - Summing node of the synapse currents, taken by the diode M1 of the input mirror
-     - 0 to 2 uA flowing in. M1 stays a diode when the macro is disabled, so IN remains defined.
+     - 0 to 2 uA flowing in. While enabled IN sits at 0.53 to 0.60 V at zero input and 0.61 to 0.69 V at 2.0 uA over the three corners. M1 stays a diode when the macro is disabled, so IN remains defined, at one Vgs of the input current alone.
    * - EN
      - input
      - Enable, high enables
@@ -39,38 +41,39 @@ The macro has the five pins in the following table.
    * - OUT
      - output
      - Quasi-linear in IN when enabled, clamped to VSS when disabled
-     - 0.84 to 1.24 V at tt for 0.2 to 2.0 uA, and 0.79 V at zero input (see section 6.4)
+     - 0.83 to 1.22 V at tt for 0.2 to 2.0 uA, and 0.78 V at zero input (see section 6.4)
 
-The levels of OUT are the function bench levels of ``signoff run signoff/makneuron.toml`` on the extracted core, and the level at zero input comes from the transfer bench on the extracted core at tt.
+The levels of OUT are the function bench levels of ``signoff run signoff/makneuron.toml`` on the extracted core, and the levels at zero input and those of IN come from the transfer bench of the same run.
 
 3 Block diagram
 ===============
 
-The core contains five leaf blocks. The bias block makes every internal reference and the two enable nets, and the other four carry the signal from IN to OUT.
+The core contains five leaf blocks. The bias block makes every internal reference, the enable nets and READY, and the other four carry the signal from IN to OUT.
 
 ::
 
                   +--------------------------------------------------------+
                   | bias                                                   |
-     EN --------->| enable inverters I1, I2                                |---> ENB, ENI
-                  | start-up SU1, SU2, SUS, SUK, SUO                       |---> VBN
+     EN --------->| enable inverters I1, I2                                |---> ENB
+                  | current-limited kick SU1, SU2, NKD, SUK, ended by SUS  |---> VBN
                   | beta multiplier MP1, MP2, MN1, MN2, closed through MRT |<--> VGT, NR
-                  | replica feed MPR, standing current MPS                 |---> VO
-                  | power-down PD1, PD2, PDG                               |
+                  | replica feed MPR, standing current MPS                 |---> IN
+                  | ready comparator PT, MT and ready delay RPU, CX        |---> READY
+                  | power-down PD1, PD2, PD3, PDG                          |
                   +--------------------------------------------------------+
 
-               ENI                          VBN                   VBN  ENI  ENB
+              READY                         VBN                   VBN READY ENB
                 |                            |                     |    |    |
                 v                            v                     v    v    v
          +--------------+   VO      +---------------+   G1    +----------------+
      IN->| input_mirror |------+--->| INP           |-------->| output_pair    |--+---> OUT
-         | M1:M2 NMOS   |      |    | follower_pair |         | M10 lvt        |  |   100 kOhm
-         | SW, PK       |      | +->| INN           |         | M20 class-A    |  |   || 2 pF
-         | M5:M6 PMOS   |      | |  | MA:MB lvt     |         | SW, PU, CL     |  |
-         +--------------+      | |  | LA:LB lvt, T  |         | CC, RZ         |  |
-                               | |  +---------------+         +----------------+  |
-      MPS from bias ---------->+ +------------------------------------------------+
-      (about 0.75 uA)          |
+      ^  | M1:M2 NMOS   |      | +->| INN           |         | M10 lvt        |  |   100 kOhm
+      |  | SW, PK       |      | |  | follower_pair |         | M20 class-A    |  |   || 2 pF
+      |  | M5:M6 PMOS   |      | |  | MA:MB lvt     |         | SW, PU, CL     |  |
+      |  +--------------+      | |  | LA:LB lvt, T  |         | CC, RZ         |  |
+      |                        | |  +---------------+         +----------------+  |
+      +-- MPS from bias        | +------------------------------------------------+
+         (about 0.56 uA)       |
                       +--------+--------+
          VGT <------->| triode_resistor |<-------> NR
                       | M3 over M4      |
@@ -79,7 +82,7 @@ The core contains five leaf blocks. The bias block makes every internal referenc
                                |
                               VSS
 
-The nets between the blocks are listed in the following table.
+The nets between the blocks are listed in the following table. ENI, the buffered enable, stays inside the bias.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +92,12 @@ The nets between the blocks are listed in the following table.
      - Driven by
      - Goes to
      - Function
+   * - IN
+     - pin, bias (MPS)
+     - input_mirror (M1, M2)
+     - Summing node. MPS adds a standing current of about 0.56 uA while enabled, so IN holds one Vgs at zero input.
    * - VO
-     - input_mirror (M6), bias (MPS)
+     - input_mirror (M6)
      - triode_resistor (M3), follower_pair (INP)
      - Converted voltage, the drop across M3 and M4 in series
    * - G1
@@ -98,25 +105,25 @@ The nets between the blocks are listed in the following table.
      - output_pair (M10, PU, CC)
      - Output of the first stage and gate of the output device
    * - VBN
-     - bias (MN1)
-     - follower_pair (T), output_pair (M20), bias (SUS)
-     - Gate of the bias unit. The tail T carries four units and the sink M20 ten.
+     - bias (MNF)
+     - follower_pair (T), output_pair (M20)
+     - Gate of the diode MNF, kept apart from the loop's own diode. The tail T and the sink M20 are each twice MNF and carry about 3 uA.
    * - VGT
      - bias (MPR) into triode_resistor (MR)
-     - triode_resistor (M4, MR, MRT)
-     - Gate of every triode unit, set by the replica diode MR
+     - triode_resistor (M4, MR, MRT), bias (MT)
+     - Gate of every triode unit, set by the replica diode MR, and the input of the ready comparator
    * - NR
      - bias (MN2)
      - triode_resistor (MRT)
      - Source of the wide side of the beta multiplier, returned to VSS through the five MRT units
    * - ENB
      - bias (I1)
-     - output_pair (SW, CL), bias (SU1, SU2, SUO, PD2, PDG)
+     - output_pair (SW, CL)
      - EN inverted, high when disabled
-   * - ENI
-     - bias (I2)
-     - input_mirror (SW, PK), output_pair (PU), bias (PD1)
-     - EN buffered, high when enabled
+   * - READY
+     - bias (I4)
+     - input_mirror (SW, PK), output_pair (PU)
+     - High once VGT has settled. Closes the input mirror's switch and releases G1.
 
 In makneuron OUT is strapped to INN inside the core. The open copy makneuron_open leaves the strap out and brings INN to a pin, so the loop bench can break the loop on the extracted core.
 
@@ -211,138 +218,187 @@ The macro is signed off at the three corners in the following table.
 5 Electrical characteristics
 ============================
 
-Every figure of this section is on the extracted core (Magic, capacitance only) and comes from one ``signoff run signoff/makneuron.toml`` at the three sign-off corners, which ended in SIGNOFF PASS. Mid-scale is 1.1 uA, and the load is 100 kOhm in parallel with 2 pF. The worst crossing is the least favourable of the five crossed corners of ``make crossings`` at commit efec022 (the crossed-corner record, section 2), which ran the same benches on the same extracted core outside CI.
+Every figure of this section is on the extracted core (Magic, capacitance only) and comes from one ``signoff run signoff/makneuron.toml`` at the three sign-off corners, at commit f7429e2. Mid-scale is 1.1 uA, and the load is 100 kOhm in parallel with 2 pF. The worst crossing is the least favourable of the six crossed corners of ``make crossings`` at commit 580ded3 (the crossed-corner record, section 2), which ran the same benches on the same extracted core outside CI.
 
 5.1 Nominal figures
 -------------------
 
-The following table gives each row of the specification at the sign-off corners.
+The following table gives each row of the specification and of the project at the sign-off corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 20 9 9 9 15 12
+   :widths: 34 10 10 10 20 16
 
    * - Parameter
-     - Condition
      - tt
      - ss_cold
      - ff_hot
      - Worst crossing
      - Limit
-   * - OUT at zero input (V)
-     - IN = 0 (transfer bench)
-     - 0.794
-     - 0.806
-     - 0.781
-     -
-     -
-   * - OUT at 0.2 uA (V)
-     - function bench level
-     - 0.845
-     - 0.857
-     - 0.834
-     -
-     -
-   * - OUT at 2.0 uA (V)
-     - function bench level
-     - 1.237
-     - 1.259
-     - 1.234
-     -
-     -
-   * - Smallest step (mV)
-     - 0.2 to 2.0 uA staircase
-     - 95.6
-     - 98.3
+   * - Output level at 0.2 uA, level 1 (V)
+     - 0.830
+     - 0.838
+     - 0.821
+     - --
+     - --
+   * - Output level at 2.0 uA, level 5 (V)
+     - 1.220
+     - 1.242
+     - 1.219
+     - --
+     - --
+   * - Smallest step between levels (mV)
+     - 94.9
      - 97.8
-     - 88.8 tt_cold
+     - 96.7
+     - 79.0 ff_cold
      - 30 or more
-   * - Span (V)
-     - 0.2 to 2.0 uA
-     - 0.393
-     - 0.403
+   * - VO at zero input (V)
+     - 0.779
+     - 0.786
+     - 0.771
+     - --
+     - --
+   * - IN at zero input (V)
+     - 0.574
+     - 0.604
+     - 0.531
+     - --
+     - --
+   * - IN at 2.0 uA (V)
+     - 0.654
+     - 0.687
+     - 0.614
+     - --
+     - --
+   * - Span, VO(2.0 uA) less VO(0) (V)
+     - 0.390
      - 0.402
-     - 0.366 tt_cold, 0.476 ss_hot
+     - 0.397
+     - 0.328 ff_cold
      - 0.30 to 0.60
-   * - Deviation from the best-fit line (% of span)
-     - 0.2 to 2.0 uA
-     - 1.21
-     - 0.91
-     - 1.35
-     - 1.35 ff_hot_highres
-     - 4 or less (2, stretch)
+   * - Deviation from the best-fit line (%)
+     - 1.27
+     - 1.10
+     - 1.23
+     - 1.53 ff_cold
+     - 4 or less, 2 stretch
    * - Output resistance (Ohm)
-     - 1 kHz, mid-scale
-     - 48.6
-     - 54.8
-     - 64.4
-     - 70 ff_hot_lowvdd
+     - 81.1
+     - 86.5
+     - 113.5
+     - 120 ff_hot_lowvdd
      - 2000 or less
-   * - Phase margin (deg)
-     - least of 0.2, 1.1 and 2.0 uA
-     - 69.1
-     - 75.0
-     - 62.0
-     - 60.6 ff_hot_lowvdd
+   * - Phase margin, least over the load (deg)
+     - 76.6
+     - 84.1
+     - 67.7
+     - 67.0 ff_hot_lowvdd
      - 55 or more
-   * - Bias current after a supply ramp (nA)
-     - EN held high
-     - 1502
-     - 1282
-     - 1723
-     - 1281 ss_cold_lowres
+   * - Start-up current (nA)
+     - 1516
+     - 1287
+     - 1739
+     - 1287 ss_cold_lowres
      - 100 or more
-   * - Wake-up to 1 % (us)
-     - mid-scale, bias from zero
-     - 0.92
+   * - Wake at mid-scale (us)
+     - 2.63
+     - 3.64
+     - 2.09
+     - 3.46 ss_cold_lowres
+     - 5 or less
+   * - Wake at zero and 20 nA (us)
+     - 2.69
+     - 3.89
+     - 2.12
+     - 3.55 ss_cold_lowres
+     - 5 or less
+   * - Wake, slowest of four levels (us)
+     - 2.67
+     - 3.70
+     - 2.13
+     - 3.54 ss_cold_lowres
+     - 5 or less, 2 budget
+   * - Overshoot of OUT on waking (mV)
+     - 32.9
+     - 24.5
+     - 33.8
+     - 39.8 ss_cold_lowres
+     - 50 or less
+   * - Supply peak over settled current
      - 1.08
-     - 0.91
-     - 1.25 ss_hot
+     - 1.06
+     - 1.10
+     - 1.10 ff_cold
+     - 2 or less
+   * - VGT at the READY edge over its final value
+     - 0.991
+     - 0.988
+     - 0.996
+     - 0.984 ff_hot_lowvdd
+     - 0.95 or more
+   * - Highest node over VDD, EN dropped (mV)
+     - 6.4
+     - 4.4
+     - 10.6
+     - 10.7 ff_hot_highres
+     - 100 or less
+   * - Re-wake after a dropped EN (us)
+     - 3.18
+     - 3.67
+     - 2.46
+     - 3.48 ss_cold_lowres
      - 5 or less
-   * - Wake-up to 1 % or 5 mV (us)
-     - IN at 0 and 20 nA, slower of the two
-     - 2.58
-     - 2.65
-     - 2.54
-     - 2.64 ss_cold_lowres
+   * - Overshoot of OUT on the re-wake (mV)
+     - 33.2
+     - 24.5
+     - 34.4
+     - 39.8 ss_cold_lowres
+     - 50 or less
+   * - Settling after a 50 nA step from zero, slowest case (us)
+     - 2.68
+     - 3.67
+     - 2.14
+     - 3.52 ss_cold_lowres
      - 5 or less
-   * - Settling to 1 % (us)
-     - 0.5 to 1.5 uA step
-     - 0.37
-     - 0.40
-     - 0.37
+   * - Settling after an input step (us)
+     - 0.33
+     - 0.41
+     - 0.28
      - 0.44 ss_hot
      - 2 or less (stretch)
-   * - Output when disabled (mV)
-     - mid-scale
-     - below 0.001
-     - below 0.001
-     - below 0.001
-     -
-     - 10 or less
-   * - Supply current when disabled (nA)
-     - largest of IN at 0, 1.1 and 2.0 uA
-     - 0.42
-     - 0.09
-     - 29.6
-     - 29.6 ff_hot_highres
+   * - Standby current (nA)
+     - 0.22
+     - 0.18
+     - 0.35
+     - 0.35 ff_hot_highres
      - 200 or less
-   * - Supply current when enabled (uA)
-     - mid-scale, with input mirror and load
-     - 39.8
-     -
-     -
-     - 44.2 ff_hot_highres
-     - 50 or less at tt
+   * - Supply current at mid-scale (uA)
+     - 34.4
+     - 30.9
+     - 38.3
+     - 38.3 ff_hot_highres
+     - 50 or less, tt
+   * - Energy of a settled sample (pJ)
+     - 95.0
+     - 92.9
+     - 103.2
+     - 108.2 ff_hot_highres
+     - 120 or less
+   * - Energy of a 5 us window at mid-scale (pJ)
+     - 233.7
+     - 151.6
+     - 316.0
+     - --
+     - 1000 or less
    * - Model against transistors (mV)
-     - largest over 0 to 2.0 uA
-     - 1.41
-     - 1.59
-     - 1.16
-     -
+     - 0.75
+     - 0.48
+     - 0.76
+     - --
      - 15 or less
 
-The output levels come from the function and transfer benches of the same run. OUT overshoots during wake-up before it settles, to a peak of 1.33 V at tt, 1.18 V at ss_cold and 1.61 V at ff_hot at mid-scale, and 1.17, 1.00 and 1.48 V with IN at 0 (model bench of the same run). The overshoot lasts a few hundred nanoseconds and falls inside the wake-up times above. The specification sets no limit on it, but a next stage that samples early will see it.
+The output and input levels come from the function and transfer benches of the same run. The supply current row applies at tt only, and its figures at ss_cold and ff_hot come from ``signoff sim signoff/makneuron.toml supply --corner C --samples 0`` on the same core. The energy of a heartbeat at 60 beats a minute, the sample's energy plus VDD times the standby current for one second, is bounded by 0.79 nJ at every corner, against 1 nJ, taking the worst sample and the worst standby current at 1.98 V. Standby, at below a nanoampere, costs more of it than the sample.
 
 5.2 Spread over mismatch
 ------------------------
@@ -361,30 +417,30 @@ The same run draws 30 fixed-seed mismatch samples at each corner for the rows in
      - Limit
    * - Follower error, 3 sigma (mV)
      - 1.62
-     - -4.7 to 8.7
-     - -5.2 to 8.6
-     - -3.9 to 9.4
+     - -3.5 to 7.7
+     - -3.8 to 7.5
+     - -2.8 to 8.5
      - -25 to 25
    * - Follower error, 3 sigma (mV)
      - 1.98
-     - -4.7 to 8.7
-     - -5.1 to 8.5
-     - -3.8 to 9.5
+     - -3.6 to 7.9
+     - -4.1 to 7.8
+     - -2.6 to 8.6
      - -25 to 25
    * - Span (V)
      - corner
-     - 0.369 to 0.421
-     - 0.378 to 0.438
-     - 0.379 to 0.426
+     - 0.326 to 0.447
+     - 0.329 to 0.482
+     - 0.340 to 0.433
      - 0.30 to 0.60
    * - Deviation from the best-fit line (%)
      - corner
-     - 0.88 to 1.52
-     - 0.55 to 1.27
-     - 1.07 to 1.61
+     - 0.78 to 1.44
+     - 0.82 to 2.26
+     - 0.93 to 1.34
      - 4 or less (stretch row)
 
-At the crossings the follower error over 30 samples at 1.62 V stays within -1.8 to 7.1 mV (``make crossings`` at commit efec022).
+At the crossings the follower error over 30 samples at 1.62 V stays within -1.8 to 6.8 mV. The span over 30 samples falls below 0.30 V at two crossings, to 0.297 V at tt_cold (one sample) and 0.272 V at ff_cold (three samples), around nominal spans of 0.361 and 0.328 V (``make crossings`` at commit 580ded3). The specification holds the span at its nominal value, which is met at every crossing, but the project's span_mismatch row is not met there, and the item stays open (design note "The span spread came back with the fast bias").
 
 6 Changes from the published transresistor
 ===========================================
@@ -403,76 +459,62 @@ The second mirror also gives the power-down a place to cut the input path. A swi
 
 The published follower tracks its input from about 0.45 to 1.75 V at 2 V, and that range is limited by its differential amplifier (Section VII). At 1.62 V the same arrangement with pfet_01v8 devices puts the follower's upper input limit below the top of VO. The follower load LA:LB and the output device M10 are therefore pfet_01v8_lvt, and the input pair MA:MB is nfet_01v8_lvt. Because lvt PMOS devices match worse than standard ones, LA and LB are drawn with W times L of 40 um2.
 
-The following table sets the follower's input range at 1.62 V against the span of VO. The range comes from the range design bench on the schematic in the ``make crossings`` run at commit efec022 (VO where the tail current falls to 90 % of its mid-window value, and where OUT leaves VO by 5 mV at the top), and VO from the function bench levels of ``signoff run signoff/makneuron.toml`` on the extracted core.
+The following table sets the follower's input range at 1.62 V against the span of VO. The range comes from the range design bench on the schematic at commit d4861a9 (``signoff sim sweeps/design.toml range --corner C --schematic --at vdd=1.62,1.98``, VO where the tail current falls to 90 % of its mid-window value, and where OUT leaves VO by 5 mV at the top). VO runs from its level at zero input (transfer bench) to the function bench level at 2.0 uA of ``signoff run signoff/makneuron.toml`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Follower range at 1.62 V (V)
-     - VO from 0.2 to 2.0 uA (V)
+     - VO from 0 to 2.0 uA (V)
    * - tt
-     - 0.559 to 1.460
-     - 0.84 to 1.24
+     - 0.532 to 1.575
+     - 0.78 to 1.22
    * - ss_cold
-     - 0.588 to 1.395
-     - 0.86 to 1.26
+     - 0.562 to 1.460
+     - 0.78 to 1.24
    * - ff_hot
-     - 0.525 to 1.570
-     - 0.83 to 1.23
+     - 0.492 to 1.585
+     - 0.77 to 1.22
 
-VO keeps at least 0.25 V above the lower limit and 0.13 V below the upper limit. The follower error is -4.7 to 8.7 mV at 3 sigma at tt and 9.5 mV at worst (ff_hot, 1.98 V), against 25 mV. The output resistance is 48.6 Ohm at tt and 64.4 Ohm at ff_hot, against 2000 Ohm, where the published follower gives about 1 kOhm (Section VII).
+VO keeps at least 0.22 V above the lower limit and 0.22 V below the upper limit, both least at ss_cold. The follower error is -3.6 to 7.9 mV at 3 sigma at tt and -2.8 to 8.6 mV at worst (ff_hot), against 25 mV. The output resistance is 81.1 Ohm at tt and 113.5 Ohm at ff_hot, against 2000 Ohm, where the published follower gives about 1 kOhm (Section VII).
 
 6.3 Triode device and its reference
 -----------------------------------
 
 The published M4 is 1 um wide and 100 um long (Table I), since Section III asks for a channel much longer than it is wide so that M4 stays in triode (condition (7)). The kit's models stop at L = 20 um, and at that length a width of 0.42 um gives a negative channel-length modulation parameter at the ss corner (design note "Long narrow devices without a valid model", sections 1 and 2). M4 is therefore three 0.5/20 um units in parallel, and M3 is 1/6 um, which sets the span near 0.40 V.
 
-The text of Section III gives only the triode condition for M4. Here its gate sits on VGT, which a replica diode MR of one unit sets from a 1:1 copy (MPR) of the reference current. The reference is a beta multiplier (MN1 and MN2 at 8:1, MP1 and MP2 at 16/8 um) that closes through five more units in triode (MRT) with their gate on VGT, in place of a resistor. The replica current then follows the unit's own specific current, and the saturation current of M4 follows the same device, so the ratio of the full-scale current to it (I/Isat4) moves only with temperature and the slope factor. All nine units are drawn interleaved in one stack.
+The text of Section III gives only the triode condition for M4. Here its gate sits on VGT, which a replica diode MR of five units sets from a copy of the reference current (MPR, 40 PMOS units, about 7.5 uA). Five units at five times the current give the overdrive of one unit with a fifth of the time constant, and VGT's settling sets the wake-up time. The reference is a beta multiplier (MN1 and MN2 at 1:7, MP1 and MP2 of eight 1/2 um units each) that closes through five more units in triode (MRT) with their gate on VGT, in place of a resistor. The replica current then follows the unit's own specific current, and the saturation current of M4 follows the same device, so the ratio of the full-scale current to it (I/Isat4) moves only with temperature and the slope factor. All thirteen units are drawn interleaved in one stack.
 
-The first design fed the replica from a beta multiplier over a res_high_po, so I/Isat4 moved with the resistor corner. It gave 3.21 % deviation from the best-fit line at tt, 2.31 % at ss_cold and 4.36 % at ff_hot, against 4 % (``signoff run signoff/makneuron.toml``, schematic), and it left the span limits under mismatch (design note "Linearity missed at the fast hot corner", sections 1 and 2). With the triode reference the linearity is 1.21 % at tt, 0.91 % at ss_cold and 1.35 % at ff_hot, and I/Isat4 at 2.0 uA is 0.60, 0.64 and 0.56 (triode design bench, ``signoff sim sweeps/design.toml triode --corner C --schematic``). Over 30 mismatch samples the span lies within 0.369 to 0.421 V at tt, 0.378 to 0.438 V at ss_cold and 0.379 to 0.426 V at ff_hot, against 0.30 to 0.60 V.
+The first design fed the replica from a beta multiplier over a res_high_po, so I/Isat4 moved with the resistor corner. It gave 3.21 % deviation from the best-fit line at tt, 2.31 % at ss_cold and 4.36 % at ff_hot, against 4 % (``signoff run signoff/makneuron.toml``, schematic), and it left the span limits under mismatch (design note "Linearity missed at the fast hot corner", sections 1 and 2). With the triode reference the linearity is 1.27 % at tt, 1.10 % at ss_cold and 1.23 % at ff_hot, and I/Isat4 at 2.0 uA is 0.58 at tt, 0.63 at ss_cold and 0.54 at ff_hot (triode design bench, ``signoff sim sweeps/design.toml triode --corner C --schematic``). Over 30 mismatch samples the span lies within 0.326 to 0.482 V, against 0.30 to 0.60 V.
 
-The beta multiplier has a state with no current. While the macro is enabled, SU1 and SU2, two 0.5/20 um devices in series, pull NS up, NS turns SUK on, and SUK pulls VBP low until the current flows. The live VBN then turns SUS on, which pulls NS low and ends the kick. The bias current 10 us after each supply ramp is 1502 nA at tt and 1282 nA at ss_cold, against 100 nA.
+The beta multiplier has a state with no current, and its start-up is limited in current and time. While the macro is enabled, SU1 and SU2, two 0.5/20 um devices in series, feed 0.18 to 0.49 uA into the kick diode NKD, and SUK, 24 times NKD, pulls VBP low with 12 uA at most. Once the loop carries current, a sense copy of two PMOS units (PSN into MNS) drives SUS, which takes 1.5 times the sense current from NS, so NS falls and the kick ends. The kick acts on VBP alone and is ended by a copy with two gates on it, not by the heavily loaded VBN. The bias current 10 us after each supply ramp is 1516 nA at tt, 1287 nA at ss_cold and 1739 nA at ff_hot, against 100 nA.
 
-6.4 Standing current into VO
+6.4 Standing current into IN
 ----------------------------
 
-In the published stage the current falls to zero with the input current (Section VII), and the quasi-linear range starts near 0.1 uA. Here MPS, an 8/8 um copy of the reference PMOS, puts about 0.75 uA into VO while the macro is enabled. This keeps M3 out of its steepest region, which helps the linearity, and it holds VO inside the follower's range at zero input. OUT sits at 0.79 V with IN at 0 (tt, transfer bench on the extracted core), so after a wake with no input the output settles to its operating point rather than to a leftover of the power-down state. Waking with IN at 0 and at 20 nA takes 2.58 us at tt and 2.65 us at ss_cold, against 5 us, and the output 50 us after enable lies within 0.002 mV of its operating point at every corner. MPS is cut with the rest of the bias in power-down.
+In the published stage the current falls to zero with the input current (Section VII), and the quasi-linear range starts near 0.1 uA. Here MPS, three PMOS units of the reference, puts about 0.56 uA into IN while the macro is enabled, and the input mirror carries it into VO with the input. This keeps M3 out of its steepest region, which helps the linearity, and holds VO inside the follower's range at zero input. It also holds IN one Vgs up at zero input, so a small current that arrives later only moves the summing node and does not have to charge 1 pF from 0 V. OUT sits at 0.779 V with IN at 0 (tt, transfer bench on the extracted core).
+
+A 50 nA step after 10 us at zero input, and 50 nA or 0.2 uA arriving together with EN, settle to 1 % or 5 mV in 2.68 us at tt and 3.67 us at ss_cold at worst (input_zero row, against 5 us). Waking with IN at 0 and at 20 nA takes 2.69 us at tt and 3.89 us at ss_cold at worst, and the output 50 us after enable lies within 0.07 mV of its operating point. MPS is cut with the rest of the bias in power-down.
 
 6.5 Miller compensation and zero resistor
 -----------------------------------------
 
-The published follower closes a strong loop around its transconductor and output pair (Sections V and VI, equations 8 to 12) and shows no compensation. The loop here has two gain stages and drives 2 pF. It is compensated by a Miller capacitor CC from G1 towards OUT, a 27 by 27 um cap_mim_m3_1 of about 1.5 pF. A res_high_po of about 10 kOhm (RZ, 0.35/10 um) in series with CC moves the zero of the Miller path into the left half plane, onto the output pole. The phase margin into 100 kOhm and 2 pF, measured on makneuron_open with 0.2, 1.1 and 2.0 uA in, is 69.1 to 72.1 deg at tt and 62.0 to 64.7 deg at ff_hot, against 55 deg.
+The published follower closes a strong loop around its transconductor and output pair (Sections V and VI, equations 8 to 12) and shows no compensation. The loop here has two gain stages and drives 2 pF. It is compensated by a Miller capacitor CC from G1 towards OUT, a 25 by 25 um cap_mim_m3_1 of about 1.3 pF. A res_high_po of about 24 kOhm (RZ, 0.35/24 um) in series with CC moves the zero of the Miller path into the left half plane, onto the output pole. The phase margin into 100 kOhm and 2 pF, measured on makneuron_open with 0.2, 1.1 and 2.0 uA in, is 76.6 deg at tt, 84.1 deg at ss_cold and 67.7 deg at ff_hot at the least favourable level, against 55 deg.
 
 6.6 Class-A output stage
 ------------------------
 
-The published follower ends in a complementary common-source pair, M10 at 90/1 um and M20 at 2/1 um, chosen over a common-drain pair for its swing (Sections IV and V, Table II). Here only M10 is driven. It is a pfet_01v8_lvt of 100/1 um in ten fingers, and M20 is a fixed class-A sink of 80/2 um, ten bias units on VBN. The load returns to VSS, so OUT only sources current, and the fixed sink holds the current and transconductance of M10, and with them the output pole, at every input level. One Miller capacitor (section 6.5) then serves every level. M10 carries 23.9 to 28.5 uA with a gm of 329 to 384 uS at tt, and 25.5 to 30.3 uA with 314 to 362 uS at ff_hot (outstage design bench, ``signoff sim sweeps/design.toml outstage --corner C --schematic``). The supply current at mid-scale is 39.8 uA at tt, against 50 uA.
+The published follower ends in a complementary common-source pair, M10 at 90/1 um and M20 at 2/1 um, chosen over a common-drain pair for its swing (Sections IV and V, Table II). Here only M10 is driven. It is a pfet_01v8_lvt of 100/1 um in ten fingers, and M20 is a fixed class-A sink of 16/2 um, twice the bias diode MNF, about 3 uA. The load returns to VSS, so OUT only sources current, and the load current of 8 to 12 uA keeps M10 conducting at every level. The sink was first sized at ten bias units for the output pole, which left the output resistance at 49 Ohm against 2000 Ohm. It was cut to two units, with the tail, the Miller capacitor and the zero resistor sized again, to lower the energy of a sample, while the phase margin stays above 60 deg at every corner. Over 0.2 to 2.0 uA M10 carries 11.4 to 15.5 uA with gm of 175 to 232 uS at tt, and never less than 11.1 uA at the sign-off corners (outstage design bench, schematic). The output resistance is 81.1 Ohm at tt and 113.5 Ohm at ff_hot, still far inside the 2000 Ohm limit. The supply current at mid-scale is 34.4 uA at tt, against 50 uA.
 
-6.7 Power-down
---------------
+6.7 Power-down and the ordered wake
+-----------------------------------
 
-The published circuit has no enable. Here EN drives two inverters in the bias, which give ENB and ENI to every block. When EN is low, the bias parks VBP at VDD (PD1), VBN at VSS (PD2) and VGT low (PDG), and SUO holds the start-up node low. The input mirror opens SW and parks NP (section 6.1). The output stage pulls G1 to VDD (PU), clamps OUT to VSS (CL), and opens a pfet_01v8 switch SW of 20/0.5 um in series with M10, because the lvt M10 alone would leak at ff, 70 C. The following table gives the rows that judge the power-down.
+The published circuit has no enable. Here EN drives two inverters in the bias, which give ENB and ENI. When EN is low, the bias parks VBP at VDD (PD1), VBR and VBN at VSS (PD2, PD3) and VGT low (PDG), and SUO holds the start-up node low. The input mirror opens SW and parks NP (section 6.1), because READY is low. The output stage pulls G1 to VDD (PU), clamps OUT to VSS (CL), and opens a pfet_01v8 switch SW of 20/0.5 um in series with M10, because the lvt M10 alone would leak at ff, 70 C. Every pfet that is off in standby with VDD across it has L of 0.5 um or more, since a minimum-length device leaked 29 nA at ff_hot (design note "The ready driver brought the leak back").
 
-.. list-table::
-   :header-rows: 1
+When EN rises the blocks wake in order. The kick starts the reference (section 6.3), MPR brings VGT up to its level from below, and a comparator watches it. The comparator sets seven PMOS units (PT) against one 0.5/20 um unit on VGT (MT), which carries a fifth of MR's current when VGT has settled, so it trips when VGT's unit carries 7/8 of its final current. The ratio holds alike at every corner. Once the comparator has tripped and the kick has ended, one PMOS unit (RPU) charges a MOS capacitor (CX, about 0.24 pF) to the threshold of an inverter, and READY rises. The delay follows the bias current, so it scales with VGT's settling at every corner. RPD resets the delay with EN, RCM holds it while VGT is low and NSR while the kick runs. READY closes the input mirror's switch and releases G1, so VO and OUT rise once, with M4 already at its operating point. The rows that judge the power-down and the wake are in section 5.1.
 
-   * - Row
-     - tt
-     - Worst corner
-     - Limit
-   * - standby, supply current when disabled
-     - 0.42 nA
-     - 29.6 nA ff_hot
-     - 200 nA or less
-   * - clamp, output when disabled at mid-scale
-     - below 0.001 mV
-     - below 0.001 mV ff_hot
-     - 10 mV or less
-   * - wake, enable to output within 1 % of final at mid-scale
-     - 0.92 us
-     - 1.08 us ss_cold
-     - 5 us or less
+The wake misses the 2 us that the plan budgets for it at every level. The slowest level takes 2.67 us at tt, 3.70 us at ss_cold and 2.13 us at ff_hot, so the specification's 5 us holds with 1.30 us to spare at the worst corner. The reference loop and VGT's own settling take most of it (design note "The wake missed its budget of 2 us"), and the project's row wake_budget stays open with these figures.
 
 7 Device sizes
 ==============
@@ -503,189 +545,343 @@ The following table lists every device of the five blocks as the netlists give t
      - 0.5
      - 0.15
      - 1
-     - EN inverter to ENB
+     - EN inverter to ENB, minimum L
    * - bias
      - I2P
      - pfet_01v8
      - 1
-     - 0.15
+     - 0.5
      - 1
-     - ENB inverter to ENI
+     - ENB inverter to ENI, L 0.5 um as 0.15 um leaked 29 nA off at ff_hot
    * - bias
      - I2N
      - nfet_01v8
      - 0.5
      - 0.15
      - 1
-     - ENB inverter to ENI
+     - ENB inverter to ENI, minimum L
    * - bias
      - SU1
      - pfet_01v8
      - 0.5
      - 20
      - 1
-     - Start-up pull-up of NS with SU2, weak at L = 20 um
+     - Start-up pull-up of NS with SU2, a long pair for 0.18 to 0.49 uA
    * - bias
      - SU2
      - pfet_01v8
      - 0.5
      - 20
      - 1
-     - Start-up pull-up in series with SU1, W = 0.5 um since 0.42 um at L = 20 um has no ss model
+     - Pull-up with SU1, W 0.5 um since 0.42 um at L 20 um has no model bin
    * - bias
-     - SUS
-     - nfet_01v8
-     - 4
-     - 0.5
-     - 1
-     - Live VBN pulls NS low and ends the kick
-   * - bias
-     - SUK
+     - NKD
      - nfet_01v8
      - 0.42
      - 1
      - 1
-     - Kick, pulls VBP low while NS is high
+     - Kick diode on NS
+   * - bias
+     - SUK
+     - nfet_01v8
+     - 10.08
+     - 1
+     - 4
+     - Kick on VBP only, 24 times NKD for 12 uA at most
+   * - bias
+     - PSN
+     - pfet_01v8
+     - 2
+     - 2
+     - 2
+     - Sense copy from VBP into MNS, two units
+   * - bias
+     - MNS
+     - nfet_01v8
+     - 1
+     - 2
+     - 1
+     - Sense diode on SN
+   * - bias
+     - SUS
+     - nfet_01v8
+     - 1.5
+     - 2
+     - 1
+     - Ends the kick, 1.5 times the sense to take the pull-up once the loop carries it
    * - bias
      - SUO
      - nfet_01v8
      - 0.42
      - 0.5
      - 1
-     - Holds NS low when disabled
-   * - bias
-     - MP1
-     - pfet_01v8
-     - 16
-     - 8
-     - 4
-     - Reference mirror output into MN1, 1:1 with MP2, 128 um2 for matching of the replica current
+     - Holds NS low when off
    * - bias
      - MP2
      - pfet_01v8
-     - 16
-     - 8
-     - 4
-     - Reference mirror diode on VBP, matched to MP1
-   * - bias
-     - MN1
-     - nfet_01v8
      - 8
      - 2
-     - 2
-     - Bias unit diode in weak inversion, sets VBN
+     - 8
+     - Reference mirror diode on VBP, eight units
    * - bias
      - MN2
      - nfet_01v8
-     - 64
+     - 28
      - 2
-     - 16
-     - Eight times MN1, source on NR
+     - 7
+     - Seven times MN1 with source on NR, weak inversion, 1.5 uA with MRT
+   * - bias
+     - MP1
+     - pfet_01v8
+     - 8
+     - 2
+     - 8
+     - Reference mirror output into MN1, eight units
+   * - bias
+     - MN1
+     - nfet_01v8
+     - 4
+     - 2
+     - 1
+     - Loop diode on VBR, small so that VBR charges fast
+   * - bias
+     - MPF
+     - pfet_01v8
+     - 8
+     - 2
+     - 8
+     - Follower bias feed into MNF, eight units for 1.5 uA
+   * - bias
+     - MNF
+     - nfet_01v8
+     - 8
+     - 2
+     - 2
+     - Bias diode on VBN, mirrored by the tail and sink apart from the loop
+   * - bias
+     - MPR
+     - pfet_01v8
+     - 40
+     - 2
+     - 40
+     - Replica feed into MR, 40 units for 7.5 uA since VGT's settling sets wake-up time
+   * - bias
+     - MPS
+     - pfet_01v8
+     - 3
+     - 2
+     - 3
+     - Standing current into IN, three units for about 0.56 uA
    * - bias
      - PD1
      - pfet_01v8
      - 1
      - 0.5
      - 1
-     - Parks VBP at VDD when disabled
+     - Parks VBP at VDD when off
    * - bias
      - PD2
      - nfet_01v8
      - 1
      - 0.5
      - 1
-     - Parks VBN at VSS when disabled
+     - Parks VBR at VSS when off
    * - bias
-     - MPR
-     - pfet_01v8
-     - 16
-     - 8
-     - 4
-     - Replica feed, a 1:1 copy of the reference current into MR
-   * - bias
-     - MPS
-     - pfet_01v8
-     - 8
-     - 8
-     - 2
-     - Standing current of about 0.75 uA into VO
+     - PD3
+     - nfet_01v8
+     - 1
+     - 0.5
+     - 1
+     - Parks VBN at VSS when off
    * - bias
      - PDG
      - nfet_01v8
      - 0.42
      - 0.5
      - 1
-     - Pulls VGT low when disabled
+     - Pulls VGT low when off
+   * - bias
+     - PT
+     - pfet_01v8
+     - 7
+     - 2
+     - 7
+     - Comparator load, seven units against MT's fifth of MPR, trips at 7/8 of VGT's feed
+   * - bias
+     - MT
+     - nfet_01v8
+     - 0.5
+     - 20
+     - 1
+     - Comparator input on VGT, one 0.5/20 um unit of M4's kind
+   * - bias
+     - PCU
+     - pfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - Holds CMP high when off
+   * - bias
+     - I5P
+     - pfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - CMP buffer to CMPB
+   * - bias
+     - I5N
+     - nfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - CMP buffer to CMPB
+   * - bias
+     - I6P
+     - pfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - CMPB inverter to CMPD
+   * - bias
+     - I6N
+     - nfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - CMPB inverter to CMPD
+   * - bias
+     - RPU
+     - pfet_01v8
+     - 1
+     - 2
+     - 1
+     - Charges CX, one unit so that the delay follows the bias current
+   * - bias
+     - CX
+     - nfet_01v8
+     - 7
+     - 4
+     - 1
+     - MOS capacitor on X, about 0.24 pF, sized for VGT's settling at ss_cold
+   * - bias
+     - RPD
+     - nfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - Resets X with EN
+   * - bias
+     - RCM
+     - nfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - Holds X low until VGT has come up
+   * - bias
+     - NSR
+     - nfet_01v8
+     - 1.68
+     - 1
+     - 1
+     - Holds X low while the kick runs
+   * - bias
+     - I3P
+     - pfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - Ready buffer, X to XB
+   * - bias
+     - I3N
+     - nfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - Ready buffer, X to XB
+   * - bias
+     - I4P
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+     - READY driver, L 0.5 um as in I2P, off in standby with VDD across it
+   * - bias
+     - I4N
+     - nfet_01v8
+     - 0.5
+     - 0.15
+     - 1
+     - READY driver, XB inverter to READY
    * - input_mirror
      - M1
      - nfet_01v8
      - 4
      - 2
      - 2
-     - Input diode on IN, a diode even when disabled so IN stays defined
+     - Input diode, 1:1 with M2 at L 2 um, a diode even when off so IN stays defined
    * - input_mirror
      - M2
      - nfet_01v8
      - 4
      - 2
      - 2
-     - Copy of M1, 1:1
+     - Copy of M1, 1:1 at L 2 um
    * - input_mirror
      - SW
      - nfet_01v8
      - 2
      - 0.5
      - 1
-     - Switch in the drain of M2, open when ENI is low
+     - Copy switch, open while READY is low so a live synapse array draws nothing
    * - input_mirror
      - M5
      - pfet_01v8
      - 8
      - 2
      - 2
-     - PMOS diode on NP, 1:1 with M6, L = 2 um for an accurate copy
+     - PMOS diode on NP, 1:1 with M6, L 2 um for an accurate copy
    * - input_mirror
      - M6
      - pfet_01v8
      - 8
      - 2
      - 2
-     - Sources the copied current into VO
+     - Sources the copied current into VO, 1:1 with M5 at L 2 um
    * - input_mirror
      - PK
      - pfet_01v8
      - 1
      - 0.5
      - 1
-     - Holds NP at VDD while ENI is low
+     - Holds NP at VDD while READY is low
    * - triode_resistor
      - M3
      - nfet_01v8
      - 1
      - 6
      - 1
-     - Saturated diode on VO, body on VSS, sets the level and span of VO
+     - Saturated diode on VO, Vgs compression offsets M4's triode expansion and sets VO level
    * - triode_resistor
      - M4
      - nfet_01v8
      - 1.5
      - 20
      - 3
-     - Triode device under M3, three 0.5/20 um units against one in MR
+     - Triode, three 0.5/20 um units against five in MR, I/Isat4 near 0.60 at 2 uA (tt)
    * - triode_resistor
      - MR
      - nfet_01v8
-     - 0.5
+     - 2.5
      - 20
-     - 1
-     - Replica diode of one unit, sets VGT
+     - 5
+     - Replica diode on VGT, five 0.5/20 um units on 7.5 uA for five times faster settling
    * - triode_resistor
      - MRT
      - nfet_01v8
      - 2.5
      - 20
      - 5
-     - Five units in triode on NR, the reference resistor of the beta multiplier
+     - Reference resistor, five units in triode so the replica current follows the unit's specific current
    * - follower_pair
      - MA
      - nfet_01v8_lvt
@@ -699,14 +895,14 @@ The following table lists every device of the five blocks as the netlists give t
      - 10
      - 1
      - 2
-     - Input device on INP (VO), matched to MA
+     - Input device on INP, matched to MA
    * - follower_pair
      - LA
      - pfet_01v8_lvt
      - 10
      - 4
      - 2
-     - Mirror load diode, lvt for input range, W times L of 40 um2 for matching
+     - Load diode, LVT for input range, W times L of 40 um2 as LVT PMOS match 2x worse
    * - follower_pair
      - LB
      - pfet_01v8_lvt
@@ -720,42 +916,28 @@ The following table lists every device of the five blocks as the netlists give t
      - 16
      - 2
      - 4
-     - Tail of two bias units, weak inversion for a low Vdsat
-   * - output_pair
-     - SW
-     - pfet_01v8
-     - 20
-     - 0.5
-     - 4
-     - Source switch of M10, standard Vt to stop the lvt leakage when disabled
+     - Tail of two bias units (about 3 uA), weak inversion for a low Vdsat
    * - output_pair
      - M10
      - pfet_01v8_lvt
      - 100
      - 1
      - 10
-     - Common-source output device, lvt for swing, wide for gm at the lowest load current
+     - Common-source output device, LVT for swing, wide for gm at the lowest load current
+   * - output_pair
+     - SW
+     - pfet_01v8
+     - 20
+     - 0.5
+     - 4
+     - M10 source switch, standard Vt at L 0.5 um stops the LVT M10 leaking when off
    * - output_pair
      - M20
      - nfet_01v8
      - 16
      - 2
      - 4
-     - Class-A sink of two bias units, keeps M10 above 10 uA
-   * - output_pair
-     - PU
-     - pfet_01v8
-     - 1
-     - 0.5
-     - 1
-     - Pulls G1 to VDD when disabled
-   * - output_pair
-     - CL
-     - nfet_01v8
-     - 1
-     - 0.5
-     - 1
-     - Clamps OUT to VSS when disabled
+     - Class-A sink, two bias units (about 3 uA) keep M10 above 10 uA
    * - output_pair
      - CC
      - cap_mim_m3_1
@@ -769,11 +951,25 @@ The following table lists every device of the five blocks as the netlists give t
      - 0.35
      - 24
      - 1
-     - Zero resistor from NZ to OUT, about 24 kOhm, for a left-half-plane zero on the output pole
+     - Zero resistor to OUT, about 24 kOhm for a left-half-plane zero on the output pole
+   * - output_pair
+     - PU
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+     - Pulls G1 to VDD until READY
+   * - output_pair
+     - CL
+     - nfet_01v8
+     - 1
+     - 0.5
+     - 1
+     - Clamps OUT to VSS when off
 
-The matched devices are drawn in common rows between dummies whose drain, gate and source sit on one net, so LVS drops them. M4, MR and MRT are nine 0.5/20 um units stacked in the order MRT MRT M4 M4 MR MRT MRT M4 MRT, between two dummies on VSS, so MR sits at the centre and the centroids of M4 and MRT fall on it. MP1, MP2, MPR and MPS of the bias are 4/8 um fingers in five rows, from the bottom MPR MPR, MP2 MP2 MP1 MP1, MPS MPS, MP1 MP1 MP2 MP2 and MPR MPR, each padded to six fingers with dummies on VDD, so that their four centroids fall on the centre of the array.
+The matched devices are drawn in common rows between dummies whose drain, gate and source sit on one net, so LVS drops them. M4, MR and MRT are thirteen 0.5/20 um units stacked from the bottom as M4 MRT MRT MR MRT MR MR MR M4 MR M4 MRT MRT, between two dummies on VSS, so the centroids of all three fall on the middle unit of MR. Every PMOS on VBP (MP1, MP2, MPF, MPR, MPS, the sense copy PSN, the comparator load PT and the delay source RPU) is a 1/2 um unit of one array of five rows with dummies at both ends. The centroids of MP1, MP2, MPF, MPR, MPS and PT fall on the centre of the array, and PSN and RPU sit beside PT, 8.0 and 11.5 um off the centre (README, section 7, gives the array unit by unit).
 
-The core measures 88.4 by 97.5 um (8618 um2 of cell area in ``signoff run signoff/makneuron_layout.toml``), and the Miller capacitor takes its lower middle. The layout is shown below, drawn from the GDS that ``signoff extract`` writes.
+The core measures 107.4 by 98.8 um (10615 um2 of cell area in ``signoff run signoff/makneuron_layout.toml``). The bias takes the upper left with its PMOS array on top, the output pair lies under it with the Miller capacitor to its right, and the follower, input mirror and triode stack form the right column. The layout is shown below, drawn from the GDS that ``signoff extract`` writes.
 
 .. image:: makneuron_layout.png
    :alt: Layout of the makneuron core
@@ -823,7 +1019,7 @@ The wake delay is the time at which OUT first rises through half its final value
 8.2 Parameters at each corner
 -----------------------------
 
-The model bench gives the parameters in the following table (``signoff run signoff/makneuron.toml``, extracted core).
+The model bench gives the parameters in the following table (``signoff run signoff/makneuron.toml`` at commit f7429e2, extracted core). The wake delays run from EN, and are long because the output is released only once READY has risen.
 
 .. list-table::
    :header-rows: 1
@@ -833,33 +1029,33 @@ The model bench gives the parameters in the following table (``signoff run signo
      - ss_cold
      - ff_hot
    * - VO at 0, 1.1 and 2.0 uA (V)
-     - 0.792, 1.042, 1.235
-     - 0.804, 1.058, 1.257
-     - 0.778, 1.036, 1.232
+     - 0.778, 1.028, 1.219
+     - 0.785, 1.042, 1.240
+     - 0.768, 1.023, 1.217
    * - FOLLOWER_OFFSET (mV)
-     - 1.97
-     - 1.61
-     - 2.76
+     - 1.74
+     - 1.36
+     - 2.50
    * - FOLLOWER_GAIN
-     - 0.9998
-     - 1.0001
-     - 0.9996
+     - 0.9995
+     - 0.9995
+     - 0.9990
    * - ROUT (Ohm)
-     - 48.6
-     - 54.8
-     - 64.4
+     - 81.1
+     - 86.5
+     - 113.5
    * - WAKE_DELAY_ZERO, WAKE_TAU_ZERO (us)
-     - 0.426, 0.467
-     - 0.674, 0.429
-     - 0.313, 0.483
+     - 2.300, 0.076
+     - 3.264, 0.093
+     - 1.812, 0.061
    * - WAKE_DELAY_MID, WAKE_TAU_MID (us)
-     - 0.429, 0.106
-     - 0.684, 0.086
-     - 0.315, 0.130
+     - 2.233, 0.086
+     - 3.156, 0.105
+     - 1.773, 0.069
    * - STEP_TAU (us)
-     - 0.080
-     - 0.087
-     - 0.081
+     - 0.072
+     - 0.089
+     - 0.062
 
 8.3 Accuracy
 ------------
@@ -874,24 +1070,24 @@ The model bench runs the model in Icarus over 0 to 2.0 uA in 10 nA steps into 10
      - ss_cold
      - ff_hot
    * - Largest error, 0 to 2.0 uA (mV)
-     - 1.41 at 10 nA
-     - 1.59 at 10 nA
-     - 1.16 at 10 nA
+     - 0.75 at 1.48 uA
+     - 0.48 at 0.14 uA
+     - 0.76 at 1.82 uA
    * - Wake-up at mid-scale, transistors and model (us)
-     - 0.916, 0.918
-     - 1.081, 1.083
-     - 0.912, 0.914
+     - 2.627, 2.627
+     - 3.639, 3.640
+     - 2.089, 2.092
    * - Wake-up at IN = 0, transistors and model (us)
-     - 2.576, 2.580
-     - 2.648, 2.649
-     - 2.536, 2.538
+     - 2.650, 2.655
+     - 3.691, 3.693
+     - 2.094, 2.096
 
-The largest error sits between the first two points of the table, where VO bends most. The model does not carry the overshoot of section 5.1, and its rise before the 1 % point is smoother than that of the transistors. At IN = 0 the transistors approach their final value more slowly than one time constant describes after the 1 % point, still 1.9 mV from it 4 us after EN at tt against 0.4 mV in the model (wake.sp record of the model bench). The table holds at the corner's own supply and temperature, and mismatch is not modelled.
+The model does not carry the overshoot of up to 34 mV of section 5.1, and its rise before the 1 % point is smoother than that of the transistors. Its wake is taken at IN = 0 and at mid-scale only and interpolated between them, and its error at other levels, after a step from zero and inside the wake was not measured. At IN = 0 the transistors are still 0.26 mV below their final value 4 us after EN at tt, where the model, with its delay of 2.300 us and time constant of 0.076 us, has settled (wake record of the model bench), so a sample 4 us after EN carries that much more error on the transistors than in the model. The table holds at the corner's own supply and temperature, and mismatch is not modelled.
 
 8.4 Wake-sample-sleep records
 -----------------------------
 
-model/makneuron_tb.sv runs 1000 windows on the model with the typical set, each enabling the neuron for 5 us, sampling OUT 4 us after EN and disabling it for 20 us. The input levels come from a fixed seed and include zero and full scale. Every sample must lie within 1 mV of the settled transfer value, OUT must never be NaN while enabled and must be 0 V while disabled. ``make test`` runs it in Icarus, so CI runs it too. With the typical set the worst sample error is 0.38 mV, and every window settled within 3.55 us, the slowest being a wake at zero input. The testbench then checks the bad inputs below. Its own figures are tested on two parameter sets of tests/cases/model, one with a known wake-up, whose settling time and sample error it must report, and one whose wake is too slow, which it must fail.
+model/makneuron_tb.sv runs 1000 windows on the model with the typical set, each enabling the neuron for 5 us, sampling OUT 4 us after EN and disabling it for 20 us. The input levels come from a fixed seed and include zero and full scale. Every sample must lie within 1 mV of the settled transfer value, OUT must never be NaN while enabled and must be 0 V while disabled. ``make test`` runs it in Icarus, so CI runs it too. With the typical set the worst sample error is below 0.0001 mV, and every window settled within 2.842 us (``make test`` at commit f7429e2). The testbench then checks the bad inputs below. Its own figures are tested on two parameter sets of tests/cases/model, one with a known wake-up, whose settling time and sample error it must report, and one whose wake is too slow, which it must fail.
 
 8.5 Use
 -------
@@ -934,10 +1130,10 @@ The follower error, OUT less VO, over the input range at the three corners is sh
 .. image:: plot_follower.png
    :alt: Follower error against IN at tt, ss_cold and ff_hot
 
-The wake-up at mid-scale, with the bias starting from zero, is shown below.
+The wake-up at 0, 0.2, 1.1 and 2.0 uA, with every node starting from its disabled state, is shown below with the supply current beside it. The supply current is drawn as its mean over the last 100 ns, as the wake_supply_peak row takes it, because it rings by a few microamperes on every time step.
 
 .. image:: plot_wake.png
-   :alt: OUT against time after EN rises at tt, ss_cold and ff_hot
+   :alt: OUT and supply current against time after EN rises, four input levels, at tt, ss_cold and ff_hot
 
 The loop gain and phase of the follower at tt, for three input levels on makneuron_open, are shown below.
 

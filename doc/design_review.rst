@@ -20,45 +20,45 @@ The architecture was reviewed before design by reviewers who had no part in it, 
    * - R1
      - M4 saturates inside the input range at ss_cold, since the replica current that sets its saturation falls with PTAT over R.
      - serious
-     - The replica current comes from a beta multiplier that closes through five 0.5/20 um units in triode (MRT), cut from the same unit as M4 (three units) and the replica MR (one unit), so Isat4 follows the unit's own specific current and not a resistor. I/Isat4 at 2.0 uA is held near 0.6, and a standing current into VO removes M3's steepest region.
+     - The replica current comes from a beta multiplier that closes through five 0.5/20 um units in triode (MRT), cut from the same unit as M4 (three units) and the replica MR (five units), so Isat4 follows the unit's own specific current and not a resistor. I/Isat4 at 2.0 uA is held near 0.6, and a standing current into IN removes M3's steepest region.
      - span and linearity rows, span_mismatch row, and the triode design bench (Vds4/Vdsat4 and I/Isat4 at 2.0 uA)
-     - Linearity 1.21 % at tt, 0.91 % at ss_cold, 1.35 % at ff_hot. I/Isat4 0.60, 0.64 and 0.56 (triode bench, schematic). At the five crossings linearity stays between 0.84 and 1.35 % on the extracted core and I/Isat4 between 0.56 and 0.64 on the schematic (``make crossings`` at commit efec022).
+     - Linearity 1.27 % at tt, 1.10 % at ss_cold, 1.23 % at ff_hot. I/Isat4 0.58, 0.63 and 0.54 (triode bench, schematic). At the six crossings linearity stays between 0.94 and 1.53 % on the extracted core and I/Isat4 between 0.53 and 0.63 on the schematic (``make crossings`` at commit 580ded3).
    * - R2
      - With pfet_01v8 the follower's upper input limit sits about 0.4 V too low.
      - serious
      - The follower load and M10 are pfet_01v8_lvt.
      - range design bench at 1.62 and 1.98 V, follower_error row
-     - Upper limit at 1.62 V: 1.460 V at tt, 1.395 V at ss_cold, 1.570 V at ff_hot. VO at 2.0 uA is at most 1.26 V at these corners (function bench levels), so at least 0.13 V stays to spare. Follower error -4.7 to 8.7 mV at 3 sigma at tt, 9.5 mV at worst (ff_hot, 1.98 V).
+     - Upper limit at 1.62 V: 1.575 V at tt, 1.460 V at ss_cold, 1.585 V at ff_hot (range bench at commit d4861a9). VO at 2.0 uA is at most 1.24 V at these corners (function bench levels), so at least 0.22 V stays to spare. Follower error -3.6 to 7.9 mV at 3 sigma at tt, -2.8 to 8.6 mV at worst (ff_hot).
    * - R3
      - The lower end of VO had no margin at ff, 70 C.
      - serious
-     - VO sits at 0.83 to 0.86 V at 0.2 uA. The follower's lower limit, taken where the tail current falls to 90 % of its mid-window value (R10), is 0.525 to 0.602 V over the three corners and both supplies, so VO keeps at least 0.25 V above it. The first design's figure of 0.45 V of margin was read from a DC tracking window that hides the tail's collapse, and its true margin was about 0.10 V.
+     - VO sits at 0.77 to 0.79 V at zero input, its lowest level since the standing current enters at IN. The follower's lower limit, taken where the tail current falls to 90 % of its mid-window value (R10), is 0.492 to 0.577 V over the three corners and both supplies, so VO keeps at least 0.20 V above it. The first design's figure of 0.45 V of margin was read from a DC tracking window that hides the tail's collapse, and its true margin was about 0.10 V.
      - range design bench at the three corners and both supplies, follower_error row
-     - Lower limit 0.559 V (tt), 0.588 V (ss_cold) and 0.525 V (ff_hot) at 1.62 V, 0.572, 0.602 and 0.538 V at 1.98 V. VO at 0.2 uA is 0.84, 0.86 and 0.83 V (function bench levels).
+     - Lower limit 0.532 V (tt), 0.562 V (ss_cold) and 0.492 V (ff_hot) at 1.62 V, 0.546, 0.577 and 0.506 V at 1.98 V (range bench at commit d4861a9). VO at zero input is 0.778, 0.785 and 0.768 V (transfer bench).
    * - R4
      - An lvt M10 leaks tens of nA when off at ff, 70 C.
      - moderate
      - pfet_01v8 source switch, 20/0.5, in series with M10.
      - standby row
-     - 0.42 nA at tt, 29.6 nA at ff_hot.
+     - 0.22 nA at tt, 0.35 nA at ff_hot.
    * - R5
      - Parking gates cannot cut the M2 branch while M1 stays a diode.
      - moderate
      - NMOS switch in M2's drain, M5 and M6 gate parked at VDD.
      - standby row with IN at 0, 1.1 and 2.0 uA
-     - 0.421 to 0.422 nA at tt and 29.59 nA at ff_hot over the three input levels.
+     - 0.222 to 0.224 nA at tt and 0.343 to 0.349 nA at ff_hot over the three input levels.
    * - R6
      - The start-up figure was sampled while the fast supply ramp was still rising.
      - moderate
      - ibias_na is taken 10 us after each ramp ends, from a sense copy of the bias unit whose gate is on the labelled net VBN.
      - startup row with 1 us and 100 us ramps, and the planted fault startup_kick
-     - 1502 nA at tt, 1282 nA at ss_cold, 1724 nA at ff_hot. With the kick device left out of the schematic and the layout alike, LVS still matches and the row reads 0.034 nA at tt, so the fault is caught.
+     - 1516 nA at tt, 1287 nA at ss_cold, 1739 nA at ff_hot. With the kick device SUK left out of the schematic and the layout alike, LVS still matches and the row reads 0.0011 nA at ss_cold and at most 0.12 nA at the three corners (the fault's rerun of the startup row at commit f7429e2), so the fault is caught.
    * - R7
      - Phase margin near 49 degrees at ff, 70 C with 0.2 uA in.
      - moderate
-     - M20 sinks a tenfold copy of the bias unit, Rz of about 10 kOhm with Cc of about 1.5 pF. With the new reference the unit runs near 1.5 uA, so M10 never carries less than 22 uA.
+     - At first M20 sank a tenfold copy of the bias unit, with Rz of about 10 kOhm and Cc of about 1.5 pF. For the energy of a sample (R22) the sink and the tail are now two units each (about 3 uA), CC is 25 by 25 um (about 1.3 pF) and RZ about 24 kOhm, and the load keeps M10 above 11 uA.
      - phase_margin row at 0.2, 1.1 and 2.0 uA on makneuron_open, and the outstage design bench
-     - 69.1 to 72.1 deg at tt, 62.0 to 64.7 deg at ff_hot. M10 carries 23.9 to 28.5 uA with gm of 329 to 384 uS at tt, and 25.5 to 30.3 uA with 314 to 362 uS at ff_hot (outstage bench).
+     - 76.6 to 82.2 deg at tt, 84.1 to 89.7 deg at ss_cold, 67.7 to 73.2 deg at ff_hot. M10 carries 11.4 to 15.5 uA with gm of 175 to 232 uS at tt, and 11.7 to 15.8 uA with 164 to 215 uS at ff_hot (outstage bench).
 
 2 Second review of the plan
 ===========================
@@ -82,12 +82,12 @@ A second reading of the plan and the specification gave three cases. Each was ru
    * - 2
      - A model fitted from 0.2 to 2.0 uA gives about 0.75 V at zero input, where the circuit collapses.
      - fixed
-     - The standing current holds OUT at 0.79 V with IN at 0 (tt, transfer bench on the extracted core), so the output no longer collapses there. The model's table of VO runs from 0 to 2.0 uA in 50 nA steps of simulated points, with no fit, and the model is compared with the transistors from 0 to 2.0 uA.
-     - model row, within 1.41, 1.59 and 1.16 mV at tt, ss_cold and ff_hot, largest at 10 nA
+     - The standing current holds OUT at 0.78 V with IN at 0 (tt, transfer bench on the extracted core), so the output no longer collapses there. The model's table of VO runs from 0 to 2.0 uA in 50 nA steps of simulated points, with no fit, and the model is compared with the transistors from 0 to 2.0 uA.
+     - model row, within 0.75, 0.48 and 0.76 mV at tt, ss_cold and ff_hot
    * - 3
      - No runs at crossed corners, and VGT headroom at ss, 0 C, 1.62 V with low resistance.
      - fixed
-     - ``make crossings`` ran every bench at five crossings, where every row held. The replica's feed keeps 0.17 V beyond its Vdsat at ss, 0 C, 1.62 V and 0.07 V at ss, 70 C, 1.62 V, and stays saturated over 30 mismatch samples at the latter.
+     - ``make crossings`` ran every bench at six crossings, the fast corner at 0 C among them (commit 580ded3). Every row held at every crossing but the project's span_mismatch row at tt_cold and ff_cold, which is open (design note "The span spread came back with the fast bias"). The replica's feed keeps 0.11 to 0.56 V beyond its Vdsat at the crossings, the least at ss, 70 C, 1.62 V (ss_hot).
      - the crossed-corner runs document
 
 3 Review of the first transistor-level neuron
@@ -110,19 +110,19 @@ The first schematic design was reviewed again once it ran at every corner. The f
      - serious
      - The resistor is taken out of the replica current (R1), the replica, the reference units and M4 are one 0.5/20 um unit interleaved in one stack, and the reference's PMOS mirror grows to 16/8 um. This was the first of three allowed attempts, recorded in the design note on linearity at the fast hot corner.
      - span_mismatch row (every one of 30 samples at tt, ss_cold and ff_hot), linearity_mismatch stretch row, triode design bench with 30 samples
-     - Span 0.369 to 0.421 V at tt, 0.378 to 0.438 V at ss_cold, 0.379 to 0.426 V at ff_hot. Nonlinearity 0.55 to 1.61 % over all 90 samples. I/Isat4 at mean plus 3 sigma 0.66, 0.71 and 0.62 (30-sample transfer runs on the schematic with estimated wire loads at commit 3818d9b, before the wire loads were removed).
+     - Span 0.326 to 0.447 V at tt, 0.329 to 0.482 V at ss_cold, 0.340 to 0.433 V at ff_hot. Nonlinearity 0.78 to 2.26 % over all 90 samples. At two crossings the span fell below 0.30 V again after the bias PMOS units were cut for the wake (0.272 V at ff_cold), which stays open.
    * - R9
      - With IN at zero, OUT after wake is a leftover of the power-down state.
      - serious
-     - MPS, an 8/8 um copy of the reference's PMOS, puts about 0.75 uA into VO while enabled, and is cut with the bias in power-down.
+     - MPS, three PMOS units of the reference, puts about 0.56 uA into IN while enabled (R19), and is cut with the bias in power-down.
      - wake_zero and wake_zero_final rows (wake at 0 and 20 nA, 50 us record, final value against the operating point with EN high)
-     - Wake 2.58 us at tt and 2.65 us at ss_cold, at worst. The final value lies within 0.002 mV of the operating point at every corner.
+     - Wake 2.69 us at tt, 3.89 us at ss_cold and 2.12 us at ff_hot, at worst. The final value lies within 0.07 mV of the operating point at every corner.
    * - R10
      - The range bench overstated the follower's lower input limit by about 0.4 V.
      - moderate
      - The range design bench reports the VO where the tail current falls to 90 % of its value at the middle of the tracking window.
      - range design bench (range_lo_v, range_hi_v) at the three corners and both supplies, and at the crossings
-     - See R3. At the crossings VO keeps at least 0.23 V to the lower limit and 0.11 V to the upper limit, the tightest being ss, 70 C, 1.62 V at the top.
+     - See R3. At the crossings VO keeps at least 0.22 V to the lower limit and 0.21 V to the upper limit.
    * - R11
      - The leaf schematics are written by a program and carry no wires.
      - style
@@ -156,23 +156,91 @@ The model, its bench and the datasheet were reviewed against the extracted core 
      - serious
      - The wake delay is the time of the first rise through half the final value, and the time constant puts the 1 % point of the model on that of the transistors. Both are taken at IN = 0 and at mid-scale and interpolated between them.
      - model bench, which prints the wake-up time of the transistors and of the model in Icarus at both levels
-     - 2.576 against 2.580 us at IN = 0 and 0.916 against 0.918 us at mid-scale (tt). At every corner the two agree within 5 ns, the model's update step.
+     - 2.650 against 2.655 us at IN = 0 and 2.627 against 2.627 us at mid-scale (tt). At every corner the two agree within 5 ns, the model's update step.
    * - R14
      - The wake-up overshoots. OUT peaks at 1.61 V at ff_hot with IN at mid-scale, against a final value of 1.04 V, and a next stage that samples early sees it. The model does not carry it.
      - moderate
-     - No change to the circuit, since the specification judges the wake-up at its 1 % point and the overshoot falls inside it. The peaks are given in the datasheet (sections 5.1 and 8.3).
-     - model bench, wake_peak_v and wake_peak_zero_v
-     - Peak 1.33, 1.18 and 1.61 V at mid-scale and 1.17, 1.00 and 1.48 V at IN = 0, at tt, ss_cold and ff_hot.
+     - At first no change to the circuit, since the specification judges the wake-up at its 1 % point and the overshoot fell inside it. The ordered wake (R17) later removed the overshoot, and a row of the project's own now holds it to 50 mV at four levels.
+     - wake_overshoot row, and the model bench's wake_peak_v and wake_peak_zero_v
+     - Before the ordered wake: peak 1.33, 1.18 and 1.61 V at mid-scale at tt, ss_cold and ff_hot. The ordered wake (R17) removed the overshoot: OUT now passes its final value by 32.9, 24.5 and 33.8 mV at most (wake_overshoot row).
    * - R15
      - At IN = 0 the transistors approach their final value more slowly after the 1 % point than one time constant describes. The records of the model, sampled 4 us after EN against a 1 mV tolerance, pass where the transistors would be 1.9 mV off at tt.
      - moderate
      - No change to the model. The datasheet gives the transistors' figure beside the model's (section 8.3), so the sample time is chosen with it in view.
      - model bench wake record at IN = 0, and the model's testbench
-     - Transistors 1.9 mV and model 0.4 mV from the final value 4 us after EN at IN = 0 (tt).
+     - With the ordered wake the transistors are 0.26 mV below their final value 4 us after EN at IN = 0 (tt, wake record of the model bench), inside the records' 1 mV, and the model has settled by then.
    * - R16
      - A follower that clips at the top of VO would hide in a model that takes the follower's offset and gain at one level, and in a comparison made only at the table's own points.
      - serious
      - The follower is characterised by forcing VO over the whole range of the table, and the model is compared with a separate DC sweep of OUT on the whole core, in 10 nA steps, four points between each two points of the table.
      - model row, and the follower_load fault (the mirror load drawn as pfet_01v8), which the row must catch
-     - With the fault the model misses the transistors by 305 mV at tt and 374 mV at ss_cold (``signoff sim`` of the model bench on the patched copy), so the row fails.
+     - With the fault the model misses the transistors by 419 mV at tt and 350 mV at ss_cold, so the row fails. At ff_hot, at 1.98 V, the follower does not clip and the miss is 0.32 mV (the fault's rerun of the model row at commit f7429e2).
 
+
+5 Review of the drawn and extracted neuron
+==========================================
+
+The first drawn core, signed off on its extracted layout, was reviewed by reading its sheets, layout, benches and model and by short runs on the extracted core. The following table keeps each finding on the circuit and the layout with the rows that now cover it. Figures are on the extracted core of commit f7429e2, from ``signoff run signoff/makneuron.toml`` at tt, ss_cold and ff_hot. The findings R20 and R21 concern the model's dynamics and its simulators, and are not addressed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 15 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure from this design
+   * - R17
+     - The wake-up runs out of order. VO sits at the rail for about 0.2 us after EN, OUT overshoots past full scale, the supply current peaks near ten times its settled value, and an enable dropped early in a wake leaves VO above VDD.
+     - serious
+     - An ordered wake. The kick pulls VBP alone with 12 uA at most and is ended by a two-gate sense copy (PSN, MNS, SUS), not by the VBN bus. READY comes from a comparator on VGT followed by a delay that follows the bias current, is held low while the kick runs and resets with EN. Only READY closes the input mirror's switch and releases G1.
+     - wake_overshoot, wake_supply_peak and wake_ready rows at 0, 0.2, 1.1 and 2.0 uA, drop_over_vdd, rewake and rewake_overshoot rows, and the planted fault wake_order
+     - OUT passes its final value by at most 32.9 mV at tt, 24.5 mV at ss_cold and 33.8 mV at ff_hot (wake_overshoot, four levels), and the supply current, averaged over 100 ns, peaks at 1.08, 1.06 and 1.10 times its settled value (wake_supply_peak). With EN dropped 0.1 to 0.5 us into a wake, no node rises more than 6.4 mV above VDD at tt and 10.6 mV at ff_hot, and the re-wake takes 3.18 us at most at tt and 3.67 us at ss_cold, with 34.4 mV of overshoot at most. With the mirror switch on ENI (fault wake_order), VO is left 0.29 V above VDD at tt and 0.31 V above it at ff_hot (the fault's rerun of the drop row), and the row fails. The four-level wake rows do not see that fault, because G1 is still released by READY, so OUT and the supply keep the peaks of the ordered wake.
+   * - R18
+     - The wake of about 1 us holds at mid-scale only, and 0.2 to 2.0 uA take 2.1 to 2.9 us, because VGT overshoots and relaxes slowly.
+     - serious
+     - VGT comes up to its level from below. The replica MR is five units fed by forty PMOS units (MPR), which settles VGT five times faster than one unit at the same overdrive. The output is released only once VGT has settled.
+     - wake_levels row at four levels, with the specification's mid-scale row unchanged
+     - The slowest of the four levels wakes in 2.67 us at tt, 3.70 us at ss_cold and 2.13 us at ff_hot, and the four levels lie within 0.06 us of each other at each corner. VGT stands at 0.991, 0.988 and 0.996 of its final value at the ready edge (wake_ready row).
+   * - R19
+     - With IN at zero the summing node collapses to 0 V, and a small input that arrives with EN takes three times the wake limit.
+     - serious
+     - The standing current (MPS, three PMOS units of the reference) enters at IN, not at VO, so IN holds one Vgs at zero input while enabled and the mirror carries the sum into VO.
+     - input_zero row, and the transfer bench's levels of IN at zero and full scale
+     - IN sits at 0.574, 0.604 and 0.531 V with no input at tt, ss_cold and ff_hot, and at 0.654, 0.687 and 0.614 V at 2.0 uA (transfer bench). A 50 nA step after 10 us at zero settles in 0.18 to 0.20 us, and 50 nA and 0.2 uA that arrive with EN settle in 2.68, 3.67 and 2.14 us at worst (input_zero row).
+   * - R22
+     - Lesser findings. The second enable inverter's minimum-length pfet leaks 29.4 nA of the 29.6 nA of standby at ff_hot. The sink M20 carries 15.8 of 39.8 uA for an output resistance of 49 Ohm against 2000 Ohm. The bias PMOS array is not common-centroid and MR is one pitch off the centre of the triode stack.
+     - moderate
+     - Every pfet that is off in standby with VDD across it has L of 0.5 um or more (design note "The ready driver brought the leak back"). The sink and the tail are two bias units each, CC is 25 by 25 um and RZ about 24 kOhm. The PMOS array is redrawn in five rows around the comparator load with the centroids of MP1, MP2, MPF, MPR and MPS on its centre, and MR takes the middle of a thirteen-unit stack.
+     - standby, supply, rout, phase_margin, sample_energy and window_energy rows, and the layout configuration
+     - Standby 0.22 nA at tt and 0.35 nA at ff_hot. Supply 34.4 uA at tt, against 39.8 uA before, with an output resistance of 81.1 Ohm at tt and 113.5 Ohm at ff_hot and a phase margin of 67.7 deg at worst (ff_hot). A settled sample costs 95.0, 92.9 and 103.2 pJ at tt, ss_cold and ff_hot, and a 5 us window at mid-scale 233.7, 151.6 and 316.0 pJ. The centroids of MP1, MP2, MPF, MPR and MPS lie on the centre of the PMOS array, and those of M4, MR and MRT on the middle unit of MR (README, section 7).
+
+6 Review of the plan beyond the specification
+=============================================
+
+The plan's new parts were read against the built circuit, with figures worked by hand. The following table keeps the findings on the ordered wake. P2 to P5 concern the fan-out macro, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 15 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure from this design
+   * - P1
+     - A ready signal from a copy of the reference current, or a logic threshold on VGT, does not show that M4 is ready.
+     - serious
+     - The comparator sets seven PMOS units (PT) against one 0.5/20 um unit on VGT (MT), which carries a fifth of MR's current when VGT has settled, so it trips at 7/8 of the final unit current, a ratio that holds at every corner. A delay (RPU charging CX) then follows the bias current, RCM holds it while VGT is low and NSR while the kick runs, and RPD resets it with EN. The first comparator alone raised READY at 0.81 to 0.90 of VGT's final value (design note "A ready signal that trusted the bias").
+     - wake_ready row, and the rewake row after an enable dropped 0.1 to 0.5 us into a wake
+     - VGT stands at 0.991, 0.988 and 0.996 of its final value at the ready edge at tt, ss_cold and ff_hot, alike at every level. After an enable dropped 0.1 to 0.5 us into a wake, the re-wake takes 3.18 us at most at tt and 3.67 us at ss_cold.
+   * - P6
+     - Lesser findings. The wake is budgeted at 2 us at every level and the energy of a settled sample at 120 pJ. A peak supply row must average over about 100 ns. The enable-dropped bench must also judge the re-wake.
+     - moderate
+     - The supply peak is averaged over 100 ns, and the drop bench judges the re-wake's time and peak. The wake was brought down in three attempts, which did not reach 2 us at ss_cold (design note "The wake missed its budget of 2 us").
+     - wake_levels, wake_supply_peak, rewake, rewake_overshoot and sample_energy rows, and the heartbeat energy goal
+     - The slowest level wakes in 2.67 us at tt and 3.70 us at ss_cold, against the budget of 2 us, which stays open in signoff/pending. A sample costs 103.2 pJ at worst (ff_hot), against 120 pJ, and a heartbeat 0.79 nJ, against 1 nJ (goals of the same run).

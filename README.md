@@ -1,8 +1,8 @@
 # makneuron
 
-makneuron is a transresistance neuron hard macro for SKY130 with 1.8 V devices. It turns the summed synapse current of one classifier node (0 to 2 uA into IN) into a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. An input mirror copies the current into a diode-connected M3 in series with a long-channel M4 held in triode, and a follower with a strong loop buffers that node. The enable pin wakes the whole macro in about a microsecond and cuts it to tens of nanoamperes at most when off (1.08 us and 29.6 nA at the worst corners on the extracted core, from the sign-off run of section 3), since the classifier runs only for a short window per heartbeat.
+makneuron is a transresistance neuron hard macro for SKY130 with 1.8 V devices. It turns the summed synapse current of one classifier node (0 to 2 uA into IN) into a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. An input mirror copies the current into a diode-connected M3 in series with a long-channel M4 held in triode, and a follower with a strong loop buffers that node. The enable pin wakes the whole macro to a settled sample at every input level in under 4 us and cuts it to below a nanoampere when off (3.89 us and 0.35 nA at the worst corners on the extracted core, from the sign-off run of section 3), since the classifier runs only for a short window per heartbeat.
 
-The circuit follows the quasi-linear transresistor with an atypical voltage follower of "Versatile Low-Output-Resistance Low-Voltage Current-to-Voltage Analog Converter" (R. Wojtyna, Sections III to VI), carried to the kit's 1.8 V devices with a second input mirror, an lvt follower load and output device, and Miller compensation with a zero resistor. The bias is a beta multiplier that closes through nfet units in triode, cut from the same 0.5/20 um unit as M4 and the VGT replica, so M4's saturation current follows the device itself and not a resistor corner. A small standing current from the bias keeps VO inside the follower's range at zero input.
+The circuit follows the quasi-linear transresistor with an atypical voltage follower of "Versatile Low-Output-Resistance Low-Voltage Current-to-Voltage Analog Converter" (R. Wojtyna, Sections III to VI), carried to the kit's 1.8 V devices with a second input mirror, an lvt follower load and output device, and Miller compensation with a zero resistor. The bias is a beta multiplier that closes through nfet units in triode, cut from the same 0.5/20 um unit as M4 and the VGT replica, so M4's saturation current follows the device itself and not a resistor corner. The wake is ordered: the bias raises READY once M4's gate has reached its level, and only READY connects the input copy and releases the output stage, so OUT rises once, past its final value by 34 mV at most, with no surge of the supply current. A small standing current from the bias into IN holds the summing node one Vgs up and VO inside the follower's range at zero input.
 
 ## 1 Block diagram
 
@@ -11,15 +11,16 @@ The five leaf blocks are xschem schematics, spice/makneuron.spice connects them,
 ```
                                                               VDD
   IN ──> [input_mirror] ──VO──┬──> [follower_pair] ──G1──> [output_pair] ──┬──> OUT
-         M1:M2 NMOS, M5:M6    │      INP        INN ^       M10, M20, Cc, Rz │    100k || 2p
-         PMOS, M2 switch      │                     └─────────────────────────┘
-                              ├──< MPS standing current, about 0.75 uA (bias)
-                       [triode_resistor]
-                       M3 diode over M4 (triode, gate on VGT)
-                       MR replica diode and MRT reference units, all 0.5/20 um
-                              │ VGT, NR
-  EN ──> [bias] ──> VBN, VGT, ENB, ENI to every block
-         beta multiplier closed through MRT, start-up, replica feed
+   ^     M1:M2 NMOS, M5:M6    │      INP        INN ^       M10, M20, Cc, Rz │    100k || 2p
+   │     PMOS, switch on READY│                     └─────────────────────────┘
+   │                   [triode_resistor]
+   │                   M3 diode over M4 (triode, gate on VGT)
+   │                   MR replica diode and MRT reference units, all 0.5/20 um
+   │                          │ VGT, NR
+   └── MPS standing current, about 0.56 uA
+  EN ──> [bias] ──> VBN, VGT, ENB, READY to the blocks
+         beta multiplier closed through MRT, current-limited start-up kick,
+         ready comparator on VGT and ready delay
 ```
 
 ## 2 Pins
@@ -30,44 +31,59 @@ The macro has the five pins in the following table.
 |-----|-----------|-------------|
 | VDD | supply    | 1.62 to 1.98 V |
 | VSS | ground    | 0 V |
-| IN  | input     | summing node, 0 to 2 uA flowing in, 0.60 to 0.67 V at 2.0 uA over the three corners (extracted core, one operating point at each corner) |
+| IN  | input     | summing node, 0 to 2 uA flowing in; while enabled 0.53 to 0.60 V at zero input and 0.61 to 0.69 V at 2.0 uA over the three corners (transfer bench on the extracted core) |
 | EN  | input     | high enables, VDD logic levels |
 | OUT | output    | quasi-linear in IN, clamped to VSS when disabled |
 
 ## 3 Results
 
-The following table gives each row of the specification at tt (1.8 V, 27 C) and at its worst corner. Every figure is on the extracted core (Magic, capacitance only) and comes from one `signoff run signoff/makneuron.toml` at the corners tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), with 30 fixed-seed mismatch samples for the follower error at 1.62 and 1.98 V and for the span rows. The model row compares the real-number model with the transistors (section 5). That run ends in SIGNOFF PASS, with both planted circuit faults caught.
+The following table gives each row of the specification at tt (1.8 V, 27 C) and at its worst corner. Every figure is on the extracted core (Magic, capacitance only) and comes from one `signoff run signoff/makneuron.toml` at commit f7429e2, at the corners tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), with 30 fixed-seed mismatch samples for the follower error at 1.62 and 1.98 V and for the span rows. The model row compares the real-number model with the transistors (section 5). That run ends in SIGNOFF PASS, with the three planted circuit faults caught.
 
 | Row               | Figure at tt              | Worst corner             | Limit            | Status |
 |-------------------|---------------------------|--------------------------|------------------|--------|
-| function_tt       | 95.6 mV smallest step     | tt only                  | 30 mV or more    | met |
-| function          | 95.6 mV                   | 95.6 mV tt               | 30 mV or more    | met |
+| function_tt       | 94.9 mV smallest step     | tt only                  | 30 mV or more    | met |
+| function          | 94.9 mV                   | 94.9 mV tt               | 30 mV or more    | met |
 | clamp             | below 0.001 mV            | below 0.001 mV ff_hot    | 10 mV or less    | met |
-| span              | 0.393 V                   | 0.403 V ss_cold          | 0.30 to 0.60 V   | met |
-| linearity         | 1.21 %                    | 1.35 % ff_hot            | 4 % or less      | met |
-| linearity_stretch | 1.21 %                    | 1.35 % ff_hot            | 2 % or less      | met (stretch) |
-| follower_error    | -4.7 to 8.7 mV (3 sigma)  | 9.5 mV ff_hot at 1.98 V  | 25 mV or less    | met |
-| rout              | 48.6 Ohm                  | 64.4 Ohm ff_hot          | 2000 Ohm or less | met |
-| phase_margin      | 69.1 deg (0.2 uA)         | 62.0 deg ff_hot, 0.2 uA  | 55 deg or more   | met |
-| startup           | 1502 nA                   | 1282 nA ss_cold          | 100 nA or more   | met |
-| wake              | 0.92 us                   | 1.08 us ss_cold          | 5 us or less     | met |
-| settle_stretch    | 0.37 us                   | 0.40 us ss_cold          | 2 us or less     | met (stretch) |
-| standby           | 0.42 nA                   | 29.6 nA ff_hot           | 200 nA or less   | met |
-| supply            | 39.8 uA                   | tt only                  | 50 uA or less    | met |
-| model             | 1.41 mV                   | 1.59 mV ss_cold          | 15 mV or less    | met |
+| span              | 0.390 V                   | 0.402 V ss_cold          | 0.30 to 0.60 V   | met |
+| linearity         | 1.27 %                    | 1.27 % tt                | 4 % or less      | met |
+| linearity_stretch | 1.27 %                    | 1.27 % tt                | 2 % or less      | met (stretch) |
+| follower_error    | -3.6 to 7.9 mV (3 sigma)  | -2.8 to 8.6 mV ff_hot    | 25 mV or less    | met |
+| rout              | 81.1 Ohm                  | 113.5 Ohm ff_hot         | 2000 Ohm or less | met |
+| phase_margin      | 76.6 deg                  | 67.7 deg ff_hot          | 55 deg or more   | met |
+| startup           | 1516 nA                   | 1287 nA ss_cold          | 100 nA or more   | met |
+| wake              | 2.63 us                   | 3.64 us ss_cold          | 5 us or less     | met |
+| settle_stretch    | 0.33 us                   | 0.41 us ss_cold          | 2 us or less     | met (stretch) |
+| standby           | 0.22 nA                   | 0.35 nA ff_hot           | 200 nA or less   | met |
+| supply            | 34.4 uA                   | tt only                  | 50 uA or less    | met |
+| model             | 0.75 mV                   | 0.76 mV ff_hot           | 15 mV or less    | met |
 
-The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state with IN at 0 and at 20 nA, and compare the output 50 us after enable with its operating point.
+The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state. wake_zero wakes with IN at 0 and at 20 nA and compares the output 50 us after enable with its operating point, and wake_levels and the rows after it wake at 0, 0.2, 1.1 and 2.0 uA. The drop rows let EN fall 0.1, 0.3 and 0.5 us into a wake at 2.0 uA and rise again 0.2 us later, and input_zero times a 50 nA step after 10 us at zero and 50 nA and 0.2 uA that arrive with EN. The energies are VDD times the supply charge from EN, to the 1 % point at the slowest level for a sample and over 5 us at mid-scale for a window.
 
 | Row                | Figure at tt             | Worst corner            | Limit          | Status |
 |--------------------|--------------------------|-------------------------|----------------|--------|
-| wake_zero          | 2.58 us                  | 2.65 us ss_cold         | 5 us or less   | met |
-| wake_zero_final    | below 0.001 mV           | -0.002 mV ff_hot        | -5 to 5 mV     | met |
-| span_mismatch      | 0.369 to 0.421 V         | 0.378 to 0.438 V ss_cold | 0.30 to 0.60 V | met |
-| linearity_mismatch | 0.88 to 1.52 %           | 1.61 % ff_hot           | 4 % or less    | met (stretch) |
+| wake_zero          | 2.69 us                  | 3.89 us ss_cold         | 5 us or less   | met |
+| wake_zero_final    | 0.003 mV                 | 0.062 mV ss_cold        | -5 to 5 mV     | met |
+| span_mismatch      | 0.326 to 0.447 V         | 0.326 V tt              | 0.30 to 0.60 V | met |
+| linearity_mismatch | 0.78 to 1.44 %           | 2.26 % ss_cold          | 4 % or less    | met (stretch) |
+| wake_levels        | 2.67 us                  | 3.70 us ss_cold         | 5 us or less   | met |
+| wake_budget        | 2.67 us                  | 3.70 us ss_cold         | 2 us or less   | not met (stretch), open in signoff/pending |
+| wake_overshoot     | 32.9 mV                  | 33.8 mV ff_hot          | 50 mV or less  | met |
+| wake_supply_peak   | 1.08                     | 1.10 ff_hot             | 2 or less      | met |
+| wake_ready         | 0.991                    | 0.988 ss_cold           | 0.95 or more   | met |
+| drop_over_vdd      | 6.4 mV                   | 10.6 mV ff_hot          | 100 mV or less | met |
+| rewake             | 3.18 us                  | 3.67 us ss_cold         | 5 us or less   | met |
+| rewake_overshoot   | 33.2 mV                  | 34.4 mV ff_hot          | 50 mV or less  | met |
+| input_zero         | 2.68 us                  | 3.67 us ss_cold         | 5 us or less   | met |
+| sample_energy      | 95.0 pJ                  | 103.2 pJ ff_hot         | 120 pJ or less | met (stretch) |
+| window_energy      | 233.7 pJ                 | 316.0 pJ ff_hot         | 1000 pJ or less | met (stretch) |
 
-The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 95.9, 98.4 and 97.9 mV at tt, ss_cold and ff_hot on the extracted core. Every bench was also run once at five crossed corners on the extracted core (`make crossings`, outside CI), where every row held. Those results are in doc/crossings.rst.
+Two goals bound the energy in the same run. The energy of a settled sample is 103.2 pJ at worst against 120 pJ, and the energy of one heartbeat at 60 beats a minute, the sample plus VDD times the standby current for one second, is bounded by 0.79 nJ against 1 nJ, from the worst sample and the worst standby current at 1.98 V. Both goals are met.
 
-The datasheet, doc/datasheet.rst, gives these figures with the worst crossing and the mismatch spreads, the sizes of every device, the changes from the published circuit, the model and the plots. Rows that are not met at every corner, and parts not built yet, would be listed in signoff/pending, which CI prints. It holds none at present.
+The wake misses the plan's budget of 2 us at every corner, after three attempts recorded in the design note on the wake budget, and the span over mismatch falls below 0.30 V at two crossings of `make crossings`. Both items are open in signoff/pending, which CI prints. Every row of the specification is met at every corner.
+
+The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. Every bench was also run once at six crossed corners on the extracted core (`make crossings` at commit 580ded3, outside CI). Every row held there but span_mismatch at tt_cold and ff_cold. Those results are in doc/crossings.rst.
+
+The datasheet, doc/datasheet.rst, gives these figures with the worst crossing and the mismatch spreads, the sizes of every device, the changes from the published circuit, the model and the plots.
 
 ## 4 Set-up and use
 
@@ -87,17 +103,18 @@ Pass the tests (the tests of the post scripts and of the model bench's measureme
 
 `make layout` draws the core into layout/, and `make picture` redraws doc/makneuron_layout.png with KLayout's Python module (`PYTHON_EXE`). `make plots` reruns the transfer, follower, wake and loop benches on the extracted core and redraws the datasheet's plots with doc/plots.py. It needs matplotlib 3.9.2 from the package registry (`python3 -m pip install 'matplotlib==3.9.2'`), which CI does not install, since CI draws no plots.
 
-The three planted faults are the following. Each is a patch that signoff applies to a copy of the project, and each must turn a passing check into a failing one.
+The four planted faults are the following. Each is a patch that signoff applies to a copy of the project, and each must turn a passing check into a failing one.
 
 | Fault         | Configuration         | Slip                                                    | Caught by                                       |
 |---------------|-----------------------|---------------------------------------------------------|-------------------------------------------------|
 | startup_kick  | makneuron.toml        | the kick device SUK left out of the bias and its layout | startup row                                     |
 | follower_load | makneuron.toml        | the follower's mirror load drawn as pfet_01v8, not lvt  | model row (the follower clips at the top of VO) |
+| wake_order    | makneuron.toml        | the input mirror's switch driven by ENI, not READY, in the netlist and the layout alike | drop_over_vdd row (VO is left above VDD when EN falls during a wake). The four-level wake rows do not see it, since READY still releases G1 and OUT keeps the ordered wake's peak |
 | layout_via    | makneuron_layout.toml | one via3 on G1 left out of the layout                   | LVS                                             |
 
 ## 5 Model
 
-model/makneuron.sv is a real-number SystemVerilog model for the chip's own simulations. It carries the transfer curve as a table of VO from 0 to 2.0 uA, the follower's offset and gain, the output resistance into the load, the wake-up delay and time constant, the settling after an input step, and the clamp while EN is low. Its parameters come from block simulations of the extracted core at one corner, made by the model bench of signoff/makneuron.toml, and the typical set is committed as model/tt/makneuron_params.svh. Against a whole-circuit sweep of OUT on the extracted core it is within 1.41, 1.59 and 1.16 mV at tt, ss_cold and ff_hot from 0 to 2.0 uA (`signoff run signoff/makneuron.toml`).
+model/makneuron.sv is a real-number SystemVerilog model for the chip's own simulations. It carries the transfer curve as a table of VO from 0 to 2.0 uA, the follower's offset and gain, the output resistance into the load, the wake-up delay and time constant, the settling after an input step, and the clamp while EN is low. Its parameters come from block simulations of the extracted core at one corner, made by the model bench of signoff/makneuron.toml, and the typical set is committed as model/tt/makneuron_params.svh. Against a whole-circuit sweep of OUT on the extracted core it is within 0.75, 0.48 and 0.76 mV at tt, ss_cold and ff_hot from 0 to 2.0 uA (`signoff run signoff/makneuron.toml`).
 
 Instantiate it with its ports `iin` (real, A), `en` (logic), `vdd` (real, V) and `out` (real, V), and set the load with the parameter `RLOAD` (100 kOhm by default). Compile it with the corner's folder on the include path:
 
@@ -123,7 +140,7 @@ The repository is arranged by view, as the following table shows.
 
 ## 7 Layout
 
-Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 96.8 um (10400 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. The output pair is placed under it, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
+Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 98.8 um (10615 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. The output pair is placed under it, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
@@ -134,7 +151,7 @@ The matched devices are drawn as the following table shows. A dummy has drain, g
 | MA, MB        | one row of six 5/1 um fingers, dummy MA MB MB MA dummy, dummies on ND |
 | LA, LB        | one row of six 5/4 um fingers in the same order, dummies on ND |
 | T, M20        | four 4/2 um fingers each, two units of the bias's MNF, T under the follower pair and M20 under M10 |
-| M4, MR, MRT   | eleven 0.5/20 um units stacked from the bottom as M4 MRT MRT MRT MR MR MR M4 M4 MRT MRT, between two dummies on VSS, with all three centroids on the middle unit of MR |
+| M4, MR, MRT   | thirteen 0.5/20 um units stacked from the bottom as M4 MRT MRT MR MRT MR MR MR M4 MR M4 MRT MRT, between two dummies on VSS, with all three centroids on the middle unit of MR |
 | MP1, MP2, MPF, MPR, MPS, PSN, PT, RPU | five rows of 1/2 um units with dummies at both ends, given below, with the centroids of MP1, MP2, MPF, MPR and MPS on the centre of the array |
 | MN2, MN1, MNF, MT | one row of separate devices, MN2 (seven 4/2 um fingers), MN1 (one), MNF (two) and MT (one 0.5/20 um unit) on the side of the triode stack |
 
@@ -142,18 +159,18 @@ The PMOS array is drawn as the following table shows, from the bottom row up, wi
 
 | Row | Units, left to right |
 |-----|----------------------|
-| 4   | . . . - MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPR MPR - |
-| 3   | - MPR MPR MPF MPF MPS MPS MP1 MP1 MPR MPR MPF MPF MPR MPR - . |
-| 2   | . . . . - PT PT PT PT PT PT PT \| RPU - . . |
-| 1   | . - MPR MPR MPF MPF MPR MPR MP1 MP1 PSN PSN MPF MPF MPR MPR - |
-| 0   | - MPR MPR MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPS - . . |
+| 4   | . . . - MPR MPR MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPR MPR MPR MPR - |
+| 3   | . - MPR MPR MPF MPF MPS MPS MP1 MP1 MPR MPR MPR MPR MPF MPF MPR MPR MPR MPR - |
+| 2   | . . . . . . - PT PT PT PT PT PT PT \| RPU - . . . . |
+| 1   | - MPR MPR MPR MPR MPF MPF MPR MPR MPR MPR MP1 MP1 PSN PSN MPF MPF MPR MPR - . |
+| 0   | - MPR MPR MPR MPR MP2 MP2 MPR MPR MP1 MP1 MPR MPR MP2 MP2 MPR MPR MPS - . . |
 
-PT fills the middle row on its own, centred, with its open drain end on the break. CMP therefore carries no dummy gate and needs a single lane. Its fall time sets the wake-up time, so its tracks in the bias's channels and its metal4 column are kept one pitch away from every other net to avoid coupling from VGT and CMPB, which swing the other way. PSN and RPU sit next to PT and off the centre, as the following table gives.
+PT is centred in the middle row, with its open drain end on the break and only RPU beside it. CMP therefore carries no dummy gate and needs a single lane. Its fall time sets the wake-up time, so its tracks in the bias's channels and its metal4 column are kept one pitch away from every other net to avoid coupling from VGT and CMPB, which swing the other way. PSN and RPU sit next to PT and off the centre, as the following table gives.
 
 | Device | Units | Centroid from the array centre (x, y) |
 |--------|-------|---------------------------------------|
 | PT     | 7     | 0 um, 0 um |
-| PSN    | 2     | 5.73 um, -3.26 um |
+| PSN    | 2     | 8.02 um, -3.26 um |
 | RPU    | 1     | 11.45 um, 0 um |
 
 The layout configuration judges both cells with Magic's and KLayout's DRC, netgen's LVS, and the function bench on the extracted core. The following table gives the figures of that run.
