@@ -140,9 +140,11 @@ test:
 	python3 -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory model-test
 
-# A bench that stops early can leave vvp with exit status 0, so the PASS line
-# is required too.
-MODEL_LOG := build/model/makneuron_tb.log
+# The testbench runs in Icarus and in Verilator. A bench that stops early can
+# leave the simulator with exit status 0, so the PASS line is required too.
+MODEL_LOG  := build/model/makneuron_tb.log
+VL_LOG     := build/model/verilator_build.log
+VL_RUN_LOG := build/model/verilator_tb.log
 
 model-test:
 	@mkdir -p build/model
@@ -151,6 +153,13 @@ model-test:
 	grep 'makneuron_tb: ' $(MODEL_LOG); \
 	[ $$status = 0 ] && grep -q '^makneuron_tb: PASS' $(MODEL_LOG) || \
 	    { echo "model-test: failed, see $(MODEL_LOG)"; exit 1; }
+	verilator --binary --timing -Wall -Wno-UNUSEDPARAM -Imodel/tt --top-module makneuron_tb \
+	    -Mdir build/model/verilator -j 2 model/makneuron.sv model/makneuron_tb.sv > $(VL_LOG) 2>&1 || \
+	    { echo "model-test: Verilator build failed, see $(VL_LOG)"; exit 1; }
+	@build/model/verilator/Vmakneuron_tb > $(VL_RUN_LOG) 2>&1; status=$$?; \
+	grep 'makneuron_tb: ' $(VL_RUN_LOG) | sed 's/^/verilator: /'; \
+	[ $$status = 0 ] && grep -q '^makneuron_tb: PASS' $(VL_RUN_LOG) || \
+	    { echo "model-test: failed in Verilator, see $(VL_RUN_LOG)"; exit 1; }
 
 # Every configuration in signoff/ is signed off whole; the limits files are
 # included by them and are not configurations of their own.

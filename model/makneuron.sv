@@ -35,6 +35,18 @@ module makneuron #(
         return $bitstoreal(64'h7ff8_0000_0000_0000);
     endfunction
 
+    // A NaN by its bits: with the sign cleared, a NaN lies above infinity
+    // (all-ones exponent, nonzero fraction). The test x != x reads the same
+    // in IEEE 1800, but Verilator folds it to 0.
+    function automatic bit is_nan(input real x);
+        return ($realtobits(x) & 64'h7fff_ffff_ffff_ffff) > 64'h7ff0_0000_0000_0000;
+    endfunction
+
+    // |x|; $abs is not in IEEE 1800, so the model carries its own
+    function automatic real magnitude(input real x);
+        return (x < 0.0) ? -x : x;
+    endfunction
+
     function automatic real clip(input real current);
         if (current > I_FULL) return I_FULL;
         if (current < 0.0)    return 0.0;
@@ -111,7 +123,7 @@ module makneuron #(
             $warning("makneuron: IN at %g A is negative and is clipped to 0", iin);
             warning_count++;
         end
-        if (iin != iin && !undefined) begin
+        if (is_nan(iin) && !undefined) begin
             $warning("makneuron: IN is NaN, OUT is NaN");
             warning_count++;
         end
@@ -127,7 +139,7 @@ module makneuron #(
 
         above      = iin > I_FULL;
         below      = iin < 0.0;
-        undefined  = iin != iin;
+        undefined  = is_nan(iin);
         en_last    = en;
         supply_bad = !supply_ok(vdd);
     endtask
@@ -155,7 +167,10 @@ module makneuron #(
         #0;
 
         forever begin
-            now = $realtime * NS;
+            // in two steps: Verilator 5 drops the fraction of a nanosecond
+            // from $realtime * NS taken in one expression
+            now = $realtime;
+            now = now * NS;
             if (phase == WAKE || phase == TRACK)
                 out = relax(out, target, now - last, tau);
             last = now;
@@ -168,7 +183,7 @@ module makneuron #(
             end else if (!en) begin
                 out   = 0.0;
                 phase = OFF;
-            end else if (iin != iin) begin
+            end else if (is_nan(iin)) begin
                 out   = not_a_number();
                 phase = FAULT;
             end else begin
@@ -191,9 +206,9 @@ module makneuron #(
                 if (phase == TRACK && next_target != target)
                     tau = STEP_TAU;
                 target = next_target;
-                if (phase == WAKE && $abs(out - target) <= WAKE_BAND * $abs(target))
+                if (phase == WAKE && magnitude(out - target) <= WAKE_BAND * magnitude(target))
                     phase = TRACK;
-                if (phase == TRACK && $abs(out - target) <= SETTLE_BAND)
+                if (phase == TRACK && magnitude(out - target) <= SETTLE_BAND)
                     out = target;
             end
 

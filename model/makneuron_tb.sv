@@ -29,18 +29,22 @@ module makneuron_tb;
 
     bit     awake, asleep;
     real    expected, rise_time, entered;
-    integer seed = SEED;
+    bit [31:0] seed = SEED;
 
     task automatic fail(input string message);
         $fatal(1, "makneuron_tb: FAIL %s", message);
     endtask
 
-    // entered is the time after EN at which OUT last came within TOLERANCE
-    always @(out) begin
+    // entered is the time after EN at which OUT last came within TOLERANCE.
+    // The monitor follows OUT's bits: a NaN never equals itself, so a
+    // sensitivity on the real itself would fire without end in Verilator.
+    wire [63:0] out_bits = $realtobits(out);
+
+    always @(out_bits) begin
         if (awake) begin
-            if (out != out)
+            if (dut.is_nan(out))
                 fail($sformatf("OUT is NaN while enabled at %0.3f us", $realtime / 1e3));
-            if ($abs(out - expected) <= TOLERANCE) begin
+            if (dut.magnitude(out - expected) <= TOLERANCE) begin
                 if (entered < 0.0) entered = $realtime - rise_time;
             end else
                 entered = -1.0;
@@ -58,7 +62,10 @@ module makneuron_tb;
     function automatic real level(input int window);
         if (window % 100 == 0) return 0.0;
         if (window % 100 == 1) return FULL_SCALE;
-        return FULL_SCALE * $unsigned($random(seed)) / 4294967295.0;
+        // a 32-bit linear congruential step (Numerical Recipes constants),
+        // so that every simulator draws the same levels
+        seed = seed * 32'd1664525 + 32'd1013904223;
+        return FULL_SCALE * seed / 4294967295.0;
     endfunction
 
     task automatic record(input int window);
@@ -71,7 +78,7 @@ module makneuron_tb;
         awake     = 1'b1;
         en        = 1'b1;
         #(SAMPLE_NS);
-        error = $abs(out - expected);
+        error = dut.magnitude(out - expected);
         if (!(error <= TOLERANCE))
             fail($sformatf("window %0d at %g A: OUT %g V, table %g V",
                            window, iin, out, expected));
@@ -116,12 +123,12 @@ module makneuron_tb;
 
     task automatic expect_settled(input string what, input real current);
         #(SAMPLE_NS);
-        if (!($abs(out - dut.settled_out(current)) <= TOLERANCE))
+        if (!(dut.magnitude(out - dut.settled_out(current)) <= TOLERANCE))
             fail($sformatf("%s: OUT %g V, table %g V", what, out, dut.settled_out(current)));
     endtask
 
     task automatic expect_nan(input string what);
-        if (out == out)
+        if (!dut.is_nan(out))
             fail($sformatf("%s gives OUT %g V, not NaN", what, out));
         expect_warning(what);
     endtask
@@ -146,9 +153,12 @@ module makneuron_tb;
             record(window);
 
         apply(1'b1, VDD, I_MID);   expect_settled("IN at 1.1 uA", I_MID);
+`ifndef VERILATOR
+        // X and Z exist only in a four-state simulator; Verilator has two
         apply(1'bx, VDD, I_MID);   expect_nan("EN at X");
         apply(1'bz, VDD, I_MID);   expect_nan("EN at Z");
         apply(1'b1, VDD, I_MID);   expect_wake("EN back at 1");
+`endif
         apply(1'b1, 1.5, I_MID);   expect_nan("VDD at 1.5 V");
         apply(1'b1, VDD, I_MID);   expect_wake("VDD back from 1.5 V");
         apply(1'b1, 2.1, I_MID);   expect_nan("VDD at 2.1 V");
@@ -163,7 +173,12 @@ module makneuron_tb;
                  dut.CORNER, WINDOWS, AWAKE_NS / 1e3, SAMPLE_NS / 1e3);
         $display("makneuron_tb: worst sample error %0.4f mV, every window settled within %0.3f us",
                  worst_error * 1e3, longest_settle / 1e3);
+`ifdef VERILATOR
+        $display("makneuron_tb: EN at X and Z not run (two-state simulator)");
+        $display("makneuron_tb: NaN at VDD 1.5 and 2.1 V, IN clipped at 2.5 and -0.1 uA");
+`else
         $display("makneuron_tb: NaN at EN X and Z and at VDD 1.5 and 2.1 V, IN clipped at 2.5 and -0.1 uA");
+`endif
         $display("makneuron_tb: PASS");
         $finish;
     end

@@ -14,7 +14,17 @@ CASES = ROOT / "tests" / "cases" / "model"
 MODEL = ROOT / "model"
 
 
-def run_testbench(parameters, build):
+def run_testbench(parameters, build, simulator="icarus"):
+    if simulator == "verilator":
+        compiled = subprocess.run(
+            ["verilator", "--binary", "--timing", "-Wall", "-Wno-UNUSEDPARAM",
+             f"-I{parameters}", "--top-module", "makneuron_tb",
+             "-Mdir", str(build / "verilator"), "-j", "2",
+             str(MODEL / "makneuron.sv"), str(MODEL / "makneuron_tb.sv")],
+            capture_output=True, text=True, timeout=300)
+        assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+        return subprocess.run([str(build / "verilator" / "Vmakneuron_tb")],
+                              capture_output=True, text=True, timeout=300)
     binary = build / "makneuron_tb.vvp"
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-I", str(parameters), "-o", str(binary),
@@ -23,6 +33,9 @@ def run_testbench(parameters, build):
     assert compiled.returncode == 0, compiled.stderr
     return subprocess.run(["vvp", "-n", str(binary)], capture_output=True,
                           text=True, timeout=300)
+
+
+SIMULATORS = ["icarus", "verilator"]
 
 
 def summary(output):
@@ -34,8 +47,9 @@ def summary(output):
 
 # The straight table ends at 1.0 V, so full scale is the slowest window and
 # also the largest error at the 4 us sample, 1 V exp(-3 us / 0.3 us).
-def test_known_wake_gives_known_figures(tmp_path):
-    result = run_testbench(CASES / "linear", tmp_path)
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_known_wake_gives_known_figures(tmp_path, simulator):
+    result = run_testbench(CASES / "linear", tmp_path, simulator)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "makneuron_tb: PASS" in result.stdout
     worst_mv, settled_us = summary(result.stdout)
@@ -43,8 +57,9 @@ def test_known_wake_gives_known_figures(tmp_path):
     assert worst_mv == pytest.approx(1e3 * math.exp(-10), rel=0.05)
 
 
-def test_slow_wake_fails_the_records(tmp_path):
-    result = run_testbench(CASES / "slow", tmp_path)
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_slow_wake_fails_the_records(tmp_path, simulator):
+    result = run_testbench(CASES / "slow", tmp_path, simulator)
     assert result.returncode != 0
     assert "makneuron_tb: FAIL window 0 at 0 A" in result.stdout + result.stderr
     assert "makneuron_tb: PASS" not in result.stdout
