@@ -55,8 +55,10 @@ cloadh  OUTH 0 2p
 * -----------------------------------------------------------------------------
 * Every level wakes from its disabled state, and its final value is checked
 * against the enabled operating point, so that a slow drift is not taken for
-* settling. The supply current rings by about 2.8 uA from one time step to
-* the next, so the post script reads it only through 100 ns means and
+* settling. The supply current alternates by about 2.8 uA from one time step
+* to the next, an artefact of trapezoidal integration: with method=gear this
+* deck gives a flat 38.19 uA at 2.0 uA, tt, 5 to 5.3 us, against 36.8 and
+* 39.6 uA in turn. The post script reads it only through 100 ns means and
 * integrals.
 .control
 * wake from the disabled state

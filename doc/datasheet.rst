@@ -7,7 +7,7 @@ makneuron datasheet
 
 makneuron is a transresistance neuron hard macro for SKY130, built from 1.8 V devices. It takes the summed synapse current of one classifier node (0 to 2 uA flowing into IN) and gives a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. A switched input mirror copies the current into VO, where a saturated diode M3 stands over a long-channel M4 held in triode, and the compression of the one offsets the expansion of the other. A two-stage follower with lvt input devices, a class-A output device and Miller compensation buffers VO inside a strong loop. The bias is a beta multiplier that closes through nfet units in triode, cut from the same 0.5/20 um unit as M4 and its gate replica, so the operating point of M4 follows the device itself and not a resistor corner. The bias also puts a small standing current into IN, which holds the summing node one Vgs up at zero input.
 
-EN powers the whole macro up and down, because the classifier runs only for a short window per heartbeat. The wake is ordered: a current-limited kick starts the bias, a comparator on VGT raises READY once the gate of M4 has reached its level, and only READY closes the input mirror's switch and releases the output device. The output therefore rises once, without overshoot or a supply surge, to a settled sample at every input level. At the worst level and corner on the extracted core the macro settles 3.89 us (IN at 20 nA, ss_cold) after EN, a settled sample costs at most 103.2 pJ, and the macro draws at most 0.35 nA when disabled (``signoff run signoff/makneuron.toml``).
+EN powers the whole macro up and down, because the classifier runs only for a short window per heartbeat. The wake is ordered: a current-limited kick starts the bias, a comparator on VGT raises READY once the gate of M4 has reached its level, and only READY closes the input mirror's switch and releases the output device. The output therefore rises once, with at most 34 mV of overshoot and without a supply surge, to a settled sample at every input level. At the worst level and corner on the extracted core the macro settles 3.89 us (IN at 20 nA, ss_cold) after EN, a settled sample costs at most 103.2 pJ, and the macro draws at most 0.35 nA when disabled (``signoff run signoff/makneuron.toml`` at commit f7429e2).
 
 2 Pins
 ======
@@ -1087,7 +1087,7 @@ The model does not carry the overshoot of up to 34 mV of section 5.1, and its ri
 8.4 Wake-sample-sleep records
 -----------------------------
 
-model/makneuron_tb.sv runs 1000 windows on the model with the typical set, each enabling the neuron for 5 us, sampling OUT 4 us after EN and disabling it for 20 us. The input levels come from a fixed seed and include zero and full scale. Every sample must lie within 1 mV of the settled transfer value, OUT must never be NaN while enabled and must be 0 V while disabled. ``make test`` runs it in Icarus, so CI runs it too. With the typical set the worst sample error is below 0.0001 mV, and every window settled within 2.842 us (``make test`` at commit f7429e2). The testbench then checks the bad inputs below. Its own figures are tested on two parameter sets of tests/cases/model, one with a known wake-up, whose settling time and sample error it must report, and one whose wake is too slow, which it must fail.
+model/makneuron_tb.sv runs 1000 windows on the model with the typical set, each enabling the neuron for 5 us, sampling OUT 4 us after EN and disabling it for 20 us. The input levels come from a fixed seed and include zero and full scale. Every sample must lie within 1 mV of the settled transfer value, OUT must never be NaN while enabled and must be 0 V while disabled. ``make test`` runs it in Icarus and in Verilator, so CI runs it too. The levels come from the testbench's own linear congruential generator, so that both simulators draw the same ones. With the typical set the worst sample error is below 0.0001 mV in both, and every window settled within 2.842 us in both (``make test``, model only). Verilator has two states, so there the checks of EN at X and Z are not run, and the testbench says so. The testbench then checks the bad inputs below. Its own figures are tested on two parameter sets of tests/cases/model, one with a known wake-up, whose settling time and sample error it must report, and one whose wake is too slow, which it must fail.
 
 8.5 Use
 -------
@@ -1130,7 +1130,7 @@ The follower error, OUT less VO, over the input range at the three corners is sh
 .. image:: plot_follower.png
    :alt: Follower error against IN at tt, ss_cold and ff_hot
 
-The wake-up at 0, 0.2, 1.1 and 2.0 uA, with every node starting from its disabled state, is shown below with the supply current beside it. The supply current is drawn as its mean over the last 100 ns, as the wake_supply_peak row takes it, because it rings by a few microamperes on every time step.
+The wake-up at 0, 0.2, 1.1 and 2.0 uA, with every node starting from its disabled state, is shown below with the supply current beside it. The supply current is drawn as its mean over the last 100 ns, as the wake_supply_peak row takes it, because with trapezoidal integration it alternates by about 2.8 uA from one time step to the next (a run of the same deck with method=gear gives it flat). Just before OUT rises it dips to 7 to 24 mV below VSS, and at the start of the kick VGT dips to 64 to 67 mV below VSS, at every level and corner (wake records of ``signoff run signoff/makneuron.toml`` at commit f7429e2, extracted core). Both stay far from forward-biasing a junction. VGT's dip is over long before READY rises, and OUT's comes as READY releases G1, just before OUT rises to its level.
 
 .. image:: plot_wake.png
    :alt: OUT and supply current against time after EN rises, four input levels, at tt, ss_cold and ff_hot

@@ -180,7 +180,7 @@ The model, its bench and the datasheet were reviewed against the extracted core 
 5 Review of the drawn and extracted neuron
 ==========================================
 
-The first drawn core, signed off on its extracted layout, was reviewed by reading its sheets, layout, benches and model and by short runs on the extracted core. The following table keeps each finding on the circuit and the layout with the rows that now cover it. Figures are on the extracted core of commit f7429e2, from ``signoff run signoff/makneuron.toml`` at tt, ss_cold and ff_hot. The findings R20 and R21 concern the model's dynamics and its simulators, and are not addressed yet.
+The first drawn core, signed off on its extracted layout, was reviewed by reading its sheets, layout, benches and model and by short runs on the extracted core. The following table keeps each finding on the circuit and the layout with the rows that now cover it. Figures are on the extracted core of commit f7429e2, from ``signoff run signoff/makneuron.toml`` at tt, ss_cold and ff_hot. The findings R20 and R21 concern the model's dynamics and its simulators. Of R21, the model and its testbench now use IEEE 1800 constructs only, and ``make test`` runs the records in Icarus and in Verilator, with the checks of EN at X and Z in Icarus only, as the testbench prints (design note "A model that ran in one simulator only"). R20, and the model's supply dependence and its wake after a supply excursion of R21, are not addressed yet and stay open in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -79,7 +79,7 @@ The project adds the rows in the following table, judged in the same run. The wa
 
 Two goals bound the energy in the same run. The energy of a settled sample is 103.2 pJ at worst against 120 pJ, and the energy of one heartbeat at 60 beats a minute, the sample plus VDD times the standby current for one second, is bounded by 0.79 nJ against 1 nJ, from the worst sample and the worst standby current at 1.98 V. Both goals are met.
 
-The wake misses the plan's budget of 2 us at every corner, after three attempts recorded in the design note on the wake budget, and the span over mismatch falls below 0.30 V at two crossings of `make crossings`. Both items are open in signoff/pending, which CI prints. Every row of the specification is met at every corner.
+The wake misses the plan's budget of 2 us at every corner, after three attempts recorded in the design note on the wake budget, and the span over mismatch falls below 0.30 V at two crossings of `make crossings`. Both items are open in signoff/pending, which CI prints, beside the parts not built yet: the model's dynamics at every level and its supply dependence (design review, R20 and R21 in part) and the fan-out macro. Every row of the specification is met at every corner.
 
 The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. Every bench was also run once at six crossed corners on the extracted core (`make crossings` at commit 580ded3, outside CI). Every row held there but span_mismatch at tt_cold and ff_cold. Those results are in doc/crossings.rst.
 
@@ -87,13 +87,13 @@ The datasheet, doc/datasheet.rst, gives these figures with the worst crossing an
 
 ## 4 Set-up and use
 
-The machine must carry ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (which .ci/install takes from the Debian package where it is missing), the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not install. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The machine must carry ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and Verilator 5 with a C++ compiler (which .ci/install takes from the Debian packages where they are missing), the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not install. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Netlist the schematics and characterise the neuron at the typical corner, printing the figures:
 
     .ci/install && make typical
 
-Pass the tests (the tests of the post scripts and of the model bench's measurements, the model's wake-sample-sleep testbench in Icarus, then the layout, and the whole sign-off of both configurations with their planted faults):
+Pass the tests (the tests of the post scripts and of the model bench's measurements, the model's wake-sample-sleep testbench in Icarus and in Verilator, then the layout, and the whole sign-off of both configurations with their planted faults):
 
     .ci/install && make check
 
@@ -119,6 +119,9 @@ model/makneuron.sv is a real-number SystemVerilog model for the chip's own simul
 Instantiate it with its ports `iin` (real, A), `en` (logic), `vdd` (real, V) and `out` (real, V), and set the load with the parameter `RLOAD` (100 kOhm by default). Compile it with the corner's folder on the include path:
 
     iverilog -g2012 -I model/tt model/makneuron.sv your_bench.sv
+    verilator --binary --timing -Imodel/tt model/makneuron.sv your_bench.sv
+
+In Verilator, which has two states, EN cannot be X or Z. A NaN at OUT never equals itself, so a bench should wait on `$realtobits(out)` rather than on `out`, which Verilator would wake without end.
 
 `make model-params CORNER=ss_cold` writes the set of another corner into model/ss_cold/. An unknown EN or a supply outside 1.62 to 1.98 V gives a NaN at OUT and a warning, and a current outside 0 to 2.0 uA is clipped with a warning. model/makneuron_tb.sv runs 1000 wake-sample-sleep windows on the model, and `make test` runs it. The datasheet, section 8, gives the equations, the parameters at each corner and what the model leaves out.
 
