@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-L 4 0 -1010 4960 -1010 {}
+L 4 0 -1010 5760 -1010 {}
 T {bias.sch} 10 -1000 0 0 0.5 0.5 {}
 T {Self-biased reference with ordered start-up and ready} 10 -965 0 0 0.35 0.35 {}
 T {Enable inverters} 180 -900 0 0 0.4 0.4 {layer=11}
@@ -15,7 +15,8 @@ T {Follower bias} 2180 -900 0 0 0.4 0.4 {layer=11}
 T {Replica feed and standing current} 2580 -900 0 0 0.4 0.4 {layer=11}
 T {Ready comparator} 2980 -900 0 0 0.4 0.4 {layer=11}
 T {Ready delay and gate} 3780 -900 0 0 0.4 0.4 {layer=11}
-T {Every PMOS on VBP is a 1/2 um unit of one array, small so that VBP settles fast} 1600 -860 0 0 0.25 0.25 {}
+T {Standby holds} 5080 -900 0 0 0.4 0.4 {layer=11}
+T {Every PMOS on VBP but I3P is a 1/2 um unit of one array, small so that VBP settles fast} 1600 -860 0 0 0.25 0.25 {}
 N 100 -800 220 -800 {lab=VDD}
 N 220 -800 260 -800 {lab=VDD}
 N 260 -800 420 -800 {lab=VDD}
@@ -313,7 +314,6 @@ N 4220 -250 4220 -130 {lab=X}
 N 4220 -250 4420 -250 {lab=X}
 N 4420 -250 4420 -130 {lab=X}
 N 4420 -250 4580 -250 {lab=X}
-N 4580 -700 4580 -250 {lab=X}
 N 4580 -250 4580 -100 {lab=X}
 N 4380 -100 4380 -180 {lab=NS}
 N 4620 -670 4620 -350 {lab=XB}
@@ -834,7 +834,7 @@ T {One unit charges CX,
 so the delay follows
 the bias current} 3870 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -100 0 0 {name=CX
-W=7
+W=14
 L=4
 nf=1
 mult=1
@@ -847,8 +847,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 T {MOS capacitor, about
-0.24 pF, sized for VGT's
-settling at ss_cold} 3870 -140 0 0 0.22 0.22 {}
+0.48 pF, sized for VGT's
+settling at ss_cold with
+the trip of I3N near Vt} 3870 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -100 0 0 {name=RPD
 W=0.42
 L=0.5
@@ -894,8 +895,8 @@ spiceprefix=X}
 T {Low while the
 kick runs} 4470 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -700 0 0 {name=I3P
-W=0.42
-L=0.5
+W=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -907,6 +908,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 T {Ready buffer} 4670 -740 0 0 0.22 0.22 {}
+T {VBP unit load, so the
+slow ramp on X sees one
+gate and no crowbar} 4450 -620 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 -100 0 0 {name=I3N
 W=0.42
 L=0.5
@@ -950,3 +954,92 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
+N 4860 -800 5120 -800 {lab=VDD}
+N 5120 -800 5160 -800 {lab=VDD}
+N 5160 -800 5320 -800 {lab=VDD}
+N 5320 -800 5360 -800 {lab=VDD}
+N 4860 0 5520 0 {lab=VSS}
+N 5520 0 5560 0 {lab=VSS}
+N 5560 0 5720 0 {lab=VSS}
+N 5720 0 5760 0 {lab=VSS}
+N 5120 -730 5120 -800 {lab=VDD}
+N 5120 -700 5160 -700 {lab=VDD}
+N 5160 -700 5160 -800 {lab=VDD}
+N 5120 -670 5120 -600 {lab=NA}
+C {devices/lab_pin.sym} 5080 -700 0 0 {name=l26 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 5120 -600 0 1 {name=l27 sig_type=std_logic lab=NA}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -700 0 0 {name=NAH
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+T {Holds NA at VDD in\nstandby, between the\nlong pull-ups} 5130 -560 0 0 0.22 0.22 {}
+N 5320 -730 5320 -800 {lab=VDD}
+N 5320 -700 5360 -700 {lab=VDD}
+N 5360 -700 5360 -800 {lab=VDD}
+N 5320 -670 5320 -600 {lab=XB}
+C {devices/lab_pin.sym} 5280 -700 0 0 {name=l28 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 5320 -600 0 1 {name=l29 sig_type=std_logic lab=XB}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -700 0 0 {name=XBR
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+T {XB high, READY low\nwhile VBP is parked} 5330 -560 0 0 0.22 0.22 {}
+N 5520 -70 5520 0 {lab=VSS}
+N 5520 -100 5560 -100 {lab=VSS}
+N 5560 -100 5560 0 {lab=VSS}
+N 5520 -130 5520 -200 {lab=SN}
+C {devices/lab_pin.sym} 5480 -100 0 0 {name=l30 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 5520 -200 0 1 {name=l31 sig_type=std_logic lab=SN}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 -100 0 0 {name=SNR
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+T {Empties SN in standby,\nso a re-wake kicks\nas from long sleep} 5530 -300 0 0 0.22 0.22 {}
+N 5720 -70 5720 0 {lab=VSS}
+N 5720 -100 5760 -100 {lab=VSS}
+N 5760 -100 5760 0 {lab=VSS}
+N 5720 -130 5720 -200 {lab=CMP}
+C {devices/lab_pin.sym} 5680 -100 0 0 {name=l32 sig_type=std_logic lab=CMPB}
+C {devices/lab_pin.sym} 5720 -200 0 1 {name=l33 sig_type=std_logic lab=CMP}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 -100 0 0 {name=CLT
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+T {Holds CMP low once\ntripped. L 4 um so\nthat PCU still resets it} 5730 -300 0 0 0.22 0.22 {}
+C {devices/lab_pin.sym} 4580 -700 0 0 {name=l34 sig_type=std_logic lab=VBP}
