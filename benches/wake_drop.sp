@@ -42,15 +42,17 @@ cload5  OUT5 0 2p
 * Run
 * -----------------------------------------------------------------------------
 * Every node starts from its disabled state, and IN is held at 2.0 uA, where
-* VO rides highest.
+* VO rides highest. The start-up and ready nodes of the bias carry the
+* extracted netlist's names (xbias_na and so on), so the deck runs on the
+* drawn core only.
 .control
 save time v(vdd)
-save v(en1) v(out1) v(xdrop1.vo) v(xdrop1.g1) v(xdrop1.vgt)
-save v(en3) v(out3) v(xdrop3.vo) v(xdrop3.g1) v(xdrop3.vgt)
-save v(en5) v(out5) v(xdrop5.vo) v(xdrop5.g1) v(xdrop5.vgt)
+save v(en1) v(out1) v(xdrop1.vo) v(xdrop1.g1) v(xdrop1.vgt) v(xdrop1.xbias_na) v(xdrop1.xbias_nb) v(xdrop1.xbias_ns) v(xdrop1.xbias_sn) v(xdrop1.xbias_cmp) v(xdrop1.xbias_x) v(xdrop1.xbias_xb)
+save v(en3) v(out3) v(xdrop3.vo) v(xdrop3.g1) v(xdrop3.vgt) v(xdrop3.xbias_na) v(xdrop3.xbias_nb) v(xdrop3.xbias_ns) v(xdrop3.xbias_sn) v(xdrop3.xbias_cmp) v(xdrop3.xbias_x) v(xdrop3.xbias_xb)
+save v(en5) v(out5) v(xdrop5.vo) v(xdrop5.g1) v(xdrop5.vgt) v(xdrop5.xbias_na) v(xdrop5.xbias_nb) v(xdrop5.xbias_ns) v(xdrop5.xbias_sn) v(xdrop5.xbias_cmp) v(xdrop5.xbias_x) v(xdrop5.xbias_xb)
 tran 5n 12u
 set wr_singlescale
 set wr_vecnames
-wrdata drop.txt v(vdd) v(en1) v(out1) v(xdrop1.vo) v(xdrop1.g1) v(xdrop1.vgt) v(en3) v(out3) v(xdrop3.vo) v(xdrop3.g1) v(xdrop3.vgt) v(en5) v(out5) v(xdrop5.vo) v(xdrop5.g1) v(xdrop5.vgt)
+wrdata drop.txt v(vdd) v(en1) v(out1) v(xdrop1.vo) v(xdrop1.g1) v(xdrop1.vgt) v(xdrop1.xbias_na) v(xdrop1.xbias_nb) v(xdrop1.xbias_ns) v(xdrop1.xbias_sn) v(xdrop1.xbias_cmp) v(xdrop1.xbias_x) v(xdrop1.xbias_xb) v(en3) v(out3) v(xdrop3.vo) v(xdrop3.g1) v(xdrop3.vgt) v(xdrop3.xbias_na) v(xdrop3.xbias_nb) v(xdrop3.xbias_ns) v(xdrop3.xbias_sn) v(xdrop3.xbias_cmp) v(xdrop3.xbias_x) v(xdrop3.xbias_xb) v(en5) v(out5) v(xdrop5.vo) v(xdrop5.g1) v(xdrop5.vgt) v(xdrop5.xbias_na) v(xdrop5.xbias_nb) v(xdrop5.xbias_ns) v(xdrop5.xbias_sn) v(xdrop5.xbias_cmp) v(xdrop5.xbias_x) v(xdrop5.xbias_xb)
 .endc
 .end

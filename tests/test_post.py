@@ -29,6 +29,28 @@ def write_table(path, names, rows):
     return path
 
 
+def ngspice_log(path, transient_ops=0):
+    # A run log as ngspice writes it, with one failed gmin and source
+    # stepping before each transient operating point.
+    lines = ["", "Note: Compatibility modes selected: hs a", "", "",
+             "Circuit: * run at tt, 1.8 v, 27 c", "",
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
+             "Using SPARSE 1.3 as Direct Linear Solver",
+             "Note: Starting dynamic gmin stepping",
+             "Note: Dynamic gmin stepping completed"]
+    for _ in range(transient_ops):
+        lines += ["Note: Starting dynamic gmin stepping",
+                  "Warning: Dynamic gmin stepping failed",
+                  "Note: Starting true gmin stepping",
+                  "Warning: True gmin stepping failed",
+                  "Note: Starting source stepping",
+                  "Warning: source stepping failed",
+                  "Note: Transient op started",
+                  "Note: Transient op finished successfully"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def run(script, *args, signoff_dir=None):
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
@@ -75,6 +97,7 @@ def bowed_transfer(path, slope, bow, step=0.5, outside=True):
         rows.append((1.1e-6 + 0.9e-6 * x, 0.9 + slope * x + bow * x ** 3))
     if outside:
         rows.append((2.5e-6, 1.8))
+    ngspice_log(path.parent / "run.log")
     return write_table(path, ["i(vsweep)", "v(out)"], rows)
 
 
@@ -82,6 +105,7 @@ def test_transfer_committed_case():
     values = figures(run("transfer.py", signoff_dir=CASES))
     assert values["span_v"] == pytest.approx(1.0, rel=1e-6)
     assert values["nonlinearity_pct"] == pytest.approx(1.5, rel=1e-4)
+    assert values["transient_ops"] == 2
 
 
 def test_transfer_falling_curve(tmp_path):
@@ -308,6 +332,50 @@ def test_settle_start_outside_record(tmp_path, start):
 
 
 # -----------------------------------------------------------------------------
+# transient operating points in the run log
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("script, make", [
+    ("transfer.py", lambda path: bowed_transfer(path, 0.45, 0.05)),
+    ("follower.py", lambda path: follower_table(path, (0.5, 3.0))),
+])
+@pytest.mark.parametrize("count", [0, 1, 3])
+def test_transient_ops_counted(tmp_path, script, make, count):
+    path = make(tmp_path / "data.txt")
+    ngspice_log(tmp_path / "run.log", count)
+    assert figures(run(script, path))["transient_ops"] == count
+
+
+@pytest.mark.parametrize("script, make", [
+    ("transfer.py", lambda path: bowed_transfer(path, 0.45, 0.05)),
+    ("follower.py", lambda path: follower_table(path, (0.5, 3.0))),
+])
+def test_transient_ops_log_flag(tmp_path, script, make):
+    # The log named by --log is read, not the one beside the data.
+    path = make(tmp_path / "data.txt")
+    other = ngspice_log(tmp_path / "other.log", 4)
+    assert figures(run(script, path))["transient_ops"] == 0
+    assert figures(run(script, path, "--log", other))["transient_ops"] == 4
+
+
+@pytest.mark.parametrize("script, make", [
+    ("transfer.py", lambda path: bowed_transfer(path, 0.45, 0.05)),
+    ("follower.py", lambda path: follower_table(path, (0.5, 3.0))),
+])
+@pytest.mark.parametrize("how", ["missing", "empty", "not ngspice"])
+def test_transient_ops_bad_log(tmp_path, script, make, how):
+    path = make(tmp_path / "data.txt")
+    log = tmp_path / "run.log"
+    if how == "missing":
+        log.unlink()
+    elif how == "empty":
+        log.write_text("")
+    else:
+        log.write_text("Note: Transient op started\n")
+    assert_fails(run(script, path), "run.log")
+
+
+# -----------------------------------------------------------------------------
 # follower.py
 # -----------------------------------------------------------------------------
 
@@ -320,6 +388,7 @@ def follower_table(path, errors_mv, outside_mv=(-20.0, 15.0)):
     for current, error in zip(currents, errors):
         vin = 0.5 + 0.3 * current / 1e-6
         rows.append((current, vin + error / 1000, vin))
+    ngspice_log(path.parent / "run.log")
     return write_table(path, ["i(vsweep)", "v(out)", "v(in)"], rows)
 
 
@@ -332,26 +401,26 @@ def follower_table(path, errors_mv, outside_mv=(-20.0, 15.0)):
 def test_follower_worst_error(tmp_path, errors, expected):
     path = follower_table(tmp_path / "f.txt", errors)
     values = figures(run("follower.py", path))
-    assert values == {"error_mv": pytest.approx(expected, abs=1e-5)}
+    assert values == {"error_mv": pytest.approx(expected, abs=1e-5), "transient_ops": 0}
 
 
 def test_follower_all_rows(tmp_path):
     path = follower_table(tmp_path / "f.txt", (0.5, 3.0, 0.2, -2.0, 0.1))
     values = figures(run("follower.py", path, "--all"))
-    assert values == {"error_mv": pytest.approx(-20.0, abs=1e-5)}
+    assert values == {"error_mv": pytest.approx(-20.0, abs=1e-5), "transient_ops": 0}
     path = follower_table(tmp_path / "f.txt", (0.5, 3.0, 0.2, -2.0, 0.1),
                           outside_mv=(-10.0, 15.0))
     values = figures(run("follower.py", path, "--all"))
-    assert values == {"error_mv": pytest.approx(15.0, abs=1e-5)}
+    assert values == {"error_mv": pytest.approx(15.0, abs=1e-5), "transient_ops": 0}
 
 
 def test_follower_range_flags(tmp_path):
     # Rows sit at 0.2, 0.65, 1.1, 1.55 and 2.0 uA.
     path = follower_table(tmp_path / "f.txt", (0.5, 3.0, 0.2, -2.0, 0.1))
     values = figures(run("follower.py", path, "--lo", 1.1e-6))
-    assert values == {"error_mv": pytest.approx(-2.0, abs=1e-5)}
+    assert values == {"error_mv": pytest.approx(-2.0, abs=1e-5), "transient_ops": 0}
     values = figures(run("follower.py", path, "--hi", 0.2e-6))
-    assert values == {"error_mv": pytest.approx(0.5, abs=1e-5)}
+    assert values == {"error_mv": pytest.approx(0.5, abs=1e-5), "transient_ops": 0}
     assert_fails(run("follower.py", path, "--lo", 2.05e-6, "--hi", 2.1e-6))
 
 
@@ -365,9 +434,10 @@ def test_follower_tie_takes_first(tmp_path, sign):
             (1.4e-6, 0.5, 0.5)]
     path = write_table(tmp_path / "f.txt", ["i(vsweep)", "v(out)", "v(in)"],
                        rows)
+    ngspice_log(tmp_path / "run.log")
     values = figures(run("follower.py", path))
     assert values == {"error_mv": pytest.approx(sign * 1000 * error,
-                                                abs=1e-5)}
+                                                abs=1e-5), "transient_ops": 0}
 
 
 # -----------------------------------------------------------------------------
@@ -778,12 +848,13 @@ def dropped_instance(vo_peak, g1_peak, vgt_peak, vdd=1.8, g1_rest=1.8):
     }
 
 
-def drop_table(path, instances, vdd=1.8, times=None):
+def drop_table(path, instances, vdd=1.8, times=None,
+               keys=("en", "out", "vo", "g1", "vgt")):
     times = times or grid()
     names = ["time", "v(vdd)"]
     columns = [times, [vdd] * len(times)]
     for number, instance in enumerate(instances):
-        for key in ("en", "out", "vo", "g1", "vgt"):
+        for key in keys:
             names.append(f"{key}_{number}")
             columns.append(sampled(instance[key], times))
     return write_table(path, names, list(zip(*columns)))
@@ -843,6 +914,26 @@ def test_drop_single_wake(tmp_path):
     assert values["t_wake_us"] == pytest.approx(
         0.2 + 0.11 * (0.35 - 0.0125) / 0.35, rel=1e-5)
     assert values["overshoot_mv"] == pytest.approx(350.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("peaks, over", [
+    ((1.85, 2.1), 0.3),
+    ((2.1, 1.85), 0.3),
+    ((1.7, 1.75), 0.0),
+])
+def test_drop_more_nodes(tmp_path, peaks, over):
+    # A start-up node after VGT, probed with --nodes 4, can hold the worst.
+    instance = dropped_instance(peaks[0], 1.8, 1.5)
+    instance["na"] = [(0, 1.8), (1.2, 1.8), (1.35, peaks[1]), (1.6, 1.8),
+                      (STOP_US, 1.8)]
+    keys = ("en", "out", "vo", "g1", "vgt", "na")
+    path = drop_table(tmp_path / "d.txt", [instance, instance], keys=keys)
+    lines = wake_lines(run("drop.py", path, "--nodes", 4))
+    assert [value for name, value in lines if name == "over_vdd_v"] == [
+        pytest.approx(over, abs=1e-5)] * 2
+    assert_fails(run("drop.py", path), "groups of 5")
+    assert_fails(run("drop.py", path, "--nodes", 3), "groups of 5")
+    assert_fails(run("drop.py", path, "--nodes", 0), "--nodes")
 
 
 def test_drop_column_missing(tmp_path):

@@ -228,7 +228,10 @@ N 420 -670 420 -400 {lab=ENI}
 N 420 -130 420 -400 {lab=ENI}
 N 420 -400 500 -400 {lab=ENI}
 N 620 -670 620 -590 {lab=NA}
-N 620 -530 620 -300 {lab=NS}
+N 620 -530 620 -450 {lab=NB}
+N 620 -390 620 -300 {lab=NS}
+N 620 -420 660 -420 {lab=VDD}
+N 660 -420 660 -560 {lab=VDD}
 N 620 -130 620 -300 {lab=NS}
 N 620 -300 1020 -300 {lab=NS}
 N 1020 -300 1020 -130 {lab=NS}
@@ -334,8 +337,8 @@ C {devices/opin.sym} 500 -400 0 0 {name=p7 lab=ENI}
 C {devices/iopin.sym} 1740 -40 0 1 {name=p8 lab=NR}
 C {devices/opin.sym} 2820 -500 0 0 {name=p9 lab=IN}
 C {devices/opin.sym} 4900 -400 0 0 {name=p10 lab=READY}
-C {devices/lab_pin.sym} 580 -700 0 0 {name=l1 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 580 -560 0 0 {name=l2 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 580 -700 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 -560 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l3 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1420 -250 0 1 {name=l4 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l5 sig_type=std_logic lab=VBP}
@@ -431,8 +434,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {Long pair, 0.18 to
-0.49 uA pull-up} 670 -740 0 0 0.22 0.22 {}
+T {Long pair on VSS, 0.18
+to 0.49 uA pull-up, NA and
+NB at VDD in standby} 670 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -560 0 0 {name=SU2
 W=0.5
 L=20
@@ -751,7 +755,7 @@ T {One 0.5/20 unit
 of M4's kind} 3070 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -700 0 0 {name=PCU
 W=0.42
-L=0.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -762,8 +766,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {Holds CMP high
-when off} 3270 -740 0 0 0.22 0.22 {}
+T {Holds CMP high when
+off. Short, so that ENI
+barely couples into CMP} 3270 -740 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -700 0 0 {name=I5P
 W=0.42
 L=0.5
@@ -962,26 +967,6 @@ N 4860 0 5520 0 {lab=VSS}
 N 5520 0 5560 0 {lab=VSS}
 N 5560 0 5720 0 {lab=VSS}
 N 5720 0 5760 0 {lab=VSS}
-N 5120 -730 5120 -800 {lab=VDD}
-N 5120 -700 5160 -700 {lab=VDD}
-N 5160 -700 5160 -800 {lab=VDD}
-N 5120 -670 5120 -600 {lab=NA}
-C {devices/lab_pin.sym} 5080 -700 0 0 {name=l26 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 5120 -600 0 1 {name=l27 sig_type=std_logic lab=NA}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 -700 0 0 {name=NAH
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-T {Holds NA at VDD in\nstandby, between the\nlong pull-ups} 5130 -560 0 0 0.22 0.22 {}
 N 5320 -730 5320 -800 {lab=VDD}
 N 5320 -700 5360 -700 {lab=VDD}
 N 5360 -700 5360 -800 {lab=VDD}
@@ -990,7 +975,7 @@ C {devices/lab_pin.sym} 5280 -700 0 0 {name=l28 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 5320 -600 0 1 {name=l29 sig_type=std_logic lab=XB}
 C {sky130_fd_pr/pfet_01v8.sym} 5300 -700 0 0 {name=XBR
 W=0.42
-L=0.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1001,7 +986,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {XB high, READY low\nwhile VBP is parked} 5330 -560 0 0 0.22 0.22 {}
+T {XB high, READY low
+while VBP is parked.
+Short, so that ENI
+barely couples into XB} 5330 -560 0 0 0.22 0.22 {}
 N 5520 -70 5520 0 {lab=VSS}
 N 5520 -100 5560 -100 {lab=VSS}
 N 5560 -100 5560 0 {lab=VSS}
@@ -1021,7 +1009,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Empties SN in standby,\nso a re-wake kicks\nas from long sleep} 5530 -300 0 0 0.22 0.22 {}
+T {Empties SN in standby,
+so a re-wake kicks
+as from long sleep} 5530 -300 0 0 0.22 0.22 {}
 N 5720 -70 5720 0 {lab=VSS}
 N 5720 -100 5760 -100 {lab=VSS}
 N 5760 -100 5760 0 {lab=VSS}
@@ -1041,5 +1031,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Holds CMP low once\ntripped. L 4 um so\nthat PCU still resets it} 5730 -300 0 0 0.22 0.22 {}
+T {Holds CMP low once
+tripped. L 4 um so
+that PCU still resets it} 5730 -300 0 0 0.22 0.22 {}
 C {devices/lab_pin.sym} 4580 -700 0 0 {name=l34 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=SUE
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+T {Cuts the pull-up in
+standby. Small, so that
+ENB barely couples into NB} 670 -460 0 0 0.22 0.22 {}
+C {devices/lab_pin.sym} 580 -420 0 0 {name=l26 sig_type=std_logic lab=ENB}
+C {devices/lab_wire.sym} 620 -480 0 0 {name=l27 sig_type=std_logic lab=NB}

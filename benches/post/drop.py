@@ -9,7 +9,6 @@ import wake
 import wrdata
 
 MIN_POINTS = 3
-GROUP      = ("en", "out", "vo", "g1", "vgt")
 
 
 def instance(time, vdd, columns, args):
@@ -27,19 +26,21 @@ def instance(time, vdd, columns, args):
 def measure(names, columns, args):
     time, vdd, *rest = columns
     wake.check_time(names, time)
-    if not rest or len(rest) % len(GROUP):
+    if args.nodes < 1:
+        raise wrdata.DataError("--nodes must be 1 or more")
+    group = 2 + args.nodes
+    if not rest or len(rest) % group:
         raise wrdata.DataError(f"{len(rest)} columns after time and VDD, "
-                               f"expected groups of {len(GROUP)} "
-                               f"({', '.join(GROUP)})")
+                               f"expected groups of {group} (EN, OUT and "
+                               f"{args.nodes} nodes)")
     if args.edges < 1:
         raise wrdata.DataError("--edges must be 1 or more")
 
     figures = []
-    for first in range(0, len(rest), len(GROUP)):
+    for first in range(0, len(rest), group):
         label = names[2 + first + 1]
         try:
-            figures += instance(time, vdd, rest[first:first + len(GROUP)],
-                                args)
+            figures += instance(time, vdd, rest[first:first + group], args)
         except wrdata.DataError as error:
             raise wrdata.DataError(f"{label}: {error}") from None
     return figures
@@ -47,16 +48,19 @@ def measure(names, columns, args):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Highest of VO, G1 and VGT above VDD over the whole "
+        description="Highest of the probed nodes above VDD over the whole "
                     "record, and the wake from the last enable edge. The "
-                    "table holds time, VDD and, for each instance, EN, OUT, "
-                    "VO, G1 and VGT. Overshoot is the peak of OUT after that "
-                    "edge less its final value.")
+                    "table holds time, VDD and, for each instance, EN, OUT "
+                    "and the nodes (VO, G1 and VGT by default). Overshoot is "
+                    "the peak of OUT after that edge less its final value.")
     parser.add_argument("path", nargs="?",
                         help="data file (default $SIGNOFF_DIR/drop.txt)")
     parser.add_argument("--edges", type=int, default=2,
                         help="rising edges of EN in the record; the wake is "
                              "timed from the last (default 2)")
+    parser.add_argument("--nodes", type=int, default=3,
+                        help="probed nodes after EN and OUT in each "
+                             "instance (default 3)")
     parser.add_argument("--band-pct", type=float, default=1.0,
                         help="wake band in percent of final (default 1.0)")
     parser.add_argument("--band-min-mv", type=float, default=5.0,

@@ -73,6 +73,25 @@ def read(path, width, min_rows):
     return names, columns
 
 
+def transient_ops(path):
+    """Count the operating points that ngspice fell back to solving as a
+    transient in one run log."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}") from None
+    if not any(line.startswith("Circuit:") for line in lines):
+        raise DataError(f"{path} is not an ngspice run log (no Circuit: line)")
+    return sum(1 for line in lines
+               if line.strip() == "Note: Transient op started")
+
+
+def log_beside(path, log):
+    return log or os.path.join(os.path.dirname(os.path.abspath(path)),
+                               "run.log")
+
+
 def fail(message):
     script = os.path.basename(sys.argv[0])
     print(f"{script}: {message}", file=sys.stderr)
