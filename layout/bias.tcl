@@ -17,9 +17,10 @@ proc small_devices {table drain_ch gate_ch side} {
     }
 }
 
-# Rows from the bottom: the loop and follower NMOS with MT, the small NMOS
-# with CX, the small PMOS with the long start-up pull-ups, and the PMOS array.
-# Every net has a metal4 column at the left edge.
+# Rows from the bottom: the loop and follower NMOS with MT and CLT, the small
+# NMOS with CX, the small PMOS with the long start-up pull-ups, and the PMOS
+# array with a short row beside it. Every net has a metal4 column at the left
+# edge.
 proc bias {} {
     global channels reach
     load bias
@@ -42,8 +43,8 @@ proc bias {} {
 
     set right [row $x0 0.5 -1 {
         {MN2 nfet_01v8 4 2 7} {MN1 nfet_01v8 4 2 1} {MNF nfet_01v8 4 2 2}
-        {MT nfet_01v8 0.5 20 1}}]
-    foreach name {MN2 MN1 MNF MT} { rail $name -1 }
+        {MT nfet_01v8 0.5 20 1} {CLT nfet_01v8 0.42 4 1}}]
+    foreach name {MN2 MN1 MNF MT CLT} { rail $name -1 }
     rect metal1 [expr {$x0 - 1.5}] [expr {0.5 - 0.145}] [expr {$right - 0.3}] [expr {0.5 + 0.145}]
     set top [channel C0 [expr {[ry MN2 1] + 0.8}] {CMP - NR VBR VBN VGT VBP ENB ENI NS SN CMPB CMPD X XB READY}]
 
@@ -72,6 +73,12 @@ proc bias {} {
     hook_strip MT 1 CMP C0
     hook_gate MT 1 1 VGT C0
 
+    # CLT has its drain on the left strip, so that CMP's track ends short of
+    # the CMPB drop from its gate.
+    hook_strip CLT 0 CMP C0
+    strap CLT 1 -1
+    hook_gate CLT 1 1 CMPB C0
+
     # =========================================================================
     # Small NMOS and CX
     # =========================================================================
@@ -85,9 +92,9 @@ proc bias {} {
         {MNS nfet_01v8 1 2 1} {SUS nfet_01v8 1.5 2 1} {NSR nfet_01v8 1.68 1 1}
         {RPD nfet_01v8 0.42 0.5 1} {RCM nfet_01v8 0.42 0.5 1} {I5N nfet_01v8 0.42 0.5 1}
         {I6N nfet_01v8 0.42 0.5 1} {I3N nfet_01v8 0.42 0.5 1} {I4N nfet_01v8 0.5 0.15 1}
-        {CX nfet_01v8 7 4 1}}]
+        {CX nfet_01v8 7 4 2} {SNR nfet_01v8 0.42 0.5 1}}]
     rect metal1 [expr {$x0 - 1.5}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
-    foreach name {I1N I2N PD2 PD3 PDG SUO NKD SUK MNS SUS NSR RPD RCM I5N I6N I3N I4N CX} { rail $name -1 }
+    foreach name {I1N I2N PD2 PD3 PDG SUO NKD SUK MNS SUS NSR RPD RCM I5N I6N I3N I4N CX SNR} { rail $name -1 }
     set vss_high $base
     set top [expr {$base + 2 * [half_height nfet 7]}]
     set top [channel C1 [expr {$top + 0.8}] {NS SN CMPD EN ENB CMPB X XB ENI - CMP}]
@@ -96,6 +103,7 @@ proc bias {} {
         {PDG VGT  ENB}  {SUO NS    ENB}  {NKD NS   NS}   {MNS SN   SN}
         {SUS NS   SN}   {NSR X     NS}   {RPD X    ENB}  {RCM X    CMPD}
         {I5N CMPB CMP}  {I6N CMPD  CMPB} {I3N XB   X}    {I4N READY XB}
+        {SNR SN   ENB}
     } C0 C1 -1
 
     # SUK, drains on VBP
@@ -106,13 +114,11 @@ proc bias {} {
     gate_bar SUK 1
     hook_gate SUK 1 1 NS C1
 
-    # CX, a gate on X over VSS, its drop 1.2 um right of the gate's middle
-    # to clear SU1's ENB drop from the row above
-    foreach i {0 1} { strap CX $i -1 }
+    # CX, a gate on X over VSS. Two fingers of 7 um keep the row's height,
+    # and the drop from the second clears SU2's ENB drop from the row above.
+    foreach i {0 1 2} { strap CX $i -1 }
     gate_bar CX 1
-    set xg [expr {[gx CX 1] + 1.2}]
-    via1 $xg [py CX 1] h
-    hook X C1 $xg [py CX 1]
+    hook_gate CX 2 1 X C1
 
     # VSS from the first rail up to the small NMOS
     set xv [expr {$x0 - 1.3}]
@@ -130,15 +136,15 @@ proc bias {} {
     set right [row $x0 $base 1 {
         {I1P pfet_01v8 1 0.15 1} {I2P pfet_01v8 1 0.5 1} {PD1 pfet_01v8 1 0.5 1}
         {PCU pfet_01v8 0.42 0.5 1} {I5P pfet_01v8 0.42 0.5 1} {I6P pfet_01v8 0.42 0.5 1}
-        {I3P pfet_01v8 0.42 0.5 1} {I4P pfet_01v8 1 0.5 1}
+        {XBR pfet_01v8 0.42 0.5 1} {I4P pfet_01v8 1 0.5 1}
         {SU1 pfet_01v8 0.5 20 1} {SU2 pfet_01v8 0.5 20 1}}]
     well I1P SU2
     rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
-    foreach name {I1P I2P PD1 PCU I5P I6P I3P I4P SU1 SU2} { rail $name 1 }
+    foreach name {I1P I2P PD1 PCU I5P I6P XBR I4P SU1 SU2} { rail $name 1 }
     set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP CMPB CMPD XB READY NA NS - CMP}]
     small_devices {
         {I1P ENB  EN}   {I2P ENI   ENB}  {PD1 VBP  ENI}  {PCU CMP  ENI}
-        {I5P CMPB CMP}  {I6P CMPD  CMPB} {I3P XB   X}    {I4P READY XB}
+        {I5P CMPB CMP}  {I6P CMPD  CMPB} {XBR XB   ENI}  {I4P READY XB}
         {SU1 NA   ENB}  {SU2 NS    ENB   NA}
     } C2 C1 1
     set vdd_low $base
@@ -315,6 +321,23 @@ proc bias {} {
         puts [format "bias: %-4s %2d units, centroid %6.3f, %6.3f um from the array centre" $device [llength $xs] \
             [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]
     }
+
+    # =========================================================================
+    # VBP load and NA hold beside the array
+    # =========================================================================
+
+    # I3P is a 1/2 um unit that the array leaves out. It sits with NAH in a
+    # short row right of row 0, on row 0's VDD rail, and both reach C2 below.
+    # The well starts at the array's rings to merge with the array's well.
+    set edge [expr {$xm + $centre * $unit_pitch + [half_width 2 1]}]
+    set ring [ry MPA0_0 1]
+    row [expr {$edge + 0.6}] $ring 1 {{I3P pfet_01v8 1 2 1} {NAH pfet_01v8 0.42 0.5 1}}
+    rect nwell $edge [expr {[ry I3P -1] - 0.27}] [expr {[rx NAH 1] + 0.27}] [expr {$ring + 0.27}]
+    foreach name {I3P NAH} { rail $name 1 }
+    rect metal1 [rx MPA0_0 1] [expr {$ring - 0.145}] [rx NAH 1] [expr {$ring + 0.145}]
+    small_devices {
+        {I3P XB   VBP}  {NAH NA    ENI}
+    } C2 C2 1
 
     # VDD up the left edge of the PMOS rows
     m1 [expr {$x0 - 0.3}] $vdd_low [expr {$x0 - 0.3}] [ry $top_row 1]
