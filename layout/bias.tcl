@@ -27,7 +27,7 @@ proc bias {} {
     # CMP is kept a track or a column away from every other net, since
     # coupling into it, above all from VGT and CMPB as they swing the other
     # way, slows the ready comparator and with it the wake-up.
-    set nets {EN ENB ENI READY VBN VBP VBR VGT NR NS NA SN CMPB CMPD X XB IN - CMP}
+    set nets {EN ENB ENI READY VBN VBP VBR VGT NR NS NA SN CMPB CMPD X XB IN NB CMP}
     set columns {}
     set index 0
     foreach net $nets {
@@ -135,18 +135,31 @@ proc bias {} {
     set base [expr {$top + 0.6 + 2 * [half_height pfet 1] + 0.3}]
     set right [row $x0 $base 1 {
         {I1P pfet_01v8 1 0.15 1} {I2P pfet_01v8 1 0.5 1} {PD1 pfet_01v8 1 0.5 1}
-        {PCU pfet_01v8 0.42 0.5 1} {I5P pfet_01v8 0.42 0.5 1} {I6P pfet_01v8 0.42 0.5 1}
-        {XBR pfet_01v8 0.42 0.5 1} {I4P pfet_01v8 1 0.5 1}
+        {PCU pfet_01v8 0.42 0.15 1} {I5P pfet_01v8 0.42 0.5 1} {I6P pfet_01v8 0.42 0.5 1}
+        {XBR pfet_01v8 0.42 0.15 1} {I4P pfet_01v8 1 0.5 1}
         {SU1 pfet_01v8 0.5 20 1} {SU2 pfet_01v8 0.5 20 1}}]
     well I1P SU2
     rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
     foreach name {I1P I2P PD1 PCU I5P I6P XBR I4P SU1 SU2} { rail $name 1 }
-    set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP CMPB CMPD XB READY NA NS - CMP}]
+    set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP CMPB CMPD XB READY NA NS NB CMP}]
     small_devices {
         {I1P ENB  EN}   {I2P ENI   ENB}  {PD1 VBP  ENI}  {PCU CMP  ENI}
         {I5P CMPB CMP}  {I6P CMPD  CMPB} {XBR XB   ENI}  {I4P READY XB}
-        {SU1 NA   ENB}  {SU2 NS    ENB   NA}
     } C2 C1 1
+
+    # SU1 and SU2, the long pull-up pair, always on
+    # Their gates are joined on metal2 along the pad row and taken down past
+    # C1 to the top of CX's first strip, which is on VSS, since C1 has no
+    # VSS track.
+    strap SU1 0 1
+    hook_strip SU1 1 NA C2
+    hook_strip SU2 0 NA C2
+    hook_strip SU2 1 NB C2
+    lassign [gate_via SU1 1 -1] xg1 yg
+    lassign [gate_via SU2 1 -1] xg2 yg
+    set yc [expr {[sy CX 1] - 0.3}]
+    m2 $xg1 $yg $xg2 $yg $xg2 $yc [sx CX 0] $yc
+    via1 [sx CX 0] $yc
     set vdd_low $base
 
     # =========================================================================
@@ -323,20 +336,21 @@ proc bias {} {
     }
 
     # =========================================================================
-    # VBP load and NA hold beside the array
+    # VBP load and pull-up switch beside the array
     # =========================================================================
 
-    # I3P is a 1/2 um unit that the array leaves out. It sits with NAH in a
-    # short row right of row 0, on row 0's VDD rail, and both reach C2 below.
+    # I3P is a 1/2 um unit that the array leaves out. It sits with SUE, the
+    # pull-up's standby switch, in a short row right of row 0, on row 0's VDD
+    # rail, and both reach C2 below.
     # The well starts at the array's rings to merge with the array's well.
     set edge [expr {$xm + $centre * $unit_pitch + [half_width 2 1]}]
     set ring [ry MPA0_0 1]
-    row [expr {$edge + 0.6}] $ring 1 {{I3P pfet_01v8 1 2 1} {NAH pfet_01v8 0.42 0.5 1}}
-    rect nwell $edge [expr {[ry I3P -1] - 0.27}] [expr {[rx NAH 1] + 0.27}] [expr {$ring + 0.27}]
-    foreach name {I3P NAH} { rail $name 1 }
-    rect metal1 [rx MPA0_0 1] [expr {$ring - 0.145}] [rx NAH 1] [expr {$ring + 0.145}]
+    row [expr {$edge + 0.6}] $ring 1 {{I3P pfet_01v8 1 2 1} {SUE pfet_01v8 0.42 0.5 1}}
+    rect nwell $edge [expr {[ry I3P -1] - 0.27}] [expr {[rx SUE 1] + 0.27}] [expr {$ring + 0.27}]
+    foreach name {I3P SUE} { rail $name 1 }
+    rect metal1 [rx MPA0_0 1] [expr {$ring - 0.145}] [rx SUE 1] [expr {$ring + 0.145}]
     small_devices {
-        {I3P XB   VBP}  {NAH NA    ENI}
+        {I3P XB   VBP}  {SUE NS    ENB   NB}
     } C2 C2 1
 
     # VDD up the left edge of the PMOS rows
