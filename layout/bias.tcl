@@ -24,9 +24,10 @@ proc small_devices {table drain_ch gate_ch side} {
 proc bias {} {
     global channels reach
     load bias
-    # CMP is kept a track or a column away from every other net, since
-    # coupling into it, above all from VGT and CMPB as they swing the other
-    # way, slows the ready comparator and with it the wake-up.
+    # CMP is kept a track or a column away from every other net but NB,
+    # since coupling into it, above all from VGT and CMPB as they swing the
+    # other way, slows the ready comparator and with it the wake-up. NB moves
+    # only while the kick runs, well before the comparator decides.
     set nets {EN ENB ENI READY VBN VBP VBR VGT NR NS NA SN CMPB CMPD X XB IN NB CMP}
     set columns {}
     set index 0
@@ -241,8 +242,15 @@ proc bias {} {
             rail $segment 1
 
             # strip nets, from the left strip of the first finger
+            # A run with a dummy at its right end only starts on the drain,
+            # so that dummy sits on VDD. RPU's dummy on X kept the DC sweeps
+            # from converging.
             set devices [lsearch -all -inline -not $fingers -]
-            foreach start [list VDD [dict get $drains [lindex $devices 0]]] {
+            set starts [list VDD [dict get $drains [lindex $devices 0]]]
+            if {[lindex $fingers 0] ne "-" && [lindex $fingers end] eq "-"} {
+                set starts [lreverse $starts]
+            }
+            foreach start $starts {
                 set strips [list $start]
                 foreach device $fingers {
                     set net [lindex $strips end]
