@@ -4,7 +4,6 @@
 
 LEAVES         := bias input_mirror triode_resistor follower_pair output_pair
 BENCHES        := function transfer follower rout loop startup wake wake_zero wake_levels wake_drop rewake input_zero step standby supply
-SAMPLED        := transfer follower rewake
 DESIGN_BENCHES := triode outstage range
 CONFIG         := signoff/makneuron.toml
 DESIGN         := sweeps/design.toml
@@ -48,22 +47,18 @@ picture: layout netlists
 # -----------------------------------------------------------------------------
 
 # Every bench simulates the drawn core, so the layout is drawn first. The
-# benches with mismatch rows run one after another, each on every core, and
-# the rest run side by side, one core each. The design benches probe
-# devices, so they run on the schematic only.
+# benches run side by side, one core each, at the nominal corner without
+# mismatch, which the sign-off runs. The design benches probe devices, so they
+# run on the schematic only.
 typical: netlists layout
 	@mkdir -p build/typical
 	@status=0; \
-	for bench in $(SAMPLED); do \
-	    signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) > build/typical/$$bench.txt 2>&1 || status=1; \
-	    head -1 build/typical/$$bench.txt; \
-	done; \
-	printf '%s\n' $(filter-out $(SAMPLED),$(BENCHES)) | xargs -P $(JOBS) -I BENCH \
-	    sh -c 'signoff sim $(CONFIG) BENCH --corner tt -j 1 > build/typical/BENCH.txt 2>&1' || status=1; \
+	printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I BENCH \
+	    sh -c 'signoff sim $(CONFIG) BENCH --corner tt --samples 0 > build/typical/BENCH.txt 2>&1' || status=1; \
 	printf '%s\n' $(DESIGN_BENCHES) | xargs -P $(JOBS) -I BENCH \
 	    sh -c 'signoff sim $(DESIGN) BENCH --corner tt --schematic > build/typical/BENCH.txt 2>&1' || status=1; \
 	signoff sim $(DESIGN) range --corner tt --schematic --at vdd=1.62,1.98 > build/typical/range_supply.txt 2>&1 || status=1; \
-	for bench in $(filter-out $(SAMPLED),$(BENCHES)) $(DESIGN_BENCHES); do head -1 build/typical/$$bench.txt; done; \
+	for bench in $(BENCHES) $(DESIGN_BENCHES); do head -1 build/typical/$$bench.txt; done; \
 	head -2 build/typical/range_supply.txt; \
 	exit $$status
 

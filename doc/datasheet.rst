@@ -488,7 +488,7 @@ The text of Section III gives only the triode condition for M4. Here its gate si
 
 The first design fed the replica from a beta multiplier over a res_high_po, so I/Isat4 moved with the resistor corner. It gave 3.21 % deviation from the best-fit line at tt, 2.31 % at ss_cold and 4.36 % at ff_hot, against 4 % (``signoff run signoff/makneuron.toml``, schematic), and it left the span limits under mismatch (design note "Linearity missed at the fast hot corner", sections 1 and 2). With the triode reference the linearity is 1.27 % at tt, 1.10 % at ss_cold and 1.23 % at ff_hot, and I/Isat4 at 2.0 uA is 0.58 at tt, 0.63 at ss_cold and 0.54 at ff_hot (triode design bench, ``signoff sim sweeps/design.toml triode --corner C --schematic``). Over 30 mismatch samples the span lies within 0.326 to 0.482 V, against 0.30 to 0.60 V.
 
-The beta multiplier has a state with no current, and its start-up is limited in current and time. While the macro is enabled, SU1 and SU2, two 0.5/20 um devices in series, feed 0.18 to 0.49 uA into the kick diode NKD, and SUK, 24 times NKD, pulls VBP low with 12 uA at most. Once the loop carries current, a sense copy of two PMOS units (PSN into MNS) drives SUS, which takes 1.5 times the sense current from NS, so NS falls and the kick ends. The kick acts on VBP alone and is ended by a copy with two gates on it, not by the heavily loaded VBN. The bias current 10 us after each supply ramp is 1516 nA at tt, 1287 nA at ss_cold and 1739 nA at ff_hot, against 100 nA.
+The beta multiplier has a state with no current, and its start-up is limited in current and time. While the macro is enabled, SU1 and SU2, two 0.5/20 um devices in series with their gates on VSS, feed 0.18 to 0.49 uA through the small switch SUE into the kick diode NKD, and SUK, 24 times NKD, pulls VBP low with 12 uA at most. Once the loop carries current, a sense copy of two PMOS units (PSN into MNS) drives SUS, which takes 1.5 times the sense current from NS, so NS falls and the kick ends. The kick acts on VBP alone and is ended by a copy with two gates on it, not by the heavily loaded VBN. The bias current 10 us after each supply ramp is 1516 nA at tt, 1287 nA at ss_cold and 1739 nA at ff_hot, against 100 nA.
 
 6.4 Standing current into IN
 ----------------------------
@@ -510,9 +510,9 @@ The published follower ends in a complementary common-source pair, M10 at 90/1 u
 6.7 Power-down and the ordered wake
 -----------------------------------
 
-The published circuit has no enable. Here EN drives two inverters in the bias, which give ENB and ENI. When EN is low, the bias parks VBP at VDD (PD1), VBR and VBN at VSS (PD2, PD3) and VGT low (PDG), and SUO holds the start-up node low. The input mirror opens SW and parks NP (section 6.1), because READY is low. The output stage pulls G1 to VDD (PU), clamps OUT to VSS (CL), and opens a pfet_01v8 switch SW of 20/0.5 um in series with M10, because the lvt M10 alone would leak at ff, 70 C. Every pfet that is off in standby with VDD across it has L of 0.5 um or more, since a minimum-length device leaked 29 nA at ff_hot (design note "The ready driver brought the leak back").
+The published circuit has no enable. Here EN drives two inverters in the bias, which give ENB and ENI. When EN is low, the bias parks VBP at VDD (PD1), VBR and VBN at VSS (PD2, PD3) and VGT low (PDG), and SUO holds the start-up node low. Every other node of the start-up and ready circuits is held at a rail: NA and NB at VDD through the always-on long pair, SN at VSS (SNR), CMP and XB at VDD (PCU, XBR) and X at VSS (RPD), so a wake after a short EN low starts from the same state as one after a long sleep. The input mirror opens SW and parks NP (section 6.1), because READY is low. The output stage pulls G1 to VDD (PU), clamps OUT to VSS (CL), and opens a pfet_01v8 switch SW of 20/0.5 um in series with M10, because the lvt M10 alone would leak at ff, 70 C. Every pfet that is off in standby with VDD across it has L of 0.5 um or more, since a minimum-length device leaked 29 nA at ff_hot (design note "The ready driver brought the leak back").
 
-When EN rises the blocks wake in order. The kick starts the reference (section 6.3), MPR brings VGT up to its level from below, and a comparator watches it. The comparator sets seven PMOS units (PT) against one 0.5/20 um unit on VGT (MT), which carries a fifth of MR's current when VGT has settled, so it trips when VGT's unit carries 7/8 of its final current. The ratio holds alike at every corner. Once the comparator has tripped and the kick has ended, one PMOS unit (RPU) charges a MOS capacitor (CX, about 0.24 pF) to the threshold of an inverter, and READY rises. The delay follows the bias current, so it scales with VGT's settling at every corner. RPD resets the delay with EN, RCM holds it while VGT is low and NSR while the kick runs. READY closes the input mirror's switch and releases G1, so VO and OUT rise once, with M4 already at its operating point. The rows that judge the power-down and the wake are in section 5.1.
+When EN rises the blocks wake in order. The kick starts the reference (section 6.3), MPR brings VGT up to its level from below, and a comparator watches it. The comparator sets seven PMOS units (PT) against one 0.5/20 um unit on VGT (MT), which carries a fifth of MR's current when VGT has settled, so it trips when VGT's unit carries 7/8 of its final current. The ratio holds alike at every corner. Once the comparator has tripped, a weak nfet (CLT) holds its output low, so the decision is kept and the DC operating point is well defined. Once the kick has ended, one PMOS unit (RPU) charges a MOS capacitor (CX, about 0.48 pF) to the threshold of I3N, whose load is one VBP unit (I3P), and READY rises. The delay follows the bias current, so it scales with VGT's settling at every corner. RPD resets the delay with EN, RCM holds it while VGT is low and NSR while the kick runs. READY closes the input mirror's switch and releases G1, so VO and OUT rise once, with M4 already at its operating point. The rows that judge the power-down and the wake are in section 5.1.
 
 The wake misses the 2 us that the plan budgets for it at every level. The slowest level takes 2.67 us at tt, 3.70 us at ss_cold and 2.13 us at ff_hot, so the specification's 5 us holds with 1.30 us to spare at the worst corner. The reference loop and VGT's own settling take most of it (design note "The wake missed its budget of 2 us"), and the project's row wake_budget stays open with these figures.
 
@@ -566,7 +566,7 @@ The following table lists every device of the five blocks as the netlists give t
      - 0.5
      - 20
      - 1
-     - Start-up pull-up of NS with SU2, a long pair for 0.18 to 0.49 uA
+     - Start-up pull-up of NS with SU2, a long pair on VSS for 0.18 to 0.49 uA, so NA and NB sit at VDD in standby
    * - bias
      - SU2
      - pfet_01v8
@@ -574,6 +574,13 @@ The following table lists every device of the five blocks as the netlists give t
      - 20
      - 1
      - Pull-up with SU1, W 0.5 um since 0.42 um at L 20 um has no model bin
+   * - bias
+     - SUE
+     - pfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - Cuts the pull-up in standby, small so that ENB couples little into NB
    * - bias
      - NKD
      - nfet_01v8
@@ -718,9 +725,16 @@ The following table lists every device of the five blocks as the netlists give t
      - PCU
      - pfet_01v8
      - 0.42
-     - 0.5
+     - 0.15
      - 1
-     - Holds CMP high when off
+     - Holds CMP high when off, short so that ENI couples little into CMP
+   * - bias
+     - CLT
+     - nfet_01v8
+     - 0.42
+     - 4
+     - 1
+     - Holds CMP low once tripped, so the DC sweeps solve, weak so that PCU resets it
    * - bias
      - I5P
      - pfet_01v8
@@ -759,10 +773,10 @@ The following table lists every device of the five blocks as the netlists give t
    * - bias
      - CX
      - nfet_01v8
-     - 7
+     - 14
      - 4
      - 1
-     - MOS capacitor on X, about 0.24 pF, sized for VGT's settling at ss_cold
+     - MOS capacitor on X, about 0.48 pF, sized for VGT's settling at ss_cold with I3N tripping near its threshold
    * - bias
      - RPD
      - nfet_01v8
@@ -787,10 +801,24 @@ The following table lists every device of the five blocks as the netlists give t
    * - bias
      - I3P
      - pfet_01v8
+     - 1
+     - 2
+     - 1
+     - Ready buffer load, one VBP unit, so X drives one gate and the slow ramp draws no crowbar current
+   * - bias
+     - XBR
+     - pfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+     - Holds XB high and READY low in standby, short so that ENI couples little into XB
+   * - bias
+     - SNR
+     - nfet_01v8
      - 0.42
      - 0.5
      - 1
-     - Ready buffer, X to XB
+     - Empties SN in standby, so a re-wake kicks as one from long sleep
    * - bias
      - I3N
      - nfet_01v8

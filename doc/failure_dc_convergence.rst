@@ -1,0 +1,23 @@
+======================================================
+Design note: the DC sweeps fell into transient points
+======================================================
+
+1 Failure
+=========
+
+The transfer and follower benches are DC sweeps of 37 points. On the extracted core of commit 720d985 one transfer run at tt took 57 s of one core, and its run log held 32 failed dynamic gmin steppings, 23 failed true gmin steppings, 7 failed source steppings and 7 transient operating points. The schematic gave 14 transient operating points in 18 s (``signoff sim signoff/makneuron.toml transfer --corner tt --schematic --samples 0``). A transient operating point is the state at the end of a short transient, not a DC solution, and it can leave READY in either state. The points that fell into one carried READY 1.5 mV above VDD and a comparator node 0.4 mV off its DC value.
+
+2 Cause
+=======
+
+Scratch copies of the schematic netlist, each swept in ngspice from the same deck, placed the trouble in the ready chain. With READY driven from an ideal source the sweep solved every point directly in 3.2 s. Driving X or XB from a source, or adding 1 MOhm from X to VDD, did the same. Options alone did not cure it: itl2 of 1000 removed the transient points but took 187 s, and reltol of 1e-2, a larger abstol, KLU and other pivot settings changed nothing. Two nodes were found to matter.
+
+- The comparator node CMP rests only about 10 % of MT's current past its trip point, so it sits near 0.48 V on two saturated devices, a high-impedance node in the middle of the first inverter's range.
+- The delay node X drove a CMOS inverter (I3). With I3's pfet removed in a copy the sweep solved every point directly. Its gate on X, a weakly held node a few microvolts below VDD, kept Newton's iteration from settling, which READY then carried into the mirror switch and G1's pull-up.
+
+3 Fix
+=====
+
+A weak nfet (CLT, 0.42/4 um) on CMPB holds CMP low once the comparator has tripped, so CMP rests at 24 mV in place of 0.48 V. The trip itself is unchanged, since CLT conducts only after CMPB has risen, and PCU still resets CMP when EN falls. I3's pfet became one VBP unit (1/2 um) with its gate on VBP, so X drives the gate of I3N alone, the slow ramp on X draws no crowbar current, and XBR holds XB high in standby. I3N trips near its threshold, below the old inverter's midpoint, which brought READY early (VGT at 0.932 of its final value at tt, against 0.95 for the wake_ready row), so CX went from 7/4 to 14/4 um (0.978 at tt, schematic).
+
+With both changes the schematic sweep has no transient operating point, and each point still starts dynamic gmin stepping, which completes. The transfer and follower post scripts now count the transient operating points of their run log, and the rows transfer_op, transfer_op_mismatch and follower_op hold the count at zero.
