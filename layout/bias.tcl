@@ -347,13 +347,13 @@ proc bias {} {
     # VBP load and pull-up switch beside the array
     # =========================================================================
 
-    # I3P is a 1/2 um unit that the array leaves out. It sits with SUE, the
-    # pull-up's standby switch, in a short row right of row 0, on row 0's VDD
-    # rail, and both reach C2 below.
-    # The well starts at the array's rings to merge with the array's well.
+    # I3P, a small load at a unit's W/L, is left out of the array. It sits
+    # with SUE, the pull-up's standby switch, in a short row right of row 0,
+    # on row 0's VDD rail, and both reach C2 below. The well starts at the
+    # array's rings to merge with the array's well.
     set edge [expr {$xm + $centre * $unit_pitch + [half_width 2 1]}]
     set ring [ry MPA0_0 1]
-    row [expr {$edge + 0.6}] $ring 1 {{I3P pfet_01v8 1 2 1} {SUE pfet_01v8 0.42 0.5 1}}
+    row [expr {$edge + 0.6}] $ring 1 {{I3P pfet_01v8 0.42 0.84 1} {SUE pfet_01v8 0.42 0.5 1}}
     rect nwell $edge [expr {[ry I3P -1] - 0.27}] [expr {[rx SUE 1] + 0.27}] [expr {$ring + 0.27}]
     foreach name {I3P SUE} { rail $name 1 }
     rect metal1 [rx MPA0_0 1] [expr {$ring - 0.145}] [rx SUE 1] [expr {$ring + 0.145}]

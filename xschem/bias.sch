@@ -900,8 +900,8 @@ spiceprefix=X}
 T {Low while the
 kick runs} 4470 -140 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -700 0 0 {name=I3P
-W=1
-L=2
+W=0.42
+L=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -913,9 +913,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 T {Ready buffer} 4670 -740 0 0 0.22 0.22 {}
-T {VBP unit load, so the
-slow ramp on X sees one
-gate and no crowbar} 4450 -620 0 0 0.22 0.22 {}
+T {Load at a VBP unit's W/L
+with a sixth of its gate, so
+the slow ramp on X sees one
+gate and VBP's step in
+standby barely lifts XB} 4450 -620 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 -100 0 0 {name=I3N
 W=0.42
 L=0.5
