@@ -18,6 +18,8 @@ Scratch copies of the schematic netlist, each swept in ngspice from the same dec
 3 Fix
 =====
 
-A weak nfet (CLT, 0.42/4 um) on CMPB holds CMP low once the comparator has tripped, so CMP rests at 24 mV in place of 0.48 V. The trip itself is unchanged, since CLT conducts only after CMPB has risen, and PCU still resets CMP when EN falls. I3's pfet became one VBP unit (1/2 um) with its gate on VBP, so X drives the gate of I3N alone, the slow ramp on X draws no crowbar current, and XBR holds XB high in standby. I3N trips near its threshold, below the old inverter's midpoint, which brought READY early (VGT at 0.932 of its final value at tt, against 0.95 for the wake_ready row), so CX went from 7/4 to 14/4 um (0.978 at tt, schematic).
+A weak nfet (CLT, 0.42/4 um) on CMPB holds CMP low once the comparator has tripped, so CMP rests at 24 mV in place of 0.48 V. The trip itself is unchanged, since CLT conducts only after CMPB has risen, and PCU still resets CMP when EN falls. I3's pfet became a small load on VBP (0.42/0.84 um, a unit's W/L), so X drives the gate of I3N alone, the slow ramp on X draws no crowbar current, and XBR holds XB high in standby. I3N trips near its threshold, below the old inverter's midpoint, which brought READY early (VGT at 0.932 of its final value at tt, against 0.95 for the wake_ready row), so CX went from 7/4 to 14/4 um (0.978 at tt, schematic). With both changes the schematic sweep had no transient operating point.
 
-With both changes the schematic sweep has no transient operating point, and each point still starts dynamic gmin stepping, which completes. The transfer and follower post scripts now count the transient operating points of their run log, and the rows transfer_op, transfer_op_mismatch and follower_op hold the count at zero.
+The drawn core still fell into three. Its layout held one more pfet with its gate on X, the dummy that ended RPU's run of diffusion, whose drain, gate and source all sat on X. That dummy now sits on VDD, because the array script starts a run that ends in a dummy on its drain. With it the extracted sweep at tt had no transient operating point but needed gmin stepping at every point, 47 s in all, and a sweep started from nothing still fell into one at its first point. The points also settled only within the default reltol, up to 0.5 mV off the solution that source stepping reaches alone, which is a tenth of the nonlinearity that the bench measures.
+
+The transfer and follower decks therefore start from a nodeset on the labelled nets (VGT, READY, VBN, VO, G1, OUT and IN), use a reltol of 1e-5 and three spice3 gmin steps, so a point that Newton misses goes to source stepping at once. The transfer bench at tt on the extracted core then takes 5.1 s in all, extraction included, against 57 s at commit 720d985, with no transient operating point at tt, ss_cold and ff_hot, every point within a few microvolts of the source-stepped solution, and none over 60 mismatch samples at ff_hot (``signoff sim signoff/makneuron.toml transfer --corner ff_hot``). The transfer and follower post scripts count the transient operating points of their run log, and the rows transfer_op, transfer_op_mismatch and follower_op hold the count at zero.
