@@ -89,13 +89,20 @@ The datasheet, doc/datasheet.rst, gives these figures with the worst crossing an
 
 The machine must carry ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and Verilator 5 with a C++ compiler (which .ci/install takes from the Debian packages where they are missing), the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not install. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
-Netlist the schematics and characterise the neuron at the typical corner, printing the figures:
+Netlist the schematics, draw the core and characterise it at the typical corner without mismatch, printing the figures. Every bench runs on a core of its own, side by side:
 
     .ci/install && make typical
 
 Pass the tests (the tests of the post scripts and of the model bench's measurements, the model's wake-sample-sleep testbench in Icarus and in Verilator, then the layout, and the whole sign-off of both configurations with their planted faults):
 
     .ci/install && make check
+
+The DC benches (transfer and follower) start their sweep from a nodeset on the labelled nets with a reltol of 1e-5, because the drawn core's sweep fell into transient operating points from a cold start (design note "The DC sweeps fell into transient points"). The following table records the time of one transfer run at tt on the extracted core, extraction included, on this machine with other runs sharing its cores. It is a benchmark, not a test.
+
+| Commit  | Transfer bench at tt | Transient operating points |
+|---------|----------------------|----------------------------|
+| 720d985 | 57.1 s               | 7 of 39 points             |
+| 54eda48 | 5.1 s                | none                       |
 
 `make crossings` runs every bench at the crossed corners (sweeps/crossings.toml) for design work, outside CI. The design benches (triode, outstage and range) probe devices, so they are listed in sweeps/design.toml, which no sign-off run reads, and run on the schematic:
 
