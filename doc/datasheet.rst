@@ -512,7 +512,7 @@ The published follower ends in a complementary common-source pair, M10 at 90/1 u
 
 The published circuit has no enable. Here EN drives two inverters in the bias, which give ENB and ENI. When EN is low, the bias parks VBP at VDD (PD1), VBR and VBN at VSS (PD2, PD3) and VGT low (PDG), and SUO holds the start-up node low. Every other node of the start-up and ready circuits is held at a rail: NA and NB at VDD through the always-on long pair, SN at VSS (SNR), CMP and XB at VDD (PCU, XBR) and X at VSS (RPD), so a wake after a short EN low starts from the same state as one after a long sleep. The input mirror opens SW and parks NP (section 6.1), because READY is low. The output stage pulls G1 to VDD (PU), clamps OUT to VSS (CL), and opens a pfet_01v8 switch SW of 20/0.5 um in series with M10, because the lvt M10 alone would leak at ff, 70 C. Every pfet that is off in standby with VDD across it has L of 0.5 um or more, since a minimum-length device leaked 29 nA at ff_hot (design note "The ready driver brought the leak back").
 
-When EN rises the blocks wake in order. The kick starts the reference (section 6.3), MPR brings VGT up to its level from below, and a comparator watches it. The comparator sets seven PMOS units (PT) against one 0.5/20 um unit on VGT (MT), which carries a fifth of MR's current when VGT has settled, so it trips when VGT's unit carries 7/8 of its final current. The ratio holds alike at every corner. Once the comparator has tripped, a weak nfet (CLT) holds its output low, so the decision is kept and the DC operating point is well defined. Once the kick has ended, one PMOS unit (RPU) charges a MOS capacitor (CX, about 0.48 pF) to the threshold of I3N, whose load (I3P) is a small PMOS on VBP, and READY rises. The delay follows the bias current, so it scales with VGT's settling at every corner. RPD resets the delay with EN, RCM holds it while VGT is low and NSR while the kick runs. READY closes the input mirror's switch and releases G1, so VO and OUT rise once, with M4 already at its operating point. The rows that judge the power-down and the wake are in section 5.1.
+When EN rises the blocks wake in order. The kick starts the reference (section 6.3), MPR brings VGT up to its level from below, and a comparator watches it. The comparator sets seven PMOS units (PT) against one 0.5/20 um unit on VGT (MT), which carries a fifth of MR's current when VGT has settled, so it trips when VGT's unit carries 7/8 of its final current. The ratio holds alike at every corner. Once the comparator has tripped, a weak nfet (CLT) holds its output low, so the decision is kept and the DC operating point is well defined. Once the kick has ended, one PMOS unit (RPU) charges a MOS capacitor (CX, about 0.48 pF) to the threshold of I3N, whose load (I3P) is a small PMOS on VBP, and READY rises. A keeper (KPX) then holds X at VDD. The delay follows the bias current, so it scales with VGT's settling at every corner. RPD resets the delay with EN, RCM holds it while VGT is low and NSR while the kick runs. READY closes the input mirror's switch and releases G1, so VO and OUT rise once, with M4 already at its operating point. The rows that judge the power-down and the wake are in section 5.1.
 
 The wake misses the 2 us that the plan budgets for it at every level. The slowest level takes 2.67 us at tt, 3.70 us at ss_cold and 2.13 us at ff_hot, so the specification's 5 us holds with 1.30 us to spare at the worst corner. The reference loop and VGT's own settling take most of it (design note "The wake missed its budget of 2 us"), and the project's row wake_budget stays open with these figures.
 
@@ -812,6 +812,13 @@ The following table lists every device of the five blocks as the netlists give t
      - 0.15
      - 1
      - Holds XB high and READY low in standby, short so that ENI couples little into XB
+   * - bias
+     - KPX
+     - pfet_01v8
+     - 0.42
+     - 0.5
+     - 1
+     - Keeps X at VDD once XB has fallen, so READY holds, weak so that RPD, RCM and NSR reset it, L 0.5 um as it is off in standby with VDD across it
    * - bias
      - SNR
      - nfet_01v8

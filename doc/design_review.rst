@@ -275,6 +275,6 @@ The signed-off core with the ordered wake was reviewed on its extracted netlist 
    * - DC1
      - The DC benches fall into transient operating points. One transfer run at tt took 57 s with 7 transient points of 39, which can leave READY in either state.
      - serious
-     - CLT holds the comparator's output once it has tripped, the ready buffer's first stage is loaded by a small PMOS on VBP instead of a pfet on X, and RPU's layout dummy sits on VDD. The DC decks start from a nodeset on the labelled nets with a tight reltol (design note "The DC sweeps fell into transient points").
+     - CLT holds the comparator's output once it has tripped, the ready buffer's first stage is loaded by a small PMOS on VBP instead of a pfet on X, KPX keeps X at VDD once READY is up, and RPU's layout dummy sits on VDD. The DC decks start from a nodeset on the labelled nets with a tight reltol (design note "The DC sweeps fell into transient points").
      - transfer_op, transfer_op_mismatch and follower_op rows
-     - No transient operating point at the three corners, nor over 60 samples of the transfer bench at ff_hot. The transfer bench at tt takes 5.1 s, extraction included.
+     - No transient operating point in the nominal runs at the three corners, nor over 60 samples of the transfer bench at tt and ff_hot. At ss_cold 33 of 60 transfer runs and 17 of 60 follower runs still fall into one, so both rows stay open in signoff/pending. The transfer bench at tt takes 5.1 s, extraction included.

@@ -23,3 +23,8 @@ A weak nfet (CLT, 0.42/4 um) on CMPB holds CMP low once the comparator has tripp
 The drawn core still fell into three. Its layout held one more pfet with its gate on X, the dummy that ended RPU's run of diffusion, whose drain, gate and source all sat on X. That dummy now sits on VDD, because the array script starts a run that ends in a dummy on its drain. With it the extracted sweep at tt had no transient operating point but needed gmin stepping at every point, 47 s in all, and a sweep started from nothing still fell into one at its first point. The points also settled only within the default reltol, up to 0.5 mV off the solution that source stepping reaches alone, which is a tenth of the nonlinearity that the bench measures.
 
 The transfer and follower decks therefore start from a nodeset on the labelled nets (VGT, READY, VBN, VO, G1, OUT and IN), use a reltol of 1e-5 and three spice3 gmin steps, so a point that Newton misses goes to source stepping at once. The transfer bench at tt on the extracted core then takes 5.1 s in all, extraction included, against 57 s at commit 720d985, with no transient operating point at tt, ss_cold and ff_hot, every point within a few microvolts of the source-stepped solution, and none over 60 mismatch samples at ff_hot (``signoff sim signoff/makneuron.toml transfer --corner ff_hot``). The transfer and follower post scripts count the transient operating points of their run log, and the rows transfer_op, transfer_op_mismatch and follower_op hold the count at zero.
+
+4 Status
+========
+
+The fix holds at tt and ff_hot and in every nominal run, but not under mismatch at ss_cold. There, 33 of 60 transfer runs and 17 of 60 follower runs still fall into a transient operating point somewhere along the sweep, up to 10 points in one run (``signoff sim signoff/makneuron.toml transfer --corner ss_cold`` and the same for follower). A keeper on X (KPX, a pfet on XB) was the third attempt. It removed the two transient points of the nominal run at ss, 1.62 V, 0 C with low resistance, and gives READY a latch, but not the ones under mismatch. In one such run a sweep of a dummy source, with nothing in the circuit changing, still needed gmin stepping at every point, so Newton does not restart from its own solution there. Driving READY, X or CMP from a source in a copy of that run removed every transient point, so the cause is still in the ready chain and was not found. The spans of the runs with and without transient points are alike. The rows transfer_op_mismatch and follower_op stay open in signoff/pending.

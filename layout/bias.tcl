@@ -137,16 +137,21 @@ proc bias {} {
     set right [row $x0 $base 1 {
         {I1P pfet_01v8 1 0.15 1} {I2P pfet_01v8 1 0.5 1} {PD1 pfet_01v8 1 0.5 1}
         {PCU pfet_01v8 0.42 0.15 1} {I5P pfet_01v8 0.42 0.5 1} {I6P pfet_01v8 0.42 0.5 1}
-        {XBR pfet_01v8 0.42 0.15 1} {I4P pfet_01v8 1 0.5 1}
+        {KPX pfet_01v8 0.42 0.5 1} {I4P pfet_01v8 1 0.5 1}
         {SU1 pfet_01v8 0.5 20 1} {SU2 pfet_01v8 0.5 20 1}}]
     well I1P SU2
     rect metal1 [expr {$x0 - 0.415}] [expr {$base - 0.145}] [expr {$right - 0.3}] [expr {$base + 0.145}]
-    foreach name {I1P I2P PD1 PCU I5P I6P XBR I4P SU1 SU2} { rail $name 1 }
+    foreach name {I1P I2P PD1 PCU I5P I6P KPX I4P SU1 SU2} { rail $name 1 }
     set top [channel C2 [expr {$base + 1.0}] {ENB ENI VBP CMPB CMPD XB READY NA NS NB CMP}]
     small_devices {
         {I1P ENB  EN}   {I2P ENI   ENB}  {PD1 VBP  ENI}  {PCU CMP  ENI}
-        {I5P CMPB CMP}  {I6P CMPD  CMPB} {XBR XB   ENI}  {I4P READY XB}
+        {I5P CMPB CMP}  {I6P CMPD  CMPB} {I4P READY XB}
     } C2 C1 1
+
+    # KPX, the keeper of X, reaches X and XB in C1 below it
+    strap KPX 0 1
+    hook_strip KPX 1 X C1
+    hook_gate KPX 1 -1 XB C1
 
     # SU1 and SU2, the long pull-up pair, always on
     # Their gates are joined on metal2 along the pad row and taken down past
@@ -348,17 +353,17 @@ proc bias {} {
     # =========================================================================
 
     # I3P, a small load at a unit's W/L, is left out of the array. It sits
-    # with SUE, the pull-up's standby switch, in a short row right of row 0,
-    # on row 0's VDD rail, and both reach C2 below. The well starts at the
-    # array's rings to merge with the array's well.
+    # with SUE, the pull-up's standby switch, and XBR in a short row right of
+    # row 0, on row 0's VDD rail, and all three reach C2 below. The well
+    # starts at the array's rings to merge with the array's well.
     set edge [expr {$xm + $centre * $unit_pitch + [half_width 2 1]}]
     set ring [ry MPA0_0 1]
-    row [expr {$edge + 0.6}] $ring 1 {{I3P pfet_01v8 0.42 0.84 1} {SUE pfet_01v8 0.42 0.5 1}}
-    rect nwell $edge [expr {[ry I3P -1] - 0.27}] [expr {[rx SUE 1] + 0.27}] [expr {$ring + 0.27}]
-    foreach name {I3P SUE} { rail $name 1 }
-    rect metal1 [rx MPA0_0 1] [expr {$ring - 0.145}] [rx SUE 1] [expr {$ring + 0.145}]
+    row [expr {$edge + 0.6}] $ring 1 {{I3P pfet_01v8 0.42 0.84 1} {SUE pfet_01v8 0.42 0.5 1} {XBR pfet_01v8 0.42 0.15 1}}
+    rect nwell $edge [expr {[ry I3P -1] - 0.27}] [expr {[rx XBR 1] + 0.27}] [expr {$ring + 0.27}]
+    foreach name {I3P SUE XBR} { rail $name 1 }
+    rect metal1 [rx MPA0_0 1] [expr {$ring - 0.145}] [rx XBR 1] [expr {$ring + 0.145}]
     small_devices {
-        {I3P XB   VBP}  {SUE NS    ENB   NB}
+        {I3P XB   VBP}  {SUE NS    ENB   NB}  {XBR XB   ENI}
     } C2 C2 1
 
     # VDD up the left edge of the PMOS rows

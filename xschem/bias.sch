@@ -1055,3 +1055,27 @@ standby. Small, so that
 ENB barely couples into NB} 670 -460 0 0 0.22 0.22 {}
 C {devices/lab_pin.sym} 580 -420 0 0 {name=l26 sig_type=std_logic lab=ENB}
 C {devices/lab_wire.sym} 620 -480 0 0 {name=l27 sig_type=std_logic lab=NB}
+N 5120 -730 5120 -800 {lab=VDD}
+N 5120 -700 5160 -700 {lab=VDD}
+N 5160 -700 5160 -800 {lab=VDD}
+N 5120 -670 5120 -600 {lab=X}
+C {devices/lab_pin.sym} 5080 -700 0 0 {name=l35 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 5120 -600 0 1 {name=l36 sig_type=std_logic lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -700 0 0 {name=KPX
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+T {Keeps X at VDD once
+XB has fallen, so READY
+holds and the DC sweeps
+solve. RPD, RCM and NSR
+overpower it} 5130 -560 0 0 0.22 0.22 {}

@@ -150,7 +150,7 @@ The repository is arranged by view, as the following table shows.
 
 ## 7 Layout
 
-Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 98.8 um (10615 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. Its small devices are placed in one NMOS and one PMOS row under the array. CX is drawn as two 7/4 um fingers, so the NMOS row keeps its height. CLT is placed beside MT in the loop row, which keeps CMP's track in the lowest channel short. I3P, a small load on VBP outside the common-centroid array, is placed with SUE, the start-up pull-up's standby switch, in a short row right of the array's bottom row. The gates of the long pull-up pair SU1 and SU2 are joined on metal2 and taken to the top of CX's first strip, which is on VSS. NB takes the spare column and track beside CMP, because it moves only while the kick runs. The dummy that ends RPU's run of diffusion sits on VDD, since one on X kept the DC benches from converging. The output pair is placed under the bias, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
+Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 98.8 um (10615 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. Its small devices are placed in one NMOS and one PMOS row under the array. CX is drawn as two 7/4 um fingers, so the NMOS row keeps its height. CLT is placed beside MT in the loop row, which keeps CMP's track in the lowest channel short. I3P, a small load on VBP outside the common-centroid array, is placed with SUE, the start-up pull-up's standby switch, and XBR in a short row right of the array's bottom row, and the keeper KPX takes XBR's old place in the small PMOS row. The gates of the long pull-up pair SU1 and SU2 are joined on metal2 and taken to the top of CX's first strip, which is on VSS. NB takes the spare column and track beside CMP, because it moves only while the kick runs. The dummy that ends RPU's run of diffusion sits on VDD, since one on X kept the DC benches from converging. The output pair is placed under the bias, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
