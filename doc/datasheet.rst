@@ -218,7 +218,7 @@ The macro is signed off at the three corners in the following table.
 5 Electrical characteristics
 ============================
 
-Every figure of this section is on the extracted core (Magic, capacitance only) and comes from one ``signoff run signoff/makneuron.toml`` at the three sign-off corners, at commit f7429e2. Mid-scale is 1.1 uA, and the load is 100 kOhm in parallel with 2 pF. The worst crossing is the least favourable of the six crossed corners of ``make crossings`` at commit 580ded3 (the crossed-corner record, section 2), which ran the same benches on the same extracted core outside CI.
+Every figure of this section is on the extracted core (Magic, capacitance only) and comes from the ``signoff run signoff/makneuron.toml`` of one run of .ci/run on a clean clone at commit aa4e4e4, at the three sign-off corners. Mid-scale is 1.1 uA, and the load is 100 kOhm in parallel with 2 pF. The worst crossing is the least favourable of the six crossed corners of ``make crossings`` at commit 580ded3 (the crossed-corner record, section 2), which ran the same benches on the same extracted core outside CI.
 
 5.1 Nominal figures
 -------------------
@@ -237,13 +237,13 @@ The following table gives each row of the specification and of the project at th
      - Limit
    * - Output level at 0.2 uA, level 1 (V)
      - 0.830
-     - 0.838
-     - 0.821
+     - 0.839
+     - 0.822
      - --
      - --
    * - Output level at 2.0 uA, level 5 (V)
      - 1.220
-     - 1.242
+     - 1.241
      - 1.219
      - --
      - --
@@ -254,9 +254,9 @@ The following table gives each row of the specification and of the project at th
      - 79.0 ff_cold
      - 30 or more
    * - VO at zero input (V)
-     - 0.779
-     - 0.786
-     - 0.771
+     - 0.778
+     - 0.785
+     - 0.768
      - --
      - --
    * - IN at zero input (V)
@@ -273,14 +273,14 @@ The following table gives each row of the specification and of the project at th
      - --
    * - Span, VO(2.0 uA) less VO(0) (V)
      - 0.390
-     - 0.402
+     - 0.403
      - 0.397
      - 0.328 ff_cold
      - 0.30 to 0.60
    * - Deviation from the best-fit line (%)
      - 1.27
-     - 1.10
-     - 1.23
+     - 1.14
+     - 1.24
      - 1.53 ff_cold
      - 4 or less, 2 stretch
    * - Output resistance (Ohm)
@@ -290,75 +290,75 @@ The following table gives each row of the specification and of the project at th
      - 120 ff_hot_lowvdd
      - 2000 or less
    * - Phase margin, least over the load (deg)
-     - 76.6
+     - 76.5
      - 84.1
      - 67.7
      - 67.0 ff_hot_lowvdd
      - 55 or more
    * - Start-up current (nA)
      - 1516
-     - 1287
-     - 1739
+     - 1274
+     - 1738
      - 1287 ss_cold_lowres
      - 100 or more
    * - Wake at mid-scale (us)
-     - 2.63
-     - 3.64
-     - 2.09
+     - 2.41
+     - 3.29
+     - 1.91
      - 3.46 ss_cold_lowres
      - 5 or less
    * - Wake at zero and 20 nA (us)
-     - 2.69
-     - 3.89
-     - 2.12
+     - 2.47
+     - 3.34
+     - 1.94
      - 3.55 ss_cold_lowres
      - 5 or less
    * - Wake, slowest of four levels (us)
-     - 2.67
-     - 3.70
-     - 2.13
+     - 2.46
+     - 3.35
+     - 1.94
      - 3.54 ss_cold_lowres
      - 5 or less, 2 budget
    * - Overshoot of OUT on waking (mV)
-     - 32.9
-     - 24.5
-     - 33.8
+     - 33.0
+     - 25.0
+     - 34.3
      - 39.8 ss_cold_lowres
      - 50 or less
    * - Supply peak over settled current
-     - 1.08
-     - 1.06
+     - 1.16
      - 1.10
+     - 1.16
      - 1.10 ff_cold
      - 2 or less
    * - VGT at the READY edge over its final value
-     - 0.991
-     - 0.988
-     - 0.996
+     - 1.008
+     - 1.005
+     - 1.011
      - 0.984 ff_hot_lowvdd
      - 0.95 or more
    * - Highest node over VDD, EN dropped (mV)
-     - 6.4
-     - 4.4
-     - 10.6
+     - 79.9
+     - 91.2
+     - 93.1
      - 10.7 ff_hot_highres
      - 100 or less
    * - Re-wake after a dropped EN (us)
-     - 3.18
-     - 3.67
-     - 2.46
+     - 2.53
+     - 3.43
+     - 1.99
      - 3.48 ss_cold_lowres
      - 5 or less
    * - Overshoot of OUT on the re-wake (mV)
-     - 33.2
-     - 24.5
-     - 34.4
+     - 31.8
+     - 23.6
+     - 32.7
      - 39.8 ss_cold_lowres
      - 50 or less
    * - Settling after a 50 nA step from zero, slowest case (us)
-     - 2.68
-     - 3.67
-     - 2.14
+     - 2.48
+     - 3.34
+     - 1.90
      - 3.52 ss_cold_lowres
      - 5 or less
    * - Settling after an input step (us)
@@ -368,79 +368,103 @@ The following table gives each row of the specification and of the project at th
      - 0.44 ss_hot
      - 2 or less (stretch)
    * - Standby current (nA)
-     - 0.22
+     - 0.23
      - 0.18
      - 0.35
      - 0.35 ff_hot_highres
      - 200 or less
    * - Supply current at mid-scale (uA)
-     - 34.4
+     - 34.8
      - 30.9
      - 38.3
      - 38.3 ff_hot_highres
      - 50 or less, tt
    * - Energy of a settled sample (pJ)
-     - 95.0
-     - 92.9
-     - 103.2
+     - 103.4
+     - 102.7
+     - 104.4
      - 108.2 ff_hot_highres
      - 120 or less
    * - Energy of a 5 us window at mid-scale (pJ)
-     - 233.7
-     - 151.6
-     - 316.0
+     - 257.6
+     - 180.0
+     - 333.4
      - --
      - 1000 or less
    * - Model against transistors (mV)
-     - 0.75
-     - 0.48
-     - 0.76
+     - 0.11
+     - 0.54
+     - 0.40
      - --
      - 15 or less
 
-The output and input levels come from the function and transfer benches of the same run. The supply current row applies at tt only, and its figures at ss_cold and ff_hot come from ``signoff sim signoff/makneuron.toml supply --corner C --samples 0`` on the same core. The energy of a heartbeat at 60 beats a minute, the sample's energy plus VDD times the standby current for one second, is bounded by 0.79 nJ at every corner, against 1 nJ, taking the worst sample and the worst standby current at 1.98 V. Standby, at below a nanoampere, costs more of it than the sample.
+The output and input levels come from the function and transfer benches of the same run. The supply current row applies at tt only, and its figures at ss_cold and ff_hot come from ``signoff sim signoff/makneuron.toml supply --corner C --samples 0`` on the same core. The energy of a heartbeat at 60 beats a minute, the sample's energy plus VDD times the standby current for one second, is bounded by 0.80 nJ at every corner, against 1 nJ, taking the worst sample and the worst standby current at 1.98 V. Standby, at below a nanoampere, costs more of it than the sample.
 
 5.2 Spread over mismatch
 ------------------------
 
-The same run draws 30 fixed-seed mismatch samples at each corner for the rows in the following table. The follower error is the mean plus and minus 3 sigma of the signed largest error over 0.2 to 2.0 uA, at both supply ends. The span and the linearity are the lowest and highest of the 30 samples.
+The same run draws 30 fixed-seed mismatch samples at each corner for the rows in the following table. The follower error is the mean plus and minus 3 sigma of the signed largest error over 0.2 to 2.0 uA, at both supply ends. The span and the linearity are the lowest and highest of the 30 samples at each end of the temperature range, with the corner's own supply. The re-wake after a settled wake takes the six cases of the rewake bench (EN low 0.2, 1 and 4 us at 0 and 2.0 uA), and the node over VDD probes VO, G1, VGT and the start-up and ready nodes.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 16 12
 
    * - Parameter
-     - Supply (V)
+     - Condition
      - tt
      - ss_cold
      - ff_hot
      - Limit
    * - Follower error, 3 sigma (mV)
-     - 1.62
-     - -3.5 to 7.7
-     - -3.8 to 7.5
-     - -2.8 to 8.5
+     - 1.62 V
+     - -5.7 to 10.1
+     - -6.1 to 9.9
+     - -5.0 to 10.9
      - -25 to 25
    * - Follower error, 3 sigma (mV)
-     - 1.98
-     - -3.6 to 7.9
-     - -4.1 to 7.8
-     - -2.6 to 8.6
+     - 1.98 V
+     - -5.6 to 10.2
+     - -6.0 to 9.9
+     - -4.9 to 11.0
      - -25 to 25
    * - Span (V)
-     - corner
-     - 0.326 to 0.447
-     - 0.329 to 0.482
-     - 0.340 to 0.433
+     - 0 C
+     - 0.313 to 0.440
+     - 0.346 to 0.508
+     - 0.286 to 0.390
+     - 0.30 to 0.60
+   * - Span (V)
+     - 70 C
+     - 0.385 to 0.502
+     - 0.424 to 0.558
+     - 0.354 to 0.454
      - 0.30 to 0.60
    * - Deviation from the best-fit line (%)
-     - corner
-     - 0.78 to 1.44
-     - 0.82 to 2.26
-     - 0.93 to 1.34
+     - 0 and 70 C
+     - 0.67 to 1.68
+     - 0.51 to 2.88
+     - 0.83 to 1.75
      - 4 or less (stretch row)
+   * - Re-wake after a settled wake (us)
+     - corner
+     - 2.10 to 3.30
+     - 2.80 to 4.61
+     - 1.67 to 2.47
+     - 5 or less
+   * - Overshoot of OUT on that re-wake (mV)
+     - corner
+     - 10.7 to 19.3
+     - 3.5 to 11.3
+     - 22.0 to 31.2
+     - 50 or less
+   * - Highest node over VDD, EN dropped after settling (mV)
+     - corner
+     - 74.2 to 80.2
+     - 71.6 to 77.8
+     - 91.6 to 95.1
+     - 100 or less
 
-At the crossings the follower error over 30 samples at 1.62 V stays within -1.8 to 6.8 mV. The span over 30 samples falls below 0.30 V at two crossings, to 0.297 V at tt_cold (one sample) and 0.272 V at ff_cold (three samples), around nominal spans of 0.361 and 0.328 V (``make crossings`` at commit 580ded3). The specification holds the span at its nominal value, which is met at every crossing, but the project's span_mismatch row is not met there, and the item stays open (design note "The span spread came back with the fast bias").
+The span falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma runs from 24.9 mV (ff_hot) to 38.1 mV (ss_cold at 0 C). The specification holds the span at its nominal value, which is met at every corner, but the project's span_mismatch row is not met, and the item stays open (design note "The span spread came back with the fast bias", which also records three sizings that centred the span on the schematic at the cost of about 2 % of linearity).
 
 6 Changes from the published transresistor
 ===========================================

@@ -1,8 +1,8 @@
 # makneuron
 
-makneuron is a transresistance neuron hard macro for SKY130 with 1.8 V devices. It turns the summed synapse current of one classifier node (0 to 2 uA into IN) into a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. An input mirror copies the current into a diode-connected M3 in series with a long-channel M4 held in triode, and a follower with a strong loop buffers that node. The enable pin wakes the whole macro to a settled sample at every input level in under 4 us and cuts it to below a nanoampere when off (3.89 us and 0.35 nA at the worst corners on the extracted core, from the sign-off run of section 3), since the classifier runs only for a short window per heartbeat.
+makneuron is a transresistance neuron hard macro for SKY130 with 1.8 V devices. It turns the summed synapse current of one classifier node (0 to 2 uA into IN) into a quasi-linear voltage at OUT that drives 100 kOhm in parallel with 2 pF. An input mirror copies the current into a diode-connected M3 in series with a long-channel M4 held in triode, and a follower with a strong loop buffers that node. The enable pin wakes the whole macro to a settled sample at every input level in under 3.4 us and cuts it to below a nanoampere when off (3.35 us and 0.35 nA at the worst corners on the extracted core, from the sign-off run of section 3), since the classifier runs only for a short window per heartbeat.
 
-The circuit follows the quasi-linear transresistor with an atypical voltage follower of "Versatile Low-Output-Resistance Low-Voltage Current-to-Voltage Analog Converter" (R. Wojtyna, Sections III to VI), carried to the kit's 1.8 V devices with a second input mirror, an lvt follower load and output device, and Miller compensation with a zero resistor. The bias is a beta multiplier that closes through nfet units in triode, cut from the same 0.5/20 um unit as M4 and the VGT replica, so M4's saturation current follows the device itself and not a resistor corner. The wake is ordered: the bias raises READY once M4's gate has reached its level, and only READY connects the input copy and releases the output stage, so OUT rises once, past its final value by 34 mV at most, with no surge of the supply current. A small standing current from the bias into IN holds the summing node one Vgs up and VO inside the follower's range at zero input.
+The circuit follows the quasi-linear transresistor with an atypical voltage follower of "Versatile Low-Output-Resistance Low-Voltage Current-to-Voltage Analog Converter" (R. Wojtyna, Sections III to VI), carried to the kit's 1.8 V devices with a second input mirror, an lvt follower load and output device, and Miller compensation with a zero resistor. The bias is a beta multiplier that closes through nfet units in triode, cut from the same 0.5/20 um unit as M4 and the VGT replica, so M4's saturation current follows the device itself and not a resistor corner. The wake is ordered: the bias raises READY once M4's gate has reached its level, and only READY connects the input copy and releases the output stage, so OUT rises once, past its final value by 35 mV at most, with no surge of the supply current. A small standing current from the bias into IN holds the summing node one Vgs up and VO inside the follower's range at zero input.
 
 ## 1 Block diagram
 
@@ -37,51 +37,57 @@ The macro has the five pins in the following table.
 
 ## 3 Results
 
-The following table gives each row of the specification at tt (1.8 V, 27 C) and at its worst corner. Every figure is on the extracted core (Magic, capacitance only) and comes from one `signoff run signoff/makneuron.toml` at commit f7429e2, at the corners tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), with 30 fixed-seed mismatch samples for the follower error at 1.62 and 1.98 V and for the span rows. The model row compares the real-number model with the transistors (section 5). That run ends in SIGNOFF PASS, with the three planted circuit faults caught.
+The following table gives each row of the specification at tt (1.8 V, 27 C) and at its worst corner. Every figure is on the extracted core (Magic, capacitance only) and comes from the `signoff run signoff/makneuron.toml` of one run of .ci/run on a clean clone at commit aa4e4e4, at the corners tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), with 30 fixed-seed mismatch samples for the follower error at 1.62 and 1.98 V. The model row compares the real-number model with the transistors (section 5). That run ends in SIGNOFF OPEN, with every failure on the pending list and the three planted circuit faults caught. Every row of the specification is met at every corner.
 
 | Row               | Figure at tt              | Worst corner             | Limit            | Status |
 |-------------------|---------------------------|--------------------------|------------------|--------|
 | function_tt       | 94.9 mV smallest step     | tt only                  | 30 mV or more    | met |
 | function          | 94.9 mV                   | 94.9 mV tt               | 30 mV or more    | met |
 | clamp             | below 0.001 mV            | below 0.001 mV ff_hot    | 10 mV or less    | met |
-| span              | 0.390 V                   | 0.402 V ss_cold          | 0.30 to 0.60 V   | met |
+| span              | 0.390 V                   | 0.403 V ss_cold          | 0.30 to 0.60 V   | met |
 | linearity         | 1.27 %                    | 1.27 % tt                | 4 % or less      | met |
 | linearity_stretch | 1.27 %                    | 1.27 % tt                | 2 % or less      | met (stretch) |
-| follower_error    | -3.6 to 7.9 mV (3 sigma)  | -2.8 to 8.6 mV ff_hot    | 25 mV or less    | met |
+| follower_error    | -5.7 to 10.2 mV (3 sigma) | -5.0 to 11.0 mV ff_hot   | 25 mV or less    | met |
 | rout              | 81.1 Ohm                  | 113.5 Ohm ff_hot         | 2000 Ohm or less | met |
-| phase_margin      | 76.6 deg                  | 67.7 deg ff_hot          | 55 deg or more   | met |
-| startup           | 1516 nA                   | 1287 nA ss_cold          | 100 nA or more   | met |
-| wake              | 2.63 us                   | 3.64 us ss_cold          | 5 us or less     | met |
+| phase_margin      | 76.5 deg                  | 67.7 deg ff_hot          | 55 deg or more   | met |
+| startup           | 1516 nA                   | 1274 nA ss_cold          | 100 nA or more   | met |
+| wake              | 2.41 us                   | 3.29 us ss_cold          | 5 us or less     | met |
 | settle_stretch    | 0.33 us                   | 0.41 us ss_cold          | 2 us or less     | met (stretch) |
-| standby           | 0.22 nA                   | 0.35 nA ff_hot           | 200 nA or less   | met |
-| supply            | 34.4 uA                   | tt only                  | 50 uA or less    | met |
-| model             | 0.75 mV                   | 0.76 mV ff_hot           | 15 mV or less    | met |
+| standby           | 0.23 nA                   | 0.35 nA ff_hot           | 200 nA or less   | met |
+| supply            | 34.8 uA                   | tt only                  | 50 uA or less    | met |
+| model             | 0.11 mV                   | 0.54 mV ss_cold          | 15 mV or less    | met |
 
-The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state. wake_zero wakes with IN at 0 and at 20 nA and compares the output 50 us after enable with its operating point, and wake_levels and the rows after it wake at 0, 0.2, 1.1 and 2.0 uA. The drop rows let EN fall 0.1, 0.3 and 0.5 us into a wake at 2.0 uA and rise again 0.2 us later, and input_zero times a 50 nA step after 10 us at zero and 50 nA and 0.2 uA that arrive with EN. The energies are VDD times the supply charge from EN, to the 1 % point at the slowest level for a sample and over 5 us at mid-scale for a window.
+The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state. wake_zero wakes with IN at 0 and at 20 nA and compares the output 50 us after enable with its operating point, and wake_levels and the rows after it wake at 0, 0.2, 1.1 and 2.0 uA. The drop rows let EN fall 0.1, 0.3 and 0.5 us into a wake at 2.0 uA and rise again 0.2 us later. The settled rows let EN fall after a settled wake and rise again 0.2, 1 and 4 us later, at 0 and 2.0 uA, over 30 samples. Both over-VDD rows probe VO, G1, VGT and the start-up and ready nodes NA, NB, NS, SN, CMP, X and XB. input_zero times a 50 nA step after 10 us at zero and 50 nA and 0.2 uA that arrive with EN. The energies are VDD times the supply charge from EN, to the 1 % point at the slowest level for a sample and over 5 us at mid-scale for a window. The span rows over 30 samples run at 0 and 70 C at every sign-off corner, and the transient-operating-point rows count the points of the DC benches that ngspice solved as a transient.
 
-| Row                | Figure at tt             | Worst corner            | Limit          | Status |
-|--------------------|--------------------------|-------------------------|----------------|--------|
-| wake_zero          | 2.69 us                  | 3.89 us ss_cold         | 5 us or less   | met |
-| wake_zero_final    | 0.003 mV                 | 0.062 mV ss_cold        | -5 to 5 mV     | met |
-| span_mismatch      | 0.326 to 0.447 V         | 0.326 V tt              | 0.30 to 0.60 V | met |
-| linearity_mismatch | 0.78 to 1.44 %           | 2.26 % ss_cold          | 4 % or less    | met (stretch) |
-| wake_levels        | 2.67 us                  | 3.70 us ss_cold         | 5 us or less   | met |
-| wake_budget        | 2.67 us                  | 3.70 us ss_cold         | 2 us or less   | not met (stretch), open in signoff/pending |
-| wake_overshoot     | 32.9 mV                  | 33.8 mV ff_hot          | 50 mV or less  | met |
-| wake_supply_peak   | 1.08                     | 1.10 ff_hot             | 2 or less      | met |
-| wake_ready         | 0.991                    | 0.988 ss_cold           | 0.95 or more   | met |
-| drop_over_vdd      | 6.4 mV                   | 10.6 mV ff_hot          | 100 mV or less | met |
-| rewake             | 3.18 us                  | 3.67 us ss_cold         | 5 us or less   | met |
-| rewake_overshoot   | 33.2 mV                  | 34.4 mV ff_hot          | 50 mV or less  | met |
-| input_zero         | 2.68 us                  | 3.67 us ss_cold         | 5 us or less   | met |
-| sample_energy      | 95.0 pJ                  | 103.2 pJ ff_hot         | 120 pJ or less | met (stretch) |
-| window_energy      | 233.7 pJ                 | 316.0 pJ ff_hot         | 1000 pJ or less | met (stretch) |
+| Row                      | Figure at tt             | Worst corner                | Limit           | Status |
+|--------------------------|--------------------------|-----------------------------|-----------------|--------|
+| wake_zero                | 2.47 us                  | 3.34 us ss_cold             | 5 us or less    | met |
+| wake_zero_final          | 0.003 mV                 | 0.003 mV tt                 | -5 to 5 mV      | met |
+| span_mismatch            | 0.313 to 0.502 V         | 0.286 V ff_hot at 0 C       | 0.30 to 0.60 V  | not met, open in signoff/pending |
+| linearity_mismatch       | 0.67 to 1.68 %           | 2.88 % ss_cold at 0 C       | 4 % or less     | met (stretch) |
+| wake_levels              | 2.46 us                  | 3.35 us ss_cold             | 5 us or less    | met |
+| wake_budget              | 2.46 us                  | 3.35 us ss_cold             | 2 us or less    | not met (stretch), open in signoff/pending |
+| wake_overshoot           | 33.0 mV                  | 34.3 mV ff_hot              | 50 mV or less   | met |
+| wake_supply_peak         | 1.16                     | 1.16 tt                     | 2 or less       | met |
+| wake_ready               | 1.008                    | 1.005 ss_cold               | 0.95 or more    | met |
+| drop_over_vdd            | 79.9 mV                  | 93.1 mV ff_hot              | 100 mV or less  | met |
+| rewake                   | 2.53 us                  | 3.43 us ss_cold             | 5 us or less    | met |
+| rewake_overshoot         | 31.8 mV                  | 32.7 mV ff_hot              | 50 mV or less   | met |
+| settled_over_vdd         | 80.2 mV                  | 95.1 mV ff_hot              | 100 mV or less  | met |
+| rewake_settled           | 3.30 us                  | 4.61 us ss_cold             | 5 us or less    | met |
+| rewake_settled_overshoot | 19.3 mV                  | 31.2 mV ff_hot              | 50 mV or less   | met |
+| input_zero               | 2.48 us                  | 3.34 us ss_cold             | 5 us or less    | met |
+| sample_energy            | 103.4 pJ                 | 104.4 pJ ff_hot             | 120 pJ or less  | met (stretch) |
+| window_energy            | 257.6 pJ                 | 333.4 pJ ff_hot             | 1000 pJ or less | met (stretch) |
+| transfer_op              | 0                        | 0                           | 0               | met |
+| transfer_op_mismatch     | 0                        | 10 ss_cold                  | 0               | not met, open in signoff/pending |
+| follower_op              | 6 at 1.62 V              | 10 ss_cold at 1.62 V        | 0               | not met, open in signoff/pending |
 
-Two goals bound the energy in the same run. The energy of a settled sample is 103.2 pJ at worst against 120 pJ, and the energy of one heartbeat at 60 beats a minute, the sample plus VDD times the standby current for one second, is bounded by 0.79 nJ against 1 nJ, from the worst sample and the worst standby current at 1.98 V. Both goals are met.
+Two goals bound the energy in the same run. The energy of a settled sample is 104.4 pJ at worst against 120 pJ, and the energy of one heartbeat at 60 beats a minute, the sample plus VDD times the standby current for one second, is bounded by 0.80 nJ against 1 nJ, from the worst sample and the worst standby current at 1.98 V. Both goals are met.
 
-The wake misses the plan's budget of 2 us at every corner, after three attempts recorded in the design note on the wake budget, and the span over mismatch falls below 0.30 V at two crossings of `make crossings`. Both items are open in signoff/pending, which CI prints, beside the parts not built yet: the model's dynamics at every level and its supply dependence (design review, R20 and R21 in part) and the fan-out macro. Every row of the specification is met at every corner.
+The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. Under mismatch at 1.62 V some DC runs still fall into transient operating points (design note "The DC sweeps fell into transient points"). The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the parts not built yet: the model's dynamics at every level and its supply dependence (design review, R20 and R21 in part) and the fan-out macro.
 
-The layout configuration, `signoff run signoff/makneuron_layout.toml`, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. Every bench was also run once at six crossed corners on the extracted core (`make crossings` at commit 580ded3, outside CI). Every row held there but span_mismatch at tt_cold and ff_cold. Those results are in doc/crossings.rst.
+The layout configuration, `signoff run signoff/makneuron_layout.toml` in the same CI run, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. The results of `make crossings` are in doc/crossings.rst.
 
 The datasheet, doc/datasheet.rst, gives these figures with the worst crossing and the mismatch spreads, the sizes of every device, the changes from the published circuit, the model and the plots.
 
