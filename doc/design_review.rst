@@ -248,7 +248,7 @@ The plan's new parts were read against the built circuit, with figures worked by
 7 Review of the ordered wake as landed
 ======================================
 
-The signed-off core with the ordered wake was reviewed on its extracted netlist with single benches and extra decks. The following table keeps its findings (W1, W2) and the DC benches' convergence fault found on the same core (DC1), with the design that answers them. Figures are on the extracted core from ``signoff sim signoff/makneuron.toml BENCH --corner C`` at the commit that added this section, with 30 fixed-seed samples where a row has them.
+The signed-off core with the ordered wake was reviewed on its extracted netlist with single benches and extra decks. The following table keeps its findings (W1, W2) and the DC benches' convergence fault found on the same core (DC1), with the design that answers them. Figures are on the extracted core from the sign-off run of one run of .ci/run on a clean clone at commit aa4e4e4, with 30 fixed-seed samples where a row has them.
 
 .. list-table::
    :header-rows: 1
@@ -265,16 +265,16 @@ The signed-off core with the ordered wake was reviewed on its extracted netlist 
      - serious
      - The long pair has its gates on VSS and is always on, and a small switch (SUE) on ENB cuts the pull-up below it, so NA and NB sit at VDD in standby and ENB couples little charge into them. SN is emptied (SNR), X, CMP and XB held (RPD, PCU, XBR) while EN is low. A pfet on ENI holding NA was tried first and left a spike of 0.64 V (design note "A hold on NA did not stop its spike").
      - drop_over_vdd row, which now probes NA, NB, NS, SN, CMP, X and XB beside VO, G1 and VGT, and settled_over_vdd on the rewake bench with EN falling after a settled wake
-     - With EN dropped during a wake, no node rises more than 0.097 V above VDD at ss_cold and 0.092 V at ff_hot, the highest being XB as EN falls. With EN dropped after a settled wake, 0.091 V at most over 30 samples at ss_cold.
+     - With EN dropped during a wake, no node rises more than 80 mV above VDD at tt, 91 mV at ss_cold and 93 mV at ff_hot, the highest being XB, which coupling from the bias's tracks lifts as EN falls. With EN dropped after a settled wake, 80, 78 and 95 mV at most over 30 samples at tt, ss_cold and ff_hot. NA and NB stay within 60 mV of VDD.
    * - W2
      - A re-wake after EN has been low for 0.2 to 4 us takes about 0.5 us longer than a wake from long sleep, with a mean plus three sigma of 5.09 us over 48 dies at ss_cold, because SN and NA are left charged.
      - moderate
      - Every start-up node is at its rail in standby (W1), so a re-wake starts from the state of a long sleep.
      - rewake_settled and rewake_settled_overshoot rows, EN low 0.2, 1 and 4 us after a settled wake at 0 and 2.0 uA, 30 samples at every sign-off corner
-     - The re-wake takes 2.70 to 4.29 us over 30 samples at ss_cold (nominal 3.28 to 3.42 us, against 3.30 to 3.35 us from long sleep), and 2.09 us at most at ff_hot, with 11.7 mV of overshoot at most at ss_cold.
+     - Over 30 samples the re-wake takes 2.10 to 3.30 us at tt, 2.80 to 4.61 us at ss_cold (mean 3.44 us, sigma 0.28 us) and 1.67 to 2.47 us at ff_hot, against 2.46, 3.35 and 1.94 us for the nominal wake from long sleep, with 31.2 mV of overshoot at most.
    * - DC1
      - The DC benches fall into transient operating points. One transfer run at tt took 57 s with 7 transient points of 39, which can leave READY in either state.
      - serious
      - CLT holds the comparator's output once it has tripped, the ready buffer's first stage is loaded by a small PMOS on VBP instead of a pfet on X, KPX keeps X at VDD once READY is up, and RPU's layout dummy sits on VDD. The DC decks start from a nodeset on the labelled nets with a tight reltol (design note "The DC sweeps fell into transient points").
      - transfer_op, transfer_op_mismatch and follower_op rows
-     - No transient operating point in the nominal runs at the three corners, nor over 60 samples of the transfer bench at tt and ff_hot. At ss_cold 33 of 60 transfer runs and 17 of 60 follower runs still fall into one, so both rows stay open in signoff/pending. The transfer bench at tt takes 5.1 s, extraction included.
+     - No transient operating point in the nominal runs at the three corners, nor over the 60 samples of the transfer bench at tt and ff_hot. Under mismatch at 1.62 V, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at tt and ss_cold still fall into one, so both rows stay open in signoff/pending. The transfer bench at tt takes 5.1 s, extraction included.

@@ -27,4 +27,4 @@ The transfer and follower decks therefore start from a nodeset on the labelled n
 4 Status
 ========
 
-The fix holds at tt and ff_hot and in every nominal run, but not under mismatch at ss_cold. There, 33 of 60 transfer runs and 17 of 60 follower runs still fall into a transient operating point somewhere along the sweep, up to 10 points in one run (``signoff sim signoff/makneuron.toml transfer --corner ss_cold`` and the same for follower). A keeper on X (KPX, a pfet on XB) was the third attempt. It removed the two transient points of the nominal run at ss, 1.62 V, 0 C with low resistance, and gives READY a latch, but not the ones under mismatch. In one such run a sweep of a dummy source, with nothing in the circuit changing, still needed gmin stepping at every point, so Newton does not restart from its own solution there. Driving READY, X or CMP from a source in a copy of that run removed every transient point, so the cause is still in the ready chain and was not found. The spans of the runs with and without transient points are alike. The rows transfer_op_mismatch and follower_op stay open in signoff/pending.
+The fix holds in every nominal run and in every run at 1.98 V, but not under mismatch at 1.62 V. In the sign-off run of .ci/run at commit aa4e4e4, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at 1.62 V (17 at ss_cold, 13 at tt) fell into a transient operating point somewhere along the sweep, up to 10 points in one run. A keeper on X (KPX, a pfet on XB) was the third attempt. It removed the two transient points of the nominal run at ss, 1.62 V, 0 C with low resistance, and gives READY a latch, but not the ones under mismatch. In one such run a sweep of a dummy source, with nothing in the circuit changing, still needed gmin stepping at every point, so Newton does not restart from its own solution there. Driving READY, X or CMP from a source in a copy of that run removed every transient point. In a failing follower run at tt and 1.62 V, so did driving the gate of the mirror's park device (PK, gate on READY) from VDD, or holding I4N, READY's pull-down, off, while READY sat 20 nV below VDD and every node of the chain at its rail. Moving PK's gate to ENI left one transient point of six. The cause lies in the ready chain's output and its loads, and was not found. The spans of the runs with and without transient points are alike. The rows transfer_op_mismatch and follower_op stay open in signoff/pending.
