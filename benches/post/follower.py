@@ -37,19 +37,14 @@ def main():
                         help="highest scale value (default 2.0e-6)")
     parser.add_argument("--all", action="store_true",
                         help="use every row and ignore --lo and --hi")
-    parser.add_argument("--log",
-                        help="ngspice run log whose transient operating "
-                             "points are counted (default run.log beside "
-                             "the data file)")
+    wrdata.add_log_option(parser)
     args = parser.parse_args()
 
     try:
         path = args.path or wrdata.default_path("follower.txt")
         _, (scale, out, vin) = wrdata.read(path, 3, 1)
         figures = measure(scale, out, vin, args.lo, args.hi, args.all)
-        figures.append(("transient_ops",
-                        wrdata.transient_ops(wrdata.log_beside(path,
-                                                               args.log))))
+        figures.append(wrdata.transient_ops_figure(path, args.log))
     except wrdata.DataError as error:
         wrdata.fail(error)
     wrdata.report(figures)

@@ -55,19 +55,14 @@ def main():
                         help="lowest input current in A (default 0.2e-6)")
     parser.add_argument("--hi", type=float, default=2.0e-6,
                         help="highest input current in A (default 2.0e-6)")
-    parser.add_argument("--log",
-                        help="ngspice run log whose transient operating "
-                             "points are counted (default run.log beside "
-                             "the data file)")
+    wrdata.add_log_option(parser)
     args = parser.parse_args()
 
     try:
         path = args.path or wrdata.default_path("transfer.txt")
         _, (current, voltage) = wrdata.read(path, 2, MIN_POINTS)
         figures = measure(current, voltage, args.lo, args.hi)
-        figures.append(("transient_ops",
-                        wrdata.transient_ops(wrdata.log_beside(path,
-                                                               args.log))))
+        figures.append(wrdata.transient_ops_figure(path, args.log))
     except wrdata.DataError as error:
         wrdata.fail(error)
     wrdata.report(figures)

@@ -87,9 +87,17 @@ def transient_ops(path):
                if line.strip() == "Note: Transient op started")
 
 
-def log_beside(path, log):
-    return log or os.path.join(os.path.dirname(os.path.abspath(path)),
-                               "run.log")
+def add_log_option(parser):
+    parser.add_argument("--log",
+                        help="ngspice run log whose transient operating "
+                             "points are counted (default run.log beside "
+                             "the data file)")
+
+
+def transient_ops_figure(path, log):
+    log = log or os.path.join(os.path.dirname(os.path.abspath(path)),
+                              "run.log")
+    return ("transient_ops", transient_ops(log))
 
 
 def fail(message):
