@@ -49,9 +49,9 @@ makneuron crossed-corner runs
 2 Results
 =========
 
-The last run was made at commit 580ded3 as three invocations of the target, each with a share of the crossings (``make crossings CROSSINGS="..." RANGE_CORNERS="..." JOBS=2``), so that they ran side by side. The benches that judge rows ran on the extracted core (Magic, capacitance only), and the design benches on the schematic. The range bench failed at every crossing and at both supply ends of the sign-off corners in that run, because its deck still gave the bias the ports it had before the ordered wake. Its deck was mended at commit d4861a9, where the schematics are those of 580ded3, and it was run again there at each crossing (``signoff sim sweeps/crossings.toml range --corner C --schematic``) and at the sign-off corners (section 3).
+The last run was made at commit aa4e4e4, as one invocation of the target on eight cores (``make crossings``), which took 42 minutes. The benches that judge rows ran on the extracted core (Magic, capacitance only), and the design benches on the schematic. The span rows with mismatch run at 0 and 70 C at every corner, so the crossings that differ only in temperature or passives repeat them.
 
-The following table gives the figures of these runs. The span and linearity over 30 samples are the least and the largest of the samples, and the follower error the signed extremes over 30 samples at 1.62 V. The phase margin is the least of the three input levels, the wake at zero input the slower of IN at 0 and at 20 nA, the wake at four levels the slowest level, and the standby current the largest of the three input levels. I/Isat4 and the replica's feed margin come from the triode design bench, and the follower range from the range design bench (VO where the tail current falls to 90 % of its mid-window value, and where OUT leaves VO by 5 mV at the top).
+The following table gives the figures of this run. The span and linearity over 30 samples are the least and the largest of the samples at both temperature ends, and the follower error the signed extremes over 30 samples at 1.62 V. The transient points count the operating points that ngspice solved as a transient, the most in one mismatch run. The phase margin is the least of the three input levels, the wake at zero input the slower of IN at 0 and at 20 nA, the wake at four levels the slowest level, and the standby current the largest of the three input levels. The re-wake after a settled wake takes the six cases of the rewake bench over 30 samples. I/Isat4 and the replica's feed margin come from the triode design bench, and the follower range from the range design bench (VO where the tail current falls to 90 % of its mid-window value, and where OUT leaves VO by 5 mV at the top).
 
 .. list-table::
    :header-rows: 1
@@ -71,45 +71,59 @@ The following table gives the figures of these runs. The span and linearity over
      - 87.6
      - 79.0
    * - Span (V)
-     - 0.402
+     - 0.403
      - 0.397
      - 0.399
      - 0.478
      - 0.361
      - 0.328
-   * - Span, 30 samples (V)
-     - 0.329 to 0.482
-     - 0.340 to 0.433
-     - 0.347 to 0.442
-     - 0.415 to 0.539
-     - 0.297 to 0.422
-     - 0.272 to 0.364
+   * - Span, 30 samples at 0 and 70 C (V)
+     - 0.346 to 0.558
+     - 0.286 to 0.454
+     - 0.288 to 0.456
+     - 0.346 to 0.558
+     - 0.313 to 0.502
+     - 0.286 to 0.454
    * - Linearity (%)
-     - 1.16
+     - 1.14
      - 1.24
-     - 1.29
+     - 1.30
      - 0.94
      - 1.39
      - 1.53
-   * - Linearity, 30 samples (%)
-     - 0.79 to 2.26
-     - 0.93 to 1.34
-     - 0.96 to 1.40
-     - 0.48 to 1.22
-     - 0.85 to 1.56
-     - 1.17 to 1.66
+   * - Linearity, 30 samples at 0 and 70 C (%)
+     - 0.51 to 2.88
+     - 0.83 to 1.75
+     - 0.86 to 1.80
+     - 0.51 to 2.88
+     - 0.67 to 1.68
+     - 0.83 to 1.75
+   * - Transient points of a transfer run, most of 60
+     - 9
+     - 0
+     - 0
+     - 10
+     - 0
+     - 0
    * - Follower error at 1.62 V, 30 samples (mV)
-     - -1.8 to 6.1
-     - -0.9 to 6.8
-     - -0.8 to 6.5
-     - -1.6 to 5.6
-     - -1.5 to 5.3
-     - -1.2 to 6.3
+     - -3.2 to 7.0
+     - -2.3 to 7.9
+     - -2.3 to 7.9
+     - -3.0 to 7.2
+     - -2.9 to 7.1
+     - -2.6 to 7.3
+   * - Transient points of a follower run, most of 60
+     - 8
+     - 0
+     - 0
+     - 4
+     - 13
+     - 0
    * - Rout (Ohm)
      - 86
      - 114
      - 120
-     - 94
+     - 93
      - 77
      - 73
    * - Phase margin, least (deg)
@@ -118,84 +132,98 @@ The following table gives the figures of these runs. The span and linearity over
      - 67.0
      - 81.7
      - 77.8
-     - 69.5
+     - 69.6
    * - Start-up, least (nA)
-     - 1287
-     - 1732
+     - 1282
+     - 1727
      - 1617
      - 1313
      - 1521
-     - 1763
+     - 1758
    * - Wake at mid-scale (us)
-     - 3.46
-     - 2.16
-     - 2.60
-     - 3.38
-     - 2.66
-     - 2.08
+     - 3.12
+     - 1.97
+     - 2.48
+     - 3.24
+     - 2.40
+     - 1.84
    * - Wake at 0 and 20 nA (us)
-     - 3.55
-     - 2.17
-     - 2.63
-     - 3.40
-     - 2.90
-     - 2.35
+     - 3.19
+     - 1.98
+     - 2.52
+     - 3.27
+     - 2.48
+     - 1.91
    * - Wake at four levels, slowest (us)
-     - 3.54
-     - 2.21
-     - 2.64
-     - 3.46
-     - 2.70
-     - 2.11
+     - 3.18
+     - 2.02
+     - 2.52
+     - 3.32
+     - 2.44
+     - 1.86
    * - Wake overshoot, largest (mV)
-     - 39.8
-     - 14.1
-     - 34.4
-     - 27.5
-     - 30.8
-     - 37.7
+     - 40.2
+     - 14.0
+     - 33.7
+     - 28.1
+     - 31.1
+     - 38.3
    * - Supply peak over settled, largest
-     - 1.09
-     - 1.07
+     - 1.10
+     - 1.16
      - 1.09
      - 1.06
-     - 1.08
-     - 1.10
+     - 1.19
+     - 1.25
    * - VGT at the ready edge, least
-     - 0.988
-     - 0.996
-     - 0.984
-     - 0.988
-     - 0.990
-     - 0.993
+     - 1.005
+     - 1.011
+     - 0.999
+     - 1.002
+     - 1.009
+     - 1.013
    * - Drop, highest over VDD (mV)
-     - 4.3
-     - 10.7
-     - 8.5
-     - 5.3
-     - 6.6
-     - 6.3
+     - 91.2
+     - 93.1
+     - 66.0
+     - 84.9
+     - 81.0
+     - 83.6
    * - Re-wake, slowest (us)
-     - 3.48
-     - 2.54
-     - 3.15
-     - 3.44
-     - 3.14
-     - 2.32
+     - 3.24
+     - 2.07
+     - 2.57
+     - 3.41
+     - 2.50
+     - 1.91
    * - Re-wake overshoot (mV)
-     - 39.8
-     - 14.6
-     - 34.9
-     - 27.5
-     - 31.1
-     - 38.2
+     - 38.5
+     - 13.3
+     - 33.4
+     - 26.5
+     - 29.8
+     - 37.3
+   * - Re-wake after a settled wake, 30 samples (us)
+     - 2.68 to 4.40
+     - 1.66 to 2.55
+     - 0.30 to 3.19
+     - 2.82 to 4.10
+     - 2.11 to 3.37
+     - 1.61 to 2.65
+   * - Highest over VDD after a settled wake, 30 samples (mV)
+     - 77.7
+     - 95.1
+     - 67.8
+     - 74.6
+     - 81.4
+     - 85.6
    * - Input from zero, slowest (us)
-     - 3.52
-     - 2.19
-     - 2.62
-     - 3.39
-     - 2.70
-     - 2.11
+     - 3.18
+     - 1.95
+     - 2.52
+     - 3.24
+     - 2.48
+     - 1.88
    * - Settling (us)
      - 0.30
      - 0.38
@@ -206,24 +234,24 @@ The following table gives the figures of these runs. The span and linearity over
    * - Standby, largest (nA)
      - 0.18
      - 0.35
-     - 0.24
+     - 0.25
      - 0.22
      - 0.22
      - 0.29
    * - Supply (uA)
-     - 30.9
-     - 38.3
-     - 35.8
-     - 31.6
-     - 34.4
-     - 38.3
+     - 31.2
+     - 38.6
+     - 36.2
+     - 31.9
+     - 34.8
+     - 38.9
    * - Sample energy (pJ)
-     - 85.2
-     - 108.2
-     - 76.9
-     - 92.9
-     - 93.9
-     - 99.4
+     - 95.0
+     - 109.5
+     - 84.4
+     - 102.3
+     - 103.2
+     - 105.1
    * - I/Isat4
      - 0.63
      - 0.54
@@ -246,14 +274,16 @@ The following table gives the figures of these runs. The span and linearity over
      - 0.554 to 1.715
      - 0.547 to 1.945
 
-Every bench ran at every crossing, apart from the range bench as said above. Every row was met at every crossing but one of the project's, span_mismatch, at two crossings, and the target ended in error. At tt_cold one of the 30 samples gave a span of 0.297 V, and at ff_cold three gave less than 0.30 V, the least 0.272 V, against 0.30 V. The specification's span row, which is judged without mismatch, holds there (0.361 and 0.328 V). The miss is open in signoff/pending, and its cause is followed in the design note "The span spread came back with the fast bias".
+Every bench ran at every crossing, and the target ended in error on three rows of the project's. span_mismatch misses at the three fast crossings with the temperature at 0 C, down to 0.286 V on 4 of 30 samples, while the specification's span row, judged without mismatch, holds at every crossing (0.328 V at least, at ff_cold). transfer_op_mismatch and follower_op miss at the crossings with 1.62 V and a slow or typical process, as they do at the sign-off corners. These are open in signoff/pending, with their causes in the design notes "The span spread came back with the fast bias" and "The DC sweeps fell into transient points".
 
-VO runs from its level at zero input (transfer bench) to the output level at 2.0 uA (function bench). It keeps at least 0.22 V above the follower's lower limit, least at ss_cold_lowres, and 0.21 V below its upper limit, least at ss_hot. The replica's feed keeps the least headroom at ss_hot, 0.11 V beyond its Vdsat.
+One die of the 180 that the rewake bench ran at ff_hot_lowvdd never raised READY in its first wake, so its output stood at 0 V, and the post script timed its re-wake at 0.30 us. That case is open in signoff/pending (design note "A die at ff, 1.62 V, 70 C never woke"). Every other die woke and re-woke within 4.40 us.
+
+VO runs from its level at zero input (transfer bench) to the output level at 2.0 uA (function bench). It keeps at least 0.22 V above the follower's lower limit, least at ss_cold_lowres, and 0.21 V below its upper limit, least at ss_hot. The replica's feed keeps the least headroom at ss_hot, 0.11 V beyond its Vdsat on the schematic.
 
 3 Follower range at the sign-off corners
 ========================================
 
-The range design bench gives the follower's input range at the sign-off corners and both supply ends, as the following table shows (``signoff sim sweeps/design.toml range --corner C --schematic --at vdd=1.62,1.98`` at commit d4861a9). VO spans 0.78 to 1.22 V at tt, 0.78 to 1.24 V at ss_cold and 0.77 to 1.22 V at ff_hot (transfer and function benches of ``signoff run signoff/makneuron.toml``, extracted core), so it keeps at least 0.22 V to each limit at 1.62 V.
+The range design bench gives the follower's input range at the sign-off corners and both supply ends, as the following table shows (``make crossings`` at commit aa4e4e4, which runs ``signoff sim sweeps/design.toml range --corner C --schematic --at vdd=1.62,1.98``). VO spans 0.78 to 1.22 V at tt, 0.78 to 1.24 V at ss_cold and 0.77 to 1.22 V at ff_hot (transfer and function benches of the sign-off run at aa4e4e4, extracted core), so it keeps at least 0.22 V to each limit at 1.62 V.
 
 .. list-table::
    :header-rows: 1

@@ -218,7 +218,7 @@ The macro is signed off at the three corners in the following table.
 5 Electrical characteristics
 ============================
 
-Every figure of this section is on the extracted core (Magic, capacitance only) and comes from the ``signoff run signoff/makneuron.toml`` of one run of .ci/run on a clean clone at commit aa4e4e4, at the three sign-off corners. Mid-scale is 1.1 uA, and the load is 100 kOhm in parallel with 2 pF. The worst crossing is the least favourable of the six crossed corners of ``make crossings`` at commit 580ded3 (the crossed-corner record, section 2), which ran the same benches on the same extracted core outside CI.
+Every figure of this section is on the extracted core (Magic, capacitance only) and comes from the ``signoff run signoff/makneuron.toml`` of one run of .ci/run on a clean clone at commit aa4e4e4, at the three sign-off corners. Mid-scale is 1.1 uA, and the load is 100 kOhm in parallel with 2 pF. The worst crossing is the least favourable of the six crossed corners of ``make crossings`` at commit aa4e4e4 (the crossed-corner record, section 2), which ran the same benches on the same extracted core outside CI.
 
 5.1 Nominal figures
 -------------------
@@ -299,67 +299,67 @@ The following table gives each row of the specification and of the project at th
      - 1516
      - 1274
      - 1738
-     - 1287 ss_cold_lowres
+     - 1282 ss_cold_lowres
      - 100 or more
    * - Wake at mid-scale (us)
      - 2.41
      - 3.29
      - 1.91
-     - 3.46 ss_cold_lowres
+     - 3.24 ss_hot
      - 5 or less
    * - Wake at zero and 20 nA (us)
      - 2.47
      - 3.34
      - 1.94
-     - 3.55 ss_cold_lowres
+     - 3.27 ss_hot
      - 5 or less
    * - Wake, slowest of four levels (us)
      - 2.46
      - 3.35
      - 1.94
-     - 3.54 ss_cold_lowres
+     - 3.32 ss_hot
      - 5 or less, 2 budget
    * - Overshoot of OUT on waking (mV)
      - 33.0
      - 25.0
      - 34.3
-     - 39.8 ss_cold_lowres
+     - 40.2 ss_cold_lowres
      - 50 or less
    * - Supply peak over settled current
      - 1.16
      - 1.10
      - 1.16
-     - 1.10 ff_cold
+     - 1.25 ff_cold
      - 2 or less
    * - VGT at the READY edge over its final value
      - 1.008
      - 1.005
      - 1.011
-     - 0.984 ff_hot_lowvdd
+     - 0.999 ff_hot_lowvdd
      - 0.95 or more
    * - Highest node over VDD, EN dropped (mV)
      - 79.9
      - 91.2
      - 93.1
-     - 10.7 ff_hot_highres
+     - 93.1 ff_hot_highres
      - 100 or less
    * - Re-wake after a dropped EN (us)
      - 2.53
      - 3.43
      - 1.99
-     - 3.48 ss_cold_lowres
+     - 3.41 ss_hot
      - 5 or less
    * - Overshoot of OUT on the re-wake (mV)
      - 31.8
      - 23.6
      - 32.7
-     - 39.8 ss_cold_lowres
+     - 38.5 ss_cold_lowres
      - 50 or less
    * - Settling after a 50 nA step from zero, slowest case (us)
      - 2.48
      - 3.34
      - 1.90
-     - 3.52 ss_cold_lowres
+     - 3.24 ss_hot
      - 5 or less
    * - Settling after an input step (us)
      - 0.33
@@ -375,15 +375,15 @@ The following table gives each row of the specification and of the project at th
      - 200 or less
    * - Supply current at mid-scale (uA)
      - 34.8
-     - 30.9
-     - 38.3
-     - 38.3 ff_hot_highres
+     - 31.2
+     - 38.6
+     - 38.9 ff_cold
      - 50 or less, tt
    * - Energy of a settled sample (pJ)
      - 103.4
      - 102.7
      - 104.4
-     - 108.2 ff_hot_highres
+     - 109.5 ff_hot_highres
      - 120 or less
    * - Energy of a 5 us window at mid-scale (pJ)
      - 257.6
@@ -398,7 +398,7 @@ The following table gives each row of the specification and of the project at th
      - --
      - 15 or less
 
-The output and input levels come from the function and transfer benches of the same run. The supply current row applies at tt only, and its figures at ss_cold and ff_hot come from ``signoff sim signoff/makneuron.toml supply --corner C --samples 0`` on the same core. The energy of a heartbeat at 60 beats a minute, the sample's energy plus VDD times the standby current for one second, is bounded by 0.80 nJ at every corner, against 1 nJ, taking the worst sample and the worst standby current at 1.98 V. Standby, at below a nanoampere, costs more of it than the sample.
+The output and input levels come from the function and transfer benches of the same run. The supply current row applies at tt only, and its figures at ss_cold and ff_hot come from ``signoff sim signoff/makneuron.toml supply --corner C --samples 0`` on the same core and commit. The energy of a heartbeat at 60 beats a minute, the sample's energy plus VDD times the standby current for one second, is bounded by 0.80 nJ at every corner, against 1 nJ, taking the worst sample and the worst standby current at 1.98 V. Standby, at below a nanoampere, costs more of it than the sample.
 
 5.2 Spread over mismatch
 ------------------------

@@ -1,6 +1,6 @@
-======================================================
+=====================================================
 Design note: the DC sweeps fell into transient points
-======================================================
+=====================================================
 
 1 Failure
 =========

@@ -1,6 +1,6 @@
-===================================================
+================================================
 Design note: a hold on NA did not stop its spike
-===================================================
+================================================
 
 1 Failure
 =========
