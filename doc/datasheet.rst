@@ -1179,7 +1179,7 @@ Bad inputs give an output that no checker can take for a valid level. An unknown
 9 Plots
 =======
 
-Every plot is drawn by doc/plots.py through ``make plots``, from ``signoff sim signoff/makneuron.toml BENCH --corner C --samples 0`` runs on the extracted core, one for each bench and corner. The transfer curve at the three corners is shown below.
+Every plot is drawn by doc/plots.py through ``make plots``, from ``signoff sim signoff/makneuron.toml BENCH --corner C --samples 0`` runs on the extracted core at commit a88e830, one for each bench and corner. The transfer curve at the three corners is shown below.
 
 .. image:: plot_transfer.png
    :alt: OUT against IN at tt, ss_cold and ff_hot
