@@ -276,7 +276,7 @@ The following table gives the figures of this run. The span and linearity over 3
 
 Every bench ran at every crossing, and the target ended in error on three rows of the project's. span_mismatch misses at the three fast crossings with the temperature at 0 C, down to 0.286 V on 4 of 30 samples, while the specification's span row, judged without mismatch, holds at every crossing (0.328 V at least, at ff_cold). transfer_op_mismatch and follower_op miss at the crossings with 1.62 V and a slow or typical process, as they do at the sign-off corners. These are open in signoff/pending, with their causes in the design notes "The span spread came back with the fast bias" and "The DC sweeps fell into transient points".
 
-One die of the 180 that the rewake bench ran at ff_hot_lowvdd never raised READY in its first wake, so its output stood at 0 V, and the post script timed its re-wake at 0.30 us. That case is open in signoff/pending (design note "A die at ff, 1.62 V, 70 C never woke"). Every other die woke and re-woke within 4.40 us.
+One die of the 180 that the rewake bench ran at ff_hot_lowvdd never raised READY in its first wake, so its output stood at 0 V, and the post script of this run timed its re-wake at 0.30 us. The drop and rewake benches now fail a run whose OUT ends below 0.3 V, so the same die makes its run fail. That case is open in signoff/pending (design note "A die at ff, 1.62 V, 70 C never woke"). Every other die woke and re-woke within 4.40 us.
 
 VO runs from its level at zero input (transfer bench) to the output level at 2.0 uA (function bench). It keeps at least 0.22 V above the follower's lower limit, least at ss_cold_lowres, and 0.21 V below its upper limit, least at ss_hot. The replica's feed keeps the least headroom at ss_hot, 0.11 V beyond its Vdsat on the schematic.
 

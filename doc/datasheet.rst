@@ -842,7 +842,7 @@ The following table lists every device of the five blocks as the netlists give t
      - 0.42
      - 0.5
      - 1
-     - Keeps X at VDD once XB has fallen, so READY holds, weak so that RPD, RCM and NSR reset it, L 0.5 um as it is off in standby with VDD across it
+     - Keeps X at VDD once XB has fallen, so READY holds, weaker than RPD, which resets X with EN, L 0.5 um as it is off in standby with VDD across it
    * - bias
      - SNR
      - nfet_01v8

@@ -15,4 +15,4 @@ The comparator trips when the unit MT on VGT carries more than the seven PMOS un
 3 Status
 ========
 
-Not fixed, and no attempt made yet. The sign-off rows do not see it, because the wake rows run at 1.98 V at ff_hot and take no mismatch samples, and the rewake rows take samples at the three sign-off corners only. The item is open in signoff/pending. A fix must keep MPR saturated at 1.62 V and 70 C on the extracted core, for example by a lower VGT at the same M4 saturation current, or must trip the comparator at a ratio that does not depend on MPR's headroom.
+Not fixed, and no attempt made yet. The sign-off rows do not see it, because the wake rows run at 1.98 V at ff_hot and take no mismatch samples, and the rewake rows take samples at the three sign-off corners only. The item is open in signoff/pending. The post script of the drop and rewake benches now fails a run whose OUT ends below 0.3 V (``--min-final-v``), so such a die can no longer pass as a quick re-wake. A fix must keep MPR saturated at 1.62 V and 70 C on the extracted core, for example by a lower VGT at the same M4 saturation current, or must trip the comparator at a ratio that does not depend on MPR's headroom.

@@ -45,3 +45,6 @@ The third attempt is the present bias, unchanged at 580ded3 but for the ready dr
 ========
 
 The budget stays open in signoff/pending, with the figures of section 1, and the stretch row wake_budget prints it in every sign-off run. The energy of a sample is met at every corner with the present wake (the sample_energy row). A further attempt would have to speed up the reference loop itself, which none of the three changed.
+
+With the ready chain of commit aa4e4e4 (I3N tripping near its threshold and CX at 14/4 um), a copy of the wake_levels deck with VO saved, run at ss_cold on the extracted core, shows VGT passing its final value of 1.307 V by 0.097 V at 0.35 us after EN, back within 1 % at 1.05 us, and READY rising at 2.04 us, about 1 us after VGT has settled. The slowest level then settles at 3.35 us. The delay is that long because CX was sized for READY at tt, where it came early, so a delay that scales better over the corners is where a fourth attempt would start.
+

@@ -936,6 +936,33 @@ def test_drop_more_nodes(tmp_path, peaks, over):
     assert_fails(run("drop.py", path, "--nodes", 0), "--nodes")
 
 
+def test_drop_dead_instance(tmp_path):
+    # READY never rises after the second edge, so OUT stays clamped at 0 V
+    # and would pass for a wake of 0.1 us without the final-value check.
+    dead = dropped_instance(2.05, 1.8, 1.85)
+    dead["out"] = [(0, 0.0), (1.0, 0.0), (1.2, 1.6), (1.31, 0.0),
+                   (1.6, 0.002), (1.7, 0.0), (STOP_US, 0.0)]
+    live = dropped_instance(2.05, 1.8, 1.85)
+    for order in ([dead, live], [live, dead]):
+        path = drop_table(tmp_path / "d.txt", order)
+        assert_fails(run("drop.py", path, "--min-final-v", 0.3),
+                     "did not wake")
+        assert len(wake_lines(run("drop.py", path))) == 6
+
+
+@pytest.mark.parametrize("least, passes", [(0.3, True), (1.24, True),
+                                           (1.26, False)])
+def test_drop_final_value_bound(tmp_path, least, passes):
+    # The live instance ends at 1.25 V.
+    path = drop_table(tmp_path / "d.txt", [dropped_instance(2.05, 1.8, 1.85)])
+    result = run("drop.py", path, "--min-final-v", least)
+    if passes:
+        assert figures(result)["t_wake_us"] == pytest.approx(1.375, rel=1e-5)
+    else:
+        assert_fails(result, "did not wake")
+    assert_fails(run("drop.py", path, "--min-final-v", -0.1), "negative")
+
+
 def test_drop_column_missing(tmp_path):
     path = drop_table(tmp_path / "d.txt", [dropped_instance(2.05, 1.8, 1.85)])
     lines = [" ".join(line.split()[:-1])

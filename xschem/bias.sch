@@ -1076,6 +1076,5 @@ model=pfet_01v8
 spiceprefix=X}
 T {Keeps X at VDD once
 XB has fallen, so READY
-holds and the DC sweeps
-solve. RPD, RCM and NSR
-overpower it} 5130 -560 0 0 0.22 0.22 {}
+holds. Weaker than RPD,
+which resets X with EN} 5130 -560 0 0 0.22 0.22 {}

@@ -16,6 +16,13 @@ def instance(time, vdd, columns, args):
     highest = max(max(sample) - supply
                   for *sample, supply in zip(*nodes, vdd))
     start = wake.one_edge("enable", time, en, vdd, args.edges, args.edges)
+
+    # A die whose READY never rose keeps OUT clamped near 0 V, which would
+    # read as a quick wake into a band around 0 V.
+    if out[-1] < args.min_final_v:
+        raise wrdata.DataError(f"OUT ends at {out[-1]:.4g} V, below "
+                               f"--min-final-v {args.min_final_v:g} V: "
+                               f"the instance did not wake")
     settling, overshoot = wake.wake(time, out, start, args.band_pct,
                                     args.band_min_mv, args.tail_pct)
     return [("over_vdd_v", highest),
@@ -35,6 +42,8 @@ def measure(names, columns, args):
                                f"{args.nodes} nodes)")
     if args.edges < 1:
         raise wrdata.DataError("--edges must be 1 or more")
+    if args.min_final_v < 0:
+        raise wrdata.DataError("--min-final-v must not be negative")
 
     figures = []
     for first in range(0, len(rest), group):
@@ -61,6 +70,9 @@ def main():
     parser.add_argument("--nodes", type=int, default=3,
                         help="probed nodes after EN and OUT in each "
                              "instance (default 3)")
+    parser.add_argument("--min-final-v", type=float, default=0.0,
+                        help="least final value of OUT in V, below which "
+                             "the instance counts as not woken (default 0)")
     parser.add_argument("--band-pct", type=float, default=1.0,
                         help="wake band in percent of final (default 1.0)")
     parser.add_argument("--band-min-mv", type=float, default=5.0,
