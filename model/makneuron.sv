@@ -8,10 +8,11 @@ module makneuron #(
     parameter real RLOAD     = 100e3,   // Ohm
     parameter real TIME_STEP = 5e-9     // s
 ) (
-    input  real  iin,                   // A, into IN
-    input  logic en,
-    input  real  vdd,                   // V
-    output real  out                    // V
+    input  real  VDD,                   // V
+    input  real  VSS,                   // V
+    input  real  IN,                    // A, into IN
+    input  logic EN,
+    output real  OUT                    // V
 );
 
     // Corner figures, from the model bench
@@ -115,33 +116,33 @@ module makneuron #(
 
     // Each excursion is reported once, when it begins.
     task check_inputs;
-        if (iin > I_FULL && !above) begin
-            $warning("makneuron: IN at %g A is above %g A and is clipped", iin, I_FULL);
+        if (IN > I_FULL && !above) begin
+            $warning("makneuron: IN at %g A is above %g A and is clipped", IN, I_FULL);
             warning_count++;
         end
-        if (iin < 0.0 && !below) begin
-            $warning("makneuron: IN at %g A is negative and is clipped to 0", iin);
+        if (IN < 0.0 && !below) begin
+            $warning("makneuron: IN at %g A is negative and is clipped to 0", IN);
             warning_count++;
         end
-        if (is_nan(iin) && !undefined) begin
+        if (is_nan(IN) && !undefined) begin
             $warning("makneuron: IN is NaN, OUT is NaN");
             warning_count++;
         end
-        if ($isunknown(en) && en !== en_last) begin
-            $warning("makneuron: EN is %b, OUT is NaN", en);
+        if ($isunknown(EN) && EN !== en_last) begin
+            $warning("makneuron: EN is %b, OUT is NaN", EN);
             warning_count++;
         end
-        if (!supply_ok(vdd) && !supply_bad) begin
-            $warning("makneuron: VDD at %g V is outside %g to %g V, OUT is NaN",
-                     vdd, VDD_MIN, VDD_MAX);
+        if (!supply_ok(VDD - VSS) && !supply_bad) begin
+            $warning("makneuron: VDD - VSS at %g V is outside %g to %g V, OUT is NaN",
+                     VDD - VSS, VDD_MIN, VDD_MAX);
             warning_count++;
         end
 
-        above      = iin > I_FULL;
-        below      = iin < 0.0;
-        undefined  = is_nan(iin);
-        en_last    = en;
-        supply_bad = !supply_ok(vdd);
+        above      = IN > I_FULL;
+        below      = IN < 0.0;
+        undefined  = is_nan(IN);
+        en_last    = EN;
+        supply_bad = !supply_ok(VDD - VSS);
     endtask
 
     // -------------------------------------------------------------------------
@@ -149,12 +150,12 @@ module makneuron #(
     // -------------------------------------------------------------------------
 
     phase_t phase = OFF;
-    real    now, last, target, next_target, tau, wake_end;
+    real    now, last, level, target, next_target, tau, wake_end;
 
     task pause(input real duration);
         fork
             #(duration / NS);
-            @(iin or en or vdd);
+            @(IN or EN or VDD or VSS);
         join_any
         disable fork;
     endtask
@@ -162,8 +163,8 @@ module makneuron #(
     // The #0 lets the time-0 assignments of the enclosing bench land first,
     // so undriven start values are not reported.
     initial begin : dynamics
-        out  = 0.0;
-        last = 0.0;
+        level = 0.0;
+        last  = 0.0;
         #0;
 
         forever begin
@@ -172,28 +173,28 @@ module makneuron #(
             now = $realtime;
             now = now * NS;
             if (phase == WAKE || phase == TRACK)
-                out = relax(out, target, now - last, tau);
+                level = relax(level, target, now - last, tau);
             last = now;
             check_inputs;
 
             // bad inputs and disable
-            if ($isunknown(en) || !supply_ok(vdd)) begin
-                out   = not_a_number();
+            if ($isunknown(EN) || !supply_ok(VDD - VSS)) begin
+                level = not_a_number();
                 phase = FAULT;
-            end else if (!en) begin
-                out   = 0.0;
+            end else if (!EN) begin
+                level = 0.0;
                 phase = OFF;
-            end else if (is_nan(iin)) begin
-                out   = not_a_number();
+            end else if (is_nan(IN)) begin
+                level = not_a_number();
                 phase = FAULT;
             end else begin
 
                 // wake from zero
                 if (phase == OFF || phase == FAULT) begin
-                    out      = 0.0;
+                    level    = 0.0;
                     phase    = DELAY;
-                    wake_end = now + wake_delay(iin);
-                    tau      = wake_tau(iin);
+                    wake_end = now + wake_delay(IN);
+                    tau      = wake_tau(IN);
                 end
 
                 // Delays round to the time precision, so the wake delay ends
@@ -202,23 +203,25 @@ module makneuron #(
                     phase = WAKE;
 
                 // settling
-                next_target = settled_out(iin);
+                next_target = settled_out(IN);
                 if (phase == TRACK && next_target != target)
                     tau = STEP_TAU;
                 target = next_target;
-                if (phase == WAKE && magnitude(out - target) <= WAKE_BAND * magnitude(target))
+                if (phase == WAKE && magnitude(level - target) <= WAKE_BAND * magnitude(target))
                     phase = TRACK;
-                if (phase == TRACK && magnitude(out - target) <= SETTLE_BAND)
-                    out = target;
+                if (phase == TRACK && magnitude(level - target) <= SETTLE_BAND)
+                    level = target;
             end
+
+            OUT = VSS + level;
 
             // wait
             if (phase == DELAY)
                 pause(wake_end - now);
-            else if ((phase == WAKE || phase == TRACK) && out != target)
+            else if ((phase == WAKE || phase == TRACK) && level != target)
                 pause(TIME_STEP);
             else
-                @(iin or en or vdd);
+                @(IN or EN or VDD or VSS);
         end
     end
 

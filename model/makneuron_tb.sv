@@ -19,9 +19,10 @@ module makneuron_tb;
     real  iin = 0.0;
     logic en  = 1'b0;
     real  vdd = VDD;
+    real  vss = 0.0;
     real  out;
 
-    makneuron dut (.iin(iin), .en(en), .vdd(vdd), .out(out));
+    makneuron dut (.VDD(vdd), .VSS(vss), .IN(iin), .EN(en), .OUT(out));
 
     // -------------------------------------------------------------------------
     // Monitors

@@ -23,6 +23,10 @@ vforce  xdut.vo 0 1.0
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The nodeset and tight reltol start the sweep beside its solution, as in
+* the transfer bench. VO is forced, so it takes no nodeset.
+.options gminsteps=3 reltol=1e-5
+.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.g1)=1.3 v(out)=0.83 v(in)=0.6
 .control
 dc vforce 0.70 1.40 10m
 set wr_singlescale

@@ -22,6 +22,11 @@ itest   0 OUT dc 0 ac 1
 * -----------------------------------------------------------------------------
 * One point at 1 kHz, where the specification reads the output resistance. The
 * load is in parallel, which lowers the figure by 0.05 % at most.
+* The drawn core's sweep falls through gmin and source stepping from
+* nothing. The nodeset and tight reltol start it beside its solution, as in
+* the transfer bench.
+.options gminsteps=3 reltol=1e-5
+.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.vo)=0.83 v(xdut.g1)=1.3 v(out)=0.83 v(in)=0.6
 .control
 ac lin 1 1k 1k
 let zout = mag(v(out))

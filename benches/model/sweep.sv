@@ -16,10 +16,11 @@ module sweep;
   // warning before +vdd= is read.
   real  iin = 0.0;
   real  vdd = 1.8;
+  real  vss = 0.0;
   real  out;
   logic en  = 1'b0;
 
-  makneuron dut (.iin(iin), .en(en), .vdd(vdd), .out(out));
+  makneuron dut (.VDD(vdd), .VSS(vss), .IN(iin), .EN(en), .OUT(out));
 
   // ---------------------------------------------------------------------------
   // Wake-up from a long sleep, time to the 1 % band

@@ -20,6 +20,11 @@ cload   OUT 0 2p
 * Run
 * -----------------------------------------------------------------------------
 * The table runs from zero in 50 nA steps, so its low end is simulated points.
+* The drawn core's sweep falls through gmin and source stepping from
+* nothing. The nodeset and tight reltol start it beside its solution, as in
+* the transfer bench.
+.options gminsteps=3 reltol=1e-5
+.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.vo)=0.83 v(xdut.g1)=1.3 v(out)=0.83 v(in)=0.6
 .control
 dc iin 0 2.0u 50n
 set wr_singlescale

@@ -129,14 +129,14 @@ The four planted faults are the following. Each is a patch that signoff applies 
 
 model/makneuron.sv is a real-number SystemVerilog model for the chip's own simulations. It carries the transfer curve as a table of VO from 0 to 2.0 uA, the follower's offset and gain, the output resistance into the load, the wake-up delay and time constant, the settling after an input step, and the clamp while EN is low. Its parameters come from block simulations of the extracted core at one corner, made by the model bench of signoff/makneuron.toml, and the typical set is committed as model/tt/makneuron_params.svh. Against a whole-circuit sweep of OUT on the extracted core it is within 0.75, 0.48 and 0.76 mV at tt, ss_cold and ff_hot from 0 to 2.0 uA (`signoff run signoff/makneuron.toml`).
 
-Instantiate it with its ports `iin` (real, A), `en` (logic), `vdd` (real, V) and `out` (real, V), and set the load with the parameter `RLOAD` (100 kOhm by default). Compile it with the corner's folder on the include path:
+Instantiate it with its ports in the order of the SPICE subcircuit, `VDD` and `VSS` (real, V), `IN` (real, A), `EN` (logic) and `OUT` (real, V, referred to VSS), and set the load with the parameter `RLOAD` (100 kOhm by default). Compile it with the corner's folder on the include path:
 
     iverilog -g2012 -I model/tt model/makneuron.sv your_bench.sv
     verilator --binary --timing -Imodel/tt model/makneuron.sv your_bench.sv
 
-In Verilator, which has two states, EN cannot be X or Z. A NaN at OUT never equals itself, so a bench should wait on `$realtobits(out)` rather than on `out`, which Verilator would wake without end.
+In Verilator, which has two states, EN cannot be X or Z. A NaN at OUT never equals itself, so a bench should wait on `$realtobits(OUT)` rather than on `OUT`, which Verilator would wake without end.
 
-`make model-params CORNER=ss_cold` writes the set of another corner into model/ss_cold/. An unknown EN or a supply outside 1.62 to 1.98 V gives a NaN at OUT and a warning, and a current outside 0 to 2.0 uA is clipped with a warning. model/makneuron_tb.sv runs 1000 wake-sample-sleep windows on the model, and `make test` runs it. The datasheet, section 8, gives the equations, the parameters at each corner and what the model leaves out.
+`make model-params CORNER=ss_cold` writes the set of another corner into model/ss_cold/. An unknown EN or a supply (VDD less VSS) outside 1.62 to 1.98 V gives a NaN at OUT and a warning, and a current outside 0 to 2.0 uA is clipped with a warning. model/makneuron_tb.sv runs 1000 wake-sample-sleep windows on the model, and `make test` runs it. The datasheet, section 8, gives the equations, the parameters at each corner and what the model leaves out.
 
 ## 6 Layout of the repository
 
