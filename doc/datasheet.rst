@@ -1151,7 +1151,7 @@ model/makneuron_tb.sv runs 1000 windows on the model with the typical set, each 
 8.5 Use
 -------
 
-The model's ports are given in the following table.
+The model's ports are given in the following table, in the order of the SPICE subcircuit.
 
 .. list-table::
    :header-rows: 1
@@ -1159,22 +1159,25 @@ The model's ports are given in the following table.
    * - Port
      - Type
      - Description
-   * - iin
-     - input real
-     - current into IN (A)
-   * - en
-     - input logic
-     - enable
-   * - vdd
+   * - VDD
      - input real
      - supply (V)
-   * - out
+   * - VSS
+     - input real
+     - ground (V), the reference of OUT
+   * - IN
+     - input real
+     - current into IN (A)
+   * - EN
+     - input logic
+     - enable
+   * - OUT
      - output real
      - OUT (V)
 
 The load is the parameter RLOAD (100 kOhm by default), and TIME_STEP (5 ns) sets how often OUT is updated while it settles. A settled model waits for its inputs to change, so long sleeps cost nothing. Compile it with the corner's parameter folder on the include path, for example ``iverilog -g2012 -I model/tt model/makneuron.sv ...``. A set for another corner is written by ``make model-params CORNER=ss_cold`` into model/ss_cold/.
 
-Bad inputs give an output that no checker can take for a valid level. An unknown EN (X or Z) or a supply outside 1.62 to 1.98 V makes OUT NaN with a warning, and the next valid enable wakes the model from zero. A current above 2.0 uA or below zero is clipped to the end of the table with one warning for each excursion.
+Bad inputs give an output that no checker can take for a valid level. An unknown EN (X or Z) or a supply (VDD less VSS) outside 1.62 to 1.98 V makes OUT NaN with a warning, and the next valid enable wakes the model from zero. A current above 2.0 uA or below zero is clipped to the end of the table with one warning for each excursion.
 
 9 Plots
 =======
