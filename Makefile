@@ -12,7 +12,7 @@ XSCHEMRC       := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS       := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture typical crossings plots model-params test model-test check clean
+.PHONY: all netlists layout picture typical crossings plots model-params test model-test model-speed check clean
 
 all: netlists
 
@@ -139,8 +139,9 @@ test:
 	python3 -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory model-test
 
-# The testbench runs in Icarus and in Verilator. A bench that stops early can
-# leave the simulator with exit status 0, so the PASS line is required too.
+# The testbench runs in Icarus and in Verilator. model/speed.py runs each
+# simulator, requires its exit status 0 and its PASS line, and prints its
+# windows per second from the wall time of the run alone, without the build.
 MODEL_LOG  := build/model/makneuron_tb.log
 VL_LOG     := build/model/verilator_build.log
 VL_RUN_LOG := build/model/verilator_tb.log
@@ -148,17 +149,25 @@ VL_RUN_LOG := build/model/verilator_tb.log
 model-test:
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -I model/tt -o build/model/makneuron_tb.vvp model/makneuron.sv model/makneuron_tb.sv
-	@vvp -n build/model/makneuron_tb.vvp > $(MODEL_LOG) 2>&1; status=$$?; \
-	grep 'makneuron_tb: ' $(MODEL_LOG); \
-	[ $$status = 0 ] && grep -q '^makneuron_tb: PASS' $(MODEL_LOG) || \
-	    { echo "model-test: failed, see $(MODEL_LOG)"; exit 1; }
+	@python3 model/speed.py run icarus $(MODEL_LOG) -- vvp -n build/model/makneuron_tb.vvp
 	verilator --binary --timing -Wall -Wno-UNUSEDPARAM -Imodel/tt --top-module makneuron_tb \
 	    -Mdir build/model/verilator -j 2 model/makneuron.sv model/makneuron_tb.sv > $(VL_LOG) 2>&1 || \
 	    { echo "model-test: Verilator build failed, see $(VL_LOG)"; exit 1; }
-	@build/model/verilator/Vmakneuron_tb > $(VL_RUN_LOG) 2>&1; status=$$?; \
-	grep 'makneuron_tb: ' $(VL_RUN_LOG) | sed 's/^/verilator: /'; \
-	[ $$status = 0 ] && grep -q '^makneuron_tb: PASS' $(VL_RUN_LOG) || \
-	    { echo "model-test: failed in Verilator, see $(VL_RUN_LOG)"; exit 1; }
+	@python3 model/speed.py run verilator $(VL_RUN_LOG) -- build/model/verilator/Vmakneuron_tb
+
+# One window of the records on the extracted core at tt, timed by ngspice,
+# beside the model's time a window in each simulator, all from this one run.
+# The figures depend on the machine and its load, so CI does not run it.
+SPEED_RUN := build/model-speed
+
+model-speed: netlists layout
+	@rm -f $(MODEL_LOG).time $(VL_RUN_LOG).time
+	@$(MAKE) --no-print-directory model-test
+	signoff sim $(CONFIG) record --corner tt --out $(SPEED_RUN) > $(SPEED_RUN).log 2>&1 || \
+	    { cat $(SPEED_RUN).log; echo "model-speed: the record bench failed"; exit 1; }
+	@head -1 $(SPEED_RUN).log
+	@python3 model/speed.py compare $(SPEED_RUN)/spec/record/tt/run.log \
+	    icarus=$(MODEL_LOG) verilator=$(VL_RUN_LOG)
 
 # Every configuration in signoff/ is signed off whole; the limits files are
 # included by them and are not configurations of their own.

@@ -36,33 +36,80 @@ def run_testbench(parameters, build, simulator="icarus"):
 
 
 SIMULATORS = ["icarus", "verilator"]
+SAMPLE_US  = 2.46
 
 
 def summary(output):
-    match = re.search(r"worst sample error ([0-9.]+) mV, every window "
-                      r"settled within ([0-9.]+) us", output)
-    assert match, output
-    return float(match.group(1)), float(match.group(2))
+    counts = re.search(r"corner \S+, 1000 windows of 5.0 us, (\d+) held and "
+                       r"(\d+) arriving", output)
+    sample = re.search(r"worst error at the ([0-9.]+) us sample ([0-9.]+) % "
+                       r"of the table value", output)
+    settle = re.search(r"every window within 1.0 mV of the table value after "
+                       r"([0-9.]+) us", output)
+    assert counts and sample and settle, output
+    return (int(counts.group(1)), int(counts.group(2)), float(sample.group(1)),
+            float(sample.group(2)), float(settle.group(1)))
 
 
-# The straight table ends at 1.0 V, so full scale is the slowest window and
-# also the largest error at the 4 us sample, 1 V exp(-3 us / 0.3 us).
+# The testbench's generator, step for step: a pattern draw for each window,
+# then a level draw except at windows 0 and 1 of each hundred.
+def held_windows(seed=1, windows=1000):
+    held = 0
+    for window in range(windows):
+        seed = (seed * 1664525 + 1013904223) % 2**32
+        held += seed >= 2**31
+        if window % 100 > 1:
+            seed = (seed * 1664525 + 1013904223) % 2**32
+    return held
+
+
+def failure(result):
+    assert result.returncode != 0
+    assert "makneuron_tb: PASS" not in result.stdout
+    return result.stdout + result.stderr
+
+
+# The straight table ends at 1.0 V, so full scale is the slowest window to
+# reach 1 mV. Every window starts from 0 V with the same 0.3 us wake, so each
+# is the same fraction off its table value at the sample. The sample may read
+# OUT as it stood one 5 ns model step earlier.
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_known_wake_gives_known_figures(tmp_path, simulator):
     result = run_testbench(CASES / "linear", tmp_path, simulator)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "makneuron_tb: PASS" in result.stdout
-    worst_mv, settled_us = summary(result.stdout)
+    held, arriving, sample_us, worst_pct, settled_us = summary(result.stdout)
+    assert (held, arriving) == (held_windows(), 1000 - held_windows())
+    assert sample_us == SAMPLE_US
+    low  = 100 * math.exp(-(SAMPLE_US - 1.0) / 0.3)
+    high = 100 * math.exp(-(SAMPLE_US - 0.005 - 1.0) / 0.3)
+    assert low - 0.001 <= worst_pct <= high + 0.001
     assert settled_us == pytest.approx(1.0 + 0.3 * math.log(1000), abs=0.01)
-    assert worst_mv == pytest.approx(1e3 * math.exp(-10), rel=0.05)
+
+
+# 1.5 % off at the sample, though settled to 1 mV by 3.4 us
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_slow_wake_fails_at_the_sample(tmp_path, simulator):
+    output = failure(run_testbench(CASES / "slow", tmp_path, simulator))
+    assert "makneuron_tb: FAIL window 0 at 0 A" in output
+    assert "at the sample" in output
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_slow_wake_fails_the_records(tmp_path, simulator):
-    result = run_testbench(CASES / "slow", tmp_path, simulator)
-    assert result.returncode != 0
-    assert "makneuron_tb: FAIL window 0 at 0 A" in result.stdout + result.stderr
-    assert "makneuron_tb: PASS" not in result.stdout
+def test_wake_that_never_ends_fails(tmp_path, simulator):
+    output = failure(run_testbench(CASES / "stuck", tmp_path, simulator))
+    assert "makneuron_tb: FAIL window 0 at 0 A" in output
+    assert "OUT 0 V at the sample" in output
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_corner_without_sample_time_fails(tmp_path, simulator):
+    output = failure(run_testbench(CASES / "nocorner", tmp_path, simulator))
+    assert "makneuron_tb: FAIL no sample time for corner nocorner" in output
+
+
+def test_pattern_has_both_kinds():
+    assert 400 < held_windows() < 600
 
 
 def test_missing_parameter_set_fails(tmp_path):

@@ -2,10 +2,12 @@
 // makneuron_params.svh  straight-table test parameters
 // -----------------------------------------------------------------------------
 
-// A 1 us delay and a 0.3 us wake, so the slowest window settles to 1 mV
-// at 1 us + 0.3 us ln(1 V / 1 mV).
+// A 1 us delay and a 0.3 us wake, so every window is 100 exp(-1.46 / 0.3) %
+// off its table value at the typical sample, 2.46 us after EN, and the
+// slowest settles to 1 mV at 1 us + 0.3 us ln(1 V / 1 mV). The set is
+// sampled as the typical corner.
 
-localparam string CORNER          = "linear";
+localparam string CORNER          = "tt";
 localparam real   VDD_CHAR        = 1.8;
 localparam real   TEMP_CHAR       = 27;
 localparam int    TABLE_LAST      = 40;

@@ -2,9 +2,11 @@
 // makneuron_params.svh  slow-wake test parameters
 // -----------------------------------------------------------------------------
 
-// A 2 us wake at zero input leaves OUT far from its table value 4 us after EN.
+// The linear set with a 0.35 us wake: every window is 100 exp(-1.46 / 0.35) %,
+// about 1.5 %, off its table value at the typical sample, yet settles to
+// 1 mV by 1 us + 0.35 us ln(1 V / 1 mV), well inside the awake window.
 
-localparam string CORNER          = "slow";
+localparam string CORNER          = "tt";
 localparam real   VDD_CHAR        = 1.8;
 localparam real   TEMP_CHAR       = 27;
 localparam int    TABLE_LAST      = 40;
@@ -15,10 +17,10 @@ localparam real   FOLLOWER_GAIN   = 1.000000e+00;
 localparam real   ROUT            = 0.000000e+00;
 localparam real   RLOAD_CHAR      = 1.000000e+05;
 localparam real   I_MID           = 1.100000e-06;
-localparam real   WAKE_DELAY_ZERO = 4.000000e-07;
-localparam real   WAKE_TAU_ZERO   = 2.000000e-06;
-localparam real   WAKE_DELAY_MID  = 4.000000e-07;
-localparam real   WAKE_TAU_MID    = 1.000000e-07;
+localparam real   WAKE_DELAY_ZERO = 1.000000e-06;
+localparam real   WAKE_TAU_ZERO   = 3.500000e-07;
+localparam real   WAKE_DELAY_MID  = 1.000000e-06;
+localparam real   WAKE_TAU_MID    = 3.500000e-07;
 localparam real   STEP_TAU        = 8.000000e-08;
 
 // VO rises from 0.5 V at zero to 1.0 V at 2.0 uA in equal steps
