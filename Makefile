@@ -12,7 +12,7 @@ XSCHEMRC       := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS       := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture typical crossings plots model-params test model-test check clean
+.PHONY: all netlists layout lef extract picture typical crossings plots model-params test model-test check clean
 
 all: netlists
 
@@ -41,6 +41,24 @@ layout:
 picture: layout netlists
 	signoff extract signoff/makneuron_layout.toml makneuron
 	$(PYTHON_EXE) doc/picture.py build/extracted/makneuron.gds doc/makneuron_layout.png
+
+# -----------------------------------------------------------------------------
+# Views
+# -----------------------------------------------------------------------------
+
+# Magic exits with status 0 even when its script stops on an error, so the
+# old abstract is removed first and the new one must be there afterwards.
+lef: layout
+	@mkdir -p build/lef
+	@rm -f build/lef/makneuron.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/lef/magic.log 2>&1
+	@test -s build/lef/makneuron.lef || { echo "lef: no build/lef/makneuron.lef, see build/lef/magic.log"; exit 1; }
+
+# extracted core for the chip's own simulations
+extract: layout netlists
+	@rm -f build/extracted/makneuron.spice
+	signoff extract signoff/makneuron_layout.toml makneuron
+	@test -s build/extracted/makneuron.spice || { echo "extract: no build/extracted/makneuron.spice"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Typical corner
@@ -135,7 +153,7 @@ model-params: netlists layout
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test:
+test: lef
 	python3 -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory model-test
 
@@ -162,7 +180,7 @@ model-test:
 
 # Every configuration in signoff/ is signed off whole; the limits files are
 # included by them and are not configurations of their own.
-check: netlists layout test
+check: netlists layout lef test
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done

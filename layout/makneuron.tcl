@@ -108,13 +108,17 @@ proc core {name open} {
     via3 $clear -1.0
     if {$open} {
         wire metal3 0.4 $clear -1.0 62.0 -1.0
-        pin OUT metal3 60.0 -1.0
         route {follower_pair INN} [list $xb -1.0] [list [expr {$right - 1.0}] -1.0]
         pin INN metal3 $right -1.0
     } else {
         route [list $clear -1.0] [list $xb -1.0] {follower_pair INN}
-        pin OUT metal3 60.0 -1.0
     }
+
+    # OUT drops on metal4 to the bottom edge, so that a chip router reaches
+    # it from outside the obstruction of the abstract.
+    via3 60.0 -1.0
+    wire metal4 0.4 60.0 -1.0 60.0 -3.0
+    pin OUT metal4 60.0 -3.0
 
     # VBN to the sink and the tail
     lassign [at bias VBN] xv yv
@@ -143,12 +147,13 @@ proc core {name open} {
     }
     mark VGT metal3 40.0 [dict get $over VGT]
 
-    # IN, with the standing current from the bias over its top
+    # IN, with the standing current from the bias over its top, and its pin
+    # on a metal4 riser at the top edge
     lassign [at input_mirror IN] x y
-    wire metal3 0.4 $x $y [expr {$right + 1.8}] $y
-    pin IN metal3 [expr {$right + 2.0}] $y
     lassign [at bias IN] xs ys
     route {bias IN} [list $xs [dict get $over IN]] [list $x [dict get $over IN]] {input_mirror IN}
+    wire metal4 0.4 $x [dict get $over IN] $x [dict get $over EN]
+    pin IN metal4 $x [dict get $over EN]
 
     # VSS under the blocks
     foreach block {output_pair bias follower_pair input_mirror triode_resistor} {
