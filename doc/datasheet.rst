@@ -1202,3 +1202,157 @@ The loop gain and phase of the follower at tt, for three input levels on makneur
 .. image:: plot_loop.png
    :alt: Loop gain and phase against frequency at tt
 
+
+10 Integration
+==============
+
+makneuron is placed on the chip as a hard block. It comes with the views in the following table, and every one of them has the pins VDD, VSS, IN, EN and OUT in this order. ``make test`` checks the names, order and directions of the pins in the symbol, the subcircuit, the LEF abstract, the port-only view and the model against each other. The LEF lists its pins in the same order, but only their set and directions are compared there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 18 32
+
+   * - View
+     - File
+     - Made by
+     - Source
+   * - Layout (GDS)
+     - build/extracted/makneuron.gds
+     - ``make extract``
+     - layout/makneuron.tcl and the block scripts, drawn by ``make layout`` into layout/*.mag
+   * - LEF abstract
+     - build/lef/makneuron.lef
+     - ``make lef``
+     - layout/lef.tcl, from the drawn core
+   * - Extracted netlist
+     - build/extracted/makneuron.spice
+     - ``make extract``
+     - the drawn core, extracted by Magic with its wiring capacitance
+   * - Schematic netlist
+     - spice/makneuron.spice and build/xschem/*.spice
+     - ``make netlists``
+     - spice/makneuron.spice and the xschem leaves
+   * - Symbol
+     - xschem/makneuron.sym
+     - committed
+     - written by hand
+   * - Port-only Verilog
+     - verilog/makneuron.v
+     - committed
+     - written by hand
+   * - Real-number model
+     - model/makneuron.sv and model/tt/makneuron_params.svh
+     - committed
+     - the model bench (``make model-params``)
+
+10.1 Pins
+---------
+
+The LEF gives each pin the direction, use, layer and shape in the following table. Coordinates are in um in the macro's own frame, whose lower-left corner is at (-0.27, -3.20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+     - Layer
+     - x (um)
+     - y (um)
+     - Edge
+   * - VDD
+     - inout
+     - power
+     - met3
+     - 15.36 to 79.14
+     - 94.52 to 94.92
+     - top, 0.70 um inside
+   * - VSS
+     - inout
+     - ground
+     - met3
+     - 2.53 to 64.29
+     - -3.20 to -2.80
+     - bottom
+   * - IN
+     - input
+     - analog
+     - met4
+     - 86.10 to 86.50
+     - 94.18 to 95.62
+     - top
+   * - EN
+     - input
+     - signal
+     - met4
+     - 0.30 to 0.70
+     - 56.30 to 95.62
+     - top
+   * - OUT
+     - output
+     - analog
+     - met4
+     - 59.80 to 60.20
+     - -3.20 to -1.16
+     - bottom
+
+Every pin can be reached from outside the macro on its own layer without crossing an obstruction. VDD ends 0.7 um below the top edge, and no obstruction lies on met3 between it and the edge. IN and OUT carry analog levels and must be routed as such, with no digital net run alongside them. EN takes VDD logic levels and can be driven by a standard cell.
+
+10.2 Supplies
+-------------
+
+VDD and VSS are the only supply pins. Both are met3 straps 0.4 um wide, VDD along the top of the macro and VSS along its bottom edge. The wells and the substrate are tied inside the macro to VDD and VSS, so there is no separate bulk pin. Metal4 is obstructed over both straps, so the chip's power grid must reach them on met3, VDD from above the macro and VSS from below it.
+
+10.3 Obstructions
+-----------------
+
+The abstract is written by Magic with ``lef write -hide``, so each layer up to met4 is obstructed over the whole extent of its metal, apart from a cut-out around each pin. The Miller capacitor Cc (a sky130_fd_pr__cap_mim_m3_1 of 25 by 25 um, met3 bottom plate, capm, met4 top plate on G1) lies under the met3 and met4 obstructions. The core has no met5, so layout/lef.tcl adds a met5 obstruction over the capacitor's box as well, to keep chip routes off its top plate. The obstructions of each layer are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - x (um)
+     - y (um)
+   * - nwell
+     - -0.27 to 107.15
+     - -0.27 to 90.47
+   * - li1
+     - -0.09 to 106.97
+     - -0.09 to 90.29
+   * - met1
+     - -0.12 to 107.00
+     - -0.16 to 90.36
+   * - met2
+     - 0.41 to 103.42
+     - -0.14 to 90.33
+   * - met3
+     - 0.15 to 102.61
+     - -3.20 to 94.92, apart from VDD and VSS
+   * - met4
+     - 0.30 to 102.46
+     - -3.20 to 94.92, apart from EN, IN and OUT
+   * - met5
+     - 26.07 to 52.93
+     - -0.20 to 25.20 (over Cc)
+
+Met5 is free over the rest of the macro, so the chip's power straps can cross it there.
+
+10.4 Size
+---------
+
+The macro is 107.42 by 98.82 um (10615 um2), LEF class BLOCK, with ORIGIN 0.27 3.20. The figures in this section are those of the abstract written by ``make lef`` at commit e16f519, which signoff's lef check passed (``signoff run signoff/makneuron_layout.toml --only lef``).
+
+10.5 Simulation
+---------------
+
+For transistor-level simulations of the chip, ``make extract`` writes build/extracted/makneuron.spice. It is a flat ``.subckt makneuron VDD VSS IN EN OUT`` with the wiring capacitance extracted by Magic, and it is the netlist that every sign-off row simulates. It calls the kit's devices, so the chip's deck must include the sky130 ngspice library at its corner. The symbol's instance line calls makneuron and leaves the definition to this file.
+
+For event-driven simulations model/makneuron.sv takes the place of the macro. VDD, VSS, IN (in A) and OUT (in V) are real ports, EN is a logic port, and the parameters are read from makneuron_params.svh on the include path (model/tt for the typical corner). The model runs in Icarus and in Verilator as follows.
+
+.. code-block:: sh
+
+   iverilog -g2012 -I model/tt model/makneuron.sv your_bench.sv
+   verilator --binary --timing -Imodel/tt model/makneuron.sv your_bench.sv
+
+Verilator has two states, so an EN at X or Z can only be checked in Icarus. In synthesis and gate-level netlists the port-only view verilog/makneuron.v stands in for the macro, a blackbox with the supplies as inout ports, which Yosys reads with ``read_verilog -sv`` and with ``read_slang``.

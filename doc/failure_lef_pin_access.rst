@@ -12,4 +12,4 @@ The first abstract of the core was written by ``lef write -hide`` from the core 
 
 The pins had been placed for LVS and the benches, which only need a label on the net. ``-hide`` obstructs a whole layer over the cell's area, so a pin must reach the cell's edge on its own layer. OUT now drops on a metal4 stub at x = 60 um to the bottom edge, and IN rises on metal4 from its route over the bias to the top edge at x = 86.3 um, where both are labelled. The metal3 stub that carried the old IN label is gone. DRC and LVS of both cells passed again (``signoff run signoff/makneuron_layout.toml --only drc,lvs,lef``), and the lef check found every piece of metal under a PIN or an OBS.
 
-Note that the lef check does not judge whether a pin can be reached, so this is checked by eye on the written LEF.
+Note that signoff's lef check does not judge whether a pin can be reached, so tests/test_views.py checks that every pin of the written LEF reaches an edge of the macro on its own layer. Its case of a buried pin (tests/cases/views) must fail.
