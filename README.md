@@ -114,6 +114,8 @@ The DC benches (transfer and follower) start their sweep from a nodeset on the l
 
     signoff sim sweeps/design.toml triode --corner tt --schematic
 
+The views that a chip team takes are built from source as follows (datasheet, section 10). `make lef` writes the LEF abstract build/lef/makneuron.lef from the drawn core with Magic (layout/lef.tcl), with the pins on their labelled metal at the macro's edges and every other shape, the Miller capacitor included, under an obstruction; the layout configuration's lef check judges it. `make extract` writes the extracted core build/extracted/makneuron.spice and its GDS with `signoff extract`. verilog/makneuron.v is the port-only view for digital flows and xschem/makneuron.sym the macro's symbol. tests/test_views.py checks that the symbol, the subcircuit, the LEF, the port-only view and the model name the same pins in the same order.
+
 `make layout` draws the core into layout/, and `make picture` redraws doc/makneuron_layout.png with KLayout's Python module (`PYTHON_EXE`). `make plots` reruns the transfer, follower, wake and loop benches on the extracted core and redraws the datasheet's plots with doc/plots.py. It needs matplotlib 3.9.2 from the package registry (`python3 -m pip install 'matplotlib==3.9.2'`), which CI does not install, since CI draws no plots.
 
 The four planted faults are the following. Each is a patch that signoff applies to a copy of the project, and each must turn a passing check into a failing one.
@@ -144,19 +146,20 @@ The repository is arranged by view, as the following table shows.
 
 | Path       | Holds |
 |------------|-------|
-| xschem/    | the five leaf schematics and symbols |
+| xschem/    | the five leaf schematics and symbols, and the macro's symbol |
 | spice/     | makneuron.spice, the core above the leaves |
 | layout/    | the Magic scripts, one a block and named after its schematic, procs.tcl with the procedures that they share, and makneuron.tcl, which places the blocks in the core and its open copy |
 | benches/   | ngspice decks, post/ with their post scripts, and model/ with the model bench's decks and Icarus sweep |
-| model/     | the real-number model, its wake-sample-sleep testbench, and the typical parameter set in tt/ |
+| model/     | the real-number model, its wake-sample-sleep testbench, the script that runs and times it, and the typical parameter set in tt/ |
+| verilog/   | the port-only view of the macro |
 | signoff/   | the copied limits, the configurations and the pending list |
 | sweeps/    | configurations for design runs outside CI |
 | doc/       | datasheet, design review, design notes, and the plots with their scripts |
-| tests/     | tests of the post scripts and the model bench, their cases, and the planted faults |
+| tests/     | tests of the post scripts, the model bench, the testbench and the views, their cases, and the planted faults |
 
 ## 7 Layout
 
-Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 98.8 um (10615 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. Its small devices are placed in one NMOS and one PMOS row under the array. CX is drawn as two 7/4 um fingers, so the NMOS row keeps its height. CLT is placed beside MT in the loop row, which keeps CMP's track in the lowest channel short. I3P, a small load on VBP outside the common-centroid array, is placed with SUE, the start-up pull-up's standby switch, and XBR in a short row right of the array's bottom row, and the keeper KPX takes XBR's old place in the small PMOS row. The gates of the long pull-up pair SU1 and SU2 are joined on metal2 and taken to the top of CX's first strip, which is on VSS. NB takes the spare column and track beside CMP, because it moves only while the kick runs. The dummy that ends RPU's run of diffusion sits on VDD, since one on X kept the DC benches from converging. The output pair is placed under the bias, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
+Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 98.8 um (10615 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. Its small devices are placed in one NMOS and one PMOS row under the array. CX is drawn as two 7/4 um fingers, so the NMOS row keeps its height. CLT is placed beside MT in the loop row, which keeps CMP's track in the lowest channel short. I3P, a small load on VBP outside the common-centroid array, is placed with SUE, the start-up pull-up's standby switch, and XBR in a short row right of the array's bottom row, and the keeper KPX takes XBR's old place in the small PMOS row. The gates of the long pull-up pair SU1 and SU2 are joined on metal2 and taken to the top of CX's first strip, which is on VSS. NB takes the spare column and track beside CMP, because it moves only while the kick runs. The dummy that ends RPU's run of diffusion sits on VDD, since one on X kept the DC benches from converging. The output pair is placed under the bias, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. IN and OUT leave the core on metal4 at its top and bottom edges, EN on metal4 at the top and VDD and VSS on metal3 straps along the top and bottom, so a chip router reaches every pin outside the LEF's obstruction (design note "Pins buried under the LEF obstruction"). VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
