@@ -161,7 +161,9 @@ module makneuron_tb;
         apply(1'b1, VDD, I_MID);   expect_wake("EN back at 1");
 `endif
         apply(1'b1, 1.5, I_MID);   expect_nan("VDD at 1.5 V");
-        apply(1'b1, VDD, I_MID);   expect_wake("VDD back from 1.5 V");
+        apply(1'b1, VDD, I_MID);   if (!(dut.magnitude(out - dut.settled_out(I_MID)) <= TOLERANCE))
+                                       fail($sformatf("VDD back from 1.5 V: OUT %g V, not resumed at %g V",
+                                                      out, dut.settled_out(I_MID)));
         apply(1'b1, 2.1, I_MID);   expect_nan("VDD at 2.1 V");
         apply(1'b1, VDD, I_MID);   expect_wake("VDD back from 2.1 V");
         apply(1'b1, VDD, 2.5e-6);  expect_warning("IN at 2.5 uA");

@@ -152,31 +152,6 @@ def test_wake_fit_rejects_an_unsettled_record():
 
 
 # -----------------------------------------------------------------------------
-# step time constant
-# -----------------------------------------------------------------------------
-
-def test_step_tau_of_a_first_order_step():
-    def signal(t):
-        if t < 5e-6:
-            return 0.9
-        return 1.1 - 0.2 * math.exp(-(t - 5e-6) / 80e-9)
-    time, values = record(signal, 0, 15e-6, 1e-9)
-    tau, t_settle = model.step_tau(time, values, 5e-6)
-    assert tau == pytest.approx(80e-9, rel=5e-3)
-    assert t_settle == pytest.approx(80e-9 * LN100, rel=5e-3)
-
-
-def test_step_tau_of_a_falling_step_is_positive():
-    def signal(t):
-        if t < 5e-6:
-            return 1.1
-        return 0.9 + 0.2 * math.exp(-(t - 5e-6) / 160e-9)
-    time, values = record(signal, 0, 15e-6, 1e-9)
-    tau, _ = model.step_tau(time, values, 5e-6)
-    assert tau == pytest.approx(160e-9, rel=5e-3)
-
-
-# -----------------------------------------------------------------------------
 # largest error
 # -----------------------------------------------------------------------------
 
@@ -206,6 +181,22 @@ def test_largest_error_rejects_unequal_lengths():
 # -----------------------------------------------------------------------------
 # parameter file and the whole command
 # -----------------------------------------------------------------------------
+
+def test_parameter_file_holds_shapes_and_tables():
+    text = model.parameter_text(
+        "tt", 1.8, 27, [0.78] * 41, [("SUPPLY_RESUME", 0.9)],
+        [("level_point", model.LEVELS, "A")],
+        [("held_point", [(1.8e-6, 2e6, 55e-9, 0.6)] * 4
+          + [(1.7e-6, 2.1e6, 54e-9, 0.59)])])
+    assert "LEVEL_LAST      = 4;" in text
+    assert "     1:      return 2.000000e-07;" in text
+    assert "function automatic real held_point(input int k, input int column);" \
+        in text
+    assert "  case (k * 4 + column)" in text
+    assert "     1:      return 2.000000e+06;" in text
+    assert "    18:      return 5.400000e-08;" in text
+    assert "default: return 5.900000e-01;" in text
+
 
 def test_parameter_file_holds_every_point(tmp_path):
     table = [0.79 + 0.01 * k for k in range(41)]

@@ -46,15 +46,32 @@ def summary(output):
 
 
 # The straight table ends at 1.0 V, so full scale is the slowest window and
-# also the largest error at the 4 us sample, 1 V exp(-3 us / 0.3 us).
+# also the largest error at the 4 us sample. It slews from 1 us to 1.4 us
+# after EN and then settles as -exp(-x) (0.6 V + 0.3 V x), x in 0.3 us.
+def full_scale_error(x):
+    return math.exp(-x) * (0.6 + 0.3 * x)
+
+
+def full_scale_settled_us(tolerance):
+    low, high = 0.0, 50.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if full_scale_error(middle) > tolerance:
+            low = middle
+        else:
+            high = middle
+    return 1.4 + 0.3 * low
+
+
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_known_wake_gives_known_figures(tmp_path, simulator):
     result = run_testbench(CASES / "linear", tmp_path, simulator)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "makneuron_tb: PASS" in result.stdout
     worst_mv, settled_us = summary(result.stdout)
-    assert settled_us == pytest.approx(1.0 + 0.3 * math.log(1000), abs=0.01)
-    assert worst_mv == pytest.approx(1e3 * math.exp(-10), rel=0.05)
+    assert settled_us == pytest.approx(full_scale_settled_us(1e-3), abs=0.01)
+    assert worst_mv == pytest.approx(1e3 * full_scale_error(2.6 / 0.3),
+                                     rel=0.05)
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)

@@ -1,4 +1,4 @@
-* wake.sp  model wake-up at zero and mid-scale input
+* wake.sp  model wake-up, input held through sleep, five levels
 
 * -----------------------------------------------------------------------------
 * Fixture
@@ -7,30 +7,63 @@
 .include cells.spice
 
 vsupply VDD 0 {vdd}
-ven     ENS 0 pwl(0 0 1u 0 1.001u {vdd})
-ren     ENS EN 1k
-iin     0 IN 0
-cin     IN 0 1p
-rin     IN 0 50meg
-xdut    VDD 0 IN EN OUT makneuron
-rload   OUT 0 100k
-cload   OUT 0 2p
+ven     ENS 0 pwl(0 0 0.5u 0 0.501u {vdd})
+
+* 0 uA
+ren00   ENS EN00 1k
+iin00   0 IN00 0
+cin00   IN00 0 1p
+rin00   IN00 0 50meg
+x00     VDD 0 IN00 EN00 OUT00 makneuron
+rload00 OUT00 0 100k
+cload00 OUT00 0 2p
+
+* 0.2 uA
+ren02   ENS EN02 1k
+iin02   0 IN02 0.2u
+cin02   IN02 0 1p
+rin02   IN02 0 50meg
+x02     VDD 0 IN02 EN02 OUT02 makneuron
+rload02 OUT02 0 100k
+cload02 OUT02 0 2p
+
+* 0.5 uA
+ren05   ENS EN05 1k
+iin05   0 IN05 0.5u
+cin05   IN05 0 1p
+rin05   IN05 0 50meg
+x05     VDD 0 IN05 EN05 OUT05 makneuron
+rload05 OUT05 0 100k
+cload05 OUT05 0 2p
+
+* 1.1 uA
+ren11   ENS EN11 1k
+iin11   0 IN11 1.1u
+cin11   IN11 0 1p
+rin11   IN11 0 50meg
+x11     VDD 0 IN11 EN11 OUT11 makneuron
+rload11 OUT11 0 100k
+cload11 OUT11 0 2p
+
+* 2.0 uA
+ren20   ENS EN20 1k
+iin20   0 IN20 2.0u
+cin20   IN20 0 1p
+rin20   IN20 0 50meg
+x20     VDD 0 IN20 EN20 OUT20 makneuron
+rload20 OUT20 0 100k
+cload20 OUT20 0 2p
 
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* Each record starts from the disabled operating point, so the bias starts
-* from zero. EN rises at 1 us.
+* Every instance wakes from its disabled state, so the bias starts from zero.
+* EN rises at 0.5 us.
 .control
+save time v(out00) v(out02) v(out05) v(out11) v(out20)
+tran 10n 5u
 set wr_singlescale
 set wr_vecnames
-
-alter iin dc=0
-tran 5n 16u
-wrdata wake_zero.txt v(out)
-
-alter iin dc=1.1u
-tran 5n 16u
-wrdata wake_mid.txt v(out)
+wrdata wake.txt v(out00) v(out02) v(out05) v(out11) v(out20)
 .endc
 .end

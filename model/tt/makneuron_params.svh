@@ -10,18 +10,25 @@ localparam real   VDD_CHAR        = 1.8;
 localparam real   TEMP_CHAR       = 27;
 localparam int    TABLE_LAST      = 40;
 localparam real   TABLE_STEP      = 5.000000e-08;
-localparam real   VO_MID          = 1.027998e+00;
-localparam real   FOLLOWER_OFFSET = 1.734504e-03;
-localparam real   FOLLOWER_GAIN   = 9.994417e-01;
-localparam real   ROUT            = 8.109554e+01;
+localparam int    LEVEL_LAST      = 4;
+localparam real   VO_MID          = 1.027999e+00;
+localparam real   FOLLOWER_OFFSET = 1.734777e-03;
+localparam real   FOLLOWER_GAIN   = 9.994390e-01;
+localparam real   ROUT            = 8.109548e+01;
 localparam real   RLOAD_CHAR      = 1.000000e+05;
-localparam real   I_MID           = 1.100000e-06;
-localparam real   WAKE_DELAY_ZERO = 2.079313e-06;
-localparam real   WAKE_TAU_ZERO   = 7.622296e-08;
-localparam real   WAKE_DELAY_MID  = 2.022147e-06;
-localparam real   WAKE_TAU_MID    = 8.457673e-08;
-localparam real   STEP_TAU        = 7.183791e-08;
+localparam real   VDD_LOW         = 1.620000e+00;
+localparam real   VDD_HIGH        = 1.980000e+00;
+localparam real   SUPPLY_RESUME   = 9.000000e-01;
+localparam real   UP_DELAY        = 4.119072e-08;
+localparam real   UP_SLEW         = 1.515274e+06;
+localparam real   UP_NATURAL      = 3.719606e-08;
+localparam real   UP_DAMPING      = 9.354949e-01;
+localparam real   DOWN_DELAY      = 3.599923e-08;
+localparam real   DOWN_SLEW       = 1.399053e+06;
+localparam real   DOWN_NATURAL    = 2.963078e-08;
+localparam real   DOWN_DAMPING    = 1.124072e+00;
 
+// VO (V) at k TABLE_STEP
 function automatic real vo_point(input int k);
   case (k)
      0:      return 0.777558;
@@ -40,20 +47,20 @@ function automatic real vo_point(input int k);
     13:      return 0.931270;
     14:      return 0.942219;
     15:      return 0.953103;
-    16:      return 0.963928;
+    16:      return 0.963929;
     17:      return 0.974703;
     18:      return 0.985432;
     19:      return 0.996121;
     20:      return 1.006775;
-    21:      return 1.017399;
-    22:      return 1.027998;
-    23:      return 1.038576;
-    24:      return 1.049137;
-    25:      return 1.059684;
-    26:      return 1.070224;
-    27:      return 1.080757;
+    21:      return 1.017400;
+    22:      return 1.027999;
+    23:      return 1.038577;
+    24:      return 1.049138;
+    25:      return 1.059687;
+    26:      return 1.070226;
+    27:      return 1.080761;
     28:      return 1.091289;
-    29:      return 1.101739;
+    29:      return 1.101823;
     30:      return 1.112361;
     31:      return 1.122909;
     32:      return 1.133468;
@@ -65,5 +72,116 @@ function automatic real vo_point(input int k);
     38:      return 1.197262;
     39:      return 1.207999;
     default: return 1.218775;
+  endcase
+endfunction
+
+// input (A) of level k
+function automatic real level_point(input int k);
+  case (k)
+     0:      return 0.000000e+00;
+     1:      return 2.000000e-07;
+     2:      return 5.000000e-07;
+     3:      return 1.100000e-06;
+    default: return 2.000000e-06;
+  endcase
+endfunction
+
+// OUT at VDD_LOW less OUT at VDD_CHAR (V), level k
+function automatic real supply_low_point(input int k);
+  case (k)
+     0:      return -9.075873e-03;
+     1:      return -8.651543e-03;
+     2:      return -8.330313e-03;
+     3:      return -7.963840e-03;
+    default: return -7.603560e-03;
+  endcase
+endfunction
+
+// OUT at VDD_HIGH less OUT at VDD_CHAR (V), level k
+function automatic real supply_high_point(input int k);
+  case (k)
+     0:      return 8.442120e-03;
+     1:      return 8.125999e-03;
+     2:      return 7.899717e-03;
+     3:      return 7.637250e-03;
+    default: return 7.107500e-03;
+  endcase
+endfunction
+
+// delay (s), slew (V/s), natural time (s), damping
+function automatic real held_point(input int k, input int column);
+  case (k * 4 + column)
+     0:      return 1.913528e-06;
+     1:      return 1.973563e+06;
+     2:      return 5.576425e-08;
+     3:      return 5.684637e-01;
+     4:      return 1.879094e-06;
+     5:      return 1.987030e+06;
+     6:      return 5.540972e-08;
+     7:      return 5.710541e-01;
+     8:      return 1.843355e-06;
+     9:      return 2.017130e+06;
+    10:      return 5.544400e-08;
+    11:      return 5.793306e-01;
+    12:      return 1.806926e-06;
+    13:      return 2.058126e+06;
+    14:      return 5.494770e-08;
+    15:      return 5.855685e-01;
+    16:      return 1.781034e-06;
+    17:      return 2.119640e+06;
+    18:      return 5.426434e-08;
+    default: return 5.945384e-01;
+  endcase
+endfunction
+
+// delay (s), slew (V/s), natural time (s), damping
+function automatic real arrive_point(input int k, input int column);
+  case (k * 4 + column)
+     0:      return 1.913528e-06;
+     1:      return 1.973563e+06;
+     2:      return 5.576425e-08;
+     3:      return 5.684637e-01;
+     4:      return 1.860805e-06;
+     5:      return 1.995824e+06;
+     6:      return 5.577578e-08;
+     7:      return 5.743529e-01;
+     8:      return 1.825427e-06;
+     9:      return 2.016403e+06;
+    10:      return 5.532898e-08;
+    11:      return 5.780776e-01;
+    12:      return 1.790749e-06;
+    13:      return 2.062165e+06;
+    14:      return 5.499688e-08;
+    15:      return 5.862921e-01;
+    16:      return 1.765162e-06;
+    17:      return 2.118857e+06;
+    18:      return 5.408704e-08;
+    default: return 5.929033e-01;
+  endcase
+endfunction
+
+// delay (s), slew (V/s), natural time (s), damping
+function automatic real rise_point(input int k, input int column);
+  case (k * 4 + column)
+     0:      return 5.623057e-08;
+     1:      return 2.730814e+05;
+     2:      return 4.330767e-08;
+     3:      return 1.141229e+00;
+     4:      return 5.623057e-08;
+     5:      return 2.730814e+05;
+     6:      return 4.330767e-08;
+     7:      return 1.141229e+00;
+     8:      return 5.517239e-08;
+     9:      return 7.239544e+05;
+    10:      return 4.143618e-08;
+    11:      return 1.031004e+00;
+    12:      return 5.146243e-08;
+    13:      return 1.556072e+06;
+    14:      return 3.825697e-08;
+    15:      return 9.329378e-01;
+    16:      return 4.162019e-08;
+    17:      return 2.005000e+06;
+    18:      return 3.335380e-08;
+    default: return 8.803584e-01;
   endcase
 endfunction
