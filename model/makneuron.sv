@@ -271,7 +271,8 @@ module makneuron #(
     real    pending_slew, pending_natural, pending_damping;
     bit     supply_away;
     real    supply_lowest, supply_highest;
-    real    value_then, velocity_then;
+    real    value_then, velocity_then, last_target, last_input;
+    bit     rising;
 
     // Beyond 2 damping slew natural from its target a move slews at
     // move_slew, and it settles from there as the second-order system.
@@ -319,18 +320,16 @@ module makneuron #(
             now = now * NS;
             check_inputs;
 
-            // disable, supply and bad inputs
+            // sleep input, for the choice of wake shape
+            if (EN === 1'b0 && IN != sleep_input) begin
+                sleep_input = IN;
+                input_time  = now;
+            end
+
+            // bad inputs, supply and disable
             if ($isunknown(EN)) begin
                 level = not_a_number();
                 phase = FAULT;
-            end else if (!EN) begin
-                level       = 0.0;
-                phase       = OFF;
-                supply_away = 1'b0;
-                if (IN != sleep_input) begin
-                    sleep_input = IN;
-                    input_time  = now;
-                end
             end else if (!supply_ok(VDD - VSS)) begin
                 if (!supply_away) begin
                     supply_lowest  = VDD - VSS;
@@ -338,8 +337,13 @@ module makneuron #(
                 end
                 if (VDD - VSS < supply_lowest)  supply_lowest  = VDD - VSS;
                 if (VDD - VSS > supply_highest) supply_highest = VDD - VSS;
-                supply_away = 1'b1;
-                level       = not_a_number();
+                supply_away = EN;
+                if (!EN) phase = OFF;
+                level = not_a_number();
+            end else if (!EN) begin
+                level       = 0.0;
+                phase       = OFF;
+                supply_away = 1'b0;
             end else if (is_nan(IN)) begin
                 level = not_a_number();
                 phase = FAULT;
@@ -396,16 +400,15 @@ module makneuron #(
                     end
 
                     // new step
-                    target = settled_out(IN);
-                    if (target != (pending ? pending_target : move_target)) begin
-                        pending_slew    = step_shape(SLEW_AT, pending ? pending_input : move_input, IN,
-                                                     target > (pending ? pending_target : move_target));
-                        pending_natural = step_shape(NATURAL_AT, pending ? pending_input : move_input, IN,
-                                                     target > (pending ? pending_target : move_target));
-                        pending_damping = step_shape(DAMPING_AT, pending ? pending_input : move_input, IN,
-                                                     target > (pending ? pending_target : move_target));
-                        pending_time    = now + step_shape(DELAY_AT, pending ? pending_input : move_input,
-                                                           IN, target > (pending ? pending_target : move_target));
+                    target      = settled_out(IN);
+                    last_target = pending ? pending_target : move_target;
+                    last_input  = pending ? pending_input  : move_input;
+                    if (target != last_target) begin
+                        rising          = target > last_target;
+                        pending_time    = now + step_shape(DELAY_AT, last_input, IN, rising);
+                        pending_slew    = step_shape(SLEW_AT,    last_input, IN, rising);
+                        pending_natural = step_shape(NATURAL_AT, last_input, IN, rising);
+                        pending_damping = step_shape(DAMPING_AT, last_input, IN, rising);
                         pending_target  = target;
                         pending_input   = IN;
                         pending         = 1'b1;

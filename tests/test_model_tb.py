@@ -90,3 +90,44 @@ def test_missing_parameter_set_fails(tmp_path):
         capture_output=True, text=True, timeout=120)
     assert compiled.returncode != 0
     assert "makneuron_params.svh" in compiled.stderr
+
+
+# -----------------------------------------------------------------------------
+# wake shapes, supply shift and dips
+# -----------------------------------------------------------------------------
+
+def run_events(parameters, build, simulator):
+    sources = [str(MODEL / "makneuron.sv"), str(CASES / "events_tb.sv")]
+    if simulator == "verilator":
+        compiled = subprocess.run(
+            ["verilator", "--binary", "--timing", "-Wall", "-Wno-UNUSEDPARAM",
+             f"-I{parameters}", "--top-module", "events_tb",
+             "-Mdir", str(build / "verilator"), "-j", "2"] + sources,
+            capture_output=True, text=True, timeout=300)
+        assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+        return subprocess.run([str(build / "verilator" / "Vevents_tb")],
+                              capture_output=True, text=True, timeout=120)
+    binary = build / "events_tb.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(parameters), "-o", str(binary)]
+        + sources, capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True,
+                          text=True, timeout=120)
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_events_follow_their_tables(tmp_path, simulator):
+    result = run_events(CASES / "shapes", tmp_path, simulator)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "events_tb: PASS" in result.stdout
+
+
+# The straight set wakes after 1 us whether the input is held or arrives.
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_events_see_a_wrong_arrival_table(tmp_path, simulator):
+    result = run_events(CASES / "linear", tmp_path, simulator)
+    assert result.returncode != 0
+    assert "events_tb: FAIL arriving wake at 0.6 us" in \
+        result.stdout + result.stderr
+    assert "events_tb: PASS" not in result.stdout

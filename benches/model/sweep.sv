@@ -195,6 +195,7 @@ module sweep;
       $fatal(1, "sweep: cannot write model_dynamic.txt");
     $fdisplay(samples, " case iin time out");
     for (int k = 0; k <= dut.LEVEL_LAST; k++) held_wake(levels[k]);
+    held_wake(0.8e-6);
     for (int k = 1; k <= dut.LEVEL_LAST; k++) arriving_wake(levels[k]);
     for (int k = 1; k <= dut.LEVEL_LAST; k++) step(RISE, 0.0, levels[k]);
     step(STEP_UP, 0.5e-6, 1.5e-6);

@@ -1,4 +1,4 @@
-* wake.sp  model wake-up, input held through sleep, five levels
+* wake.sp  model wake-up, input held through sleep, six levels
 
 * -----------------------------------------------------------------------------
 * Fixture
@@ -36,6 +36,15 @@ x05     VDD 0 IN05 EN05 OUT05 makneuron
 rload05 OUT05 0 100k
 cload05 OUT05 0 2p
 
+* 0.8 uA, between the levels of the model's tables
+ren08   ENS EN08 1k
+iin08   0 IN08 0.8u
+cin08   IN08 0 1p
+rin08   IN08 0 50meg
+x08     VDD 0 IN08 EN08 OUT08 makneuron
+rload08 OUT08 0 100k
+cload08 OUT08 0 2p
+
 * 1.1 uA
 ren11   ENS EN11 1k
 iin11   0 IN11 1.1u
@@ -60,10 +69,10 @@ cload20 OUT20 0 2p
 * Every instance wakes from its disabled state, so the bias starts from zero.
 * EN rises at 0.5 us.
 .control
-save time v(out00) v(out02) v(out05) v(out11) v(out20)
+save time v(out00) v(out02) v(out05) v(out08) v(out11) v(out20)
 tran 10n 5u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(out00) v(out02) v(out05) v(out11) v(out20)
+wrdata wake.txt v(out00) v(out02) v(out05) v(out08) v(out11) v(out20)
 .endc
 .end

@@ -46,6 +46,9 @@ LEVELS       = (0.0, 0.2e-6, 0.5e-6, 1.1e-6, 2.0e-6)
 LEVEL_NAMES  = ("00", "02", "05", "11", "20")
 STEP_PAIRS   = {"up": (0.5e-6, 1.5e-6), "dn": (1.5e-6, 0.5e-6)}
 
+# a held wake between the levels, compared but not fitted
+BETWEEN      = (0.8e-6, "08")
+
 # supply dips of the dip deck: low level, supply back at 1.7 us
 DIP_LEVELS   = (1.5, 1.2, 0.9)
 DIP_NAMES    = ("15", "12", "09")
@@ -642,6 +645,9 @@ def main():
                 records[case, level] = (time, signal, T_EVENT)
                 overshoots[case, level] = overshoot(
                     time, signal, T_EVENT, start_value, signal[-1])
+        time, (between,) = read_record(folder / "wake.txt",
+                                       [f"v(out{BETWEEN[1]})"])
+        records[0, BETWEEN[0]] = (time, between, T_EVENT)
         time, signals = read_record(folder / "step.txt",
                                     ["v(outup)", "v(outdn)"])
         for code, suffix, signal in ((3, "up", signals[0]),
