@@ -113,24 +113,24 @@ function automatic real held_point(input int k, input int column);
   case (k * 4 + column)
      0:      return 1.913528e-06;
      1:      return 1.973563e+06;
-     2:      return 5.576425e-08;
-     3:      return 5.684637e-01;
+     2:      return 5.576421e-08;
+     3:      return 5.684681e-01;
      4:      return 1.879094e-06;
-     5:      return 1.987030e+06;
-     6:      return 5.540972e-08;
-     7:      return 5.710541e-01;
+     5:      return 1.987028e+06;
+     6:      return 5.540995e-08;
+     7:      return 5.710573e-01;
      8:      return 1.843355e-06;
-     9:      return 2.017130e+06;
-    10:      return 5.544400e-08;
-    11:      return 5.793306e-01;
-    12:      return 1.806926e-06;
-    13:      return 2.058126e+06;
-    14:      return 5.494770e-08;
-    15:      return 5.855685e-01;
-    16:      return 1.781034e-06;
-    17:      return 2.119640e+06;
-    18:      return 5.426434e-08;
-    default: return 5.945384e-01;
+     9:      return 2.017129e+06;
+    10:      return 5.544456e-08;
+    11:      return 5.793336e-01;
+    12:      return 1.806924e-06;
+    13:      return 2.058125e+06;
+    14:      return 5.494768e-08;
+    15:      return 5.855732e-01;
+    16:      return 1.781028e-06;
+    17:      return 2.119641e+06;
+    18:      return 5.426447e-08;
+    default: return 5.945430e-01;
   endcase
 endfunction
 
@@ -139,8 +139,8 @@ function automatic real arrive_point(input int k, input int column);
   case (k * 4 + column)
      0:      return 1.913528e-06;
      1:      return 1.973563e+06;
-     2:      return 5.576425e-08;
-     3:      return 5.684637e-01;
+     2:      return 5.576421e-08;
+     3:      return 5.684681e-01;
      4:      return 1.860805e-06;
      5:      return 1.995824e+06;
      6:      return 5.577578e-08;
