@@ -12,13 +12,16 @@ module makneuron_tb;
     localparam real I_MID      = 1.1e-6;     // A
     localparam real VDD        = 1.8;        // V
     localparam real WAKE_BAND  = 0.01;       // of the table value
+    localparam real ACCURACY   = 15e-3;      // V, model against transistors
     localparam real TOLERANCE  = 1e-3;       // V
     localparam real AWAKE_NS   = 5000.0;
     localparam real ASLEEP_NS  = 20000.0;
 
     // The sample is taken when the slowest of the four wake levels is within
     // 1 % of its final value on the extracted core (wake_levels row of the CI
-    // sign-off run at aa4e4e4), so the model is held to the same band there.
+    // sign-off run at aa4e4e4). There the transistors are only just entering
+    // that band, so the model is held to the band widened by its accuracy
+    // during the wake (the model_dynamic row's 15 mV).
     localparam real SAMPLE_TT_NS      = 2460.0;
     localparam real SAMPLE_SS_COLD_NS = 3350.0;
     localparam real SAMPLE_FF_HOT_NS  = 1940.0;
@@ -122,7 +125,7 @@ module makneuron_tb;
         en        = 1'b1;
         #(sample_ns);
         error = dut.magnitude(out - expected);
-        if (!(error <= WAKE_BAND * dut.magnitude(expected)))
+        if (!(error <= WAKE_BAND * dut.magnitude(expected) + ACCURACY))
             fail($sformatf("window %0d at %g A (%s): OUT %g V at the sample, table %g V",
                            window, iin, held_next ? "held" : "arriving", out, expected));
         if (error / dut.magnitude(expected) > worst_band)
@@ -220,7 +223,9 @@ module makneuron_tb;
         apply(1'b1, VDD, I_MID);   expect_wake("EN back at 1");
 `endif
         apply(1'b1, 1.5, I_MID);   expect_nan("VDD at 1.5 V");
-        apply(1'b1, VDD, I_MID);   expect_wake("VDD back from 1.5 V");
+        apply(1'b1, VDD, I_MID);   if (!(dut.magnitude(out - dut.settled_out(I_MID)) <= TOLERANCE))
+                                       fail($sformatf("VDD back from 1.5 V: OUT %g V, not resumed at %g V",
+                                                      out, dut.settled_out(I_MID)));
         apply(1'b1, 2.1, I_MID);   expect_nan("VDD at 2.1 V");
         apply(1'b1, VDD, I_MID);   expect_wake("VDD back from 2.1 V");
         apply(1'b1, VDD, 2.5e-6);  expect_warning("IN at 2.5 uA");

@@ -69,27 +69,48 @@ def failure(result):
     return result.stdout + result.stderr
 
 
-# The straight table ends at 1.0 V, so full scale is the slowest window to
-# reach 1 mV. Every window starts from 0 V with the same 0.3 us wake, so each
-# is the same fraction off its table value at the sample. The sample may read
-# OUT as it stood one 5 ns model step earlier.
+# The straight set moves every window by the step response from rest of a
+# critically damped pair with a natural time of 0.2 us after a delay of 1 us,
+# so every window is off its table value by the fraction (1 + x) exp(-x),
+# x being the time after the delay over 0.2 us. The table ends at 1.0 V, so
+# full scale is the slowest window to reach 1 mV.
+def step_fraction(x):
+    return (1 + x) * math.exp(-x)
+
+
+def settled_us(move, tolerance, delay_us=1.0, natural_us=0.2):
+    low, high = 0.0, 50.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if move * step_fraction(middle) > tolerance:
+            low = middle
+        else:
+            high = middle
+    return delay_us + natural_us * low
+
+
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_known_wake_gives_known_figures(tmp_path, simulator):
     result = run_testbench(CASES / "linear", tmp_path, simulator)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "makneuron_tb: PASS" in result.stdout
-    held, arriving, sample_us, worst_pct, settled_us = summary(result.stdout)
+    held, arriving, sample_us, worst_pct, settled = summary(result.stdout)
     assert (held, arriving) == (held_windows(), 1000 - held_windows())
     assert sample_us == SAMPLE_US
-    low  = 100 * math.exp(-(SAMPLE_US - 1.0) / 0.3)
-    high = 100 * math.exp(-(SAMPLE_US - 0.005 - 1.0) / 0.3)
+
+    # the sample may read OUT as it stood one 5 ns model step earlier
+    low  = 100 * step_fraction((SAMPLE_US - 1.0) / 0.2)
+    high = 100 * step_fraction((SAMPLE_US - 0.005 - 1.0) / 0.2)
     assert low - 0.001 <= worst_pct <= high + 0.001
-    assert settled_us == pytest.approx(1.0 + 0.3 * math.log(1000), abs=0.01)
+    assert settled == pytest.approx(settled_us(1.0, 1e-3), abs=0.01)
 
 
-# 1.5 % off at the sample, though settled to 1 mV by 3.4 us
+# At zero input (0.5 V) 29 mV off at the sample against 5 mV of band and
+# 15 mV of model accuracy, though settled to 1 mV by 3.95 us
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_slow_wake_fails_at_the_sample(tmp_path, simulator):
+    off = 0.5 * step_fraction((SAMPLE_US - 1.0) / 0.32)
+    assert 0.025 < off and settled_us(1.0, 1e-3, natural_us=0.32) < 4.5
     output = failure(run_testbench(CASES / "slow", tmp_path, simulator))
     assert "makneuron_tb: FAIL window 0 at 0 A" in output
     assert "at the sample" in output
@@ -120,3 +141,44 @@ def test_missing_parameter_set_fails(tmp_path):
         capture_output=True, text=True, timeout=120)
     assert compiled.returncode != 0
     assert "makneuron_params.svh" in compiled.stderr
+
+
+# -----------------------------------------------------------------------------
+# wake shapes, supply shift and dips
+# -----------------------------------------------------------------------------
+
+def run_events(parameters, build, simulator):
+    sources = [str(MODEL / "makneuron.sv"), str(CASES / "events_tb.sv")]
+    if simulator == "verilator":
+        compiled = subprocess.run(
+            ["verilator", "--binary", "--timing", "-Wall", "-Wno-UNUSEDPARAM",
+             f"-I{parameters}", "--top-module", "events_tb",
+             "-Mdir", str(build / "verilator"), "-j", "2"] + sources,
+            capture_output=True, text=True, timeout=300)
+        assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+        return subprocess.run([str(build / "verilator" / "Vevents_tb")],
+                              capture_output=True, text=True, timeout=120)
+    binary = build / "events_tb.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(parameters), "-o", str(binary)]
+        + sources, capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True,
+                          text=True, timeout=120)
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_events_follow_their_tables(tmp_path, simulator):
+    result = run_events(CASES / "shapes", tmp_path, simulator)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "events_tb: PASS" in result.stdout
+
+
+# This set wakes after 1 us whether the input is held or arrives.
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_events_see_a_wrong_arrival_table(tmp_path, simulator):
+    result = run_events(CASES / "same_arrival", tmp_path, simulator)
+    assert result.returncode != 0
+    assert "events_tb: FAIL arriving wake at 0.6 us" in \
+        result.stdout + result.stderr
+    assert "events_tb: PASS" not in result.stdout
