@@ -14,19 +14,19 @@ localparam int    LEVEL_LAST      = 4;
 localparam real   VO_MID          = 1.027999e+00;
 localparam real   FOLLOWER_OFFSET = 1.734777e-03;
 localparam real   FOLLOWER_GAIN   = 9.994390e-01;
-localparam real   ROUT            = 8.109548e+01;
+localparam real   ROUT            = 8.109547e+01;
 localparam real   RLOAD_CHAR      = 1.000000e+05;
 localparam real   VDD_LOW         = 1.620000e+00;
 localparam real   VDD_HIGH        = 1.980000e+00;
 localparam real   SUPPLY_RESUME   = 9.000000e-01;
-localparam real   UP_DELAY        = 4.119072e-08;
-localparam real   UP_SLEW         = 1.515274e+06;
-localparam real   UP_NATURAL      = 3.719606e-08;
-localparam real   UP_DAMPING      = 9.354949e-01;
-localparam real   DOWN_DELAY      = 3.599923e-08;
-localparam real   DOWN_SLEW       = 1.399053e+06;
-localparam real   DOWN_NATURAL    = 2.963078e-08;
-localparam real   DOWN_DAMPING    = 1.124072e+00;
+localparam real   UP_DELAY        = 4.118133e-08;
+localparam real   UP_SLEW         = 1.515634e+06;
+localparam real   UP_NATURAL      = 3.718652e-08;
+localparam real   UP_DAMPING      = 9.355557e-01;
+localparam real   DOWN_DELAY      = 3.599285e-08;
+localparam real   DOWN_SLEW       = 1.399207e+06;
+localparam real   DOWN_NATURAL    = 2.961728e-08;
+localparam real   DOWN_DAMPING    = 1.124149e+00;
 
 // VO (V) at k TABLE_STEP
 function automatic real vo_point(input int k);
@@ -89,8 +89,8 @@ endfunction
 // OUT at VDD_LOW less OUT at VDD_CHAR (V), level k
 function automatic real supply_low_point(input int k);
   case (k)
-     0:      return -9.075873e-03;
-     1:      return -8.651543e-03;
+     0:      return -9.075872e-03;
+     1:      return -8.651542e-03;
      2:      return -8.330313e-03;
      3:      return -7.963840e-03;
     default: return -7.603560e-03;
@@ -100,8 +100,8 @@ endfunction
 // OUT at VDD_HIGH less OUT at VDD_CHAR (V), level k
 function automatic real supply_high_point(input int k);
   case (k)
-     0:      return 8.442120e-03;
-     1:      return 8.125999e-03;
+     0:      return 8.442118e-03;
+     1:      return 8.125998e-03;
      2:      return 7.899717e-03;
      3:      return 7.637250e-03;
     default: return 7.107500e-03;
@@ -111,77 +111,77 @@ endfunction
 // delay (s), slew (V/s), natural time (s), damping
 function automatic real held_point(input int k, input int column);
   case (k * 4 + column)
-     0:      return 1.913528e-06;
-     1:      return 1.973563e+06;
-     2:      return 5.576421e-08;
-     3:      return 5.684681e-01;
-     4:      return 1.879094e-06;
-     5:      return 1.987028e+06;
-     6:      return 5.540995e-08;
-     7:      return 5.710573e-01;
-     8:      return 1.843355e-06;
-     9:      return 2.017129e+06;
-    10:      return 5.544456e-08;
-    11:      return 5.793336e-01;
-    12:      return 1.806924e-06;
-    13:      return 2.058125e+06;
-    14:      return 5.494768e-08;
-    15:      return 5.855732e-01;
-    16:      return 1.781028e-06;
-    17:      return 2.119641e+06;
-    18:      return 5.426447e-08;
-    default: return 5.945430e-01;
+     0:      return 1.913164e-06;
+     1:      return 1.974115e+06;
+     2:      return 5.579181e-08;
+     3:      return 5.680445e-01;
+     4:      return 1.878424e-06;
+     5:      return 1.988033e+06;
+     6:      return 5.544640e-08;
+     7:      return 5.710168e-01;
+     8:      return 1.842698e-06;
+     9:      return 2.017926e+06;
+    10:      return 5.545336e-08;
+    11:      return 5.792775e-01;
+    12:      return 1.806354e-06;
+    13:      return 2.058830e+06;
+    14:      return 5.498508e-08;
+    15:      return 5.852439e-01;
+    16:      return 1.780876e-06;
+    17:      return 2.120113e+06;
+    18:      return 5.424099e-08;
+    default: return 5.939161e-01;
   endcase
 endfunction
 
 // delay (s), slew (V/s), natural time (s), damping
 function automatic real arrive_point(input int k, input int column);
   case (k * 4 + column)
-     0:      return 1.913528e-06;
-     1:      return 1.973563e+06;
-     2:      return 5.576421e-08;
-     3:      return 5.684681e-01;
-     4:      return 1.860805e-06;
-     5:      return 1.995824e+06;
-     6:      return 5.577578e-08;
-     7:      return 5.743529e-01;
-     8:      return 1.825427e-06;
-     9:      return 2.016403e+06;
-    10:      return 5.532898e-08;
-    11:      return 5.780776e-01;
-    12:      return 1.790749e-06;
-    13:      return 2.062165e+06;
-    14:      return 5.499688e-08;
-    15:      return 5.862921e-01;
-    16:      return 1.765162e-06;
-    17:      return 2.118857e+06;
-    18:      return 5.408704e-08;
-    default: return 5.929033e-01;
+     0:      return 1.913164e-06;
+     1:      return 1.974115e+06;
+     2:      return 5.579181e-08;
+     3:      return 5.680445e-01;
+     4:      return 1.860546e-06;
+     5:      return 1.996223e+06;
+     6:      return 5.577819e-08;
+     7:      return 5.744479e-01;
+     8:      return 1.825232e-06;
+     9:      return 2.016775e+06;
+    10:      return 5.532784e-08;
+    11:      return 5.781693e-01;
+    12:      return 1.789658e-06;
+    13:      return 2.057115e+06;
+    14:      return 5.466511e-08;
+    15:      return 5.833697e-01;
+    16:      return 1.764913e-06;
+    17:      return 2.119215e+06;
+    18:      return 5.408885e-08;
+    default: return 5.929876e-01;
   endcase
 endfunction
 
 // delay (s), slew (V/s), natural time (s), damping
 function automatic real rise_point(input int k, input int column);
   case (k * 4 + column)
-     0:      return 5.623057e-08;
-     1:      return 2.730814e+05;
-     2:      return 4.330767e-08;
-     3:      return 1.141229e+00;
-     4:      return 5.623057e-08;
-     5:      return 2.730814e+05;
-     6:      return 4.330767e-08;
-     7:      return 1.141229e+00;
-     8:      return 5.517239e-08;
-     9:      return 7.239544e+05;
-    10:      return 4.143618e-08;
-    11:      return 1.031004e+00;
-    12:      return 5.146243e-08;
-    13:      return 1.556072e+06;
-    14:      return 3.825697e-08;
-    15:      return 9.329378e-01;
-    16:      return 4.162019e-08;
-    17:      return 2.005000e+06;
-    18:      return 3.335380e-08;
-    default: return 8.803584e-01;
+     0:      return 5.621742e-08;
+     1:      return 2.731743e+05;
+     2:      return 4.329218e-08;
+     3:      return 1.141260e+00;
+     4:      return 5.621742e-08;
+     5:      return 2.731743e+05;
+     6:      return 4.329218e-08;
+     7:      return 1.141260e+00;
+     8:      return 5.515918e-08;
+     9:      return 7.241896e+05;
+    10:      return 4.142386e-08;
+    11:      return 1.031029e+00;
+    12:      return 5.144796e-08;
+    13:      return 1.556443e+06;
+    14:      return 3.824859e-08;
+    15:      return 9.329651e-01;
+    16:      return 4.160484e-08;
+    17:      return 2.005262e+06;
+    18:      return 3.334592e-08;
+    default: return 8.804368e-01;
   endcase
 endfunction
