@@ -1037,12 +1037,12 @@ The core measures 107.4 by 98.8 um (10615 um2 of cell area in ``signoff run sign
 8 Model
 =======
 
-model/makneuron.sv is a real-number SystemVerilog model of the macro for the chip's own simulations. It takes its parameters from block simulations of the extracted core at one corner, and the committed set model/tt/makneuron_params.svh holds the typical corner. Both the set and its figures below come from the model bench (benches/post/model.py), which ``signoff run signoff/makneuron.toml`` runs at every corner and ``make model-params`` runs to write the set.
+model/makneuron.sv is a real-number SystemVerilog model of the macro for the chip's own simulations. It takes its parameters from simulations of the extracted core at one corner, and the committed set model/tt/makneuron_params.svh holds the typical corner. Both the set and its figures below come from the model bench (benches/post/model.py), which ``signoff run signoff/makneuron.toml`` runs at every corner and ``make model-params`` runs to write the set. Every figure in this section is from the sign-off run of one run of .ci/run on a clean clone at commit fdff1f6, on the extracted core.
 
 8.1 Equations
 -------------
 
-The model computes its settled output from the input current as the following table shows. The time constants then act on that value. The decks named in the table are those of benches/model/.
+The model computes its settled output from the input current and the supply as the following table shows, and moves OUT towards it with the shapes of section 8.2. The decks named in the table are those of benches/model/.
 
 .. list-table::
    :header-rows: 1
@@ -1060,25 +1060,34 @@ The model computes its settled output from the input current as the following ta
    * - Follower
      - VF = VO_MID + FOLLOWER_OFFSET + FOLLOWER_GAIN (VO - VO_MID)
      - least-squares line of OUT on a forced VO over the table's range, 100 kOhm load (follower.sp)
+   * - Supply
+     - VF + dS, with dS linear in VDD - VSS from the corner's supply to 1.62 V and to 1.98 V, interpolated in IN
+     - OUT at 1.62 V and 1.98 V less OUT at the corner's supply, at 0, 0.2, 0.5, 1.1 and 2.0 uA, held at the ends of slow supply ramps (supply.sp)
    * - Load
-     - OUT = VF (RLOAD_CHAR + ROUT) / RLOAD_CHAR x RLOAD / (RLOAD + ROUT)
+     - u = (VF + dS) (RLOAD_CHAR + ROUT) / RLOAD_CHAR x RLOAD / (RLOAD + ROUT), OUT = VSS + y
      - output resistance at 1 kHz, mid-scale (rout.sp)
-   * - Wake-up
-     - OUT = 0 for the delay after EN rises, then first order with the wake time constant
-     - wake-up from zero bias at IN = 0 and 1.1 uA (wake.sp), interpolated in IN between them
+   * - Move
+     - y holds for the delay d, slews at S while it is farther than 2 zeta S T from u, then follows T^2 y'' + 2 zeta T y' + y = u from the slew's velocity; a smaller move is that system's step response from rest
+     - least squares on a 10 ns grid over 4.4 us of each record below
+   * - Wake
+     - a move from 0 V after EN rises, with (d, S, T, zeta) interpolated in IN between five levels, from the table of an input held through sleep or of one that arrives within 100 ns of EN
+     - wakes from the disabled state at 0, 0.2, 0.5, 1.1 and 2.0 uA, held (wake.sp) and arriving with EN (arrive.sp)
    * - Input step
-     - first order with STEP_TAU once OUT has come within 1 % after the wake-up
-     - 0.5 to 1.5 uA step (step.sp)
+     - a move from the present value, with the table of steps from zero at the new level for a rise from zero, the rising set for a rise from 0.2 uA or more (blended linearly in between) and the falling set for any fall
+     - steps from zero to 0.2, 0.5, 1.1 and 2.0 uA and between 0.5 and 1.5 uA (step.sp)
+   * - Supply excursion
+     - OUT is NaN while VDD - VSS lies outside 1.62 to 1.98 V. On its return the move goes on if the supply stayed above SUPPLY_RESUME, else the model wakes from zero
+     - dips to 1.5, 1.2 and 0.9 V for 1 us from a settled mid-scale (dip.sp), where READY held at every corner
    * - Disabled
-     - OUT = 0
+     - OUT = VSS
      - clamp row below 0.001 mV
 
-The wake delay is the time at which OUT first rises through half its final value, and the wake time constant puts the 1 % point of a first-order rise from that delay where the transistors enter their 1 % band. The step time constant is the 1 % settling time over ln 100.
+A damping below 1 makes a move pass its final value and approach from beyond it, as every wake of the transistors does.
 
 8.2 Parameters at each corner
 -----------------------------
 
-The model bench gives the parameters in the following table (``signoff run signoff/makneuron.toml`` at commit f7429e2, extracted core). The wake delays run from EN, and are long because the output is released only once READY has risen.
+The model bench gives the static parameters in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1092,34 +1101,58 @@ The model bench gives the parameters in the following table (``signoff run signo
      - 0.785, 1.042, 1.240
      - 0.768, 1.023, 1.217
    * - FOLLOWER_OFFSET (mV)
-     - 1.74
+     - 1.73
      - 1.36
      - 2.50
    * - FOLLOWER_GAIN
-     - 0.9995
+     - 0.9994
      - 0.9995
      - 0.9990
    * - ROUT (Ohm)
      - 81.1
      - 86.5
      - 113.5
-   * - WAKE_DELAY_ZERO, WAKE_TAU_ZERO (us)
-     - 2.300, 0.076
-     - 3.264, 0.093
-     - 1.812, 0.061
-   * - WAKE_DELAY_MID, WAKE_TAU_MID (us)
-     - 2.233, 0.086
-     - 3.156, 0.105
-     - 1.773, 0.069
-   * - STEP_TAU (us)
-     - 0.072
-     - 0.089
-     - 0.062
+   * - OUT at mid-scale, 1.62 V and 1.98 V against the corner's supply (mV)
+     - -7.96, +7.64
+     - 0, +15.29
+     - -15.85, 0
+
+The wakes with the input held through sleep are given in the following table as d (us), S (V/us), T (ns) and zeta at each level. The transistors pass their final value by 32.1 to 33.4 mV at tt, 23.7 to 25.4 mV at ss_cold and 32.9 to 34.8 mV at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IN (uA)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - 1.913, 1.97, 55.8, 0.568
+     - 2.635, 1.47, 63.7, 0.606
+     - 1.462, 2.60, 45.7, 0.551
+   * - 0.2
+     - 1.878, 1.99, 55.5, 0.571
+     - 2.581, 1.48, 63.9, 0.612
+     - 1.438, 2.61, 45.2, 0.552
+   * - 0.5
+     - 1.843, 2.02, 55.5, 0.579
+     - 2.526, 1.50, 63.2, 0.617
+     - 1.412, 2.65, 45.4, 0.562
+   * - 1.1
+     - 1.806, 2.06, 55.0, 0.585
+     - 2.476, 1.54, 62.6, 0.624
+     - 1.384, 2.70, 44.9, 0.570
+   * - 2.0
+     - 1.781, 2.12, 54.2, 0.594
+     - 2.440, 1.58, 61.3, 0.635
+     - 1.364, 2.77, 44.2, 0.579
+
+An input that arrives with EN wakes within 18 ns of the held input's delay at every level and corner, with S, T and zeta within 1 %. Steps from zero start after 38 to 61 ns and settle with T of 17 to 60 ns and zeta of 0.77 to 2.17. On the transistors they pass their final value by 0.05 mV at most, except a step to 2.0 uA at ff_hot, which passes it by 4.3 mV. A step from 0.5 to 1.5 uA has d, S, T and zeta of 41 ns, 1.52 V/us, 37.2 ns and 0.94 at tt.
 
 8.3 Accuracy
 ------------
 
-The model bench runs the model in Icarus over 0 to 2.0 uA in 10 nA steps into 100 kOhm and compares it with a separate DC sweep of OUT on the whole extracted core (out.sp), four points between each two points of the table. The following table gives the largest difference and the wake-up times of both views.
+The model bench runs the model in Icarus against the transistors in three ways. Its DC sweep over 0 to 2.0 uA in 10 nA steps into 100 kOhm is compared with a separate DC sweep of OUT on the whole core (out.sp), four points between each two points of the table. Its waveforms are compared 0.5, 1, 2 and 4 us after EN or a step, for the wakes at the five levels held and arriving, a wake held at 0.8 uA that no table holds, and the steps of section 8.2. Its supply shift is compared at the supply ends and its return after each dip 0.5, 1 and 2 us after the supply is back. The following table gives the largest difference of each, against 15 mV for the model row (DC) and the model_dynamic row.
 
 .. list-table::
    :header-rows: 1
@@ -1128,25 +1161,39 @@ The model bench runs the model in Icarus over 0 to 2.0 uA in 10 nA steps into 10
      - tt
      - ss_cold
      - ff_hot
-   * - Largest error, 0 to 2.0 uA (mV)
-     - 0.75 at 1.48 uA
-     - 0.48 at 0.14 uA
-     - 0.76 at 1.82 uA
+   * - DC, 0 to 2.0 uA (mV)
+     - 0.05 at 0.02 uA
+     - 0.07 at 0.02 uA
+     - 0.05 at 0.02 uA
+   * - Waveforms (mV)
+     - 6.59, held at 0.8 uA, 2 us after EN
+     - 1.36, step from zero to 2.0 uA, 0.5 us after it
+     - 2.44, held at 1.1 uA, 2 us after EN
+   * - Supply ends (mV)
+     - 0.01
+     - 0.02
+     - 0.03
+   * - After a dip (mV)
+     - 0.07
+     - 0.24
+     - 0.38
    * - Wake-up at mid-scale, transistors and model (us)
-     - 2.627, 2.627
-     - 3.639, 3.640
-     - 2.089, 2.092
+     - 2.449, 2.474
+     - 3.298, 3.324
+     - 1.889, 1.904
    * - Wake-up at IN = 0, transistors and model (us)
-     - 2.650, 2.655
-     - 3.691, 3.693
-     - 2.094, 2.096
+     - 2.463, 2.489
+     - 3.332, 3.364
+     - 1.894, 1.909
 
-The model does not carry the overshoot of up to 34 mV of section 5.1, and its rise before the 1 % point is smoother than that of the transistors. Its wake is taken at IN = 0 and at mid-scale only and interpolated between them, and its error at other levels, after a step from zero and inside the wake was not measured. At IN = 0 the transistors are still 0.26 mV below their final value 4 us after EN at tt, where the model, with its delay of 2.300 us and time constant of 0.076 us, has settled (wake record of the model bench), so a sample 4 us after EN carries that much more error on the transistors than in the model. The table holds at the corner's own supply and temperature, and mismatch is not modelled.
+The model enters the 1 % band 15 to 32 ns after the transistors, because its second-order settling is smoother than their last approach. The waveforms are compared with the records they were fitted to, except the wake held at 0.8 uA. Between the sample times the difference during a wake's rise is larger (up to about 25 mV at tt in a fit of the records made while the model was built), and the dip of 7 to 24 mV below VSS just before OUT rises (section 9) is not modelled. Through a supply dip OUT is NaN, and on the supply's return the transistors pass their final value by 57 to 227 mV for about 0.1 us after a dip to 1.5 V and by up to 0.60 V after one to 0.9 V, which the model does not carry. READY held through every dip, so no dip above 0.9 V wakes the macro from zero. The table holds at the corner's own temperature, and mismatch is not modelled.
 
 8.4 Wake-sample-sleep records
 -----------------------------
 
-model/makneuron_tb.sv runs 1000 windows on the model with the typical set, each enabling the neuron for 5 us, sampling OUT 4 us after EN and disabling it for 20 us. The input levels come from a fixed seed and include zero and full scale. Every sample must lie within 1 mV of the settled transfer value, OUT must never be NaN while enabled and must be 0 V while disabled. ``make test`` runs it in Icarus and in Verilator, so CI runs it too. The levels come from the testbench's own linear congruential generator, so that both simulators draw the same ones. With the typical set the worst sample error is below 0.0001 mV in both, and every window settled within 2.842 us in both (``make test``, model only). Verilator has two states, so there the checks of EN at X and Z are not run, and the testbench says so. The testbench then checks the bad inputs below. Its own figures are tested on two parameter sets of tests/cases/model, one with a known wake-up, whose settling time and sample error it must report, and one whose wake is too slow, which it must fail.
+model/makneuron_tb.sv runs 1000 windows on the model, each enabling the neuron for 5 us and disabling it for 20 us. OUT is sampled when the slowest of the four wake levels is within 1 % of its final value on the extracted core (2.46 us at tt, 3.35 us at ss_cold and 1.94 us at ff_hot, wake_levels row of the CI run at aa4e4e4), and a parameter set of any other corner fails. There the transistors are just entering their 1 % band, so each sample must lie within 1 % of the settled transfer value widened by the model's 15 mV accuracy of the model_dynamic row, and within 1 mV of it by the end of the window. The levels, and a pattern of windows whose input is held through sleep or arrives with EN, come from the testbench's own linear congruential generator with seed 1, so both simulators draw the same ones (486 held and 514 arriving windows). With the typical set the worst sample lies 1.91 % off its table value and every window is within 1 mV after 2.735 us, alike in Icarus and Verilator (``make test`` in the same CI run). OUT must never be NaN while enabled and must be 0 V while disabled. Verilator has two states, so there the checks of EN at X and Z are not run, and the testbench says so. The testbench then checks the bad inputs of section 8.5. Its own figures are tested on parameter sets of tests/cases/model with known wakes, one of which must report its sample error and settling time and others must fail at the sample, never wake or name a corner without a sample time.
+
+``make model-test`` prints each simulator's windows per second, 51 in Icarus and 1372 in Verilator in the CI run, with other runs sharing the machine. SPEED_PLACEHOLDER
 
 8.5 Use
 -------
@@ -1177,7 +1224,7 @@ The model's ports are given in the following table, in the order of the SPICE su
 
 The load is the parameter RLOAD (100 kOhm by default), and TIME_STEP (5 ns) sets how often OUT is updated while it settles. A settled model waits for its inputs to change, so long sleeps cost nothing. Compile it with the corner's parameter folder on the include path, for example ``iverilog -g2012 -I model/tt model/makneuron.sv ...``. A set for another corner is written by ``make model-params CORNER=ss_cold`` into model/ss_cold/.
 
-Bad inputs give an output that no checker can take for a valid level. An unknown EN (X or Z) or a supply (VDD less VSS) outside 1.62 to 1.98 V makes OUT NaN with a warning, and the next valid enable wakes the model from zero. A current above 2.0 uA or below zero is clipped to the end of the table with one warning for each excursion.
+Bad inputs give an output that no checker can take for a valid level. An unknown EN (X or Z) or a supply (VDD less VSS) outside 1.62 to 1.98 V makes OUT NaN with a warning. After an unknown EN the next valid enable wakes the model from zero. When the supply returns into its range the model goes on with its move if the supply never fell below SUPPLY_RESUME (0.9 V at every corner), as the transistors do after a dip, and wakes from zero after a deeper fall or a supply above 1.98 V, which no run has measured. A current above 2.0 uA or below zero is clipped to the end of the table with one warning for each excursion.
 
 9 Plots
 =======

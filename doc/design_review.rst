@@ -180,7 +180,7 @@ The model, its bench and the datasheet were reviewed against the extracted core 
 5 Review of the drawn and extracted neuron
 ==========================================
 
-The first drawn core, signed off on its extracted layout, was reviewed by reading its sheets, layout, benches and model and by short runs on the extracted core. The following table keeps each finding on the circuit and the layout with the rows that now cover it. Figures are on the extracted core of commit f7429e2, from ``signoff run signoff/makneuron.toml`` at tt, ss_cold and ff_hot. The findings R20 and R21 concern the model's dynamics and its simulators. Of R21, the model and its testbench now use IEEE 1800 constructs only, and ``make test`` runs the records in Icarus and in Verilator, with the checks of EN at X and Z in Icarus only, as the testbench prints (design note "A model that ran in one simulator only"). R20, and the model's supply dependence and its wake after a supply excursion of R21, are not addressed yet and stay open in signoff/pending.
+The first drawn core, signed off on its extracted layout, was reviewed by reading its sheets, layout, benches and model and by short runs on the extracted core. The following table keeps each finding on the circuit and the layout with the rows that now cover it. Figures are on the extracted core of commit f7429e2, from ``signoff run signoff/makneuron.toml`` at tt, ss_cold and ff_hot. The findings R20 and R21 concern the model's dynamics, its supply and its simulators, and their figures come from the sign-off run of one run of .ci/run on a clean clone at commit fdff1f6.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +210,18 @@ The first drawn core, signed off on its extracted layout, was reviewed by readin
      - The standing current (MPS, three PMOS units of the reference) enters at IN, not at VO, so IN holds one Vgs at zero input while enabled and the mirror carries the sum into VO.
      - input_zero row, and the transfer bench's levels of IN at zero and full scale
      - IN sits at 0.574, 0.604 and 0.531 V with no input at tt, ss_cold and ff_hot, and at 0.654, 0.687 and 0.614 V at 2.0 uA (transfer bench). A 50 nA step after 10 us at zero settles in 0.18 to 0.20 us, and 50 nA and 0.2 uA that arrive with EN settle in 2.68, 3.67 and 2.14 us at worst (input_zero row).
+   * - R20
+     - The model's wake is fitted at two levels with one time constant for every step. At 2.0 uA it wakes in 0.92 us against 2.44 us, at IN = 0 it approaches from below where the transistors approach from above, and a step from zero settles in 0.14 us. The model row compares DC sweeps only and sees none of it.
+     - serious
+     - Each move has a delay, a slew and a second-order settling whose damping gives the direction of approach. The model bench fits them to the transistors' wakes at 0, 0.2, 0.5, 1.1 and 2.0 uA, with the input held through sleep and arriving with EN, and to the steps from zero and between levels, and the model interpolates them in IN (datasheet, section 8).
+     - model_dynamic row at every corner (0.5, 1, 2 and 4 us after EN or a step, a wake held at 0.8 uA between the tables' levels), and the records sampled at the wake time of the slowest level
+     - The largest difference is 6.59 mV at tt (held at 0.8 uA, 2 us after EN), 1.36 mV at ss_cold and 2.44 mV at ff_hot, against 15 mV. Every wake approaches from above on both views. The model enters the 1 % band 15 to 32 ns after the transistors, so the records' sample at 2.46 us at tt is held to the band widened by the row's 15 mV, and lies 1.91 % off its table value at worst.
+   * - R21
+     - The model runs in Icarus only, ignores VDD inside its range, and after a supply sample outside the range wakes from zero, which the circuit does not do.
+     - moderate
+     - IEEE 1800 constructs only (design note "A model that ran in one simulator only"), with the checks of EN at X and Z in four-state simulators alone. OUT's shift at 1.62 and 1.98 V is taken at five levels from supply ramps (design note "The model's supply sweeps fell into a transient") and interpolated. The transistors keep READY through a 1 us dip to 1.5, 1.2 and even 0.9 V, so the model resumes its move on the supply's return.
+     - make test (records in Icarus and Verilator), model bench's supply and dip figures, and tests of the model's events on known sets in both simulators
+     - Supply shift at mid-scale -7.96 and +7.64 mV at tt, model within 0.03 mV of the transistors at the supply ends at every corner and within 0.38 mV 0.5 to 2 us after a dip. The records run at 51 windows per second in Icarus and 1372 in Verilator in the same CI run.
    * - R22
      - Lesser findings. The second enable inverter's minimum-length pfet leaks 29.4 nA of the 29.6 nA of standby at ff_hot. The sink M20 carries 15.8 of 39.8 uA for an output resistance of 49 Ohm against 2000 Ohm. The bias PMOS array is not common-centroid and MR is one pitch off the centre of the triode stack.
      - moderate

@@ -37,7 +37,7 @@ The macro has the five pins in the following table.
 
 ## 3 Results
 
-The following table gives each row of the specification at tt (1.8 V, 27 C) and at its worst corner. Every figure is on the extracted core (Magic, capacitance only) and comes from the `signoff run signoff/makneuron.toml` of one run of .ci/run on a clean clone at commit aa4e4e4, at the corners tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), with 30 fixed-seed mismatch samples for the follower error at 1.62 and 1.98 V. The model row compares the real-number model with the transistors (section 5). That run ends in SIGNOFF OPEN, with every failure on the pending list and the three planted circuit faults caught. Every row of the specification is met at every corner.
+The following table gives each row of the specification at tt (1.8 V, 27 C) and at its worst corner. Every figure is on the extracted core (Magic, capacitance only) and comes from the `signoff run signoff/makneuron.toml` of one run of .ci/run on a clean clone at commit fdff1f6, at the corners tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), with 30 fixed-seed mismatch samples for the follower error at 1.62 and 1.98 V. The model row compares the real-number model with the transistors (section 5). That run ends in SIGNOFF OPEN, with every failure on the pending list and the three planted circuit faults caught. Every row of the specification is met at every corner.
 
 | Row               | Figure at tt              | Worst corner             | Limit            | Status |
 |-------------------|---------------------------|--------------------------|------------------|--------|
@@ -55,9 +55,9 @@ The following table gives each row of the specification at tt (1.8 V, 27 C) and 
 | settle_stretch    | 0.33 us                   | 0.41 us ss_cold          | 2 us or less     | met (stretch) |
 | standby           | 0.23 nA                   | 0.35 nA ff_hot           | 200 nA or less   | met |
 | supply            | 34.8 uA                   | tt only                  | 50 uA or less    | met |
-| model             | 0.11 mV                   | 0.54 mV ss_cold          | 15 mV or less    | met |
+| model             | 0.05 mV                   | 0.07 mV ss_cold          | 15 mV or less    | met |
 
-The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state. wake_zero wakes with IN at 0 and at 20 nA and compares the output 50 us after enable with its operating point, and wake_levels and the rows after it wake at 0, 0.2, 1.1 and 2.0 uA. The drop rows let EN fall 0.1, 0.3 and 0.5 us into a wake at 2.0 uA and rise again 0.2 us later. The settled rows let EN fall after a settled wake and rise again 0.2, 1 and 4 us later, at 0 and 2.0 uA, over 30 samples. Both over-VDD rows probe VO, G1, VGT and the start-up and ready nodes NA, NB, NS, SN, CMP, X and XB. input_zero times a 50 nA step after 10 us at zero and 50 nA and 0.2 uA that arrive with EN. The energies are VDD times the supply charge from EN, to the 1 % point at the slowest level for a sample and over 5 us at mid-scale for a window. The span rows over 30 samples run at 0 and 70 C at every sign-off corner, and the transient-operating-point rows count the points of the DC benches that ngspice solved as a transient.
+The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state. wake_zero wakes with IN at 0 and at 20 nA and compares the output 50 us after enable with its operating point, and wake_levels and the rows after it wake at 0, 0.2, 1.1 and 2.0 uA. The drop rows let EN fall 0.1, 0.3 and 0.5 us into a wake at 2.0 uA and rise again 0.2 us later. The settled rows let EN fall after a settled wake and rise again 0.2, 1 and 4 us later, at 0 and 2.0 uA, over 30 samples. Both over-VDD rows probe VO, G1, VGT and the start-up and ready nodes NA, NB, NS, SN, CMP, X and XB. input_zero times a 50 nA step after 10 us at zero and 50 nA and 0.2 uA that arrive with EN. The energies are VDD times the supply charge from EN, to the 1 % point at the slowest level for a sample and over 5 us at mid-scale for a window. The span rows over 30 samples run at 0 and 70 C at every sign-off corner, the transient-operating-point rows count the points of the DC benches that ngspice solved as a transient, and model_dynamic compares the model's waveforms with the transistors' 0.5, 1, 2 and 4 us after EN or an input step (section 5).
 
 | Row                      | Figure at tt             | Worst corner                | Limit           | Status |
 |--------------------------|--------------------------|-----------------------------|-----------------|--------|
@@ -74,20 +74,21 @@ The project adds the rows in the following table, judged in the same run. The wa
 | rewake                   | 2.53 us                  | 3.43 us ss_cold             | 5 us or less    | met |
 | rewake_overshoot         | 31.8 mV                  | 32.7 mV ff_hot              | 50 mV or less   | met |
 | settled_over_vdd         | 80.2 mV                  | 95.1 mV ff_hot              | 100 mV or less  | met |
-| rewake_settled           | 3.30 us                  | 4.61 us ss_cold             | 5 us or less    | met |
-| rewake_settled_overshoot | 19.3 mV                  | 31.2 mV ff_hot              | 50 mV or less   | met |
+| rewake_settled           | 3.26 us                  | 4.61 us ss_cold             | 5 us or less    | met |
+| rewake_settled_overshoot | 19.1 mV                  | 30.7 mV ff_hot              | 50 mV or less   | met |
 | input_zero               | 2.48 us                  | 3.34 us ss_cold             | 5 us or less    | met |
 | sample_energy            | 103.4 pJ                 | 104.4 pJ ff_hot             | 120 pJ or less  | met (stretch) |
 | window_energy            | 257.6 pJ                 | 333.4 pJ ff_hot             | 1000 pJ or less | met (stretch) |
+| model_dynamic            | 6.59 mV                  | 6.59 mV tt                  | 15 mV or less   | met |
 | transfer_op              | 0                        | 0                           | 0               | met |
 | transfer_op_mismatch     | 0                        | 10 ss_cold                  | 0               | not met, open in signoff/pending |
 | follower_op              | 6 at 1.62 V              | 10 ss_cold at 1.62 V        | 0               | not met, open in signoff/pending |
 
 Two goals bound the energy in the same run. The energy of a settled sample is 104.4 pJ at worst against 120 pJ, and the energy of one heartbeat at 60 beats a minute, the sample plus VDD times the standby current for one second, is bounded by 0.80 nJ against 1 nJ, from the worst sample and the worst standby current at 1.98 V. Both goals are met.
 
-The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. Under mismatch at 1.62 V some DC runs still fall into transient operating points (design note "The DC sweeps fell into transient points"). The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the parts not built yet: the model's dynamics at every level and its supply dependence (design review, R20 and R21 in part) and the fan-out macro.
+The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. Under mismatch at 1.62 V some DC runs still fall into transient operating points (design note "The DC sweeps fell into transient points"). The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the part not built yet, the fan-out macro.
 
-The layout configuration, `signoff run signoff/makneuron_layout.toml` in the same CI run, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. The results of `make crossings` are in doc/crossings.rst.
+The layout configuration, `signoff run signoff/makneuron_layout.toml` in the same CI run, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, a LEF abstract of makneuron that passes signoff's lef check, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. The results of `make crossings` are in doc/crossings.rst.
 
 The datasheet, doc/datasheet.rst, gives these figures with the worst crossing and the mismatch spreads, the sizes of every device, the changes from the published circuit, the model and the plots.
 
@@ -129,7 +130,7 @@ The four planted faults are the following. Each is a patch that signoff applies 
 
 ## 5 Model
 
-model/makneuron.sv is a real-number SystemVerilog model for the chip's own simulations. It carries the transfer curve as a table of VO from 0 to 2.0 uA, the follower's offset and gain, the output resistance into the load, the wake-up delay and time constant, the settling after an input step, and the clamp while EN is low. Its parameters come from block simulations of the extracted core at one corner, made by the model bench of signoff/makneuron.toml, and the typical set is committed as model/tt/makneuron_params.svh. Against a whole-circuit sweep of OUT on the extracted core it is within 0.75, 0.48 and 0.76 mV at tt, ss_cold and ff_hot from 0 to 2.0 uA (`signoff run signoff/makneuron.toml`).
+model/makneuron.sv is a real-number SystemVerilog model for the chip's own simulations. It carries the transfer curve as a table of VO from 0 to 2.0 uA, the follower's offset and gain, OUT's shift with the supply from 1.62 to 1.98 V, the output resistance into the load, and the clamp while EN is low. Every wake and input step moves OUT after a delay with a slew and a second-order settling, whose parameters are tabulated at 0, 0.2, 0.5, 1.1 and 2.0 uA for an input held through sleep, one that arrives with EN and steps from zero, and interpolated between them. Its parameters come from simulations of the extracted core at one corner, made by the model bench of signoff/makneuron.toml, and the typical set is committed as model/tt/makneuron_params.svh. In the sign-off run at fdff1f6 it is within 0.05, 0.07 and 0.05 mV of a whole-circuit DC sweep of OUT at tt, ss_cold and ff_hot (model row), and within 6.59, 1.36 and 2.44 mV of the transistors' waveforms 0.5, 1, 2 and 4 us after EN or a step (model_dynamic row).
 
 Instantiate it with its ports in the order of the SPICE subcircuit, `VDD` and `VSS` (real, V), `IN` (real, A), `EN` (logic) and `OUT` (real, V, referred to VSS), and set the load with the parameter `RLOAD` (100 kOhm by default). Compile it with the corner's folder on the include path:
 
@@ -138,7 +139,7 @@ Instantiate it with its ports in the order of the SPICE subcircuit, `VDD` and `V
 
 In Verilator, which has two states, EN cannot be X or Z. A NaN at OUT never equals itself, so a bench should wait on `$realtobits(OUT)` rather than on `OUT`, which Verilator would wake without end.
 
-`make model-params CORNER=ss_cold` writes the set of another corner into model/ss_cold/. An unknown EN or a supply (VDD less VSS) outside 1.62 to 1.98 V gives a NaN at OUT and a warning, and a current outside 0 to 2.0 uA is clipped with a warning. model/makneuron_tb.sv runs 1000 wake-sample-sleep windows on the model, and `make test` runs it. The datasheet, section 8, gives the equations, the parameters at each corner and what the model leaves out.
+`make model-params CORNER=ss_cold` writes the set of another corner into model/ss_cold/. An unknown EN or a supply (VDD less VSS) outside 1.62 to 1.98 V gives a NaN at OUT and a warning, and a current outside 0 to 2.0 uA is clipped with a warning. After a supply dip the model goes on where it was, as the transistors do. model/makneuron_tb.sv runs 1000 wake-sample-sleep windows on the model, sampled at the wake time of the slowest level, and `make test` runs it in Icarus and in Verilator and prints each one's windows per second. `make model-speed` times one window of the transistors on the extracted core against the model's. The datasheet, section 8, gives the equations, the parameters at each corner and what the model leaves out.
 
 ## 6 Layout of the repository
 
