@@ -151,6 +151,22 @@ def test_wake_fit_rejects_an_unsettled_record():
         model.wake_fit(time, signal, 1e-6)
 
 
+def test_wake_time_of_a_settled_record():
+    time, signal = record(delayed_rise(1.0, 1e-6, 0.4e-6, 0.1e-6),
+                          0, 16e-6, 1e-9)
+    t_wake, reason = model.wake_time(time, signal, 1e-6)
+    assert reason is None
+    assert t_wake == pytest.approx(0.4e-6 + 0.1e-6 * LN100, rel=2e-3)
+
+
+def test_wake_time_of_an_unsettled_record_is_none_with_its_reason():
+    time, signal = record(delayed_rise(1.0, 1e-6, 0.4e-6, 5e-6), 0, 16e-6,
+                          1e-9)
+    t_wake, reason = model.wake_time(time, signal, 1e-6)
+    assert t_wake is None
+    assert "not settled" in reason
+
+
 # -----------------------------------------------------------------------------
 # largest error
 # -----------------------------------------------------------------------------

@@ -152,6 +152,18 @@ def wake_fit(time, signal, start):
     return delay, tau, t_wake, final, peak
 
 
+def wake_time(time, signal, start):
+    """1 % wake time of a record, or None with the reason if it has none.
+
+    The wake times are printed beside the rows' figures and judge nothing,
+    so a record that never settles (a faulty core) must not void the run.
+    """
+    try:
+        return wake_fit(time, signal, start)[2], None
+    except wrdata.DataError as reason:
+        return None, str(reason)
+
+
 # -----------------------------------------------------------------------------
 # Response shape
 # -----------------------------------------------------------------------------
@@ -731,8 +743,8 @@ def main():
 
         time, (wake_zero, wake_mid) = read_record(
             folder / "wake.txt", ["v(out00)", "v(out11)"])
-        t_wake_zero = wake_fit(time, wake_zero, T_EVENT)[2]
-        t_wake_mid = wake_fit(time, wake_mid, T_EVENT)[2]
+        t_wake_zero, zero_reason = wake_time(time, wake_zero, T_EVENT)
+        t_wake_mid, mid_reason = wake_time(time, wake_mid, T_EVENT)
     except wrdata.DataError as error_message:
         wrdata.fail(error_message)
 
@@ -747,9 +759,13 @@ def main():
         ("dynamic_at_us",        instant * 1e6),
         ("supply_error_mv",      supply_error * 1e3),
         ("dip_error_mv",         dip_error * 1e3),
-        ("t_wake_us",            t_wake_mid * 1e6),
-        ("t_wake_model_us",      model_figures["t_wake_model_us"]),
-        ("t_wake_zero_us",       t_wake_zero * 1e6),
+    ]
+    if t_wake_mid is not None:
+        figures.append(("t_wake_us", t_wake_mid * 1e6))
+    figures.append(("t_wake_model_us", model_figures["t_wake_model_us"]))
+    if t_wake_zero is not None:
+        figures.append(("t_wake_zero_us", t_wake_zero * 1e6))
+    figures += [
         ("t_wake_zero_model_us", model_figures["t_wake_zero_model_us"]),
         ("vo_zero_v",            vo[0]),
         ("vo_mid_v",             vo_mid),
@@ -772,6 +788,9 @@ def main():
     wrdata.report(figures)
     print(f"model.py: worst dynamic difference at {level * 1e6:g} uA, "
           f"{case}, {instant * 1e6:g} us after the event")
+    for what, reason in (("mid-scale", mid_reason), ("zero-input", zero_reason)):
+        if reason:
+            print(f"model.py: no {what} wake time on the transistors: {reason}")
 
 
 if __name__ == "__main__":
