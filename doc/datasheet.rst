@@ -1193,7 +1193,7 @@ The model enters the 1 % band 15 to 32 ns after the transistors, because its sec
 
 model/makneuron_tb.sv runs 1000 windows on the model, each enabling the neuron for 5 us and disabling it for 20 us. OUT is sampled when the slowest of the four wake levels is within 1 % of its final value on the extracted core (2.46 us at tt, 3.35 us at ss_cold and 1.94 us at ff_hot, wake_levels row of the CI run at aa4e4e4), and a parameter set of any other corner fails. There the transistors are just entering their 1 % band, so each sample must lie within 1 % of the settled transfer value widened by the model's 15 mV accuracy of the model_dynamic row, and within 1 mV of it by the end of the window. The levels, and a pattern of windows whose input is held through sleep or arrives with EN, come from the testbench's own linear congruential generator with seed 1, so both simulators draw the same ones (486 held and 514 arriving windows). With the typical set the worst sample lies 1.91 % off its table value and every window is within 1 mV after 2.735 us, alike in Icarus and Verilator (``make test`` in the same CI run). OUT must never be NaN while enabled and must be 0 V while disabled. Verilator has two states, so there the checks of EN at X and Z are not run, and the testbench says so. The testbench then checks the bad inputs of section 8.5. Its own figures are tested on parameter sets of tests/cases/model with known wakes, one of which must report its sample error and settling time and others must fail at the sample, never wake or name a corner without a sample time.
 
-``make model-test`` prints each simulator's windows per second, 51 in Icarus and 1372 in Verilator in the CI run, with other runs sharing the machine. SPEED_PLACEHOLDER
+``make model-test`` prints each simulator's windows per second, 51 in Icarus and 1372 in Verilator in the CI run, with other runs sharing the machine. ``make model-speed`` times one wake-sample-sleep window of the transistors on the extracted core at tt, EN high for 5 us at mid-scale and low for 20 us, beside the model's time a window in each simulator, all in one run. At commit 845b02b, with other runs sharing the machine (load average about 4), ngspice took 7.24 s of CPU time for the window, against 27.5 ms a window in Icarus and 1.11 ms in Verilator, so the model runs about 260 times faster than the transistors in Icarus and about 6500 times faster in Verilator.
 
 8.5 Use
 -------
