@@ -269,6 +269,7 @@ N 2780 -620 2980 -620 {lab=VBP}
 N 2980 -700 2980 -620 {lab=VBP}
 N 2980 -620 3780 -620 {lab=VBP}
 N 3780 -700 3780 -620 {lab=VBP}
+N 3780 -620 3780 -560 {lab=VBP}
 N 1780 -100 1780 -200 {lab=VBR}
 N 1780 -200 1900 -200 {lab=VBR}
 N 1900 -200 1980 -200 {lab=VBR}
@@ -337,6 +338,7 @@ C {devices/opin.sym} 500 -400 0 0 {name=p7 lab=ENI}
 C {devices/iopin.sym} 1740 -40 0 1 {name=p8 lab=NR}
 C {devices/opin.sym} 2820 -500 0 0 {name=p9 lab=IN}
 C {devices/opin.sym} 4900 -400 0 0 {name=p10 lab=READY}
+C {devices/opin.sym} 3780 -560 1 0 {name=p11 lab=VBP}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l3 sig_type=std_logic lab=ENB}

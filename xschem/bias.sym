@@ -45,5 +45,8 @@ T {IN} 75 74 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=READY dir=out}
 L 4 100 60 80 60 {}
 T {READY} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=VBP dir=out}
+L 4 80 -40 100 -40 {}
+T {VBP} 75 -46 0 1 0.2 0.2 {}
 T {@symname} -80 -130 0 0 0.25 0.25 {}
 T {@name} -80 105 0 0 0.2 0.2 {}
