@@ -374,7 +374,7 @@ proc bias {} {
     # =========================================================================
 
     draw_channels $columns
-    foreach {net ch} {EN C1 ENB C1 VBN C0 VGT C0 NR C0 READY C0 IN MPA3} {
+    foreach {net ch} {EN C1 ENB C1 ENI C2 VBN C0 VBP C2 VGT C0 NR C0 READY C0 IN MPA3} {
         port_at bias $net [dict get $columns $net] $channels($ch,$net)
     }
     rail_port bias VSS [expr {[rx MT 1] - 0.6}] $low

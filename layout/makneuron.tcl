@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# makneuron.tcl  layout of the makneuron core and its open-loop copy
+# makneuron.tcl  layout of the makneuron core and its variants
 # -----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -71,9 +71,10 @@ proc heights {} {
     return $over
 }
 
-# The open copy leaves out the strap from OUT to the follower's INN and has
-# INN on a pin of its own.
-proc core {name open} {
+# The open variant leaves out the strap from OUT to the follower's INN and has
+# INN on a pin of its own. The taps variant is the core with its bias and
+# enable nets on pins at the top edge.
+proc core {name variant} {
     global origins over right low
     load $name
     dict for {block origin} $origins {
@@ -106,7 +107,7 @@ proc core {name open} {
     path metal4 0.4 $xa $ya $xa -1.0 $clear -1.0
     via3 $xa $ya
     via3 $clear -1.0
-    if {$open} {
+    if {$variant eq "open"} {
         wire metal3 0.4 $clear -1.0 62.0 -1.0
         route {follower_pair INN} [list $xb -1.0] [list [expr {$right - 1.0}] -1.0]
         pin INN metal3 $right -1.0
@@ -176,6 +177,17 @@ proc core {name open} {
     wire metal3 0.4 $xd $y $x $y
     via3 $xd $y
     pin VDD metal3 30.0 $high
+
+    # Taps rise on metal4 from the bias columns to EN's height, so they pass
+    # the metal3 routes over the bias without a via.
+    if {$variant eq "taps"} {
+        set top [dict get $over EN]
+        foreach net {ENB ENI READY VBN VBP VGT} {
+            lassign [at bias $net] x y
+            wire metal4 0.4 $x $y $x $top
+            pin $net metal4 $x $top
+        }
+    }
 }
 
 # cells
@@ -185,8 +197,9 @@ output_pair
 triode_resistor
 bias
 set over [heights]
-core makneuron 0
-core makneuron_open 1
+core makneuron closed
+core makneuron_open open
+core makneuron_taps taps
 # the empty start-up cell would otherwise be written too
 cellname delete (UNNAMED)
 writeall force
