@@ -2,7 +2,7 @@
 # Makefile  netlists, characterisation and sign-off of makneuron
 # -----------------------------------------------------------------------------
 
-LEAVES         := bias input_mirror triode_resistor follower_pair output_pair
+LEAVES         := bias input_mirror triode_resistor follower_pair output_pair output_copies
 BENCHES        := function transfer follower rout loop startup wake wake_zero wake_levels wake_drop rewake input_zero step standby supply
 DESIGN_BENCHES := triode outstage range
 CONFIG         := signoff/makneuron.toml

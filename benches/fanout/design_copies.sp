@@ -1,0 +1,76 @@
+* design_copies.sp  copy levels, gain, regulated node, headroom and wake
+
+* -----------------------------------------------------------------------------
+* Fixture
+* -----------------------------------------------------------------------------
+.param vdd=1.8
+.include spice/makneuron.spice
+
+vsupply VDD 0 {vdd}
+vcopies VDD VDDC 0
+ven     ENS 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
+ren     ENS EN 1k
+iin     0 IN 1.1u
+cin     IN 0 1p
+rin     IN 0 50meg
+xcore   VDD 0 IN EN OUT VGT VBP VBN READY ENB ENI  makneuron_taps
+xcopies VDDC 0 OUT VGT VBP VBN READY ENB ENI C0 C1 C2 C3  output_copies
+rload   OUT 0 100k
+cload   OUT 0 2p
+
+* copy pins held at a next neuron's input level
+vpin0   C0 0 0.6
+vpin1   C1 0 0.6
+vpin2   C2 0 0.6
+vpin3   C3 0 0.6
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+* Device probes need the schematic, so this bench runs with --schematic only.
+.control
+
+* device names
+set casc = @m.xcopies.xnco.msky130_fd_pr__nfet_01v8_lvt
+set copy = @m.xcopies.xmpc0.msky130_fd_pr__pfet_01v8_lvt
+
+* wake at mid-scale, from the disabled state
+* Gear integration, because trapezoidal ringing in the pins' junction charge
+* moves the source currents by 10 nA with every node settled.
+option method=gear
+tran 5n 21u
+meas tran out_final   find v(out) at=20u
+meas tran copy_final  find i(vpin0) at=20u
+meas tran supply_avg  avg i(vcopies) from=15u to=20u
+let out_error  = abs(v(out) - out_final)
+let copy_error = abs(i(vpin0) - copy_final)
+meas tran t_out_done  when out_error=5m cross=last
+meas tran t_copy_done when copy_error=10n cross=last
+let supply_mid_ua  = 1e6 * supply_avg
+let t_wake_us      = 1e6 * (t_copy_done - 1u)
+let t_after_out_us = 1e6 * (t_copy_done - t_out_done)
+print supply_mid_ua t_wake_us t_after_out_us
+
+* levels
+foreach level 0 0.2u 1.1u 2.0u
+  alter iin dc=$level
+  op
+  let in_ua        = 1e6 * $level
+  let out_v        = v(out)
+  let copy0_ua     = 1e6 * i(vpin0)
+  let copy1_ua     = 1e6 * i(vpin1)
+  let copy2_ua     = 1e6 * i(vpin2)
+  let copy3_ua     = 1e6 * i(vpin3)
+  let a_less_vz_mv = 1000 * (v(xcopies.a) - v(xcopies.vz))
+  let casc_vds_v   = {$casc}[vds]
+  let copy_vsd_v   = abs({$copy}[vds])
+  print in_ua out_v copy0_ua copy1_ua copy2_ua copy3_ua a_less_vz_mv casc_vds_v copy_vsd_v
+  set out_{$&in_ua}  = $&out_v
+  set copy_{$&in_ua} = $&copy0_ua
+end
+
+* gain over 0.2 to 2.0 uA in
+let gain_ua_per_v = ($copy_2 - $copy_0.2) / ($out_2 - $out_0.2)
+print gain_ua_per_v
+.endc
+.end
