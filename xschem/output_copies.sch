@@ -39,7 +39,8 @@ N 2660 -900 2820 -900 {lab=VDD}
 N 2820 -900 2860 -900 {lab=VDD}
 N 2860 -900 3020 -900 {lab=VDD}
 N 3020 -900 3060 -900 {lab=VDD}
-N 3060 -900 3220 -900 {lab=VDD}
+N 3060 -900 3160 -900 {lab=VDD}
+N 3160 -900 3220 -900 {lab=VDD}
 N 3220 -900 3260 -900 {lab=VDD}
 N 3260 -900 3420 -900 {lab=VDD}
 N 3420 -900 3460 -900 {lab=VDD}
@@ -105,11 +106,13 @@ C {devices/ipin.sym} 100 -450 0 0 {name=p9 lab=ENI}
 N 220 -830 220 -900 {lab=VDD}
 N 220 -800 260 -800 {lab=VDD}
 N 260 -800 260 -900 {lab=VDD}
-N 220 -770 220 -480 {lab=VZ}
-N 220 -480 220 -430 {lab=VZ}
-N 180 -400 180 -480 {lab=VZ}
-N 180 -480 220 -480 {lab=VZ}
-N 220 -480 340 -480 {lab=VZ}
+N 220 -770 220 -720 {lab=VZ}
+N 220 -720 220 -680 {lab=VZ}
+N 220 -720 340 -720 {lab=VZ}
+N 220 -620 220 -480 {lab=VR}
+N 220 -480 220 -430 {lab=VR}
+N 180 -400 180 -480 {lab=VR}
+N 180 -480 220 -480 {lab=VR}
 N 220 -370 220 -130 {lab=NZ}
 N 220 -400 260 -400 {lab=VSS}
 N 260 -400 260 -100 {lab=VSS}
@@ -118,7 +121,19 @@ N 220 -100 260 -100 {lab=VSS}
 N 220 -70 220 0 {lab=VSS}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l1 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l2 sig_type=std_logic lab=VGT}
-C {devices/lab_wire.sym} 300 -480 0 0 {name=l3 sig_type=std_logic lab=VZ}
+C {devices/lab_wire.sym} 300 -720 0 0 {name=l3 sig_type=std_logic lab=VZ}
+C {devices/lab_wire.sym} 220 -540 0 0 {name=l80 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 200 -650 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 220 -650 0 0 {name=RZS
+W=0.35
+L=18
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {About 18 kOhm: sets VZ 10 mV
+above VO's zero, so that no
+die's copy at zero input
+comes near 5 %} 240 -700 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 220 -250 0 0 {name=l4 sig_type=std_logic lab=NZ}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MZP
 W=3
@@ -330,7 +345,7 @@ T {Load mirror, L 4 um
 for gain} 1280 -860 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=MA1
 W=0.42
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -343,7 +358,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=MA2
 W=0.42
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -354,10 +369,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {Long and narrow, so the
-pair runs in strong inversion
-and slews four times faster
-for the same crossover} 1280 -370 0 0 0.22 0.22 {}
+T {Small gates, so A's pole
+stays high and the loop can
+cross over fast enough for
+the copies' wake at 0.2 uA} 1280 -370 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MAT
 W=3
 L=2
@@ -374,22 +389,28 @@ spiceprefix=X}
 T {Tail, 0.56 uA from
 VBN, for the slew of VC} 1180 -80 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -450 0 0 {name=CC
-W=12
-L=12
+W=9
+L=9
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {About 0.3 pF, 55 degrees
+T {About 0.16 pF, 58 degrees
 at 2.0 uA} 1420 -480 0 0 0.22 0.22 {}
 N 1620 -830 1620 -900 {lab=VDD}
 N 1620 -800 1660 -800 {lab=VDD}
 N 1660 -800 1660 -900 {lab=VDD}
-N 1620 -770 1620 -480 {lab=VF2}
+N 1620 -770 1620 -710 {lab=VF3}
+N 1620 -710 1620 -680 {lab=VF3}
+N 1580 -650 1580 -710 {lab=VF3}
+N 1580 -710 1620 -710 {lab=VF3}
+N 1620 -710 1780 -710 {lab=VF3}
+N 1780 -710 1780 -600 {lab=VF3}
+N 1620 -650 1660 -650 {lab=VSS}
+N 1660 -650 1660 -400 {lab=VSS}
+N 1620 -620 1620 -480 {lab=VF2}
 N 1620 -480 1620 -430 {lab=VF2}
 N 1580 -400 1580 -480 {lab=VF2}
 N 1580 -480 1620 -480 {lab=VF2}
-N 1620 -480 1780 -480 {lab=VF2}
-N 1780 -480 1780 -600 {lab=VF2}
 N 1820 -630 1820 -900 {lab=VDD}
 N 1820 -570 1820 -540 {lab=VC}
 N 1820 -600 1860 -600 {lab=VSS}
@@ -405,11 +426,12 @@ N 1620 -100 1660 -100 {lab=VSS}
 N 1620 -70 1620 0 {lab=VSS}
 C {devices/lab_pin.sym} 1580 -800 0 0 {name=l17 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1820 -540 0 1 {name=l18 sig_type=std_logic lab=VC}
-C {devices/lab_wire.sym} 1700 -480 0 0 {name=l19 sig_type=std_logic lab=VF2}
+C {devices/lab_wire.sym} 1620 -550 0 0 {name=l19 sig_type=std_logic lab=VF2}
+C {devices/lab_wire.sym} 1700 -710 0 0 {name=l82 sig_type=std_logic lab=VF3}
 C {devices/lab_wire.sym} 1620 -300 0 0 {name=l20 sig_type=std_logic lab=VF1}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MFF
-W=0.5
-L=2
+W=0.42
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -420,8 +442,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {Half a VBP unit,
-about 0.1 uA} 1670 -860 0 0 0.22 0.22 {}
+T {A tenth of a VBP
+unit, about 20 nA} 1670 -860 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=MFR1
 W=1
 L=1
@@ -436,6 +458,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 T {As NCI} 1670 -420 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -650 0 0 {name=MFR3
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MFR2
 W=1
 L=1
@@ -451,8 +486,8 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 T {As NMI} 1670 -120 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -600 0 0 {name=MFL
-W=4
-L=0.5
+W=0.42
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -463,11 +498,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {Holds VC one Vgs up, just
-below conduction, while A
-is under VZ during the wake,
-so VC slews less. Off once
-the loop lifts VC} 1880 -700 0 0 0.22 0.22 {}
+T {Holds VC just under the
+level where NCI conducts,
+while A is under VZ, so the
+loop wakes from there. Off
+once the loop lifts VC} 1880 -700 0 0 0.22 0.22 {}
 N 2020 -830 2020 -900 {lab=VDD}
 N 2020 -800 2060 -800 {lab=VDD}
 N 2060 -800 2060 -900 {lab=VDD}
@@ -810,42 +845,32 @@ T {0.19 uA} 3070 -130 0 0 0.22 0.22 {}
 N 3220 -830 3220 -900 {lab=VDD}
 N 3220 -800 3260 -800 {lab=VDD}
 N 3260 -800 3260 -900 {lab=VDD}
-N 3220 -770 3220 -680 {lab=SR}
-N 3220 -650 3260 -650 {lab=VDD}
-N 3260 -650 3260 -800 {lab=VDD}
-N 3180 -650 3180 -590 {lab=PG}
-N 3180 -590 3220 -590 {lab=PG}
-N 3220 -620 3220 -590 {lab=PG}
-N 3220 -590 3220 -530 {lab=PG}
+N 3180 -800 3180 -740 {lab=BK}
+N 3180 -740 3220 -740 {lab=BK}
+N 3220 -770 3220 -740 {lab=BK}
+N 3220 -740 3220 -700 {lab=BK}
+N 3220 -700 3220 -530 {lab=BK}
+N 3140 -630 3140 -700 {lab=BK}
+N 3140 -700 3220 -700 {lab=BK}
+N 3140 -570 3140 -540 {lab=PG}
+N 3140 -600 3160 -600 {lab=VDD}
+N 3160 -600 3160 -900 {lab=VDD}
 N 3220 -500 3260 -500 {lab=VDD}
-N 3260 -500 3260 -650 {lab=VDD}
-N 3220 -470 3220 -130 {lab=BK}
+N 3260 -500 3260 -800 {lab=VDD}
+N 3220 -470 3220 -130 {lab=BK2}
 N 3220 -70 3220 0 {lab=VSS}
 N 3220 -100 3260 -100 {lab=VSS}
 N 3260 -100 3260 0 {lab=VSS}
-C {devices/lab_pin.sym} 3180 -800 0 0 {name=l44 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 3100 -600 0 0 {name=l44 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 3180 -500 0 0 {name=l45 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 3180 -100 0 0 {name=l46 sig_type=std_logic lab=VBN}
-C {devices/lab_wire.sym} 3220 -720 0 0 {name=l47 sig_type=std_logic lab=SR}
-C {devices/lab_wire.sym} 3220 -560 0 0 {name=l48 sig_type=std_logic lab=PG}
-C {devices/lab_wire.sym} 3220 -300 0 0 {name=l49 sig_type=std_logic lab=BK}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -800 0 0 {name=PSW1
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -650 0 0 {name=MR
-W=40
-L=0.5
-nf=8
+C {devices/lab_pin.sym} 3140 -540 0 1 {name=l47 sig_type=std_logic lab=PG}
+C {devices/lab_wire.sym} 3220 -620 0 0 {name=l48 sig_type=std_logic lab=BK}
+C {devices/lab_wire.sym} 3220 -300 0 0 {name=l49 sig_type=std_logic lab=BK2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -800 0 0 {name=MR
+W=30
+L=2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -858,7 +883,22 @@ spiceprefix=X}
 T {Until READY, a wide diode
 beside MPD takes most of
 the pull, so PG stops near
-the copies' threshold} 3270 -700 0 0 0.22 0.22 {}
+the copies' threshold. It
+leaves PG with READY, so
+its gate adds nothing there} 3270 -870 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -600 0 0 {name=PSW1
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -500 0 0 {name=PSW2
 W=1
 L=0.5
@@ -983,12 +1023,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 4420 -130 4420 -200 {lab=VF2}
+N 4420 -130 4420 -200 {lab=VF3}
 N 4420 -70 4420 0 {lab=VSS}
 N 4420 -100 4460 -100 {lab=VSS}
 N 4460 -100 4460 0 {lab=VSS}
 C {devices/lab_pin.sym} 4380 -100 0 0 {name=l60 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 4420 -200 0 1 {name=l61 sig_type=std_logic lab=VF2}
+C {devices/lab_pin.sym} 4420 -200 0 1 {name=l61 sig_type=std_logic lab=VF3}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -100 0 0 {name=PDF
 W=0.42
 L=0.5
@@ -1155,6 +1195,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 T {With EN low every gate sits at its rail and every node at a
-rail: VC, VF2, VZ, A, S, ND, XD and X0 to X3 at VSS, NL, PG and
+rail: VC, VF1 to VF3, VZ, A, S, ND, XD and X0 to X3 at VSS, NL, PG and
 VK at VDD. The pins then see only off cascodes with their
 sources at VSS, so they neither source nor sink} 3960 -760 0 0 0.22 0.22 {}

@@ -3,14 +3,14 @@
 * -----------------------------------------------------------------------------
 * Fixture
 * -----------------------------------------------------------------------------
-.param vdd=1.8
+.param vdd=1.8 level=1.1u vpin=0.6
 .include spice/makneuron.spice
 
 vsupply VDD 0 {vdd}
 vcopies VDD VDDC 0
 ven     ENS 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 ren     ENS EN 1k
-iin     0 IN 1.1u
+iin     0 IN {level}
 cin     IN 0 1p
 rin     IN 0 50meg
 xcore   VDD 0 IN EN OUT VGT VBP VBN READY ENB ENI  makneuron_taps
@@ -19,10 +19,10 @@ rload   OUT 0 100k
 cload   OUT 0 2p
 
 * copy pins held at a next neuron's input level
-vpin0   C0 0 0.6
-vpin1   C1 0 0.6
-vpin2   C2 0 0.6
-vpin3   C3 0 0.6
+vpin0   C0 0 {vpin}
+vpin1   C1 0 {vpin}
+vpin2   C2 0 {vpin}
+vpin3   C3 0 {vpin}
 
 * -----------------------------------------------------------------------------
 * Run
@@ -34,7 +34,7 @@ vpin3   C3 0 0.6
 set casc = @m.xcopies.xnco.msky130_fd_pr__nfet_01v8_lvt
 set copy = @m.xcopies.xmpc0.msky130_fd_pr__pfet_01v8_lvt
 
-* wake at mid-scale, from the disabled state
+* wake at the input level, mid-scale unless set, from the disabled state
 * Gear integration, because trapezoidal ringing in the pins' junction charge
 * moves the source currents by 10 nA with every node settled.
 option method=gear
@@ -45,11 +45,20 @@ meas tran supply_avg  avg i(vcopies) from=15u to=20u
 let out_error  = abs(v(out) - out_final)
 let copy_error = abs(i(vpin0) - copy_final)
 meas tran t_out_done  when out_error=5m cross=last
-meas tran t_copy_done when copy_error=10n cross=last
+* A copy that never leaves the band, as at zero input, is settled at the edge.
+let copy_error_peak = vecmax(copy_error)
+if copy_error_peak < 10n
+  let t_copy_done = 1u
+else
+  meas tran t_copy_done when copy_error=10n cross=last
+end
+meas tran t_ready     when v(ready)='vdd/2' rise=1
+meas tran copy_ready  find i(vpin0) at=t_ready
+let copy_ready_na  = 1e9 * copy_ready
 let supply_mid_ua  = 1e6 * supply_avg
 let t_wake_us      = 1e6 * (t_copy_done - 1u)
 let t_after_out_us = 1e6 * (t_copy_done - t_out_done)
-print supply_mid_ua t_wake_us t_after_out_us
+print supply_mid_ua t_wake_us t_after_out_us copy_ready_na
 
 * levels
 foreach level 0 0.2u 1.1u 2.0u
