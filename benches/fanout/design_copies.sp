@@ -39,6 +39,10 @@ set copy = @m.xcopies.xmpc0.msky130_fd_pr__pfet_01v8_lvt
 * moves the source currents by 10 nA with every node settled.
 option method=gear
 tran 5n 21u
+meas tran standby0    find i(vpin0) at=0.9u
+meas tran standby1    find i(vpin1) at=0.9u
+meas tran standby2    find i(vpin2) at=0.9u
+meas tran standby3    find i(vpin3) at=0.9u
 meas tran out_final   find v(out) at=20u
 meas tran copy_final  find i(vpin0) at=20u
 meas tran supply_avg  avg i(vcopies) from=15u to=20u
@@ -55,10 +59,11 @@ end
 meas tran t_ready     when v(ready)='vdd/2' rise=1
 meas tran copy_ready  find i(vpin0) at=t_ready
 let copy_ready_na  = 1e9 * copy_ready
+let standby_na     = 1e9 * max(max(abs(standby0), abs(standby1)), max(abs(standby2), abs(standby3)))
 let supply_mid_ua  = 1e6 * supply_avg
 let t_wake_us      = 1e6 * (t_copy_done - 1u)
 let t_after_out_us = 1e6 * (t_copy_done - t_out_done)
-print supply_mid_ua t_wake_us t_after_out_us copy_ready_na
+print supply_mid_ua t_wake_us t_after_out_us copy_ready_na standby_na
 
 * levels
 foreach level 0 0.2u 1.1u 2.0u
@@ -81,5 +86,15 @@ end
 * gain over 0.2 to 2.0 uA in
 let gain_ua_per_v = ($copy_2 - $copy_0.2) / ($out_2 - $out_0.2)
 print gain_ua_per_v
+
+* linearity against OUT over 0.2 to 2.0 uA in, from the best-fit line
+dc iin 0.2u 2.0u 0.05u
+let x  = v(out)
+let y  = i(vpin0)
+let dx = x - mean(x)
+let slope = mean(dx * (y - mean(y))) / mean(dx * dx)
+let deviation = y - mean(y) - slope * dx
+let nonlinearity_pct = 100 * vecmax(abs(deviation)) / (vecmax(y) - vecmin(y))
+print nonlinearity_pct
 .endc
 .end

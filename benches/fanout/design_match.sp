@@ -49,8 +49,9 @@ foreach level 0 0.2u 1.1u 2.0u
   let top     = max(max(i(vpin0), i(vpin1)), max(i(vpin2), i(vpin3)))
   let copy_top_pct = 100 * top / $full_ua
   let out_v   = v(out)
+  let copy0_ua = 1e6 * i(vpin0)
   let out_less_vz_mv = 1000 * (v(out) - v(xcopies.vz))
-  print in_ua match_pct copy_top_pct out_v out_less_vz_mv
+  print in_ua match_pct copy_top_pct copy0_ua out_v out_less_vz_mv
 end
 .endc
 .end
