@@ -218,7 +218,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 T {About 440 kOhm, so the copy
-is 1.0 uA at 2.0 uA in (tt)} 620 -660 0 0 0.22 0.22 {}
+is 0.98 uA at 2.0 uA in (tt)} 620 -660 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -400 0 0 {name=NCI
 W=1
 L=1
@@ -827,7 +827,7 @@ spiceprefix=X}
 T {Narrow and long: its
 overdrive, less the
 cascodes', leaves the
-copies 0.3 V of Vsd} 3070 -760 0 0 0.22 0.22 {}
+copies 0.1 to 0.4 V of Vsd} 3070 -760 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -100 0 0 {name=MKN
 W=1
 L=2
