@@ -374,7 +374,7 @@ stays high and the loop can
 cross over fast enough for
 the copies' wake at 0.2 uA} 1280 -370 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MAT
-W=3
+W=4
 L=2
 nf=1
 mult=1
@@ -386,15 +386,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Tail, 0.56 uA from
+T {Tail, 0.75 uA from
 VBN, for the slew of VC} 1180 -80 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -450 0 0 {name=CC
-W=9
-L=9
+W=10
+L=10
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {About 0.16 pF, 58 degrees
+T {About 0.2 pF, 60 degrees
 at 2.0 uA} 1420 -480 0 0 0.22 0.22 {}
 N 1620 -830 1620 -900 {lab=VDD}
 N 1620 -800 1660 -800 {lab=VDD}
