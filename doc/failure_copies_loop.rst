@@ -15,4 +15,4 @@ The loop runs through the amplifier, the input cascode NCI and RCONV back into A
 3 Fix
 =====
 
-VC carries a MIM capacitor (CC), and the amplifier's input pair has small gates (0.42/4 um), so that the pole of A stays above the crossover. With CC at 9 by 9 um the loop bench gives 58.2, 58.5 and 58.8 degrees at 2.0 uA at tt, ss_cold and ff_hot, and more at lower inputs (66 degrees at 1.1 uA, 85 to 87 degrees at 0.2 uA).
+VC carries a MIM capacitor (CC), and the amplifier's input pair has small gates (0.42/4 um), so that the pole of A stays above the crossover. With CC at 10 by 10 um the loop bench gives 60.0, 60.0 and 60.6 degrees at 2.0 uA at tt, ss_cold and ff_hot, and more at lower inputs (68 degrees at 1.1 uA, 86 to 88 degrees at 0.2 uA), at commit 2065dd3 (signoff sim sweeps/fanout_design.toml loop --corner C --schematic).

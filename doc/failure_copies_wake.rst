@@ -17,6 +17,6 @@ Three nodes start from their rails and have little current to move them. VC star
 
 - A floor holds VC just under the level at which NCI conducts, from a stack of three diodes of NCI's size on about 20 nA and a follower (MFL), so the loop starts from there and not from VSS. The follower is off once the loop lifts VC.
 - Until READY, PG is pulled by 2.2 uA (MPL) beside a wide diode (MR, 30/2 um lvt), so it stops near the copies' threshold. Both leave PG at READY through PMOS switches, so MR's gate does not load PG afterwards. A PMOS switch cannot pass a level near VSS, which is why the floor on VC is a follower and not a switched diode.
-- The input pair is 0.42/4 um, which keeps its tail in saturation at ss_cold and raises the pole of A, so that CC could fall to 0.16 pF.
+- The input pair is 0.42/4 um, which keeps its tail in saturation at ss_cold and raises the pole of A, so that CC could fall to 0.2 pF. The tail carries 0.75 uA.
 
-The same bench now gives 3.60, 4.95 and 3.00 us at 0.2 uA at tt, ss_cold and ff_hot, and 3.89 and 4.32 us at 1.1 and 2.0 uA at ss_cold. The copy at 0.2 uA at ss_cold is the slowest case and keeps only 50 ns of margin: the diode's own time constant at 76 nA a unit (about 1 us) sets it, and a larger diode ratio or smaller units would cost supply current or copy match.
+At commit 2065dd3 the same bench gives 3.58, 4.93 and 2.98 us at 0.2 uA at tt, ss_cold and ff_hot, and 3.86 and 4.29 us at 1.1 and 2.0 uA at ss_cold. The copy at 0.2 uA at ss_cold is the slowest case and keeps only 70 ns of margin on the schematic: the diode's own time constant at 75 nA a unit (about 1 us) sets it, and a larger diode ratio or smaller units would cost supply current or copy match.

@@ -43,6 +43,7 @@ meas tran standby0    find i(vpin0) at=0.9u
 meas tran standby1    find i(vpin1) at=0.9u
 meas tran standby2    find i(vpin2) at=0.9u
 meas tran standby3    find i(vpin3) at=0.9u
+meas tran supply_off  avg i(vcopies) from=0.5u to=0.95u
 meas tran out_final   find v(out) at=20u
 meas tran copy_final  find i(vpin0) at=20u
 meas tran supply_avg  avg i(vcopies) from=15u to=20u
@@ -60,10 +61,11 @@ meas tran t_ready     when v(ready)='vdd/2' rise=1
 meas tran copy_ready  find i(vpin0) at=t_ready
 let copy_ready_na  = 1e9 * copy_ready
 let standby_na     = 1e9 * max(max(abs(standby0), abs(standby1)), max(abs(standby2), abs(standby3)))
+let supply_off_na  = 1e9 * supply_off
 let supply_mid_ua  = 1e6 * supply_avg
 let t_wake_us      = 1e6 * (t_copy_done - 1u)
 let t_after_out_us = 1e6 * (t_copy_done - t_out_done)
-print supply_mid_ua t_wake_us t_after_out_us copy_ready_na standby_na
+print supply_mid_ua t_wake_us t_after_out_us copy_ready_na standby_na supply_off_na
 
 * levels
 foreach level 0 0.2u 1.1u 2.0u
