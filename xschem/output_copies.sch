@@ -48,6 +48,16 @@ N 3460 -900 3620 -900 {lab=VDD}
 N 3620 -900 3660 -900 {lab=VDD}
 N 3660 -900 3820 -900 {lab=VDD}
 N 3820 -900 3860 -900 {lab=VDD}
+N 3860 -900 4020 -900 {lab=VDD}
+N 4020 -900 4060 -900 {lab=VDD}
+N 4060 -900 4220 -900 {lab=VDD}
+N 4220 -900 4260 -900 {lab=VDD}
+N 4260 -900 4420 -900 {lab=VDD}
+N 4420 -900 4460 -900 {lab=VDD}
+N 4460 -900 4620 -900 {lab=VDD}
+N 4620 -900 4660 -900 {lab=VDD}
+N 4660 -900 4820 -900 {lab=VDD}
+N 4820 -900 4860 -900 {lab=VDD}
 N 100 0 220 0 {lab=VSS}
 N 220 0 260 0 {lab=VSS}
 N 260 0 540 0 {lab=VSS}
@@ -1195,6 +1205,101 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 T {With EN low every gate sits at its rail and every node at a
-rail: VC, VF1 to VF3, VZ, A, S, ND, XD and X0 to X3 at VSS, NL, PG and
-VK at VDD. The pins then see only off cascodes with their
+rail: VC, VF1 to VF3, VZ, A, S, ND, XD and X0 to X3 at VSS, NL, PG,
+VK, NSD and NS0 to NS3 at VDD. The pins then see only off cascodes with their
 sources at VSS, so they neither source nor sink} 3960 -760 0 0 0.22 0.22 {}
+N 4020 -830 4020 -900 {lab=VDD}
+N 4020 -800 4060 -800 {lab=VDD}
+N 4060 -800 4060 -900 {lab=VDD}
+N 4020 -770 4020 -700 {lab=NSD}
+C {devices/lab_pin.sym} 3980 -800 0 0 {name=l90 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 4020 -700 0 1 {name=l91 sig_type=std_logic lab=NSD}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -800 0 0 {name=PUSD
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 4220 -830 4220 -900 {lab=VDD}
+N 4220 -800 4260 -800 {lab=VDD}
+N 4260 -800 4260 -900 {lab=VDD}
+N 4220 -770 4220 -700 {lab=NS0}
+C {devices/lab_pin.sym} 4180 -800 0 0 {name=l92 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 4220 -700 0 1 {name=l93 sig_type=std_logic lab=NS0}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -800 0 0 {name=PUS0
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 4420 -830 4420 -900 {lab=VDD}
+N 4420 -800 4460 -800 {lab=VDD}
+N 4460 -800 4460 -900 {lab=VDD}
+N 4420 -770 4420 -700 {lab=NS1}
+C {devices/lab_pin.sym} 4380 -800 0 0 {name=l94 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 4420 -700 0 1 {name=l95 sig_type=std_logic lab=NS1}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -800 0 0 {name=PUS1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 4620 -830 4620 -900 {lab=VDD}
+N 4620 -800 4660 -800 {lab=VDD}
+N 4660 -800 4660 -900 {lab=VDD}
+N 4620 -770 4620 -700 {lab=NS2}
+C {devices/lab_pin.sym} 4580 -800 0 0 {name=l96 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 4620 -700 0 1 {name=l97 sig_type=std_logic lab=NS2}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -800 0 0 {name=PUS2
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 4820 -830 4820 -900 {lab=VDD}
+N 4820 -800 4860 -800 {lab=VDD}
+N 4860 -800 4860 -900 {lab=VDD}
+N 4820 -770 4820 -700 {lab=NS3}
+C {devices/lab_pin.sym} 4780 -800 0 0 {name=l98 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 4820 -700 0 1 {name=l99 sig_type=std_logic lab=NS3}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=PUS3
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
