@@ -156,12 +156,24 @@ def test_copies_one_copy(tmp_path):
     assert_fails(run("copies.py", path), "copy columns")
 
 
-def test_copies_sweep_not_rising(tmp_path):
+def test_copies_falling_sweep(tmp_path):
     path = copies_table(tmp_path / "c.txt")
     lines = path.read_text().splitlines()
-    lines[3], lines[4] = lines[4], lines[3]
+    path.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    values = figures(run("copies.py", path))
+    assert values["copy_match_pct"] == pytest.approx(-3.0, rel=1e-5)
+    assert values["copy_zero_pct"] == pytest.approx(2.0, rel=1e-5)
+    assert values["copy_least_step_na"] == pytest.approx(49.0, rel=1e-5)
+    assert values["copy_gain_ua_per_v"] == pytest.approx(2.525, rel=1e-6)
+
+
+@pytest.mark.parametrize("swap", [1, 3, 19])
+def test_copies_sweep_not_monotonic(tmp_path, swap):
+    path = copies_table(tmp_path / "c.txt")
+    lines = path.read_text().splitlines()
+    lines[swap], lines[swap + 1] = lines[swap + 1], lines[swap]
     path.write_text("\n".join(lines) + "\n")
-    assert_fails(run("copies.py", path), "does not rise")
+    assert_fails(run("copies.py", path), "not monotonic")
 
 
 def test_copies_bad_log(tmp_path):

@@ -25,10 +25,14 @@ def measure(current, out, copies, zero, lo, hi, levels):
     if not zero < lo < hi:
         raise wrdata.DataError(f"the zero, --lo and --hi currents must "
                                f"rise ({zero:g}, {lo:g}, {hi:g})")
+    # a falling sweep is read from its end
+    if len(current) > 1 and current[1] < current[0]:
+        current, out = current[::-1], out[::-1]
+        copies = [copy[::-1] for copy in copies]
     for index in range(1, len(current)):
         if current[index] <= current[index - 1]:
-            raise wrdata.DataError(f"the sweep does not rise at data row "
-                                   f"{index + 1}")
+            raise wrdata.DataError(f"the sweep is not monotonic near "
+                                   f"{current[index]:g} A")
 
     def row_at(target):
         for index, value in enumerate(current):

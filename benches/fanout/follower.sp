@@ -1,0 +1,47 @@
+* follower.sp  follower error and output copies over the input range
+
+* -----------------------------------------------------------------------------
+* Fixture
+* -----------------------------------------------------------------------------
+.param vdd=1.8 vpin=0.6
+.include spice/makneuron.spice
+.include spice/makneuron_fanout.spice
+
+vsupply VDD 0 {vdd}
+ven     ENS 0 {vdd}
+ren     ENS EN 1k
+iin     0 IN 1.1u
+cin     IN 0 1p
+rin     IN 0 50meg
+xdut    VDD 0 IN EN OUT COPY0 COPY1 COPY2 COPY3 makneuron_fanout
+rload   OUT 0 100k
+cload   OUT 0 2p
+
+* copy pins at a summing node's level
+vcopy0  COPY0 0 {vpin}
+vcopy1  COPY1 0 {vpin}
+vcopy2  COPY2 0 {vpin}
+vcopy3  COPY3 0 {vpin}
+ccopy0  COPY0 0 1p
+ccopy1  COPY1 0 1p
+ccopy2  COPY2 0 1p
+ccopy3  COPY3 0 1p
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+* The sweep runs down from full scale to zero input, where VO leaves the
+* follower's range, so the copies' zero and monotonic rise come from the same
+* run as the error. At 1.62 V a rising sweep fell into transient operating
+* points near zero input in 12 of 30 mismatch samples at tt; falling from
+* full scale, with the nodeset at full-scale levels, it did so in fewer.
+.options gminsteps=3 reltol=1e-5
+.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.xcore.vo)=1.0 v(xdut.xcore.g1)=1.3 v(out)=1.0 v(in)=0.6
+.control
+dc iin 2.0u 0 -0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata follower.txt v(out) v(xdut.xcore.vo)
+wrdata copies.txt v(out) i(vcopy0) i(vcopy1) i(vcopy2) i(vcopy3)
+.endc
+.end
