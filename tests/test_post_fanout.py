@@ -368,3 +368,31 @@ def test_bad_file(tmp_path, key, how):
     path = make(tmp_path / name)
     corrupt(path, how, min_rows)
     assert_fails(run(script, path, *args))
+
+
+# -----------------------------------------------------------------------------
+# ops.py
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count", [0, 1, 3])
+def test_ops_counted(tmp_path, count):
+    ngspice_log(tmp_path / "run.log", count)
+    assert figures(run("ops.py", signoff_dir=tmp_path)) == \
+        {"transient_ops": count}
+    assert figures(run("ops.py", tmp_path / "run.log")) == \
+        {"transient_ops": count}
+
+
+def test_ops_committed_case():
+    assert figures(run("ops.py", signoff_dir=CASES)) == {"transient_ops": 2}
+
+
+@pytest.mark.parametrize("how", ["missing", "empty", "not ngspice"])
+def test_ops_bad_log(tmp_path, how):
+    log = tmp_path / "run.log"
+    if how == "empty":
+        log.write_text("")
+    elif how == "not ngspice":
+        log.write_text("Note: Transient op started\n")
+    assert_fails(run("ops.py", signoff_dir=tmp_path), "run.log")
+    assert_fails(run("ops.py"))

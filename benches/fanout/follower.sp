@@ -35,10 +35,10 @@ ccopy3  COPY3 0 1p
 * run as the error. At 1.62 V a rising sweep fell into transient operating
 * points near zero input in 12 of 30 mismatch samples at tt; falling from
 * full scale, with the nodeset at full-scale levels, it did so in fewer.
-.options gminsteps=3 reltol=1e-5
+.options gminsteps=3 reltol=1e-5 itl1=500 itl2=500
 .nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.xcore.vo)=1.0 v(xdut.xcore.g1)=1.3 v(out)=1.0 v(in)=0.6
 .control
-dc iin 2.0u 0 -0.1u
+dc iin 2.0u 0 -0.05u
 set wr_singlescale
 set wr_vecnames
 wrdata follower.txt v(out) v(xdut.xcore.vo)

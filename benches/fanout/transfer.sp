@@ -30,7 +30,7 @@ ccopy3  COPY3 0 1p
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.options gminsteps=3 reltol=1e-5
+.options gminsteps=3 reltol=1e-5 itl1=500 itl2=500
 .nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.xcore.vo)=0.83 v(xdut.xcore.g1)=1.3 v(out)=0.83 v(in)=0.6
 .control
 dc iin 0.2u 2.0u 0.05u
