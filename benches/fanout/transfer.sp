@@ -30,6 +30,9 @@ ccopy3  COPY3 0 1p
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The copies' regulating amplifier makes Newton miss most points of the sweep
+* and go to source stepping. With the default iteration limits four points
+* fell into a transient operating point at tt, and none with these.
 .options gminsteps=3 reltol=1e-5 itl1=500 itl2=500
 .nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.xcore.vo)=0.83 v(xdut.xcore.g1)=1.3 v(out)=0.83 v(in)=0.6
 .control
