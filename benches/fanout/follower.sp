@@ -8,14 +8,14 @@
 .include spice/makneuron_fanout.spice
 
 vsupply VDD 0 {vdd}
-ven     ENS 0 {vdd}
+ven     ENS 0 pwl(0 0 1u 0 1.001u {vdd})
 ren     ENS EN 1k
-iin     0 IN pwl(0 2.0u 2u 2.0u 2.01u 1.9u 4u 1.9u 4.01u 1.8u 6u 1.8u
-+ 6.01u 1.7u 8u 1.7u 8.01u 1.6u 10u 1.6u 10.01u 1.5u 12u 1.5u 12.01u 1.4u
-+ 14u 1.4u 14.01u 1.3u 16u 1.3u 16.01u 1.2u 18u 1.2u 18.01u 1.1u 20u 1.1u
-+ 20.01u 1.0u 22u 1.0u 22.01u 0.9u 24u 0.9u 24.01u 0.8u 26u 0.8u 26.01u 0.7u
-+ 28u 0.7u 28.01u 0.6u 30u 0.6u 30.01u 0.5u 32u 0.5u 32.01u 0.4u 40u 0.4u
-+ 40.01u 0.3u 48u 0.3u 48.01u 0.2u 56u 0.2u 56.01u 0.1u 64u 0.1u 64.01u 0.0u)
+iin     0 IN pwl(0 2.0u 16u 2.0u 16.01u 1.9u 18u 1.9u 18.01u 1.8u 20u 1.8u
++ 20.01u 1.7u 22u 1.7u 22.01u 1.6u 24u 1.6u 24.01u 1.5u 26u 1.5u 26.01u 1.4u
++ 28u 1.4u 28.01u 1.3u 30u 1.3u 30.01u 1.2u 32u 1.2u 32.01u 1.1u 34u 1.1u
++ 34.01u 1.0u 36u 1.0u 36.01u 0.9u 38u 0.9u 38.01u 0.8u 40u 0.8u 40.01u 0.7u
++ 42u 0.7u 42.01u 0.6u 44u 0.6u 44.01u 0.5u 46u 0.5u 46.01u 0.4u 54u 0.4u
++ 54.01u 0.3u 62u 0.3u 62.01u 0.2u 70u 0.2u 70.01u 0.1u 78u 0.1u 78.01u 0.0u)
 cin     IN 0 1p
 rin     IN 0 50meg
 xdut    VDD 0 IN EN OUT COPY0 COPY1 COPY2 COPY3 makneuron_fanout
@@ -35,23 +35,24 @@ ccopy3  COPY3 0 1p
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* The input falls from full scale to zero in steps of 0.1 uA, and every level
-* is read at its end. Levels from 2.0 to 0.5 uA are held 2 us. The copies
-* settle more slowly at low current (5.7 nA short of the DC value at 0.1 uA
-* after 2 us, tt), so 0.4 to 0.1 uA are held 8 us and zero input 20 us. A DC sweep of the
-* same levels needed source stepping at most points, because of the copies'
-* regulating amplifier, and took 45 to 120 s a run. Zero input comes last,
-* since VO leaves the follower's range there and the summing node is slow to
-* settle.
+* The macro wakes from its disabled state at full scale, whose operating
+* point solves directly, and the input then falls to zero in steps of 0.1 uA.
+* Every level is read at its end. A DC sweep of the same levels needed source
+* stepping at most points, because of the copies' regulating amplifier, and
+* took 45 to 120 s a run, and an operating point at full scale fell into a
+* transient one in 16 of 60 mismatch samples at tt. Full scale is held 15 us
+* after EN, 1.9 to 0.5 uA 2 us each, and 0.4 to 0.1 uA 8 us each, since the
+* copies settle slowly at low current (5.7 nA short of the DC value at 0.1 uA
+* after 2 us, tt). Zero input comes last and is held 20 us, since VO leaves
+* the follower's range there and the summing node is slow to settle.
 .options reltol=1e-5
-.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.xcore.vo)=1.0 v(xdut.xcore.g1)=1.3 v(out)=1.0 v(in)=0.6
 .control
 save v(out) v(xdut.xcore.vo) i(vcopy0) i(vcopy1) i(vcopy2) i(vcopy3)
-tran 20n 84u 0 100n
+tran 20n 98u 0 100n
 
 * levels
 let count = 21
-compose ends values 2u 4u 6u 8u 10u 12u 14u 16u 18u 20u 22u 24u 26u 28u 30u 32u 40u 48u 56u 64u 84u
+compose ends values 16u 18u 20u 22u 24u 26u 28u 30u 32u 34u 36u 38u 40u 42u 44u 46u 54u 62u 70u 78u 98u
 let current_level = vector(count)
 let out_level = vector(count)
 let vo_level = vector(count)

@@ -8,9 +8,21 @@
 .include spice/makneuron_fanout.spice
 
 vsupply VDD 0 {vdd}
-ven     ENS 0 {vdd}
+ven     ENS 0 pwl(0 0 1u 0 1.001u {vdd})
 ren     ENS EN 1k
-iin     0 IN 1.1u
+iin     0 IN pwl(0 2.0u 16u 2.0u 16.01u 1.95u 18u 1.95u 18.01u 1.9u 20u 1.9u
++ 20.01u 1.85u 22u 1.85u 22.01u 1.8u 24u 1.8u 24.01u 1.75u 26u 1.75u
++ 26.01u 1.7u 28u 1.7u 28.01u 1.65u 30u 1.65u 30.01u 1.6u 32u 1.6u
++ 32.01u 1.55u 34u 1.55u 34.01u 1.5u 36u 1.5u 36.01u 1.45u 38u 1.45u
++ 38.01u 1.4u 40u 1.4u 40.01u 1.35u 42u 1.35u 42.01u 1.3u 44u 1.3u
++ 44.01u 1.25u 46u 1.25u 46.01u 1.2u 48u 1.2u 48.01u 1.15u 50u 1.15u
++ 50.01u 1.1u 52u 1.1u 52.01u 1.05u 54u 1.05u 54.01u 1.0u 56u 1.0u
++ 56.01u 0.95u 58u 0.95u 58.01u 0.9u 60u 0.9u 60.01u 0.85u 62u 0.85u
++ 62.01u 0.8u 64u 0.8u 64.01u 0.75u 66u 0.75u 66.01u 0.7u 68u 0.7u
++ 68.01u 0.65u 70u 0.65u 70.01u 0.6u 72u 0.6u 72.01u 0.55u 74u 0.55u
++ 74.01u 0.5u 76u 0.5u 76.01u 0.45u 78u 0.45u 78.01u 0.4u 80u 0.4u
++ 80.01u 0.35u 82u 0.35u 82.01u 0.3u 84u 0.3u 84.01u 0.25u 86u 0.25u
++ 86.01u 0.2u)
 cin     IN 0 1p
 rin     IN 0 50meg
 xdut    VDD 0 IN EN OUT COPY0 COPY1 COPY2 COPY3 makneuron_fanout
@@ -30,15 +42,37 @@ ccopy3  COPY3 0 1p
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* The copies' regulating amplifier makes Newton miss most points of the sweep
-* and go to source stepping. With the default iteration limits four points
-* fell into a transient operating point at tt, and none with these.
-.options gminsteps=3 reltol=1e-5 itl1=500 itl2=500
-.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.xcore.vo)=0.83 v(xdut.xcore.g1)=1.3 v(out)=0.83 v(in)=0.6
+* The macro wakes from its disabled state at full scale and is held there
+* 15 us after EN. The input then falls to 0.2 uA in steps of 0.05 uA, each
+* held 2 us, and OUT is read at the end of each level. A DC sweep of the same
+* points needed source stepping at most of them, because of the copies'
+* regulating amplifier, and took 50 s a run at tt.
+.options reltol=1e-5
 .control
-dc iin 0.2u 2.0u 0.05u
+save v(out)
+tran 20n 88u 0 100n
+
+* levels
+let count = 37
+let current_level = vector(count)
+let out_level = vector(count)
+let index = 0
+while index < count
+  let sample = 2u * index + 15.99u
+  meas tran out_at find v(out) at=$&sample
+  let current_level[index] = 2.0e-6 - 0.05e-6 * index
+  let out_level[index] = out_at
+  unlet out_at
+  let index = index + 1
+end
+
+* table in the form of a falling DC sweep
+setplot new
+let i-sweep = tran1.current_level
+let out = tran1.out_level
+setscale i-sweep
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.txt v(out)
+wrdata transfer.txt out
 .endc
 .end
