@@ -31,7 +31,10 @@ ccopy3  COPY3 0 1p
 * Run
 * -----------------------------------------------------------------------------
 * COPY0 is moved to 0.3 V and to VDD - 0.5 V at each input level, and its
-* change from 0.6 V is printed over the full-scale copy at 0.6 V.
+* change from 0.6 V is printed over the full-scale copy at 0.6 V. The copies'
+* regulating amplifier makes Newton miss most operating points, so they go to
+* source stepping, and the iteration limits are raised to keep them out of
+* transient operating points.
 .options gminsteps=3 reltol=1e-5 itl1=500 itl2=500
 .nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.xcore.vo)=0.83 v(xdut.xcore.g1)=1.3 v(out)=0.83 v(in)=0.6
 .control
