@@ -45,7 +45,9 @@ ccopy3  COPY3 0 1p
 * copies settle slowly at low current (5.7 nA short of the DC value at 0.1 uA
 * after 2 us, tt). Zero input comes last and is held 20 us, since VO leaves
 * the follower's range there and the summing node is slow to settle.
-.options reltol=1e-5
+* Gear integration, because trapezoidal integration leaves an alternating
+* error in the pin sources' currents from the copies' drain junctions.
+.options reltol=1e-5 method=gear
 .control
 save v(out) v(xdut.xcore.vo) i(vcopy0) i(vcopy1) i(vcopy2) i(vcopy3)
 tran 20n 98u 0 100n

@@ -82,6 +82,9 @@ cch3    CH3 0 1p
 * Run
 * -----------------------------------------------------------------------------
 * Every instance wakes from its disabled state, so the bias starts from zero.
+* Gear integration, because trapezoidal integration leaves an alternating
+* error in the pin sources' currents from the copies' drain junctions.
+.options method=gear
 .control
 save time v(outz) i(vcz0) i(vcz1) i(vcz2) i(vcz3) v(outl) i(vcl0) i(vcl1) i(vcl2) i(vcl3) v(outm) i(vcm0) i(vcm1) i(vcm2) i(vcm3) v(outh) i(vch0) i(vch1) i(vch2) i(vch3)
 tran 10n 16u
