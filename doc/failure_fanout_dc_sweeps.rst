@@ -15,7 +15,7 @@ A deck of output_copies alone, with OUT swept from a source from 0.6 to 1.25 V a
 3 Fix
 =====
 
-The two sweeps are now measured as transients. The macro wakes from its disabled state with the input at full scale, and the input then falls in steps, each level read at its end, so the tables keep the form of a falling DC sweep and the post scripts read them unchanged. The follower bench holds full scale 15 us after EN, 1.9 to 0.5 uA for 2 us each, 0.4 to 0.1 uA for 8 us each and zero input for 20 us, because the copies settle slowly at low current (5.7 nA short of the DC value at 0.1 uA after 2 us at tt). At tt its levels lie within 0.01 nA of the DC sweep's from 0.1 to 2.0 uA and within 0.34 nA at zero, with OUT within 2 uV, and a run takes 12 s. The transfer bench gives the DC sweep's span and linearity to five digits.
+The two sweeps are now measured as transients. The macro wakes from its disabled state with the input at full scale, and the input then falls in steps, each level read at its end, so the tables keep the form of a falling DC sweep and the post scripts read them unchanged. The follower bench holds full scale for 15 us after EN, 1.9 to 0.5 uA for 2 us each, 0.4 to 0.1 uA for 8 us each and zero input for 20 us, because the copies settle slowly at low current (5.7 nA short of the DC value at 0.1 uA after 2 us at tt). At tt, on the first sheet of output_copies, its levels lie within 0.01 nA of the DC sweep's from 0.1 to 2.0 uA and within 0.34 nA at zero, with OUT within 2 uV, and a run takes 12 s. The transfer bench gives the DC sweep's span and linearity to five digits.
 
 A first form of the staircase started from an operating point at full scale, with a nodeset on the core's nets. That point fell into a transient one in 16 of 60 mismatch samples at tt, at both supply ends, and three spice3 gmin steps with itl1 of 500 cured one of four such samples. The disabled state has no such trouble, since every gate of the copies is parked at a rail. The compliance bench still solves operating points, with itl1 and itl2 raised to 500, and every bench counts its transient operating points into a row that must read zero.
 

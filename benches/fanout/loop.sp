@@ -47,6 +47,11 @@ vinj    INN OUT dc 0 ac 1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The copies' regulating amplifier makes Newton miss the operating points, so
+* they start beside the solution and the iteration limits are raised.
+.options gminsteps=3 reltol=1e-5 itl1=500 itl2=500
+.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(out)=1.03 v(inn)=1.03 v(in)=0.6
++ v(vgt)=1.35 v(ready)={vdd} v(vbn)=0.58 v(outr)=1.03 v(inr)=0.6
 * A failed measure keeps its old value, so both are dropped after each level
 * and a miss at the next one stops the run.
 .control

@@ -31,6 +31,10 @@ ccopy3  COPY3 0 1p
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The copies' regulating amplifier makes Newton miss the operating point, so
+* it starts beside the solution and the iteration limits are raised.
+.options gminsteps=3 reltol=1e-5 itl1=500 itl2=500
+.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.xcore.vo)=1.03 v(xdut.xcore.g1)=1.3 v(out)=1.03 v(in)=0.6
 .control
 ac dec 20 100 100k
 let zout = mag(v(out))
