@@ -12,7 +12,7 @@ XSCHEMRC       := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS       := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout lef extract picture typical crossings plots model-params test model-test model-speed check clean
+.PHONY: all netlists layout lef extract picture typical fanout crossings plots model-params test model-test model-speed check clean
 
 all: netlists
 
@@ -78,6 +78,23 @@ typical: netlists layout
 	signoff sim $(DESIGN) range --corner tt --schematic --at vdd=1.62,1.98 > build/typical/range_supply.txt 2>&1 || status=1; \
 	for bench in $(BENCHES) $(DESIGN_BENCHES); do head -1 build/typical/$$bench.txt; done; \
 	head -2 build/typical/range_supply.txt; \
+	exit $$status
+
+# -----------------------------------------------------------------------------
+# Fan-out macro
+# -----------------------------------------------------------------------------
+
+# The benches of the fan-out configuration run side by side at the nominal
+# corner without mismatch, as make typical runs the neuron's.
+FANOUT_CONFIG  := signoff/makneuron_fanout.toml
+FANOUT_BENCHES := follower function transfer rout loop startup wake step standby supply compliance
+
+fanout: netlists layout
+	@mkdir -p build/fanout
+	@status=0; \
+	printf '%s\n' $(FANOUT_BENCHES) | xargs -P $(JOBS) -I BENCH \
+	    sh -c 'signoff sim $(FANOUT_CONFIG) BENCH --corner tt --samples 0 --out build/fanout/BENCH > build/fanout/BENCH.txt 2>&1' || status=1; \
+	for bench in $(FANOUT_BENCHES); do head -1 build/fanout/$$bench.txt; done; \
 	exit $$status
 
 # -----------------------------------------------------------------------------
