@@ -290,3 +290,49 @@ The signed-off core with the ordered wake was reviewed on its extracted netlist 
      - CLT holds the comparator's output once it has tripped, the ready buffer's first stage is loaded by a small PMOS on VBP instead of a pfet on X, KPX keeps X at VDD once READY is up, and RPU's layout dummy sits on VDD. The DC decks start from a nodeset on the labelled nets with a tight reltol (design note "The DC sweeps fell into transient points").
      - transfer_op, transfer_op_mismatch and follower_op rows
      - No transient operating point in the nominal runs at the three corners, nor over the 60 samples of the transfer bench at tt and ff_hot. Under mismatch at 1.62 V, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at tt and ss_cold still fall into one, so both rows stay open in signoff/pending. The transfer bench at tt takes 5.1 s, extraction included.
+
+8 Review of the fan-out plan
+============================
+
+The first plan of the fan-out macro (copies of OUT/RCONV through an NMOS regulated-cascode mirror referred to VSS, turned round by a standard-Vt PMOS mirror) was worked through with device and block decks on the schematic models. The following table keeps its findings with the design that answers them. Figures are from ``signoff run signoff/makneuron_fanout.toml`` at commit c5f280a, on makneuron_taps as drawn and extracted with output_copies from its schematic, with 30 fixed-seed samples where a row has them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 15 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure from this design
+   * - F1
+     - With a standard-Vt turn-round the diode needs 1.27 to 1.31 V at 2 uA, so at ss_cold the NMOS output cascode keeps 1.7 mV of Vds and the copy is 16.8 % low.
+     - serious
+     - The turn-round and the copies are pfet_01v8_lvt 10/10 um units, and the NMOS mirror and its cascodes are lvt too, so the node on their gates stays low at 1.62 V.
+     - copy_gain and compliance rows at 1.62 V, and the design bench of sweeps/fanout_design.toml (A less VZ and the output cascode's Vds at 1.62 V, schematic)
+     - The copy gain is 2.275 uA/V at tt and 2.177 uA/V at ss_cold, 4.3 % low, and a copy moves 0.42 % of full scale at most with its pin anywhere from 0.3 V to VDD - 0.5 V at 1.62 V (compliance row). On the schematic the output cascode keeps 0.206 V of Vds at ss_cold and 1.62 V with 2.0 uA in, and A stands 1.5 to 6.9 mV off VZ at 2.0 uA over the corners (design bench at commit 2065dd3).
+   * - F2
+     - Copies of 4/8 um pfet_01v8 units differ by 1.71 % at 0.75 uA at one sigma, 3.6 to 5.1 % at three.
+     - serious
+     - Each copy is one 100 um2 unit (10/10 um lvt, two fingers) of one array with the four diode units, set against the full-scale copy.
+     - copy_match row, 30 samples at both supply ends
+     - The largest copy less the mean of the four is 2.68 % of full scale at 3 sigma at tt, 2.02 % at ff_hot and 4.28 % at ss_cold and 1.62 V, against 3 %, so the row is open in signoff/pending.
+   * - F3
+     - Gates of about 100 um2 parked at VDD took 2 to 2.8 us to slew with OUT already settled.
+     - serious
+     - Until READY a wide lvt diode with a 2.2 uA pull (MR, MPL) holds the copies' gate near its working level, then lets go, and a gate floor holds the amplifier's output just under conduction (design note "Copies that woke slowly at low inputs").
+     - copy_wake row at four levels from the disabled state, and the goal of 0.5 us after OUT
+     - The slowest copy is within 1 % of full scale 3.78 us after EN at tt, 5.17 us at ss_cold (0.2 uA) and 3.17 us at ff_hot, against 5 us, and lags OUT by up to 1.65 us against the goal of 0.5 us. The row at ss_cold is open in signoff/pending.
+   * - F4
+     - The plan's resistor spread came from a deck that divided by 1.8 V at every corner.
+     - serious
+     - RCONV (res_high_po 0.35/440 um, about 440 kOhm) is judged by the copy gain within 15 % of its value at tt, at every corner's own supply.
+     - copy_gain row
+     - The gain is 2.177, 2.275 and 2.432 uA/V at ss_cold, tt and ff_hot, within 4.3 % below and 6.9 % above its value at tt, against 15 %.
+   * - F5
+     - A copy of OUT/RCONV is two thirds offset, so two copies overfill a next neuron's input.
+     - moderate
+     - A is held at VZ, a replica of OUT's level at zero input (M3 and M4 units on VGT fed by three VBP units, a copy of the standing current), set 10 mV above it by RZS, so each copy is (OUT - VZ)/RCONV.
+     - copy_zero and copy_monotonic rows over 30 samples, chain row, and the planted fault copies_replica
+     - At zero input the copies carry 0.77 to 4.42 % of full scale over 60 samples at tt, and the chain's next neuron moves by 91.1 mV at least at each step. The copy at zero input stays within 5 % on every sample at tt and ss_cold (3.81 % worst), but reaches 5.56 % on 5 of 60 samples at ff_hot, so the row is open in signoff/pending, and the planted fault that it must catch waits for it there.

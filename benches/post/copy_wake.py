@@ -6,32 +6,9 @@
 import argparse
 
 import wrdata
+from settle import settling
 
 MIN_POINTS = 3
-
-
-def settling(time, signal, start, band, tail_pct):
-    final = signal[-1]
-
-    # steady tail
-    tail_start = time[-1] - tail_pct / 100 * (time[-1] - time[0])
-    for t, y in zip(time, signal):
-        if t >= tail_start and abs(y - final) > band / 2:
-            raise wrdata.DataError("not settled by the end of the record")
-
-    # last entry into the band
-    last_outside = None
-    for index, (t, y) in enumerate(zip(time, signal)):
-        if t >= start and abs(y - final) > band:
-            last_outside = index
-    if last_outside is None:
-        return 0.0
-    inside = last_outside + 1
-    t_out, y_out = time[last_outside], signal[last_outside]
-    t_in, y_in = time[inside], signal[inside]
-    edge = final + (band if y_out > final else -band)
-    fraction = (edge - y_out) / (y_in - y_out)
-    return t_out + fraction * (t_in - t_out) - start
 
 
 def measure(names, time, signals, start, group, mid, band_pct, tail_pct):

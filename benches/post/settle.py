@@ -50,6 +50,15 @@ def measure(time, signal, start, band_of, band_pct, tail_pct,
     if band == 0:
         raise wrdata.DataError("band is zero")
 
+    return settling(time, signal, start, band, tail_pct)
+
+
+def settling(time, signal, start, band, tail_pct):
+    """Time after start at which signal enters the band about its final
+    value for good; the last tail_pct of the record must lie within half
+    the band."""
+    final = signal[-1]
+
     # steady tail
     tail_start = time[-1] - tail_pct / 100 * (time[-1] - time[0])
     for t, y in zip(time, signal):

@@ -86,7 +86,7 @@ The project adds the rows in the following table, judged in the same run. The wa
 
 Two goals bound the energy in the same run. The energy of a settled sample is 104.4 pJ at worst against 120 pJ, and the energy of one heartbeat at 60 beats a minute, the sample plus VDD times the standby current for one second, is bounded by 0.80 nJ against 1 nJ, from the worst sample and the worst standby current at 1.98 V. Both goals are met.
 
-The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. Under mismatch at 1.62 V some DC runs still fall into transient operating points (design note "The DC sweeps fell into transient points"). The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the part not built yet, the fan-out macro.
+The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. Under mismatch at 1.62 V some DC runs still fall into transient operating points (design note "The DC sweeps fell into transient points"). The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the open items of the fan-out macro (section 8).
 
 The layout configuration, `signoff run signoff/makneuron_layout.toml` in the same CI run, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, a LEF abstract of makneuron that passes signoff's lef check, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. The results of `make crossings` are in doc/crossings.rst.
 
@@ -100,7 +100,7 @@ Netlist the schematics, draw the core and characterise it at the typical corner 
 
     .ci/install && make typical
 
-Pass the tests (the tests of the post scripts and of the model bench's measurements, the model's wake-sample-sleep testbench in Icarus and in Verilator, then the layout, and the whole sign-off of both configurations with their planted faults):
+Pass the tests (the tests of the post scripts and of the model bench's measurements, the model's wake-sample-sleep testbench in Icarus and in Verilator, then the layout and its LEF, and the whole sign-off of every configuration in signoff/, the neuron, its layout and the fan-out macro, with their planted faults):
 
     .ci/install && make check
 
@@ -160,7 +160,7 @@ The repository is arranged by view, as the following table shows.
 
 ## 7 Layout
 
-Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin. The core measures 107.4 by 98.8 um (10615 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. Its small devices are placed in one NMOS and one PMOS row under the array. CX is drawn as two 7/4 um fingers, so the NMOS row keeps its height. CLT is placed beside MT in the loop row, which keeps CMP's track in the lowest channel short. I3P, a small load on VBP outside the common-centroid array, is placed with SUE, the start-up pull-up's standby switch, and XBR in a short row right of the array's bottom row, and the keeper KPX takes XBR's old place in the small PMOS row. The gates of the long pull-up pair SU1 and SU2 are joined on metal2 and taken to the top of CX's first strip, which is on VSS. NB takes the spare column and track beside CMP, because it moves only while the kick runs. The dummy that ends RPU's run of diffusion sits on VDD, since one on X kept the DC benches from converging. The output pair is placed under the bias, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. IN and OUT leave the core on metal4 at its top and bottom edges, EN on metal4 at the top and VDD and VSS on metal3 straps along the top and bottom, so a chip router reaches every pin outside the LEF's obstruction (design note "Pins buried under the LEF obstruction"). VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
+Each leaf block is drawn as a subcell by its own script in layout/ (bias.tcl, input_mirror.tcl, triode_resistor.tcl, follower_pair.tcl and output_pair.tcl), with the kit's device generators and the procedures of procs.tcl. layout/makneuron.tcl sources them, places the blocks in makneuron with straight metal3 and metal4 routes, and writes makneuron_open, the same core with the strap from OUT to the follower's INN left out and INN on a pin, and makneuron_taps, the same core with VGT, VBP, VBN, READY, ENB and ENI on metal4 pins at its top edge for the fan-out macro. The core measures 107.4 by 98.8 um (10615 um2 of cell area in `signoff run signoff/makneuron_layout.toml`). The bias takes the upper left with its PMOS array on top. Its small devices are placed in one NMOS and one PMOS row under the array. CX is drawn as two 7/4 um fingers, so the NMOS row keeps its height. CLT is placed beside MT in the loop row, which keeps CMP's track in the lowest channel short. I3P, a small load on VBP outside the common-centroid array, is placed with SUE, the start-up pull-up's standby switch, and XBR in a short row right of the array's bottom row, and the keeper KPX takes XBR's old place in the small PMOS row. The gates of the long pull-up pair SU1 and SU2 are joined on metal2 and taken to the top of CX's first strip, which is on VSS. NB takes the spare column and track beside CMP, because it moves only while the kick runs. The dummy that ends RPU's run of diffusion sits on VDD, since one on X kept the DC benches from converging. The output pair is placed under the bias, with M10, the switch and the pull-up in one row over M20 and the clamp, RZ folded in two legs beside them and the Miller capacitor (25 by 25 um) to the right. The follower, input mirror and triode stack form the right column. Metal3 must keep 1.34 um from the plates of the Miller capacitor, so G1 and OUT pass it on metal4. IN and OUT leave the core on metal4 at its top and bottom edges, EN on metal4 at the top and VDD and VSS on metal3 straps along the top and bottom, so a chip router reaches every pin outside the LEF's obstruction (design note "Pins buried under the LEF obstruction"). VO, G1, VBN, VGT and READY are labelled in the top cell, so benches can probe v(xdut.vo) and v(xdut.ready) on the extracted netlist. The picture doc/makneuron_layout.png is drawn from the GDS that `signoff extract` writes.
 
 The matched devices are drawn as the following table shows. A dummy has drain, gate and source on one net, so LVS drops it.
 
@@ -202,3 +202,43 @@ The layout configuration judges both cells with Magic's and KLayout's DRC, netge
 | function.min_step_mv, extracted    | 94.9 mV at tt, 97.8 mV at ss_cold, 96.7 mV at ff_hot (30 mV or more) |
 
 signoff/makneuron.toml lists makneuron and makneuron_open with their layout, so every bench of section 3 simulates the extracted core, and the loop bench simulates makneuron_open.
+
+## 8 Fan-out macro
+
+makneuron_fanout is the neuron with four mirrored copies of its output current, so one neuron can feed several next-layer synapses in current mode. The core is makneuron unchanged, drawn as makneuron_taps with its bias and enable nets on pins, and a sixth leaf, output_copies, follows the voltage-to-current converter of "Novel Structure of CMOS Voltage-to-Current Converter for High-Voltage Applications" (Jankowski and Napieralski, Sections 2 and 3.1) fed from OUT. A conversion resistor RCONV (res_high_po 0.35/440 um, about 440 kOhm) takes OUT into a node A that a small amplifier holds at VZ, a replica of OUT's level at zero input made from M3 and M4 units on VGT fed with a copy of the standing current. The current through RCONV, (OUT - VZ)/RCONV, goes through a cascoded lvt NMOS mirror to an lvt PMOS turn-round, whose four cascoded copies of 100 um2 source it into the next layer's summing nodes, so two copies fill a next neuron's 0 to 2 uA. Until READY a wide diode holds the copies' gate near its working level, and with EN low every copy is cut by its source switch and every gate and node is held at a rail. output_copies is not drawn yet, so its figures are from its schematic with estimated wire loads beside the drawn and extracted core.
+
+```
+  VGT, VBP ──> [replica: M3, M4 units, three VBP units] ──> VZ
+  OUT ──RCONV──> A <── amplifier holds A at VZ through the input cascode
+                 │
+          lvt NMOS mirror, cascoded
+                 │
+          lvt PMOS turn-round: diode, four copies, cascodes, source switches ──> COPY0 .. COPY3
+```
+
+The macro has the pins of makneuron and four more, as the following table shows.
+
+| Pin            | Direction | Description |
+|----------------|-----------|-------------|
+| VDD, VSS       | supply    | as makneuron |
+| IN, EN, OUT    |           | as makneuron, with RCONV beside OUT's 100 kOhm load |
+| COPY0 .. COPY3 | output    | each sources (OUT - VZ)/RCONV, about 0 to 1.0 uA, into a summing node at one Vgs; neither sources nor sinks with EN low |
+
+The following table gives the rows of `signoff run signoff/makneuron_fanout.toml` at commit c5f280a, on makneuron_taps as drawn and extracted with output_copies from its schematic, at tt and at its worst corner, with 30 fixed-seed samples at 1.62 and 1.98 V for the rows over mismatch. The specification's rows are judged again on the fan-out macro's OUT, and all of them are met, with the supply at 41.2 uA at tt against the macro's own 45 uA.
+
+| Row            | Figure at tt        | Worst corner              | Limit                  | Status |
+|----------------|---------------------|---------------------------|------------------------|--------|
+| supply_fanout  | 41.2 uA             | tt only                   | 45 uA or less          | met |
+| copies_supply  | 6.38 uA             | tt only                   | 6 uA or less           | not met, open in signoff/pending |
+| copy_gain      | 2.275 uA/V          | 2.432 uA/V ff_hot         | 1.935 to 2.615 uA/V    | met |
+| copy_linearity | 0.15 %              | 0.29 % ff_hot             | 0.5 % or less          | met |
+| copy_match     | 2.68 % (3 sigma)    | 4.28 % ss_cold, 1.62 V    | 3 % or less            | not met, open in signoff/pending |
+| copy_zero      | 4.42 %              | 5.56 % ff_hot, 1.98 V     | 5 % or less            | not met, open in signoff/pending |
+| copy_monotonic | 3.37 nA least rise  | 2.13 nA ss_cold           | rising                 | met |
+| compliance     | -0.26 %             | -0.42 % ss_cold           | 1 % or less            | met |
+| copy_wake      | 3.78 us             | 5.17 us ss_cold           | 5 us or less           | not met, open in signoff/pending |
+| copy_wake_goal | 1.17 us after OUT   | 1.65 us ss_cold           | 0.5 us or less         | not met (stretch) |
+| copy_standby   | 0.002 nA            | 0.003 nA ff_hot           | 1 nA or less           | met |
+| chain          | 91.1 mV least step  | 91.1 mV tt                | 30 mV or more          | met |
+
+The missed rows, the model of the fan-out macro, the drawing of output_copies and its views, the run at the crossings and the planted fault copies_replica, which waits for the zero-input row to pass, are open in signoff/pending. `make fanout` runs the fan-out benches at tt side by side, and sweeps/fanout_design.toml holds the design benches of output_copies on the schematic (A less VZ, the output cascode's Vds and the amplifier's phase margin, at 1.62 V with `--at vdd=1.62`). The design review, section 8, keeps the findings on the fan-out plan, and the design notes on the copies record what failed on the way.
