@@ -1044,20 +1044,30 @@ def test_good_input_passes(tmp_path, key):
     assert figures(run(script, tmp_path / name, *args))
 
 
-@pytest.mark.parametrize("key", SCRIPTS)
-def test_missing_file(tmp_path, key):
-    script, name, args, _, _ = SCRIPTS[key]
+BAD_FILES = ["empty", "header only", "no header", "garbled", "nan", "-nan",
+             "inf", "short row", "long row", "too few rows"]
+
+
+def check_missing_file(tmp_path, entry):
+    script, name, args, _, _ = entry
     assert_fails(run(script, *args, signoff_dir=tmp_path))
     assert_fails(run(script, tmp_path / name, *args))
     assert_fails(run(script, *args))
 
 
-@pytest.mark.parametrize("how", ["empty", "header only", "no header",
-                                 "garbled", "nan", "-nan", "inf",
-                                 "short row", "long row", "too few rows"])
-@pytest.mark.parametrize("key", SCRIPTS)
-def test_bad_file(tmp_path, key, how):
-    script, name, args, make, min_rows = SCRIPTS[key]
+def check_bad_file(tmp_path, entry, how):
+    script, name, args, make, min_rows = entry
     path = make(tmp_path / name)
     corrupt(path, how, min_rows)
     assert_fails(run(script, path, *args))
+
+
+@pytest.mark.parametrize("key", SCRIPTS)
+def test_missing_file(tmp_path, key):
+    check_missing_file(tmp_path, SCRIPTS[key])
+
+
+@pytest.mark.parametrize("how", BAD_FILES)
+@pytest.mark.parametrize("key", SCRIPTS)
+def test_bad_file(tmp_path, key, how):
+    check_bad_file(tmp_path, SCRIPTS[key], how)

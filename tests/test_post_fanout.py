@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from test_post import assert_fails, corrupt, figures, ngspice_log, run, \
-    write_table
+from test_post import BAD_FILES, assert_fails, check_bad_file, \
+    check_missing_file, figures, ngspice_log, run, write_table
 
 CASES = Path(__file__).resolve().parent / "cases" / "fanout"
 
@@ -353,21 +353,13 @@ SCRIPTS = {
 
 @pytest.mark.parametrize("key", SCRIPTS)
 def test_missing_file(tmp_path, key):
-    script, name, args, _, _ = SCRIPTS[key]
-    assert_fails(run(script, *args, signoff_dir=tmp_path))
-    assert_fails(run(script, tmp_path / name, *args))
-    assert_fails(run(script, *args))
+    check_missing_file(tmp_path, SCRIPTS[key])
 
 
-@pytest.mark.parametrize("how", ["empty", "header only", "no header",
-                                 "garbled", "nan", "-nan", "inf",
-                                 "short row", "long row", "too few rows"])
+@pytest.mark.parametrize("how", BAD_FILES)
 @pytest.mark.parametrize("key", SCRIPTS)
 def test_bad_file(tmp_path, key, how):
-    script, name, args, make, min_rows = SCRIPTS[key]
-    path = make(tmp_path / name)
-    corrupt(path, how, min_rows)
-    assert_fails(run(script, path, *args))
+    check_bad_file(tmp_path, SCRIPTS[key], how)
 
 
 # -----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 import argparse
 
+import settle
 import wake
 import wrdata
 
@@ -73,13 +74,7 @@ def main():
     parser.add_argument("--min-final-v", type=float, default=0.0,
                         help="least final value of OUT in V, below which "
                              "the instance counts as not woken (default 0)")
-    parser.add_argument("--band-pct", type=float, default=1.0,
-                        help="wake band in percent of final (default 1.0)")
-    parser.add_argument("--band-min-mv", type=float, default=5.0,
-                        help="least wake band in mV (default 5)")
-    parser.add_argument("--tail-pct", type=float, default=5.0,
-                        help="end of the record that must hold within half "
-                             "the band, in percent of the record (default 5)")
+    settle.add_band_options(parser, band_min_mv=5.0)
     args = parser.parse_args()
 
     try:

@@ -83,6 +83,17 @@ def settling(time, signal, start, band, tail_pct):
     return t_out + fraction * (t_in - t_out) - start
 
 
+def add_band_options(parser, band_min_mv):
+    parser.add_argument("--band-pct", type=float, default=1.0,
+                        help="band in percent (default 1.0)")
+    parser.add_argument("--band-min-mv", type=float, default=band_min_mv,
+                        help=f"least band in mV, used where the percentage "
+                             f"gives less (default {band_min_mv:g})")
+    parser.add_argument("--tail-pct", type=float, default=5.0,
+                        help="end of the record that must hold within half "
+                             "the band, in percent of the record (default 5)")
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Settling time of a step response, for each signal "
@@ -95,14 +106,7 @@ def main():
                         default="final",
                         help="band relative to the final value or the step "
                              "(default final)")
-    parser.add_argument("--band-pct", type=float, default=1.0,
-                        help="band in percent (default 1.0)")
-    parser.add_argument("--band-min-mv", type=float, default=0.0,
-                        help="least band in mV, used where the percentage "
-                             "gives less (default 0)")
-    parser.add_argument("--tail-pct", type=float, default=5.0,
-                        help="end of the record that must hold within half "
-                             "the band, in percent of the record (default 5)")
+    add_band_options(parser, band_min_mv=0.0)
     parser.add_argument("--name", default="t_settle_us",
                         help="figure name (default t_settle_us)")
     args = parser.parse_args()

@@ -193,13 +193,7 @@ def main():
                     "the final value.")
     parser.add_argument("path", nargs="?",
                         help="data file (default $SIGNOFF_DIR/wake.txt)")
-    parser.add_argument("--band-pct", type=float, default=1.0,
-                        help="wake band in percent of final (default 1.0)")
-    parser.add_argument("--band-min-mv", type=float, default=5.0,
-                        help="least wake band in mV (default 5)")
-    parser.add_argument("--tail-pct", type=float, default=5.0,
-                        help="end of the record that must hold within half "
-                             "the band, in percent of the record (default 5)")
+    settle.add_band_options(parser, band_min_mv=5.0)
     parser.add_argument("--average", type=float, default=100e-9,
                         help="moving mean of the supply current in s "
                              "(default 100e-9)")
