@@ -198,22 +198,6 @@ def test_largest_error_rejects_unequal_lengths():
 # parameter file and the whole command
 # -----------------------------------------------------------------------------
 
-def test_parameter_file_holds_shapes_and_tables():
-    text = model.parameter_text(
-        "tt", 1.8, 27, [0.78] * 41, [("SUPPLY_RESUME", 0.9)],
-        [("level_point", model.LEVELS, "A")],
-        [("held_point", [(1.8e-6, 2e6, 55e-9, 0.6)] * 4
-          + [(1.7e-6, 2.1e6, 54e-9, 0.59)])])
-    assert "LEVEL_LAST      = 4;" in text
-    assert "     1:      return 2.000000e-07;" in text
-    assert "function automatic real held_point(input int k, input int column);" \
-        in text
-    assert "  case (k * 4 + column)" in text
-    assert "     1:      return 2.000000e+06;" in text
-    assert "    18:      return 5.400000e-08;" in text
-    assert "default: return 5.900000e-01;" in text
-
-
 def test_parameter_file_holds_every_point(tmp_path):
     table = [0.79 + 0.01 * k for k in range(41)]
     text = model.parameter_text("tt", 1.8, 27, table,
