@@ -85,9 +85,10 @@ foreach level 0 0.2u 1.1u 2.0u
   set copy_{$&in_ua} = $&copy0_ua
 end
 
-* gain over 0.2 to 2.0 uA in
+* full-scale copy and gain over 0.2 to 2.0 uA in
+let copy_full_ua  = $copy_2
 let gain_ua_per_v = ($copy_2 - $copy_0.2) / ($out_2 - $out_0.2)
-print gain_ua_per_v
+print copy_full_ua gain_ua_per_v
 
 * linearity against OUT over 0.2 to 2.0 uA in, from the best-fit line
 dc iin 0.2u 2.0u 0.05u
