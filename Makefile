@@ -104,29 +104,34 @@ fanout: netlists layout
 # Every bench runs at each crossing that the ranges allow, and the follower
 # range also runs at the sign-off corners and both supply ends. A run that
 # misses a binding row or fails is marked and the next one goes ahead, and
-# the target fails at the end. The results are recorded in doc/crossings.rst.
-CROSSINGS     := ss_cold_lowres ff_hot_highres ff_hot_lowvdd ss_hot tt_cold ff_cold
-RANGE_CORNERS := tt ss_cold ff_hot
+# the target fails at the end. The fan-out macro's copies design bench runs at
+# the same crossings on the schematic. The results are recorded in
+# doc/crossings.rst.
+CROSSINGS        := ss_cold_lowres ff_hot_highres ff_hot_lowvdd ss_hot tt_cold ff_cold
+RANGE_CORNERS    := tt ss_cold ff_hot
+CROSSINGS_CONFIG := sweeps/crossings.toml
+FANOUT_CROSSINGS := sweeps/fanout_crossings.toml
 
 crossings: netlists layout
 	@mkdir -p build/crossings
 	@status=0; \
 	run() { \
-	    out=build/crossings/$$1.$$2.txt; shift 2; \
-	    if signoff sim sweeps/crossings.toml "$$@" -j $(JOBS) > $$out 2>&1; then mark=ok; \
+	    out=build/crossings/$$1.$$2.txt; config=$$3; shift 3; \
+	    if signoff sim $$config "$$@" -j $(JOBS) > $$out 2>&1; then mark=ok; \
 	    else mark=MISS; status=1; fi; \
 	    printf '%-5s %s\n' $$mark "$$(head -1 $$out)"; \
 	}; \
 	for corner in $(CROSSINGS); do \
 	    for bench in $(BENCHES); do \
-	        run $$bench $$corner $$bench --corner $$corner; \
+	        run $$bench $$corner $(CROSSINGS_CONFIG) $$bench --corner $$corner; \
 	    done; \
 	    for bench in $(DESIGN_BENCHES); do \
-	        run $$bench $$corner $$bench --corner $$corner --schematic; \
+	        run $$bench $$corner $(CROSSINGS_CONFIG) $$bench --corner $$corner --schematic; \
 	    done; \
+	    run fanout_copies $$corner $(FANOUT_CROSSINGS) copies --corner $$corner --schematic; \
 	done; \
 	for corner in $(RANGE_CORNERS); do \
-	    run range_supply $$corner range --corner $$corner --schematic --at vdd=1.62,1.98; \
+	    run range_supply $$corner $(CROSSINGS_CONFIG) range --corner $$corner --schematic --at vdd=1.62,1.98; \
 	done; \
 	[ $$status = 0 ] || echo "crossings: a run missed a row or failed, see build/crossings/"; \
 	exit $$status
