@@ -33,6 +33,8 @@ vpin3   C3 0 {vpin}
 * device names
 set casc = @m.xcopies.xnco.msky130_fd_pr__nfet_01v8_lvt
 set copy = @m.xcopies.xmpc0.msky130_fd_pr__pfet_01v8_lvt
+set nmo  = @m.xcopies.xnmo.msky130_fd_pr__nfet_01v8_lvt
+set body = @r.xcopies.xrconv.rbody
 
 * wake at the input level, mid-scale unless set, from the disabled state
 * Gear integration, because trapezoidal ringing in the pins' junction charge
@@ -80,7 +82,12 @@ foreach level 0 0.2u 1.1u 2.0u
   let a_less_vz_mv = 1000 * (v(xcopies.a) - v(xcopies.vz))
   let casc_vds_v   = {$casc}[vds]
   let copy_vsd_v   = abs({$copy}[vds])
+  let conversion   = abs({$body}[i])
+  let rconv_kohm   = 1e-3 * (v(out) - v(xcopies.a)) / conversion
+  let nmos_ratio   = {$nmo}[id] / conversion
+  let copy_ratio   = i(vpin0) / conversion
   print in_ua out_v copy0_ua copy1_ua copy2_ua copy3_ua a_less_vz_mv casc_vds_v copy_vsd_v
+  print rconv_kohm nmos_ratio copy_ratio
   set out_{$&in_ua}  = $&out_v
   set copy_{$&in_ua} = $&copy0_ua
 end
