@@ -86,8 +86,9 @@ foreach level 0 0.2u 1.1u 2.0u
   let rconv_kohm   = 1e-3 * (v(out) - v(xcopies.a)) / conversion
   let nmos_ratio   = {$nmo}[id] / conversion
   let copy_ratio   = i(vpin0) / conversion
+  let nd_less_s_mv = 1000 * (v(xcopies.nd) - v(xcopies.s))
   print in_ua out_v copy0_ua copy1_ua copy2_ua copy3_ua a_less_vz_mv casc_vds_v copy_vsd_v
-  print rconv_kohm nmos_ratio copy_ratio
+  print rconv_kohm nmos_ratio copy_ratio nd_less_s_mv
   set out_{$&in_ua}  = $&out_v
   set copy_{$&in_ua} = $&copy0_ua
 end
