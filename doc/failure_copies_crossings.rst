@@ -1,0 +1,72 @@
+==============================================
+Design note: copies at the crossed corners
+==============================================
+
+1 Failure
+=========
+
+The copies design bench (benches/fanout/design_copies.sp) was run on the schematic at the six crossed corners at commit 6a21d2e (``signoff sim sweeps/fanout_crossings.toml copies --corner C --schematic``). At ss_cold_lowres (ss, 1.62 V, 0 C, low passives) two rows of that file miss. The full-scale copy, COPY0 with 2.0 uA in, is 1.2543 uA against the 0.8 to 1.25 uA that the architecture sets over the crossings (Fan-out macro, section 11). The NMOS output cascode NCO keeps 0.127 V of Vds at 2.0 uA in, against the 0.2 V that the architecture sets at 1.62 V. The other five crossings meet both rows, with the full-scale copy between 0.816 uA (ff_hot_highres) and 1.087 uA (ss_hot), and the cascode's Vds at least 0.329 V (ss_hot).
+
+2 Cause
+=======
+
+The full-scale copy is the conversion current (OUT - A)/RCONV times the ratio of the two mirrors. The following table gives the terms at 2.0 uA in, from the same runs and from the same bench at the sign-off corners ss_cold and tt (same command and commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_lowres
+     - ss_cold
+     - tt
+     - ff_hot_highres
+   * - RCONV as simulated (kOhm)
+     - 357.1
+     - 477.0
+     - 438.7
+     - 529.3
+   * - OUT at 0 and 2.0 uA (V)
+     - 0.789 to 1.237
+     - 0.789 to 1.237
+     - 0.779 to 1.221
+     - 0.768 to 1.222
+   * - NMOS mirror, NMO over the conversion current (4 drawn)
+     - 4.172
+     - 4.189
+     - 4.004
+     - 3.839
+   * - COPY0 over the conversion current (1 drawn)
+     - 1.041
+     - 1.046
+     - 1.003
+     - 0.964
+   * - ND less S (mV)
+     - -3.1
+     - -0.1
+     - 4.4
+     - 8.2
+   * - Output cascode's Vds (V)
+     - 0.127
+     - 0.206
+     - 0.547
+     - 0.954
+   * - Full-scale copy (uA)
+     - 1.254
+     - 0.938
+     - 0.982
+     - 0.816
+
+- RCONV (res_high_po 0.35/440 um) spans 357 to 529 kOhm over the crossings. The architecture's budget took 434 to 562 kOhm for a 0.35/500 um resistor, about 382 to 495 kOhm at 440 um, so the low end is 7 % lower than the budget allowed. RCONV reads 382 kOhm at ff_cold with the same passives and temperature as ss_cold_lowres, so the transistor corner moves it as well.
+- The NMOS mirror gives 4.17 in place of 4, so the copy is 4.1 % above the conversion current. NMI is one 1/1 um finger and NMO four of them, on the same gate and source, and their drains lie within 12.1 mV of each other at every level and crossing, with ND above S at ff where the ratio is low. The ratio follows the process corner (4.16 to 4.33 at ss, 4.00 to 4.02 at tt, 3.74 to 3.85 at ff), so it comes from the kit's models of a single finger against a four-finger device, not from the drains' voltage. The budget's 1:1 mirrors have no such term. The PMOS half of the copy holds its drawn ratio within 0.5 % at every crossing.
+- OUT spans 0.449 V from zero to 2.0 uA, inside the 0.377 to 0.533 V of the six crossings, so the span adds nothing unusual here.
+
+The cascode's Vds falls because PG sits at VDD less the diode's Vsg. At ss and 0 C on 1.62 V, the lvt diode's Vsg at four times a full-scale copy of 1.25 uA leaves ND only 0.127 V below PG, where the 0.94 uA copy of ss_cold leaves 0.206 V. With NCO in triode the NMOS ratio is unchanged (ND stays within 3.1 mV of S), so the copy is still right on this bench. The copy's own device MPC0 keeps 94 mV of Vsd there, matched to the diode through the VK cascodes. The compliance bench was not run at the crossings, so how far the copy moves with its pin at ss_cold_lowres is not known.
+
+3 Status
+========
+
+Not fixed, and no attempt made. Both rows concern output_copies' sizes, which are being changed in a resizing under way, so the figures must be taken again on the new sheet before a fix is chosen. The items are open in signoff/pending. The following would address them, none of them simulated:
+
+- An NMOS mirror whose input and output are drawn alike (the same finger count on each side, in one array) would remove the process term of 4 %. Without it the copy at ss_cold_lowres would be the conversion current, 1.205 uA.
+- RCONV 1 % longer would bring both ends inside the budget by scaling (about 0.81 to 1.24 uA), at 1 % less copy gain at tt, and would leave 1 % of margin at ff_hot_highres.
+- The cascode's headroom at ss and 0 C needs a lower Vsg on the diode at full scale (wider units), or a lower Vgs on the NMOS mirror (wider NMI and NMO), which lowers ND.
