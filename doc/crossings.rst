@@ -5,7 +5,7 @@ makneuron crossed-corner runs
 1 Runs
 ======
 
-``make crossings`` runs every bench once at each crossing that the specification's ranges allow, outside CI (sweeps/crossings.toml, which includes the design benches of sweeps/design.toml). The design benches (triode, outstage, range) run on the schematic with ``--schematic``, and the others on whatever the sign-off configuration simulates. Each result is written to build/crossings/BENCH.CORNER.txt, one line is printed for each run, and the target fails at the end if any run missed a binding row or failed. The crossed corners are listed in the following table.
+``make crossings`` runs every bench once at each crossing that the specification's ranges allow, outside CI (sweeps/crossings.toml, which includes the design benches of sweeps/design.toml). The design benches (triode, outstage, range) run on the schematic with ``--schematic``, and the others on whatever the sign-off configuration simulates. The fan-out macro's copies design bench runs at the same crossings from sweeps/fanout_crossings.toml (section 4). Each result is written to build/crossings/BENCH.CORNER.txt, one line is printed for each run, and the target fails at the end if any run missed a binding row or failed. The crossed corners are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -300,3 +300,162 @@ The range design bench gives the follower's input range at the sign-off corners 
    * - ff_hot
      - 0.492 to 1.585
      - 0.506 to 1.945
+
+4 Fan-out macro
+===============
+
+The fan-out macro is judged at the crossings by one bench, the copies design bench of sweeps/fanout_design.toml (benches/fanout/design_copies.sp), on the schematic of makneuron_taps and output_copies. It wakes the macro from the disabled state at mid-scale and then gives, at 0, 0.2, 1.1 and 2.0 uA in, every copy, A less VZ, the output cascode's Vds, RCONV as simulated and the mirrors' ratios, with the copy gain and the linearity against OUT. That is enough to show whether the copies work at a crossing. It was chosen because it is the shortest bench that gives the copy's level. The fan-out configuration's supply bench (3.7 s at tt) gives only currents, and its wake bench (6.6 s at tt) only settling times (``signoff sim signoff/makneuron_fanout.toml supply --corner tt --schematic`` and the same for wake, at commit 318c4bd). Both would also need the drawn core, which the design bench does not. One run of the copies bench took 8.5 s at tt on its own (``signoff sim sweeps/fanout_design.toml copies --corner tt --schematic`` at commit 318c4bd), and 6.8 to 8.8 s at the crossings, two at a time.
+
+sweeps/fanout_crossings.toml includes sweeps/fanout_design.toml and the list of crossed corners that sweeps/crossings.toml includes too, and adds three rows of its own. The copy gain row of the fan-out macro (1.935 to 2.615 uA/V) is judged at the sign-off corners, where it holds the resistor's spread alone. At the crossings the span moves as well, so the full-scale copy is judged against the architecture's budget of 0.8 to 1.25 uA (Fan-out macro, section 11). The output cascode's Vds is judged against the architecture's 0.2 V at 1.62 V, and no operating point may fall back to a transient one.
+
+The following table gives the figures of ``signoff sim sweeps/fanout_crossings.toml copies --corner C --schematic``, one run for each crossing at commit 6a21d2e, nominal (no mismatch). The four copies are equal in these runs, so COPY0 stands for all four. The wake is from EN to COPY0 within 10 nA of its final value at 1.1 uA in, and the pin current with EN low is the largest of the four pins at 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_lowres
+     - ff_hot_highres
+     - ff_hot_lowvdd
+     - ss_hot
+     - tt_cold
+     - ff_cold
+   * - RCONV as simulated (kOhm)
+     - 357.1
+     - 529.3
+     - 396.3
+     - 494.8
+     - 433.1
+     - 382.1
+   * - OUT at 0 and 2.0 uA (V)
+     - 0.789 to 1.237
+     - 0.768 to 1.222
+     - 0.751 to 1.207
+     - 0.778 to 1.311
+     - 0.785 to 1.194
+     - 0.780 to 1.156
+   * - Copy at zero input (nA)
+     - 8.2
+     - 18.1
+     - 15.2
+     - 10.4
+     - 16.2
+     - 20.3
+   * - Copy at 0.2 uA (uA)
+     - 0.107
+     - 0.087
+     - 0.102
+     - 0.101
+     - 0.083
+     - 0.094
+   * - Copy at 1.1 uA (uA)
+     - 0.695
+     - 0.458
+     - 0.600
+     - 0.603
+     - 0.508
+     - 0.521
+   * - Full-scale copy, 2.0 uA (uA)
+     - 1.254
+     - 0.816
+     - 1.082
+     - 1.087
+     - 0.916
+     - 0.928
+   * - Copy gain, 0.2 to 2.0 uA (uA/V)
+     - 2.893
+     - 1.812
+     - 2.425
+     - 2.087
+     - 2.301
+     - 2.502
+   * - Linearity against OUT (%)
+     - 0.20
+     - 0.31
+     - 0.34
+     - 0.08
+     - 0.22
+     - 0.38
+   * - NMOS mirror ratio at 2.0 uA (4 drawn)
+     - 4.172
+     - 3.839
+     - 3.846
+     - 4.162
+     - 4.004
+     - 3.822
+   * - A less VZ, 0.2 to 2.0 uA (mV)
+     - 5.1 to 7.3
+     - -0.8 to 1.2
+     - 2.2 to 4.5
+     - 3.2 to 5.5
+     - 2.4 to 4.7
+     - 0.8 to 2.8
+   * - A less VZ at zero input (mV)
+     - -13.7
+     - -14.1
+     - -13.7
+     - -15.0
+     - -16.2
+     - -12.8
+   * - Output cascode's Vds, least (V)
+     - 0.127
+     - 0.954
+     - 0.532
+     - 0.329
+     - 0.504
+     - 0.784
+   * - MPC0's Vsd, least (V)
+     - 0.094
+     - 0.236
+     - 0.200
+     - 0.167
+     - 0.146
+     - 0.178
+   * - Wake at 1.1 uA (us)
+     - 3.89
+     - 2.62
+     - 3.06
+     - 3.86
+     - 2.92
+     - 2.34
+   * - Copy settled after OUT (us)
+     - 0.78
+     - 0.82
+     - 0.69
+     - 0.66
+     - 0.58
+     - 0.60
+   * - output_copies' supply at 1.1 uA (uA)
+     - 6.79
+     - 5.37
+     - 6.37
+     - 6.09
+     - 5.55
+     - 5.89
+   * - output_copies' supply with EN low (nA)
+     - 0.03
+     - 2.30
+     - 2.24
+     - 0.10
+     - 0.04
+     - 0.07
+   * - Pin current with EN low, largest (pA)
+     - 1.0
+     - 1.8
+     - 1.4
+     - 1.4
+     - 1.2
+     - 1.4
+   * - Transient operating points
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The copies work at every crossing. Every copy rises from under 21 nA at zero input to full scale, and every operating point solved directly. Two rows miss at ss_cold_lowres, so that run exits with status 1 and ``make crossings`` marks it MISS. The full-scale copy is 1.254 uA against the architecture's 1.25 uA, and the output cascode keeps 0.127 V of Vds at 2.0 uA in against 0.2 V. RCONV reads 357 kOhm there, under the architecture's range, and the NMOS mirror gives 4.17 in place of 4 at the ss process. Both are open in signoff/pending, with their cause in the design note "Copies at the crossed corners". The full-scale copy is lowest at ff_hot_highres, 0.816 uA, 2 % above the budget's floor.
+
+Against the fan-out macro's own rows, which are judged at the sign-off corners on the extracted core, the figures compare as follows. The copy gain lies outside 1.935 to 2.615 uA/V at ss_cold_lowres (2.893) and ff_hot_highres (1.812), which the row does not cover. The linearity stays under 0.5 % (0.38 % at most). The pins carry under 2 pA with EN low, against 1 nA. The wake at 1.1 uA takes 3.89 us at most, against 5 us, but this bench's band is 10 nA at one level, while the copy_wake row takes 1 % of full scale at four levels, and its slowest level (0.2 uA) already misses at ss_cold. A stands up to 7.3 mV off VZ with input, against the architecture's 1 mV, as it does at the sign-off corners (design review, F1). At zero input A sits 13 to 16 mV under VZ, where the copy is cut off by the replica's shift (design note on copies at zero input). output_copies draws up to 6.79 uA at mid-scale, while the copies' supply row is judged at tt only.
+
+The copies bench was not run with mismatch at the crossings, nor were the fan-out configuration's benches (compliance, follower, wake, chain) or the drawn core. ``make crossings`` runs the bench at each crossing as fanout_copies beside the neuron's benches. It was run whole neither for this section nor since the bench was added.
