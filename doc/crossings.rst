@@ -458,4 +458,4 @@ The copies work at every crossing. Every copy rises from under 21 nA at zero inp
 
 Against the fan-out macro's own rows, which are judged at the sign-off corners on the extracted core, the figures compare as follows. The copy gain lies outside 1.935 to 2.615 uA/V at ss_cold_lowres (2.893) and ff_hot_highres (1.812), which the row does not cover. The linearity stays under 0.5 % (0.38 % at most). The pins carry under 2 pA with EN low, against 1 nA. The wake at 1.1 uA takes 3.89 us at most, against 5 us, but this bench's band is 10 nA at one level, while the copy_wake row takes 1 % of full scale at four levels, and its slowest level (0.2 uA) already misses at ss_cold. A stands up to 7.3 mV off VZ with input, against the architecture's 1 mV, as it does at the sign-off corners (design review, F1). At zero input A sits 13 to 16 mV under VZ, where the copy is cut off by the replica's shift (design note on copies at zero input). output_copies draws up to 6.79 uA at mid-scale, while the copies' supply row is judged at tt only.
 
-The copies bench was not run with mismatch at the crossings, nor were the fan-out configuration's benches (compliance, follower, wake, chain) or the drawn core. ``make crossings`` runs the bench at each crossing as fanout_copies beside the neuron's benches. It was run whole neither for this section nor since the bench was added.
+The copies bench was not run with mismatch at the crossings, nor were the fan-out configuration's benches (compliance, follower, wake, chain) or the drawn core. ``make crossings`` runs the bench at each crossing as fanout_copies beside the neuron's benches. It was not run whole for this section. The target restricted to this bench at ss_cold_lowres (``make -o layout crossings CROSSINGS=ss_cold_lowres BENCHES= DESIGN_BENCHES= RANGE_CORNERS= JOBS=1`` at commit 9efcc24) marked the run MISS and failed at the end, as intended.

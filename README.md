@@ -111,7 +111,7 @@ The DC benches (transfer and follower) start their sweep from a nodeset on the l
 | 720d985 | 57.1 s               | 7 of 39 points             |
 | 54eda48 | 5.1 s                | none                       |
 
-`make crossings` runs every bench at the crossed corners (sweeps/crossings.toml) for design work, outside CI. The design benches (triode, outstage and range) probe devices, so they are listed in sweeps/design.toml, which no sign-off run reads, and run on the schematic:
+`make crossings` runs every bench at the crossed corners (sweeps/crossings.toml) for design work, outside CI, with the fan-out macro's copies design bench beside them (sweeps/fanout_crossings.toml). Both files take their corners from sweeps/crossing_corners.toml. The design benches (triode, outstage and range) probe devices, so they are listed in sweeps/design.toml, which no sign-off run reads, and run on the schematic:
 
     signoff sim sweeps/design.toml triode --corner tt --schematic
 
@@ -241,4 +241,4 @@ The following table gives the rows of `signoff run signoff/makneuron_fanout.toml
 | copy_standby   | 0.002 nA            | 0.003 nA ff_hot           | 1 nA or less           | met |
 | chain          | 91.1 mV least step  | 91.1 mV tt                | 30 mV or more          | met |
 
-The missed rows, the model of the fan-out macro, the drawing of output_copies and its views, the run at the crossings and the planted fault copies_replica, which waits for the zero-input row to pass, are open in signoff/pending. `make fanout` runs the fan-out benches at tt side by side, and sweeps/fanout_design.toml holds the design benches of output_copies on the schematic (A less VZ, the output cascode's Vds and the amplifier's phase margin, at 1.62 V with `--at vdd=1.62`). The design review, section 8, keeps the findings on the fan-out plan, and the design notes on the copies record what failed on the way.
+The missed rows, the model of the fan-out macro, the drawing of output_copies and its views, the full-scale copy and the output cascode's headroom at ss_cold_lowres (crossed-corner record, section 4) and the planted fault copies_replica, which waits for the zero-input row to pass, are open in signoff/pending. `make fanout` runs the fan-out benches at tt side by side, and sweeps/fanout_design.toml holds the design benches of output_copies on the schematic (A less VZ, the output cascode's Vds and the amplifier's phase margin, at 1.62 V with `--at vdd=1.62`). The design review, section 8, keeps the findings on the fan-out plan, and the design notes on the copies record what failed on the way.
