@@ -5,10 +5,10 @@ K {}
 V {}
 S {}
 E {}
-L 4 0 -1110 5560 -1110 {}
+L 4 0 -1110 5760 -1110 {}
 T {output_copies.sch} 10 -1100 0 0 0.5 0.5 {}
 T {Mirrored copies of the output current for fan-out} 10 -1065 0 0 0.35 0.35 {}
-L 4 0 -1025 5560 -1025 {}
+L 4 0 -1025 5760 -1025 {}
 T {Zero-level replica} 120 -990 0 0 0.4 0.4 {layer=11}
 T {Conversion and NMOS mirror} 480 -990 0 0 0.4 0.4 {layer=11}
 T {Amplifier} 960 -990 0 0 0.4 0.4 {layer=11}
@@ -17,7 +17,7 @@ T {Turn-round and copies} 1960 -990 0 0 0.4 0.4 {layer=11}
 T {Cascode bias} 2960 -990 0 0 0.4 0.4 {layer=11}
 T {Wake precharge} 3160 -990 0 0 0.4 0.4 {layer=11}
 T {Standby holds} 3360 -990 0 0 0.4 0.4 {layer=11}
-T {Every copy is (OUT - VZ)/RCONV. The PMOS units are one array of 10/10 um lvt devices, four in the diode and one in each copy} 1960 -950 0 0 0.25 0.25 {}
+T {Every copy is (OUT - VZ)/RCONV. The PMOS units are one array of 7/14 um lvt devices, four in the diode and one in each copy} 1960 -950 0 0 0.25 0.25 {}
 N 100 -900 220 -900 {lab=VDD}
 N 220 -900 260 -900 {lab=VDD}
 N 260 -900 1020 -900 {lab=VDD}
@@ -136,13 +136,14 @@ C {devices/lab_wire.sym} 220 -540 0 0 {name=l80 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 200 -650 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 220 -650 0 0 {name=RZS
 W=0.35
-L=18
+L=36
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {About 18 kOhm: sets VZ 10 mV
-above VO's zero, so that no
-die's copy at zero input
+T {About 36 kOhm: sets VZ 20 mV
+above VO's zero, which falls
+to 12 mV at ff_hot, so that
+no die's copy at zero input
 comes near 5 %} 240 -700 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 220 -250 0 0 {name=l4 sig_type=std_logic lab=NZ}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MZP
@@ -384,7 +385,7 @@ stays high and the loop can
 cross over fast enough for
 the copies' wake at 0.2 uA} 1280 -370 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MAT
-W=4
+W=2.5
 L=2
 nf=1
 mult=1
@@ -396,8 +397,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Tail, 0.75 uA from
-VBN, for the slew of VC} 1180 -80 0 0 0.22 0.22 {}
+T {Tail, 0.44 uA from
+VBN, within the copies'
+supply budget} 1180 -80 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -450 0 0 {name=CC
 W=10
 L=10
@@ -550,8 +552,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -650 0 0 {name=MPD
-W=40
-L=10
+W=28
+L=14
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -609,8 +611,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -650 0 0 {name=MPC0
-W=10
-L=10
+W=7
+L=14
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -664,8 +666,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -650 0 0 {name=MPC1
-W=10
-L=10
+W=7
+L=14
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -719,8 +721,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -650 0 0 {name=MPC2
-W=10
-L=10
+W=7
+L=14
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -774,8 +776,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -650 0 0 {name=MPC3
-W=10
-L=10
+W=7
+L=14
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -801,11 +803,12 @@ model=pfet_01v8
 spiceprefix=X}
 T {Source switch, a
 few mV at 1 uA} 2270 -860 0 0 0.22 0.22 {}
-T {100 um2 for a copy
-match of 3 % at 3 sigma.
-LVT, so the NMOS output
-cascode keeps its Vds at
-1.62 V} 2270 -720 0 0 0.22 0.22 {}
+T {98 um2 at W/L 0.5, so
+the overdrive keeps the
+copy match within 3 % at
+3 sigma. LVT, so the NMOS
+output cascode keeps its
+Vds at 1.62 V} 2270 -720 0 0 0.22 0.22 {}
 T {Standard Vt, so the
 cascode seals the pin
 when off at ff_hot} 2270 -330 0 0 0.22 0.22 {}
@@ -823,7 +826,7 @@ C {devices/lab_wire.sym} 3020 -450 0 0 {name=l42 sig_type=std_logic lab=VK}
 C {devices/lab_pin.sym} 2980 -100 0 0 {name=l43 sig_type=std_logic lab=VBN}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -800 0 0 {name=MKB
 W=0.42
-L=10
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -837,7 +840,9 @@ spiceprefix=X}
 T {Narrow and long: its
 overdrive, less the
 cascodes', leaves the
-copies 0.1 to 0.4 V of Vsd} 3070 -760 0 0 0.22 0.22 {}
+copies 0.2 to 0.56 V of
+Vsd, so they stay out of
+triode at full scale} 3070 -760 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -100 0 0 {name=MKN
 W=1
 L=2
@@ -938,6 +943,98 @@ spiceprefix=X}
 T {2.2 uA pull, slews the
 copies' 7 pF of gate
 before READY} 3270 -130 0 0 0.22 0.22 {}
+N 3120 -430 3120 -460 {lab=PG}
+N 3120 -370 3120 -340 {lab=BK}
+N 3120 -400 3150 -400 {lab=VSS}
+C {devices/lab_pin.sym} 3080 -400 0 0 {name=l100 sig_type=std_logic lab=READYB}
+C {devices/lab_pin.sym} 3120 -460 0 1 {name=l101 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 3120 -340 0 1 {name=l102 sig_type=std_logic lab=BK}
+C {devices/lab_pin.sym} 3150 -400 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -400 0 0 {name=NSW1
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 3120 -270 3120 -300 {lab=BK}
+N 3120 -210 3120 -180 {lab=BK2}
+N 3120 -240 3150 -240 {lab=VSS}
+C {devices/lab_pin.sym} 3080 -240 0 0 {name=l104 sig_type=std_logic lab=READYB}
+C {devices/lab_pin.sym} 3120 -300 0 1 {name=l105 sig_type=std_logic lab=BK}
+C {devices/lab_pin.sym} 3120 -180 0 1 {name=l106 sig_type=std_logic lab=BK2}
+C {devices/lab_pin.sym} 3150 -240 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -240 0 0 {name=NSW2
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+T {NMOS halves beside PSW1
+and PSW2: at ss_cold a
+PMOS switch alone stops
+PG near its own threshold,
+above the copies' level} 2900 -300 0 0 0.22 0.22 {}
+N 5620 -530 5620 -560 {lab=VDD}
+N 5620 -500 5660 -500 {lab=VDD}
+N 5620 -470 5620 -440 {lab=READYB}
+N 5620 -440 5620 -410 {lab=READYB}
+N 5620 -440 5700 -440 {lab=READYB}
+N 5580 -500 5560 -500 {lab=READY}
+N 5560 -500 5560 -440 {lab=READY}
+N 5560 -440 5560 -380 {lab=READY}
+N 5560 -380 5580 -380 {lab=READY}
+N 5560 -440 5520 -440 {lab=READY}
+N 5620 -350 5620 -320 {lab=VSS}
+N 5620 -380 5660 -380 {lab=VSS}
+C {devices/lab_pin.sym} 5620 -560 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5660 -500 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5700 -440 0 1 {name=l110 sig_type=std_logic lab=READYB}
+C {devices/lab_pin.sym} 5520 -440 0 0 {name=l111 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 5620 -320 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5660 -380 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -500 0 0 {name=RBP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 -380 0 0 {name=RBN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+T {READY inverted for
+NSW1 and NSW2, minimum
+devices} 5600 -640 0 0 0.22 0.22 {}
 N 3420 -130 3420 -200 {lab=VZ}
 N 3420 -70 3420 0 {lab=VSS}
 N 3420 -100 3460 -100 {lab=VSS}
