@@ -140,11 +140,11 @@ L=36
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {About 36 kOhm: sets VZ 20 mV
-above VO's zero, which falls
-to 12 mV at ff_hot, so that
-no die's copy at zero input
-comes near 5 %} 240 -700 0 0 0.22 0.22 {}
+T {About 36 kOhm: sets VZ
+some 19 mV above VO's zero
+on average, 12 mV at ff_hot,
+so that no die's copy at
+zero input comes near 5 %} 240 -700 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 220 -250 0 0 {name=l4 sig_type=std_logic lab=NZ}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MZP
 W=3
@@ -397,7 +397,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {Tail, 0.44 uA from
+T {Tail, 0.42 uA from
 VBN, within the copies'
 supply budget} 1180 -80 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -450 0 0 {name=CC
