@@ -20,3 +20,110 @@ Three nodes start from their rails and have little current to move them. VC star
 - The input pair is 0.42/4 um, which keeps its tail in saturation at ss_cold and raises the pole of A, so that CC could fall to 0.2 pF. The tail carries 0.75 uA.
 
 At commit 2065dd3 the same bench gives 3.58, 4.93 and 2.98 us at 0.2 uA at tt, ss_cold and ff_hot, and 3.86 and 4.29 us at 1.1 and 2.0 uA at ss_cold. The copy at 0.2 uA at ss_cold is the slowest case and keeps only 70 ns of margin on the schematic: the diode's own time constant at 75 nA a unit (about 1 us) sets it, and a larger diode ratio or smaller units would cost supply current or copy match.
+
+4 Miss on the extracted core
+============================
+
+The copy_wake row reads the four levels from the disabled state with a band of 1 % of the full-scale copy. At commit 1fd65c1, on the extracted core, the copies at 0.2 uA took 5.17 us at ss_cold, against 3.78 us at tt and 3.17 us at ff_hot (``signoff sim signoff/makneuron_fanout.toml wake --corner C``). On the schematic of the core at commit 318c4bd the same bench gave 4.95, 3.59 and 2.94 us (``--schematic``).
+
+A copy of the design copies deck with PG, VC, BK and BK2 saved, run outside the project at ss_cold and 0.2 uA (schematic, 318c4bd), showed where the time goes:
+
+- Before READY, PSW2 must pass BK to MPL, but a PMOS switch with its gate at VSS conducts only while BK stays above its own threshold, about 1.1 V at ss_cold with the body effect. MPL then drew 0.27 uA in place of 2.3 uA (its figure at tt), and PG stopped at 1.109 V, where a copy carries 16 nA. At 0.2 uA the copy needs PG at 1.023 V and 75 nA. At tt and ff_hot the precharge left 122 and 143 nA.
+- READY comes 2.17 us after EN and OUT is settled 3.25 us after EN. In between, PG rises on the diode's own decaying current, since VC sits on its floor and NCO carries almost nothing.
+- Once OUT is in, A exceeds VZ by only 30 to 40 mV, so the amplifier lifts VC from its floor (0.73 V) to 1.05 V in about 0.8 us, and PG then falls with a time constant of about 0.45 us, set by the diode's gm at 75 nA a unit on the gate capacitance.
+
+5 Attempts
+==========
+
+Each attempt was run on the schematic with ``signoff sim sweeps/fanout_design.toml copies --corner C --schematic --at level=0,2e-7,1.1e-6,2e-6``, on the netlist of the commit named with the changes named. The following table gives the wake at 0.2 uA at ss_cold, the copy's current at READY, and what each attempt did to the other rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Wake at 0.2 uA, ss_cold (us)
+     - Copy at READY, ss_cold / tt (nA)
+     - Kept
+   * - 318c4bd
+     - 4.93
+     - 16 / 122
+     - 
+   * - 318c4bd with 7/14 um units and MKB 0.42/20 um (copies' match)
+     - 5.13
+     - 0.7 / not run
+     - yes
+   * - the same with PSW2 4/0.5 um
+     - 5.11
+     - 11 / 75
+     - no
+   * - the same with NSW1 and NSW2, NMOS halves gated by READY inverted, beside PSW1 and PSW2
+     - 5.01
+     - 25 / 76
+     - yes
+   * - the same with RZS 36 kOhm (copies at zero input)
+     - 5.15
+     - 25 / 78
+     - yes
+   * - the same with MR 30/6 um, or 15/2 um, in place of 30/2 um
+     - 5.13, 5.14
+     - 28 / 174, 26 / 110
+     - no
+   * - commit 5e5c2f4, with MAT 2.5/2 um (copies' supply)
+     - 5.38
+     - 24 / 76
+     - yes
+   * - 5e5c2f4, precharge held until MA1 conducts
+     - 5.28
+     - 24 / 70
+     - no
+   * - 5e5c2f4, CC 8.5 by 8.5 um (0.145 pF)
+     - 5.18
+     - 25 / 75
+     - no
+   * - 5e5c2f4, CC 7 by 7 um (0.1 pF)
+     - 5.02
+     - 25 / 77
+     - no
+   * - 5e5c2f4, MAT 4/2 um, CC 0.145 pF and the held precharge
+     - 4.78
+     - 24 / 70
+     - no
+
+The NMOS halves let the precharge pull PG below a PMOS threshold at ss_cold, and they are in the product. The held precharge took its hold from a copy of MA1's current (a PMOS on NL) against a small sink on VBN (nfet_01v8, 0.42/4 um), so that MPL and MR stay on PG until MA1 carries more than that sink, as A comes within some tens of mV of VZ. It gained 0.1 us at 0.2 uA but delayed the decay at zero input, which then took 4.23 us at ss_cold and 4.01 us at tt, against 2.58 and 2.36 us. A smaller CC speeds the loop at low current, but the loop bench gave 57.6 degrees at 0.145 pF and 52.3 degrees at 0.1 pF at 2.0 uA (``signoff sim sweeps/fanout_design.toml loop --corner C --schematic``), against 55. The last row passes on the schematic, but the tail at 0.70 uA puts the copies_supply row back at about 6.2 uA, the zero-input level slows to 4.11 us at ss_cold, and its 0.22 us of margin is no more than the extracted core's excess over the schematic before the change.
+
+A precharge at the 0.2 uA working point does not help on its own, because PG decays between READY and the loop's closing, and held longer it delays the zero-input level, whose diode must decay to near nothing on its own current.
+
+6 Status
+========
+
+Not fixed. At commit 5e5c2f4 the wake bench on the schematic of the core (``signoff sim signoff/makneuron_fanout.toml wake --corner C --schematic -j 2``) gives the following figures in us, with the copies at 0.2 uA the slowest at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 uA
+     - 0.2 uA
+     - 1.1 uA
+     - 2.0 uA
+     - OUT
+   * - tt
+     - 2.39
+     - 4.02
+     - 3.30
+     - 3.14
+     - 2.34
+   * - ss_cold
+     - 2.64
+     - 5.43
+     - 4.22
+     - 4.01
+     - 3.24
+   * - ff_hot
+     - 2.09
+     - 3.25
+     - 2.64
+     - 2.49
+     - 1.61
+
+The copies' match, the zero-input row and the supply budget cost the wake at ss_cold 0.48 us on the schematic, of which the NMOS halves won back 0.15 us. The row stays open in signoff/pending. A further attempt would need a precharge that follows the 0.2 uA working point over the corners and holds it until the loop has closed, together with a faster decay at zero input, or a loop that closes faster at low current within 55 degrees and the supply budget.
