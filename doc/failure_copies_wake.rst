@@ -88,10 +88,20 @@ Each attempt was run on the schematic with ``signoff sim sweeps/fanout_design.to
      - 4.78
      - 24 / 70
      - no
+   * - 5e5c2f4, MFF 0.42/4 um, the gate floor on twice the current
+     - 5.26
+     - 25 / 79
+     - no
+   * - 5e5c2f4, MFF 0.42/2 um
+     - 5.18
+     - 25 / 80
+     - no
 
 The NMOS halves let the precharge pull PG below a PMOS threshold at ss_cold, and they are in the product. The held precharge took its hold from a copy of MA1's current (a PMOS on NL) against a small sink on VBN (nfet_01v8, 0.42/4 um), so that MPL and MR stay on PG until MA1 carries more than that sink, as A comes within some tens of mV of VZ. It gained 0.1 us at 0.2 uA but delayed the decay at zero input, which then took 4.23 us at ss_cold and 4.01 us at tt, against 2.58 and 2.36 us. A smaller CC speeds the loop at low current, but the loop bench gave 57.6 degrees at 0.145 pF and 52.3 degrees at 0.1 pF at 2.0 uA (``signoff sim sweeps/fanout_design.toml loop --corner C --schematic``), against 55. The last row passes on the schematic, but the tail at 0.70 uA puts the copies_supply row back at about 6.2 uA, the zero-input level slows to 4.11 us at ss_cold, and its 0.22 us of margin is no more than the extracted core's excess over the schematic before the change.
 
-A precharge at the 0.2 uA working point does not help on its own, because PG decays between READY and the loop's closing, and held longer it delays the zero-input level, whose diode must decay to near nothing on its own current.
+A higher gate floor starts VC closer to its level at 0.2 uA, but at tt and ff_hot the amplifier's output rests on the floor at zero input, so the copy at zero input rose from 14 to 33 and 66 nA at tt for a gain of 0.1 to 0.2 us at ss_cold.
+
+A precharge at the 0.2 uA working point does not help on its own, because PG decays between READY and the loop's closing, and held longer it delays the zero-input level, whose diode must decay to near nothing on its own current. With the held precharge at ss_cold that decay took 0.85 us from 24 to 16.6 nA, the edge of the band, and the copy was still at 7.6 nA, its final value, 7 us later, as a current that falls as the inverse of time. From the 56 nA of the 0.2 uA level it would take about 2 us.
 
 6 Status
 ========
