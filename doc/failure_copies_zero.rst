@@ -78,4 +78,4 @@ At commit 5e5c2f4 the follower bench on the schematic of the core (``signoff sim
      - 2.425
      - 0.31
 
-The run on the extracted core was not repeated, since the layout views are not drawn in this worktree. Before the change the extracted core read 1.13 % above the schematic at ff_hot, which would put it near 4.2 % now. With the planted fault copies_replica applied to a copy of commit 5e5c2f4, the same bench with two samples gives 16.3 to 23.1 % at the three corners, so the row catches it (``signoff sim signoff/makneuron_fanout.toml follower --corner C --schematic --samples 2``).
+The run on the extracted core was not repeated, since the layout views are not drawn in this worktree. Before the change the extracted core read 1.13 % above the schematic at ff_hot, which would put it near 4.2 % now. The larger shift also lowers the least rise of a copy, which is set by dies whose copy is still cut off at 0.1 uA. On the schematic it fell from 4.82 to 3.48 nA at ss_cold, and the extracted core read 2.13 nA where the schematic read 4.82 nA, so it is expected to stay above zero there, though with less margin. With the planted fault copies_replica applied to a copy of commit 5e5c2f4, the same bench with two samples gives 16.3 to 23.1 % at the three corners, so the row catches it (``signoff sim signoff/makneuron_fanout.toml follower --corner C --schematic --samples 2``).
