@@ -987,7 +987,7 @@ T {NMOS halves beside PSW1
 and PSW2: at ss_cold a
 PMOS switch alone stops
 PG near its own threshold,
-above the copies' level} 2900 -300 0 0 0.22 0.22 {}
+above the copies' level} 3240 -440 0 0 0.22 0.22 {}
 N 5620 -530 5620 -560 {lab=VDD}
 N 5620 -500 5660 -500 {lab=VDD}
 N 5620 -470 5620 -440 {lab=READYB}
