@@ -136,13 +136,13 @@ C {devices/lab_wire.sym} 220 -540 0 0 {name=l80 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 200 -650 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 220 -650 0 0 {name=RZS
 W=0.35
-L=36
+L=45
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {About 36 kOhm: sets VZ
-some 19 mV above VO's zero
-on average, 12 mV at ff_hot,
+T {About 45 kOhm: sets VZ
+some 24 mV above VO's zero
+on average, 17 mV at ff_hot,
 so that no die's copy at
 zero input comes near 5 %} 240 -700 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 220 -250 0 0 {name=l4 sig_type=std_logic lab=NZ}
