@@ -294,7 +294,7 @@ The signed-off core with the ordered wake was reviewed on its extracted netlist 
 8 Review of the fan-out plan
 ============================
 
-The first plan of the fan-out macro (copies of OUT/RCONV through an NMOS regulated-cascode mirror referred to VSS, turned round by a standard-Vt PMOS mirror) was worked through with device and block decks on the schematic models. The following table keeps its findings with the design that answers them. Figures are from ``signoff sim signoff/makneuron_fanout.toml BENCH --corner C --schematic`` at commit 5e5c2f4, on the schematics of makneuron_taps and output_copies, with 30 fixed-seed samples where a row has them. The sign-off run on makneuron_taps as drawn and extracted was last made at commit c5f280a, before output_copies was resized, and was not repeated.
+The first plan of the fan-out macro (copies of OUT/RCONV through an NMOS regulated-cascode mirror referred to VSS, turned round by a standard-Vt PMOS mirror) was worked through with device and block decks on the schematic models. The following table keeps its findings with the design that answers them. Figures are from ``signoff sim signoff/makneuron_fanout.toml BENCH --corner C --schematic`` at commit 8d8725e, on the schematics of makneuron_taps and output_copies, with 30 fixed-seed samples where a row has them. The sign-off run on makneuron_taps as drawn and extracted was last made at commit c5f280a, before output_copies was resized, and was not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -311,28 +311,28 @@ The first plan of the fan-out macro (copies of OUT/RCONV through an NMOS regulat
      - serious
      - The turn-round and the copies are pfet_01v8_lvt 7/14 um units, and the NMOS mirror and its cascodes are lvt too, so the node on their gates stays low at 1.62 V.
      - copy_gain and compliance rows at 1.62 V, and the design bench of sweeps/fanout_design.toml (A less VZ and the output cascode's Vds at 1.62 V, schematic)
-     - The copy gain is 2.270 uA/V at tt and 2.175 uA/V at ss_cold, 4.2 % low, and a copy moves 0.14 % of full scale at most with its pin anywhere from 0.3 V to VDD - 0.5 V at 1.62 V (compliance row). The output cascode keeps 0.154 V of Vds at ss_cold and 1.62 V with 2.0 uA in, less than the 0.206 V of the 10/10 um units, and A stands 1.1 to 6.3 mV off VZ at 2.0 uA over the corners (design bench at commit 5e5c2f4).
+     - The copy gain is 2.269 uA/V at tt and 2.175 uA/V at ss_cold, 4.2 % low, and a copy moves 0.14 % of full scale at most with its pin anywhere from 0.3 V to VDD - 0.5 V at 1.62 V (compliance row). The output cascode keeps 0.156 V of Vds at ss_cold and 1.62 V with 2.0 uA in, less than the 0.206 V of the 10/10 um units, and A stands 1.1 to 6.3 mV off VZ at 2.0 uA over the corners (design bench at commit 8d8725e).
    * - F2
      - Copies of 4/8 um pfet_01v8 units differ by 1.71 % at 0.75 uA at one sigma, 3.6 to 5.1 % at three.
      - serious
      - Each copy is one 98 um2 unit (7/14 um lvt, two fingers) of one array with the four diode units, set against the full-scale copy. VK comes from a 0.42/20 um diode, so the copies stay out of triode at full scale and their cascodes' mismatch does not reach them (design note "Copies that matched worst at ss_cold").
      - copy_match row, 30 samples at both supply ends
-     - The largest copy less the mean of the four is 2.12 % of full scale at 3 sigma at tt, 1.76 % at ff_hot and 2.38 % at ss_cold, all at 1.98 V, against 3 %.
+     - The largest copy less the mean of the four is 2.13 % of full scale at 3 sigma at tt, 1.77 % at ff_hot and 2.39 % at ss_cold, all at 1.98 V, against 3 %.
    * - F3
      - Gates of about 100 um2 parked at VDD took 2 to 2.8 us to slew with OUT already settled.
      - serious
      - Until READY a wide lvt diode with a 2.2 uA pull (MR, MPL) holds the copies' gate near its working level through switches with NMOS halves, then lets go, and a gate floor holds the amplifier's output just under conduction (design note "Copies that woke slowly at low inputs").
      - copy_wake row at four levels from the disabled state, and the goal of 0.5 us after OUT
-     - The slowest copy is within 1 % of full scale 4.02 us after EN at tt, 5.43 us at ss_cold (0.2 uA) and 3.25 us at ff_hot, against 5 us, and lags OUT by up to 2.19 us against the goal of 0.5 us. The row at ss_cold is open in signoff/pending.
+     - The slowest copy is within 1 % of full scale 4.03 us after EN at tt, 5.49 us at ss_cold (0.2 uA) and 3.41 us at ff_hot, against 5 us, and lags OUT by up to 2.25 us against the goal of 0.5 us. The row at ss_cold is open in signoff/pending.
    * - F4
      - The plan's resistor spread came from a deck that divided by 1.8 V at every corner.
      - serious
      - RCONV (res_high_po 0.35/440 um, about 440 kOhm) is judged by the copy gain within 15 % of its value at tt, at every corner's own supply.
      - copy_gain row
-     - The gain is 2.175, 2.270 and 2.425 uA/V at ss_cold, tt and ff_hot, within 4.2 % below and 6.8 % above its value at tt, against 15 %.
+     - The gain is 2.175, 2.269 and 2.424 uA/V at ss_cold, tt and ff_hot, within 4.2 % below and 6.8 % above its value at tt, against 15 %.
    * - F5
      - A copy of OUT/RCONV is two thirds offset, so two copies overfill a next neuron's input.
      - moderate
-     - A is held at VZ, a replica of OUT's level at zero input (M3 and M4 units on VGT fed by three VBP units, a copy of the standing current), set about 19 mV above it on average by RZS (36 kOhm), so each copy is (OUT - VZ)/RCONV.
+     - A is held at VZ, a replica of OUT's level at zero input (M3 and M4 units on VGT fed by three VBP units, a copy of the standing current), set about 24 mV above it on average by RZS (45 kOhm), so each copy is (OUT - VZ)/RCONV.
      - copy_zero and copy_monotonic rows over 30 samples, chain row, and the planted fault copies_replica
-     - At zero input the copies carry 0.82 to 2.79 % of full scale over 60 samples at tt, and 3.04 % at most at ff_hot, and the chain's next neuron moves by 89.5 mV at least at each step. With the planted fault the copies carry 16 to 23 % at zero input, so the row catches it.
+     - At zero input the copies carry 0.78 to 2.39 % of full scale over 60 samples at tt, and 2.55 % at most at ss_cold, and the chain's next neuron moves by 89.5 mV at least at each step. With the planted fault the copies carry 16 to 23 % at zero input, so the row catches it.

@@ -40,7 +40,7 @@ In triode a copy's current follows its own Vsd, which the cascode's Vsg sets. Th
 - MKB, the diode that sets VK, is 0.42/20 um in place of 0.42/10 um. VK falls by about 0.13 V, and the copies keep 0.21, 0.28 and 0.36 V of Vsd at 2.0 uA at ss_cold, tt and ff_hot, above their Vdsat.
 - The PMOS units are 7/14 um (98 um2, W/L 0.5) in place of 10/10 um, in the diode (28/14 um, eight fingers) and in the four copies. The higher overdrive lowers gm/Id at the same area and gate capacitance.
 
-The price is headroom. On the schematic the NMOS output cascode keeps 0.154 V of Vds at ss_cold and 1.62 V with 2.0 uA in, against 0.206 V before (design copies bench). The copy gain at ss_cold is unchanged (2.173 against 2.177 uA/V), and the compliance row holds (0.14 % at most).
+The price is headroom. On the schematic the NMOS output cascode keeps 0.156 V of Vds at ss_cold and 1.62 V with 2.0 uA in, against 0.206 V before (design copies bench at commit 8d8725e). The copy gain at ss_cold is unchanged (2.173 against 2.177 uA/V), and the compliance row holds (0.14 % at most).
 
 4 Attempts
 ==========
@@ -72,4 +72,4 @@ The first step alone left the figure near 3 %, since the copies' own threshold m
 5 Result
 ========
 
-At commit 5e5c2f4 the follower bench on the schematic of the core (``signoff sim signoff/makneuron_fanout.toml follower --corner C --schematic -j 2``, 30 samples at 1.62 and 1.98 V) gives 2.12 % at tt, 2.38 % at ss_cold and 1.76 % at ff_hot, all at 1.98 V. The run on the extracted core was not repeated, since the layout views are not drawn in this worktree. Before the fix the extracted core read 0.40 % above the schematic at ss_cold. The copies are schematic in both, so that gap is mostly a different draw of the copies' mismatch and not a systematic one, and the extracted core is expected near 2.4 to 2.8 %.
+At commit 8d8725e the follower bench on the schematic of the core (``signoff sim signoff/makneuron_fanout.toml follower --corner C --schematic -j 2``, 30 samples at 1.62 and 1.98 V) gives 2.13 % at tt, 2.39 % at ss_cold and 1.77 % at ff_hot, all at 1.98 V. Two other draws of the samples gave 2.66 % (``--seed 1``, at 1.62 V) and 2.49 % (``--seed 2``) at ss_cold, and 1.91 and 1.85 % at ff_hot. The run on the extracted core was not repeated, since the layout views are not drawn in this worktree. Before the fix the extracted core read 0.40 % above the schematic at ss_cold. The copies are schematic in both, so that gap is mostly a different draw of the copies' mismatch and not a systematic one, which the spread of 2.39 to 2.66 % over three draws here bears out.

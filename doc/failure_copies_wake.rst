@@ -106,7 +106,7 @@ A precharge at the 0.2 uA working point does not help on its own, because PG dec
 6 Status
 ========
 
-Not fixed. At commit 5e5c2f4 the wake bench on the schematic of the core (``signoff sim signoff/makneuron_fanout.toml wake --corner C --schematic -j 2``) gives the following figures in us, with the copies at 0.2 uA the slowest at every corner.
+Not fixed. At commit 8d8725e the wake bench on the schematic of the core (``signoff sim signoff/makneuron_fanout.toml wake --corner C --schematic -j 2``) gives the following figures in us, with the copies at 0.2 uA the slowest at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -118,22 +118,22 @@ Not fixed. At commit 5e5c2f4 the wake bench on the schematic of the core (``sign
      - 2.0 uA
      - OUT
    * - tt
-     - 2.39
-     - 4.02
-     - 3.30
-     - 3.14
+     - 2.48
+     - 4.03
+     - 3.31
+     - 3.15
      - 2.34
    * - ss_cold
-     - 2.64
-     - 5.43
-     - 4.22
-     - 4.01
+     - 2.71
+     - 5.49
+     - 4.23
+     - 4.02
      - 3.24
    * - ff_hot
-     - 2.09
-     - 3.25
+     - 2.29
+     - 3.41
+     - 2.80
      - 2.64
-     - 2.49
-     - 1.61
+     - 1.76
 
-The copies' match, the zero-input row and the supply budget cost the wake at ss_cold 0.48 us on the schematic, of which the NMOS halves won back 0.15 us. The row stays open in signoff/pending. A further attempt would need a precharge that follows the 0.2 uA working point over the corners and holds it until the loop has closed, together with a faster decay at zero input, or a loop that closes faster at low current within 55 degrees and the supply budget.
+The copies' match, the zero-input row and the supply budget cost the wake at ss_cold 0.54 us on the schematic, of which the NMOS halves won back 0.15 us. RZS at 45 kOhm, which came last, lowers the copy at 0.2 uA to 46 nA at ss_cold and added 0.06 us. The row stays open in signoff/pending. A further attempt would need a precharge that follows the 0.2 uA working point over the corners and holds it until the loop has closed, together with a faster decay at zero input, or a loop that closes faster at low current within 55 degrees and the supply budget.

@@ -47,12 +47,14 @@ The copy at zero input is (OUT - VZ)/RCONV and full scale is the span over RCONV
      - -11.6
      - 9.8
 
-The larger shift costs the copy at 0.2 uA in, which falls from 75 to 55 nA at ss_cold, and with it the diode's gm in the wake at that level (5.01 to 5.15 us at ss_cold on the design copies bench). On the design copies bench the copies' linearity against OUT grows from 0.29 to 0.33 % at ff_hot and from 0.14 to 0.21 % at tt, against 0.5 %. RZS at 36 kOhm was kept.
+The larger shift costs the copy at 0.2 uA in, which falls from 75 to 55 nA at ss_cold, and with it the diode's gm in the wake at that level (5.01 to 5.15 us at ss_cold on the design copies bench). On the design copies bench the copies' linearity against OUT grows from 0.29 to 0.33 % at ff_hot and from 0.14 to 0.21 % at tt, against 0.5 %.
+
+RZS at 36 kOhm went into commit 5e5c2f4, and its follower bench on the schematic of the core gave 2.79, 2.91 and 3.04 % at tt, ss_cold and ff_hot. Another draw of the samples (``--seed 2``) put one die at 4.79 % at ff_hot, with the next at 3.44 %. The extracted core's units draw more mismatch than the schematic's, so the same tail there would miss. On the netlist of commit 5e5c2f4 with RZS at 45 and 54 kOhm, the design copies bench gave a linearity of 0.32 and 0.46 % at tt and 0.36 and 0.41 % at ff_hot, so 54 kOhm leaves the linearity row little margin. With 45 kOhm the follower bench gave 3.09 % (``--seed 1``) and 3.99 % (``--seed 2``) at ff_hot, and 2.99 and 3.32 % at ss_cold. RZS at 45 kOhm went into commit 8d8725e. The design match bench there gives a mean OUT less VZ at zero input of -23.5, -28.2 and -16.7 mV at tt, ss_cold and ff_hot, with a sigma of 10 mV.
 
 6 Result
 ========
 
-At commit 5e5c2f4 the follower bench on the schematic of the core (``signoff sim signoff/makneuron_fanout.toml follower --corner C --schematic -j 2``) gives the figures of the following table, with every die's copy rising at every step from 0 to 2.0 uA.
+At commit 8d8725e the follower bench on the schematic of the core (``signoff sim signoff/makneuron_fanout.toml follower --corner C --schematic -j 2``) gives the figures of the following table, with every die's copy rising at every step from 0 to 2.0 uA.
 
 .. list-table::
    :header-rows: 1
@@ -63,19 +65,19 @@ At commit 5e5c2f4 the follower bench on the schematic of the core (``signoff sim
      - Copy gain (uA/V)
      - Linearity (%)
    * - tt
-     - 2.79
-     - 4.95
-     - 2.270
-     - 0.22
+     - 2.39
+     - 4.20
+     - 2.269
+     - 0.30
    * - ss_cold
-     - 2.91
-     - 3.48
+     - 2.55
+     - 2.95
      - 2.175
-     - 0.11
+     - 0.10
    * - ff_hot
-     - 3.04
-     - 6.25
-     - 2.425
-     - 0.31
+     - 2.53
+     - 5.19
+     - 2.424
+     - 0.34
 
-The run on the extracted core was not repeated, since the layout views are not drawn in this worktree. Before the change the extracted core read 1.13 % above the schematic at ff_hot, which would put it near 4.2 % now. The larger shift also lowers the least rise of a copy, which is set by dies whose copy is still cut off at 0.1 uA. On the schematic it fell from 4.82 to 3.48 nA at ss_cold, and the extracted core read 2.13 nA where the schematic read 4.82 nA, so it is expected to stay above zero there, though with less margin. With the planted fault copies_replica applied to a copy of commit 5e5c2f4, the same bench with two samples gives 16.3 to 23.1 % at the three corners, so the row catches it (``signoff sim signoff/makneuron_fanout.toml follower --corner C --schematic --samples 2``).
+The run on the extracted core was not repeated, since the layout views are not drawn in this worktree. Before the change the extracted core read 1.13 % above the schematic at ff_hot on the same draw. The larger shift also lowers the least rise of a copy, which is set by dies whose copy is still cut off at 0.1 uA. On the schematic it fell from 4.82 to 2.95 nA at ss_cold, and the extracted core read 2.13 nA where the schematic read 4.82 nA, so it is expected to stay above zero there, though with less margin. With the planted fault copies_replica applied to a copy of commit 8d8725e, the same bench with two samples gives 16.0 to 22.9 % at the three corners, so the row catches it (``signoff sim signoff/makneuron_fanout.toml follower --corner C --schematic --samples 2``).

@@ -224,21 +224,21 @@ The macro has the pins of makneuron and four more, as the following table shows.
 | IN, EN, OUT    |           | as makneuron, with RCONV beside OUT's 100 kOhm load |
 | COPY0 .. COPY3 | output    | each sources (OUT - VZ)/RCONV, about 0 to 1.0 uA, into a summing node at one Vgs; neither sources nor sinks with EN low |
 
-The following table gives the rows of the fan-out configuration from `signoff sim signoff/makneuron_fanout.toml BENCH --corner C --schematic` at commit 5e5c2f4, at tt and at its worst corner, with 30 fixed-seed samples at 1.62 and 1.98 V for the rows over mismatch. These runs take the core from its schematic, because the layout views were not drawn where they ran. The sign-off run on makneuron_taps as drawn and extracted was last made at commit c5f280a, before output_copies was resized, and gave 6.38 uA, 4.28 %, 5.56 % and 5.17 us for the four rows that the resizing addressed (copies_supply, copy_match, copy_zero and copy_wake). Every bench of the configuration was run at the three corners, and the specification's rows, judged again on the fan-out macro's OUT, are all met, with the supply at 40.7 uA at tt against the macro's own 45 uA.
+The following table gives the rows of the fan-out configuration from `signoff sim signoff/makneuron_fanout.toml BENCH --corner C --schematic` at commit 8d8725e, at tt and at its worst corner, with 30 fixed-seed samples at 1.62 and 1.98 V for the rows over mismatch. These runs take the core from its schematic, because the layout views were not drawn where they ran. The sign-off run on makneuron_taps as drawn and extracted was last made at commit c5f280a, before output_copies was resized, and gave 6.38 uA, 4.28 %, 5.56 % and 5.17 us for the four rows that the resizing addressed (copies_supply, copy_match, copy_zero and copy_wake). Every bench of the configuration was run at the three corners, and the specification's rows, judged again on the fan-out macro's OUT, are all met, with the supply at 40.6 uA at tt against the macro's own 45 uA.
 
 | Row            | Figure at tt        | Worst corner              | Limit                  | Status |
 |----------------|---------------------|---------------------------|------------------------|--------|
-| supply_fanout  | 40.7 uA             | tt only                   | 45 uA or less          | met |
-| copies_supply  | 5.90 uA             | tt only                   | 6 uA or less           | met |
-| copy_gain      | 2.270 uA/V          | 2.425 uA/V ff_hot         | 1.935 to 2.615 uA/V    | met |
-| copy_linearity | 0.22 %              | 0.31 % ff_hot             | 0.5 % or less          | met |
-| copy_match     | 2.12 % (3 sigma)    | 2.38 % ss_cold, 1.98 V    | 3 % or less            | met |
-| copy_zero      | 2.79 %              | 3.04 % ff_hot, 1.98 V     | 5 % or less            | met |
-| copy_monotonic | 4.95 nA least rise  | 3.48 nA ss_cold           | rising                 | met |
+| supply_fanout  | 40.6 uA             | tt only                   | 45 uA or less          | met |
+| copies_supply  | 5.80 uA             | tt only                   | 6 uA or less           | met |
+| copy_gain      | 2.269 uA/V          | 2.424 uA/V ff_hot         | 1.935 to 2.615 uA/V    | met |
+| copy_linearity | 0.30 %              | 0.34 % ff_hot             | 0.5 % or less          | met |
+| copy_match     | 2.13 % (3 sigma)    | 2.39 % ss_cold, 1.98 V    | 3 % or less            | met |
+| copy_zero      | 2.39 %              | 2.55 % ss_cold, 1.98 V    | 5 % or less            | met |
+| copy_monotonic | 4.20 nA least rise  | 2.95 nA ss_cold           | rising                 | met |
 | compliance     | -0.10 %             | -0.14 % ss_cold           | 1 % or less            | met |
-| copy_wake      | 4.02 us             | 5.43 us ss_cold           | 5 us or less           | not met, open in signoff/pending |
-| copy_wake_goal | 1.69 us after OUT   | 2.19 us ss_cold           | 0.5 us or less         | not met (stretch) |
+| copy_wake      | 4.03 us             | 5.49 us ss_cold           | 5 us or less           | not met, open in signoff/pending |
+| copy_wake_goal | 1.69 us after OUT   | 2.25 us ss_cold           | 0.5 us or less         | not met (stretch) |
 | copy_standby   | 0.002 nA            | 0.003 nA ff_hot           | 1 nA or less           | met |
-| chain          | 91.3 mV least step  | 89.5 mV ss_cold           | 30 mV or more          | met |
+| chain          | 91.4 mV least step  | 89.5 mV ss_cold           | 30 mV or more          | met |
 
 The copies' wake at ss_cold, the model of the fan-out macro, the drawing of output_copies and its views and the run at the crossings are open in signoff/pending. The planted fault copies_replica leaves 16 to 23 % of full scale on the copies at zero input, which the copy_zero row catches on the schematic runs. `make fanout` runs the fan-out benches at tt side by side, and sweeps/fanout_design.toml holds the design benches of output_copies on the schematic (A less VZ, the output cascode's Vds and the amplifier's phase margin, at 1.62 V with `--at vdd=1.62`). The design review, section 8, keeps the findings on the fan-out plan, and the design notes on the copies (their loop, wake, zero input, match and supply) record what failed on the way.
