@@ -306,9 +306,9 @@ The range design bench gives the follower's input range at the sign-off corners 
 
 The fan-out macro is judged at the crossings by one bench, the copies design bench of sweeps/fanout_design.toml (benches/fanout/design_copies.sp), on the schematic of makneuron_taps and output_copies. It wakes the macro from the disabled state at mid-scale and then gives, at 0, 0.2, 1.1 and 2.0 uA in, every copy, A less VZ, the output cascode's Vds, RCONV as simulated and the mirrors' ratios, with the copy gain and the linearity against OUT. That is enough to show whether the copies work at a crossing. It was chosen because it is the shortest bench that gives the copy's level. The fan-out configuration's supply bench (3.7 s at tt) gives only currents, and its wake bench (6.6 s at tt) only settling times (``signoff sim signoff/makneuron_fanout.toml supply --corner tt --schematic`` and the same for wake, at commit 318c4bd). Both would also need the drawn core, which the design bench does not. One run of the copies bench took 8.5 s at tt on its own (``signoff sim sweeps/fanout_design.toml copies --corner tt --schematic`` at commit 318c4bd), and 6.8 to 8.8 s at the crossings, two at a time.
 
-sweeps/fanout_crossings.toml includes sweeps/fanout_design.toml and the list of crossed corners that sweeps/crossings.toml includes too, and adds three rows of its own. The copy gain row of the fan-out macro (1.935 to 2.615 uA/V) is judged at the sign-off corners, where it holds the resistor's spread alone. At the crossings the span moves as well, so the full-scale copy is judged against the architecture's budget of 0.8 to 1.25 uA (Fan-out macro, section 11). The output cascode's Vds is judged against the architecture's 0.2 V at 1.62 V, and no operating point may fall back to a transient one.
+sweeps/fanout_crossings.toml includes sweeps/fanout_design.toml and the list of crossed corners that sweeps/crossings.toml includes too, and adds four rows of its own. The copy gain row of the fan-out macro (1.935 to 2.615 uA/V) is judged at the sign-off corners, where it holds the resistor's spread alone. At the crossings the span moves as well, so the full-scale copy is judged against the architecture's budget of 0.8 to 1.25 uA (Fan-out macro, section 11). The output cascode's Vds is judged against the architecture's 0.2 V at 1.62 V, the copy's linearity against the 0.5 % of the copy_linearity row, and no operating point may fall back to a transient one.
 
-The following table gives the figures of ``signoff sim sweeps/fanout_crossings.toml copies --corner C --schematic``, one run for each crossing at commit 6a21d2e, nominal (no mismatch). The four copies are equal in these runs, so COPY0 stands for all four. The wake is from EN to COPY0 within 10 nA of its final value at 1.1 uA in, and the pin current with EN low is the largest of the four pins at 0.6 V.
+The following table gives the figures of ``signoff sim sweeps/fanout_crossings.toml copies --corner C --schematic``, one run for each crossing at commit 10c1c40 (output_copies with the 7/14 um copy units and RZS at 45 kOhm), nominal (no mismatch). The four copies are equal in these runs, so COPY0 stands for all four. The wake is from EN to COPY0 within 10 nA of its final value at 1.1 uA in, and the pin current with EN low is the largest of the four pins at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -332,112 +332,112 @@ The following table gives the figures of ``signoff sim sweeps/fanout_crossings.t
      - 0.768 to 1.222
      - 0.751 to 1.207
      - 0.778 to 1.311
-     - 0.785 to 1.194
+     - 0.784 to 1.194
      - 0.780 to 1.156
    * - Copy at zero input (nA)
-     - 8.2
-     - 18.1
-     - 15.2
-     - 10.4
+     - 7.5
+     - 13.4
+     - 12.8
+     - 8.9
+     - 14.0
      - 16.2
-     - 20.3
    * - Copy at 0.2 uA (uA)
-     - 0.107
-     - 0.087
-     - 0.102
-     - 0.101
-     - 0.083
-     - 0.094
+     - 0.077
+     - 0.053
+     - 0.070
+     - 0.071
+     - 0.053
+     - 0.061
    * - Copy at 1.1 uA (uA)
-     - 0.695
-     - 0.458
-     - 0.600
-     - 0.603
-     - 0.508
-     - 0.521
+     - 0.664
+     - 0.420
+     - 0.566
+     - 0.572
+     - 0.474
+     - 0.483
    * - Full-scale copy, 2.0 uA (uA)
-     - 1.254
-     - 0.816
-     - 1.082
-     - 1.087
-     - 0.916
-     - 0.928
+     - 1.223
+     - 0.778
+     - 1.046
+     - 1.056
+     - 0.880
+     - 0.889
    * - Copy gain, 0.2 to 2.0 uA (uA/V)
-     - 2.893
-     - 1.812
-     - 2.425
-     - 2.087
-     - 2.301
-     - 2.502
+     - 2.888
+     - 1.802
+     - 2.416
+     - 2.085
+     - 2.285
+     - 2.484
    * - Linearity against OUT (%)
-     - 0.20
-     - 0.31
-     - 0.34
-     - 0.08
-     - 0.22
-     - 0.38
-   * - NMOS mirror ratio at 2.0 uA (4 drawn)
-     - 4.172
-     - 3.839
-     - 3.846
-     - 4.162
-     - 4.004
-     - 3.822
-   * - A less VZ, 0.2 to 2.0 uA (mV)
-     - 5.1 to 7.3
-     - -0.8 to 1.2
-     - 2.2 to 4.5
-     - 3.2 to 5.5
-     - 2.4 to 4.7
-     - 0.8 to 2.8
-   * - A less VZ at zero input (mV)
-     - -13.7
-     - -14.1
-     - -13.7
-     - -15.0
-     - -16.2
-     - -12.8
-   * - Output cascode's Vds, least (V)
-     - 0.127
-     - 0.954
-     - 0.532
-     - 0.329
-     - 0.504
-     - 0.784
-   * - MPC0's Vsd, least (V)
-     - 0.094
-     - 0.236
-     - 0.200
-     - 0.167
-     - 0.146
-     - 0.178
-   * - Wake at 1.1 uA (us)
-     - 3.89
-     - 2.62
-     - 3.06
-     - 3.86
-     - 2.92
-     - 2.34
-   * - Copy settled after OUT (us)
-     - 0.78
-     - 0.82
-     - 0.69
-     - 0.66
-     - 0.58
-     - 0.60
-   * - output_copies' supply at 1.1 uA (uA)
-     - 6.79
-     - 5.37
-     - 6.37
-     - 6.09
-     - 5.55
-     - 5.89
-   * - output_copies' supply with EN low (nA)
-     - 0.03
-     - 2.30
-     - 2.24
+     - 0.24
+     - 0.54
+     - 0.42
      - 0.10
+     - 0.60
+     - 0.69
+   * - NMOS mirror ratio at 2.0 uA (4 drawn)
+     - 4.167
+     - 3.836
+     - 3.843
+     - 4.162
+     - 4.003
+     - 3.820
+   * - A less VZ, 0.2 to 2.0 uA (mV)
+     - 4.3 to 6.7
+     - -2.6 to 0.8
+     - 1.2 to 3.9
+     - 2.3 to 4.8
+     - 0.1 to 4.2
+     - -1.1 to 2.4
+   * - A less VZ at zero input (mV)
+     - -24.1
+     - -32.2
+     - -27.1
+     - -29.1
+     - -30.3
+     - -26.3
+   * - Output cascode's Vds, least (V)
+     - 0.092
+     - 0.878
+     - 0.450
+     - 0.253
+     - 0.443
+     - 0.717
+   * - MPC0's Vsd, least (V)
+     - 0.196
+     - 0.377
+     - 0.331
+     - 0.294
+     - 0.256
+     - 0.297
+   * - Wake at 1.1 uA (us)
+     - 3.94
+     - 3.02
+     - 3.43
+     - 4.24
+     - 3.25
+     - 2.66
+   * - Copy settled after OUT (us)
+     - 0.83
+     - 1.21
+     - 1.06
+     - 1.05
+     - 0.90
+     - 0.92
+   * - output_copies' supply at 1.1 uA (uA)
+     - 6.31
+     - 4.75
+     - 5.80
+     - 5.60
+     - 4.99
+     - 5.26
+   * - output_copies' supply with EN low (nA)
      - 0.04
+     - 1.35
+     - 1.30
+     - 0.09
+     - 0.05
      - 0.07
    * - Pin current with EN low, largest (pA)
      - 1.0
@@ -454,8 +454,8 @@ The following table gives the figures of ``signoff sim sweeps/fanout_crossings.t
      - 0
      - 0
 
-The copies work at every crossing. Every copy rises from under 21 nA at zero input to full scale, and every operating point solved directly. Two rows miss at ss_cold_lowres, so that run exits with status 1 and ``make crossings`` marks it MISS. The full-scale copy is 1.254 uA against the architecture's 1.25 uA, and the output cascode keeps 0.127 V of Vds at 2.0 uA in against 0.2 V. RCONV reads 357 kOhm there, under the architecture's range, and the NMOS mirror gives 4.17 in place of 4 at the ss process. Both are open in signoff/pending, with their cause in the design note "Copies at the crossed corners". The full-scale copy is lowest at ff_hot_highres, 0.816 uA, 2 % above the budget's floor.
+The copies work at every crossing. Every copy rises from under 17 nA at zero input to full scale, and every operating point solved directly. Four figures miss the rows of sweeps/fanout_crossings.toml, so those runs exit with status 1 and ``make crossings`` marks them MISS. At ss_cold_lowres the output cascode keeps 0.092 V of Vds at 2.0 uA in against 0.2 V, since RCONV reads 357 kOhm there, under the architecture's range, and the NMOS mirror gives 4.17 in place of 4 at the ss process. At ff_hot_highres the full-scale copy is 0.778 uA against the budget's floor of 0.8 uA, where RCONV reads 529 kOhm. The copy's linearity against OUT is 0.69 % at ff_cold, 0.60 % at tt_cold and 0.54 % at ff_hot_highres, against the 0.5 % of the copy_linearity row. A moves 3.5 to 4.1 mV against VZ over 0.2 to 2.0 uA at those crossings, and the replica's larger shift puts the copy at 0.2 uA at 53 to 61 nA, close to its cut-off. The earlier sheet (copy units 10/10 um, RZS 18 kOhm, the amplifier's tail at 0.70 uA, run at commit 6a21d2e) held the linearity to 0.38 % at every crossing and gave 1.254 uA and 0.127 V at ss_cold_lowres. These misses are open in signoff/pending, with their cause in the design note "Copies at the crossed corners".
 
-Against the fan-out macro's own rows, which are judged at the sign-off corners on the extracted core, the figures compare as follows. The copy gain lies outside 1.935 to 2.615 uA/V at ss_cold_lowres (2.893) and ff_hot_highres (1.812), which the row does not cover. The linearity stays under 0.5 % (0.38 % at most). The pins carry under 2 pA with EN low, against 1 nA. The wake at 1.1 uA takes 3.89 us at most, against 5 us, but this bench's band is 10 nA at one level, while the copy_wake row takes 1 % of full scale at four levels, and its slowest level (0.2 uA) already misses at ss_cold. A stands up to 7.3 mV off VZ with input, against the architecture's 1 mV, as it does at the sign-off corners (design review, F1). At zero input A sits 13 to 16 mV under VZ, where the copy is cut off by the replica's shift (design note on copies at zero input). output_copies draws up to 6.79 uA at mid-scale, while the copies' supply row is judged at tt only.
+Against the fan-out macro's own rows, which are judged at the sign-off corners on the extracted core, the figures compare as follows. The copy gain lies outside 1.935 to 2.615 uA/V at ss_cold_lowres (2.888) and ff_hot_highres (1.802), which the row does not cover. The pins carry under 2 pA with EN low, against 1 nA. The wake at 1.1 uA takes 4.24 us at most, against 5 us, but this bench's band is 10 nA at one level, while the copy_wake row takes 1 % of full scale at four levels, and its slowest level (0.2 uA) already misses at ss_cold. A stands up to 6.7 mV off VZ with input, against the architecture's 1 mV, as it does at the sign-off corners (design review, F1). At zero input A sits 24 to 32 mV under VZ, where the copy is cut off by the replica's shift (design note on copies at zero input). output_copies draws up to 6.31 uA at mid-scale, while the copies' supply row is judged at tt only.
 
 The copies bench was not run with mismatch at the crossings, nor were the fan-out configuration's benches (compliance, follower, wake, chain) or the drawn core. ``make crossings`` runs the bench at each crossing as fanout_copies beside the neuron's benches. It was not run whole for this section. The target restricted to this bench at ss_cold_lowres (``make -o layout crossings CROSSINGS=ss_cold_lowres BENCHES= DESIGN_BENCHES= RANGE_CORNERS= JOBS=1`` at commit 9efcc24) marked the run MISS and failed at the end, as intended.

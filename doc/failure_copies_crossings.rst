@@ -70,3 +70,8 @@ Not fixed, and no attempt made. Both rows concern output_copies' sizes, which ar
 - An NMOS mirror whose input and output are drawn alike (the same finger count on each side, in one array) would remove the process term of 4 %. Without it the copy at ss_cold_lowres would be the conversion current, 1.205 uA.
 - RCONV 1 % longer would bring both ends inside the budget by scaling (about 0.81 to 1.24 uA), at 1 % less copy gain at tt, and would leave 1 % of margin at ff_hot_highres.
 - The cascode's headroom at ss and 0 C needs a lower Vsg on the diode at full scale (wider units), or a lower Vgs on the NMOS mirror (wider NMI and NMO), which lowers ND.
+
+4 After the resizing
+====================
+
+The same runs on the resized sheet (copy units 7/14 um, RZS 45 kOhm, the amplifier's tail at 0.42 uA), at commit 10c1c40 with a fourth row on the copy's linearity, give a full-scale copy of 0.778 to 1.223 uA and miss three rows. The full-scale copy at ss_cold_lowres falls inside the budget, since the larger shift of VZ takes about 23 mV off the conversion, but the same shift brings ff_hot_highres to 0.778 uA, under the 0.8 uA floor. The output cascode's Vds at ss_cold_lowres falls to 0.092 V, because the longer copy units need more Vsg on the diode. The copy's linearity against OUT reaches 0.69 % at ff_cold, 0.60 % at tt_cold and 0.54 % at ff_hot_highres, against 0.38 % at most before. A moves 3.5 to 4.1 mV against VZ over the input range at those crossings, where the smaller tail gives the amplifier less gain, and the copy at 0.2 uA is 53 to 61 nA, close to the cut-off that the shift sets. The fixes in section 3 stand, and the linearity at the cold crossings needs the amplifier's gain back (a longer load or input pair at the same tail) before the tail is cut. None of this was tried.
