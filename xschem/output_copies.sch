@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 760 -400 0 0 {name=l9 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 800 -480 0 1 {name=l10 sig_type=std_logic lab=PG}
 C {sky130_fd_pr/res_high_po.sym} 600 -600 0 0 {name=RCONV
 W=0.35
-L=440
+L=434
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -246,7 +246,7 @@ spiceprefix=X}
 T {Input cascode. LVT and
 small, so VC stays low} 650 -440 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -100 0 0 {name=NMI
-W=1
+W=4
 L=1
 nf=1
 mult=1
@@ -258,13 +258,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {Small gate, so S
-charges fast} 480 -50 0 0 0.22 0.22 {}
+T {Four times NCI's width,
+so S sits low enough for
+NCO's headroom at ss, 0 C} 480 -50 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -100 0 0 {name=NMO
 W=4
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -273,14 +274,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {Four units of NMI
-for the four-unit
-diode} 850 -80 0 0 0.22 0.22 {}
+T {Four separate units of
+NMI, not fingers, so the
+ratio is 4 at every corner} 850 -80 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -400 0 0 {name=NCO
-W=4
+W=0.5
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -289,8 +290,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {Four units of NCI on VC,
-so ND sits at S} 850 -370 0 0 0.22 0.22 {}
+T {Four half-width units of
+NCI, so ND sits under S and
+NCO keeps 0.2 V at ss, 0 C} 850 -370 0 0 0.22 0.22 {}
 N 1020 -830 1020 -900 {lab=VDD}
 N 1020 -800 1060 -800 {lab=VDD}
 N 1060 -800 1060 -900 {lab=VDD}
@@ -355,7 +357,7 @@ spiceprefix=X}
 T {Load mirror, L 4 um
 for gain} 1280 -860 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=MA1
-W=0.42
+W=2
 L=4
 nf=1
 mult=1
@@ -368,7 +370,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=MA2
-W=0.42
+W=2
 L=4
 nf=1
 mult=1
@@ -380,10 +382,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {Small gates, so A's pole
-stays high and the loop can
-cross over fast enough for
-the copies' wake at 0.2 uA} 1280 -370 0 0 0.22 0.22 {}
+T {Weak inversion, so the
+gain holds A within 4 mV
+of VZ over the copy's range;
+A's pole stays high} 1280 -370 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MAT
 W=2.5
 L=2
@@ -484,7 +486,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MFR2
-W=1
+W=4
 L=1
 nf=1
 mult=1
