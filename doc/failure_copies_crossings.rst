@@ -62,10 +62,10 @@ The full-scale copy is the conversion current (OUT - A)/RCONV times the ratio of
 
 The cascode's Vds falls because PG sits at VDD less the diode's Vsg. At ss and 0 C on 1.62 V, the lvt diode's Vsg at four times a full-scale copy of 1.25 uA leaves ND only 0.127 V below PG, where the 0.94 uA copy of ss_cold leaves 0.206 V. With NCO in triode the NMOS ratio is unchanged (ND stays within 3.1 mV of S), so the copy is still right on this bench. The copy's own device MPC0 keeps 94 mV of Vsd there, matched to the diode through the VK cascodes. The compliance bench was not run at the crossings, so how far the copy moves with its pin at ss_cold_lowres is not known.
 
-3 Status
-========
+3 Status at commit 6a21d2e
+==========================
 
-Not fixed, and no attempt made. Both rows concern output_copies' sizes, which are being changed in a resizing under way, so the figures must be taken again on the new sheet before a fix is chosen. The items are open in signoff/pending. The following would address them, none of them simulated:
+Not fixed there, and no attempt made. Both rows concern output_copies' sizes, which are being changed in a resizing under way, so the figures must be taken again on the new sheet before a fix is chosen. The items are open in signoff/pending. The following would address them, none of them simulated:
 
 - An NMOS mirror whose input and output are drawn alike (the same finger count on each side, in one array) would remove the process term of 4 %. Without it the copy at ss_cold_lowres would be the conversion current, 1.205 uA.
 - RCONV 1 % longer would bring both ends inside the budget by scaling (about 0.81 to 1.24 uA), at 1 % less copy gain at tt, and would leave 1 % of margin at ff_hot_highres.
@@ -75,3 +75,17 @@ Not fixed, and no attempt made. Both rows concern output_copies' sizes, which ar
 ====================
 
 The same runs on the resized sheet (copy units 7/14 um, RZS 45 kOhm, the amplifier's tail at 0.42 uA), at commit 10c1c40 with a fourth row on the copy's linearity, give a full-scale copy of 0.778 to 1.223 uA and miss three rows. The full-scale copy at ss_cold_lowres falls inside the budget, since the larger shift of VZ takes about 23 mV off the conversion, but the same shift brings ff_hot_highres to 0.778 uA, under the 0.8 uA floor. The output cascode's Vds at ss_cold_lowres falls to 0.092 V, because the longer copy units need more Vsg on the diode. The copy's linearity against OUT reaches 0.69 % at ff_cold, 0.60 % at tt_cold and 0.54 % at ff_hot_highres, against 0.38 % at most before. A moves 3.5 to 4.1 mV against VZ over the input range at those crossings, where the smaller tail gives the amplifier less gain, and the copy at 0.2 uA is 53 to 61 nA, close to the cut-off that the shift sets. The fixes in section 3 stand, and the linearity at the cold crossings needs the amplifier's gain back (a longer load or input pair at the same tail) before the tail is cut. None of this was tried.
+
+5 Fix
+=====
+
+The copies bench was run at the crossings after each of the following steps, on the schematic (same command as above). The first five steps were tried on the sheet of commit 10c1c40 and kept, except where the list says otherwise, and the sixth is commit f94c57e.
+
+1. NMO and NCO drawn as four separate units of NMI and NCI (1/1 um, ``mult`` 4), in place of one device of four fingers. The NMOS ratio then holds 3.99 to 4.01 at ss_cold_lowres and tt_cold, and the full-scale copy spans 0.813 to 1.172 uA. The copy's linearity falls to 0.47 % at ff_cold and 0.36 % at ff_hot_highres, since the four-finger device's ratio had moved with the level. tt_cold stays at 0.60 %, and the cascode's Vds at ss_cold_lowres is 0.098 V.
+2. NMI and NMO 2/1 um per unit, for a lower Vgs. The cascode's Vds rises to 0.144 V, but the linearity worsens to 1.18 % at tt_cold and 0.94 % at ff_cold: the clamp MFL on VC is set by a replica whose MFR2 stands for NMI, so with MFR2 still 1 um wide the clamp reaches into the working range and A falls 2.9 mV under VZ at 0.2 uA. With MFR2 at the width of NMI, the linearity is back at 0.60 % at tt_cold.
+3. The amplifier's pair MA1 and MA2 at 2/4 um in place of 0.42/4 um, at the same tail. A then moves at most 3.3 mV from 0.2 to 2.0 uA in at tt_cold, and the linearity is 0.45 % at tt_cold and 0.34 % at ff_cold.
+4. NMI, NMO and MFR2 at 4/1 um per unit: 0.182 V at ss_cold_lowres. At 4/0.5 um the Vds was 0.175 V, since the shorter device needs more Vgs at that current in the kit's models, so L stays at 1 um.
+5. NCO as four units of 0.5/1 um, half the width of NCI. ND then sits 4 to 38 mV under S, and the cascode keeps 0.219 V. The NMOS ratio falls to 3.95 to 3.99, with NMO's Vds 38 mV under NMI's at full scale, and the full-scale copy at ff_hot_highres to 0.809 uA.
+6. RCONV 0.35/434 um in place of 440 um, 1.4 % more conversion, which centres the full-scale copy in the budget and the copy gain of the sign-off corners in the copy_gain row.
+
+At commit f94c57e the four rows of sweeps/fanout_crossings.toml are met at all six crossings: the full-scale copy is 0.820 (ff_hot_highres) to 1.179 uA (ss_cold_lowres), the cascode's Vds at least 0.216 V (ss_cold_lowres), the linearity at most 0.40 % (tt_cold), and no operating point falls back to a transient one. The crossed-corner record (section 4) gives the table. The price is gate area on S: NMI and NMO carry 20 um2 of gate in place of 5 um2, and the pair 16 um2 in place of 3.4 um2. The fan-out configuration's benches on the drawn and extracted core at tt, ss_cold and ff_hot were rerun at that commit, and the README's table of the fan-out macro gives their figures.

@@ -228,8 +228,8 @@ L=434
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {About 440 kOhm, so the copy
-is 0.98 uA at 2.0 uA in (tt)} 620 -660 0 0 0.22 0.22 {}
+T {About 433 kOhm, so the copy
+is 0.95 uA at 2.0 uA in (tt)} 620 -660 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -400 0 0 {name=NCI
 W=1
 L=1
@@ -260,7 +260,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 T {Four times NCI's width,
 so S sits low enough for
-NCO's headroom at ss, 0 C} 480 -50 0 0 0.22 0.22 {}
+NCO's headroom at ss, 0 C} 480 10 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -100 0 0 {name=NMO
 W=4
 L=1
@@ -292,7 +292,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 T {Four half-width units of
 NCI, so ND sits under S and
-NCO keeps 0.2 V at ss, 0 C} 850 -370 0 0 0.22 0.22 {}
+NCO keeps 0.2 V at ss, 0 C} 840 -480 0 0 0.22 0.22 {}
 N 1020 -830 1020 -900 {lab=VDD}
 N 1020 -800 1060 -800 {lab=VDD}
 N 1060 -800 1060 -900 {lab=VDD}
@@ -357,7 +357,7 @@ spiceprefix=X}
 T {Load mirror, L 4 um
 for gain} 1280 -860 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=MA1
-W=2
+W=0.42
 L=4
 nf=1
 mult=1
@@ -370,7 +370,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=MA2
-W=2
+W=0.42
 L=4
 nf=1
 mult=1
@@ -382,10 +382,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {Weak inversion, so the
-gain holds A within 4 mV
-of VZ over the copy's range;
-A's pole stays high} 1280 -370 0 0 0.22 0.22 {}
+T {Small gates, so A's pole
+stays high and the loop can
+cross over fast enough for
+the copies' wake at 0.2 uA} 1280 -370 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MAT
 W=2.5
 L=2
@@ -486,7 +486,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MFR2
-W=4
+W=8
 L=1
 nf=1
 mult=1
@@ -498,7 +498,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {As NMI} 1670 -120 0 0 0.22 0.22 {}
+T {Twice NMI's width, so the
+floor sits lower and leaves
+the loop's gain alone at
+0.2 uA in} 1670 -120 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -600 0 0 {name=MFL
 W=0.42
 L=4
