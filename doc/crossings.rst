@@ -308,7 +308,7 @@ The fan-out macro is judged at the crossings by one bench, the copies design ben
 
 sweeps/fanout_crossings.toml includes sweeps/fanout_design.toml and the list of crossed corners that sweeps/crossings.toml includes too, and adds four rows of its own. The copy gain row of the fan-out macro (1.935 to 2.615 uA/V) is judged at the sign-off corners, where it holds the resistor's spread alone. At the crossings the span moves as well, so the full-scale copy is judged against the architecture's budget of 0.8 to 1.25 uA (Fan-out macro, section 11). The output cascode's Vds is judged against the architecture's 0.2 V at 1.62 V, the copy's linearity against the 0.5 % of the copy_linearity row, and no operating point may fall back to a transient one.
 
-The following table gives the figures of ``signoff sim sweeps/fanout_crossings.toml copies --corner C --schematic``, one run for each crossing at commit f94c57e (output_copies with the 7/14 um copy units, RZS at 45 kOhm, the NMOS mirror of separate 4/1 um units with a half-width output cascode, the amplifier's pair at 2/4 um and RCONV at 434 um), nominal (no mismatch). The four copies are equal in these runs, so COPY0 stands for all four. The wake is from EN to COPY0 within 10 nA of its final value at 1.1 uA in, and the pin current with EN low is the largest of the four pins at 0.6 V.
+The following table gives the figures of ``signoff sim sweeps/fanout_crossings.toml copies --corner C --schematic``, one run for each crossing at commit ce81025 (output_copies with the 7/14 um copy units, RZS at 45 kOhm, the NMOS mirror of separate 4/1 um units with a half-width output cascode, the VC floor's replica of NMI at twice its width and RCONV at 434 um), nominal (no mismatch). The four copies are equal in these runs, so COPY0 stands for all four. The wake is from EN to COPY0 within 10 nA of its final value at 1.1 uA in, and the pin current with EN low is the largest of the four pins at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -335,21 +335,21 @@ The following table gives the figures of ``signoff sim sweeps/fanout_crossings.t
      - 0.784 to 1.194
      - 0.780 to 1.156
    * - Copy at zero input (nA)
-     - 7.9
-     - 11.2
-     - 10.9
-     - 6.4
-     - 10.4
-     - 13.4
+     - 8.1
+     - 10.5
+     - 10.0
+     - 5.9
+     - 9.7
+     - 12.5
    * - Copy at 0.2 uA (uA)
      - 0.075
-     - 0.057
+     - 0.056
      - 0.076
      - 0.069
-     - 0.053
-     - 0.066
+     - 0.052
+     - 0.065
    * - Copy at 1.1 uA (uA)
-     - 0.636
+     - 0.637
      - 0.446
      - 0.599
      - 0.551
@@ -360,22 +360,22 @@ The following table gives the figures of ``signoff sim sweeps/fanout_crossings.t
      - 0.820
      - 1.098
      - 1.020
-     - 0.886
+     - 0.887
      - 0.940
    * - Copy gain, 0.2 to 2.0 uA (uA/V)
-     - 2.783
-     - 1.895
+     - 2.784
+     - 1.896
      - 2.529
-     - 2.013
-     - 2.301
-     - 2.623
+     - 2.014
+     - 2.304
+     - 2.626
    * - Linearity against OUT (%)
-     - 0.16
-     - 0.24
      - 0.14
+     - 0.18
      - 0.12
-     - 0.40
+     - 0.11
      - 0.30
+     - 0.22
    * - NMOS mirror ratio at 2.0 uA (4 drawn)
      - 3.954
      - 3.978
@@ -387,23 +387,23 @@ The following table gives the figures of ``signoff sim sweeps/fanout_crossings.t
      - -37.7 to -4.2
      - -18.1 to 0.8
      - -25.8 to -2.4
-     - -37.7 to -9.0
-     - -23.8 to -0.0
+     - -37.7 to -8.9
+     - -23.8 to 0.1
      - -17.3 to 4.3
    * - A less VZ, 0.2 to 2.0 uA (mV)
-     - 3.7 to 5.9
-     - -2.7 to 0.2
-     - 0.7 to 3.1
+     - 3.6 to 5.8
+     - -2.5 to 0.2
+     - 0.8 to 3.1
      - 1.7 to 4.0
-     - 0.3 to 3.6
-     - -1.0 to 1.8
+     - 0.7 to 3.5
+     - -0.7 to 1.8
    * - A less VZ at zero input (mV)
      - -24.5
-     - -30.6
-     - -26.0
-     - -28.1
-     - -28.7
-     - -24.8
+     - -30.2
+     - -25.6
+     - -27.9
+     - -28.4
+     - -24.4
    * - Output cascode's Vds, least (V)
      - 0.216
      - 0.977
@@ -419,25 +419,25 @@ The following table gives the figures of ``signoff sim sweeps/fanout_crossings.t
      - 0.256
      - 0.294
    * - Wake at 1.1 uA (us)
-     - 3.91
-     - 2.84
-     - 3.41
-     - 4.24
-     - 3.24
-     - 2.52
+     - 3.94
+     - 3.03
+     - 3.44
+     - 4.28
+     - 3.27
+     - 2.68
    * - Copy settled after OUT (us)
-     - 0.80
-     - 1.19
-     - 1.03
-     - 1.04
-     - 0.89
-     - 0.90
+     - 0.83
+     - 1.23
+     - 1.06
+     - 1.08
+     - 0.93
+     - 0.93
    * - output_copies' supply at 1.1 uA (uA)
      - 6.10
-     - 4.96
-     - 6.07
-     - 5.44
-     - 5.03
+     - 4.95
+     - 6.06
+     - 5.43
+     - 5.02
      - 5.52
    * - output_copies' supply with EN low (nA)
      - 0.05
@@ -461,8 +461,8 @@ The following table gives the figures of ``signoff sim sweeps/fanout_crossings.t
      - 0
      - 0
 
-The copies work at every crossing, and every row of sweeps/fanout_crossings.toml is met. Every copy rises from under 14 nA at zero input to full scale, between 0.820 uA (ff_hot_highres) and 1.179 uA (ss_cold_lowres) against the budget's 0.8 to 1.25 uA. The output cascode keeps 0.216 V of Vds at least (ss_cold_lowres, 2.0 uA in) against 0.2 V, the copy's linearity against OUT is 0.40 % at most (tt_cold) against 0.5 %, and every operating point solved directly. The sheet of commit 10c1c40 missed three of these rows (0.778 uA at ff_hot_highres, 0.092 V at ss_cold_lowres and 0.69 % at ff_cold), and the design note "Copies at the crossed corners" gives those figures, their cause and the steps that brought the rows in.
+The copies work at every crossing, and every row of sweeps/fanout_crossings.toml is met. Every copy rises from under 13 nA at zero input to full scale, between 0.820 uA (ff_hot_highres) and 1.179 uA (ss_cold_lowres) against the budget's 0.8 to 1.25 uA. The output cascode keeps 0.216 V of Vds at least (ss_cold_lowres, 2.0 uA in) against 0.2 V, the copy's linearity against OUT is 0.30 % at most (tt_cold) against 0.5 %, and every operating point solved directly. The sheet of commit 10c1c40 missed three of these rows (0.778 uA at ff_hot_highres, 0.092 V at ss_cold_lowres and 0.69 % at ff_cold), and the design note "Copies at the crossed corners" gives those figures, their cause and the steps that brought the rows in.
 
-Against the fan-out macro's own rows, which are judged at the sign-off corners on the extracted core, the figures compare as follows. The copy gain lies outside 1.935 to 2.615 uA/V at ss_cold_lowres (2.783), ff_hot_highres (1.895) and ff_cold (2.623), which the row does not cover. The pins carry under 2 pA with EN low, against 1 nA. The wake at 1.1 uA takes 4.24 us at most, against 5 us, but this bench's band is 10 nA at one level, while the copy_wake row takes 1 % of full scale at four levels, and its slowest level (0.2 uA) already misses at ss_cold. A stands up to 5.9 mV off VZ with input, against the architecture's 1 mV, as it does at the sign-off corners (design review, F1). At zero input A sits 24 to 31 mV under VZ, where the copy is cut off by the replica's shift (design note on copies at zero input). output_copies draws up to 6.10 uA at mid-scale, while the copies' supply row is judged at tt only.
+Against the fan-out macro's own rows, which are judged at the sign-off corners on the extracted core, the figures compare as follows. The copy gain lies outside 1.935 to 2.615 uA/V at ss_cold_lowres (2.784), ff_hot_highres (1.896) and ff_cold (2.626), which the row does not cover. The pins carry under 2 pA with EN low, against 1 nA. The wake at 1.1 uA takes 4.28 us at most, against 5 us, but this bench's band is 10 nA at one level, while the copy_wake row takes 1 % of full scale at four levels, and its slowest level (0.2 uA) already misses at ss_cold. A stands up to 5.8 mV off VZ with input, against the architecture's 1 mV, as it does at the sign-off corners (design review, F1). At zero input A sits 24 to 30 mV under VZ, where the copy is cut off by the replica's shift (design note on copies at zero input). output_copies draws up to 6.10 uA at mid-scale, while the copies' supply row is judged at tt only.
 
-The copies bench was not run with mismatch at the crossings, nor were the fan-out configuration's benches (compliance, follower, wake, chain) or the drawn core. ``make crossings`` runs the bench at each crossing as fanout_copies beside the neuron's benches. It was not run whole for this section. The target restricted to this bench at ss_cold_lowres (``make -o layout crossings CROSSINGS=ss_cold_lowres BENCHES= DESIGN_BENCHES= RANGE_CORNERS= JOBS=1`` at commit 9efcc24) marked the run MISS and failed at the end, as intended.
+The copies bench was not run with mismatch at the crossings, nor were the fan-out configuration's benches (compliance, follower, wake, chain) or the drawn core. ``make crossings`` runs the bench at each crossing as fanout_copies beside the neuron's benches. It was not run whole for this section. The target restricted to this bench at ss_cold_lowres (``make -o layout crossings CROSSINGS=ss_cold_lowres BENCHES= DESIGN_BENCHES= RANGE_CORNERS= JOBS=1``) marked the run MISS and failed at the end at commit 9efcc24, as intended, and marked it ok and passed at commit ce81025.

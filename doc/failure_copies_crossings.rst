@@ -83,9 +83,16 @@ The copies bench was run at the crossings after each of the following steps, on 
 
 1. NMO and NCO drawn as four separate units of NMI and NCI (1/1 um, ``mult`` 4), in place of one device of four fingers. The NMOS ratio then holds 3.99 to 4.01 at ss_cold_lowres and tt_cold, and the full-scale copy spans 0.813 to 1.172 uA. The copy's linearity falls to 0.47 % at ff_cold and 0.36 % at ff_hot_highres, since the four-finger device's ratio had moved with the level. tt_cold stays at 0.60 %, and the cascode's Vds at ss_cold_lowres is 0.098 V.
 2. NMI and NMO 2/1 um per unit, for a lower Vgs. The cascode's Vds rises to 0.144 V, but the linearity worsens to 1.18 % at tt_cold and 0.94 % at ff_cold: the clamp MFL on VC is set by a replica whose MFR2 stands for NMI, so with MFR2 still 1 um wide the clamp reaches into the working range and A falls 2.9 mV under VZ at 0.2 uA. With MFR2 at the width of NMI, the linearity is back at 0.60 % at tt_cold.
-3. The amplifier's pair MA1 and MA2 at 2/4 um in place of 0.42/4 um, at the same tail. A then moves at most 3.3 mV from 0.2 to 2.0 uA in at tt_cold, and the linearity is 0.45 % at tt_cold and 0.34 % at ff_cold.
+3. The amplifier's pair MA1 and MA2 at 2/4 um in place of 0.42/4 um, at the same tail. A then moves at most 3.3 mV from 0.2 to 2.0 uA in at tt_cold, and the linearity is 0.45 % at tt_cold and 0.34 % at ff_cold. Step 7 undid it.
 4. NMI, NMO and MFR2 at 4/1 um per unit: 0.182 V at ss_cold_lowres. At 4/0.5 um the Vds was 0.175 V, since the shorter device needs more Vgs at that current in the kit's models, so L stays at 1 um.
 5. NCO as four units of 0.5/1 um, half the width of NCI. ND then sits 4 to 38 mV under S, and the cascode keeps 0.219 V. The NMOS ratio falls to 3.95 to 3.99, with NMO's Vds 38 mV under NMI's at full scale, and the full-scale copy at ff_hot_highres to 0.809 uA.
 6. RCONV 0.35/434 um in place of 440 um, 1.4 % more conversion, which centres the full-scale copy in the budget and the copy gain of the sign-off corners in the copy_gain row.
 
-At commit f94c57e the four rows of sweeps/fanout_crossings.toml are met at all six crossings: the full-scale copy is 0.820 (ff_hot_highres) to 1.179 uA (ss_cold_lowres), the cascode's Vds at least 0.216 V (ss_cold_lowres), the linearity at most 0.40 % (tt_cold), and no operating point falls back to a transient one. The crossed-corner record (section 4) gives the table. The price is gate area on S: NMI and NMO carry 20 um2 of gate in place of 5 um2, and the pair 16 um2 in place of 3.4 um2. The fan-out configuration's benches on the drawn and extracted core at tt, ss_cold and ff_hot were rerun at that commit, and the README's table of the fan-out macro gives their figures.
+At commit f94c57e the four rows of sweeps/fanout_crossings.toml were met at all six crossings, but the design loop bench (``signoff sim sweeps/fanout_design.toml loop --corner C --schematic --at vdd=1.62``) gave 40.2 to 41.6 degrees of phase margin at 2.0 uA at tt, ss_cold and ff_hot, against the 55 degrees of the design note on the loop: the wider pair's gates load A, and A's pole fell towards the crossover. Two more trials followed.
+
+7. The pair back at 0.42/4 um, and the loads MAL1 and MAL2 at 2/8 um in place of 2/4 um for gain without transconductance: 57.7 degrees or more, but the linearity at tt_cold stayed at 0.56 %, as with the 4 um loads (0.55 %). The loop bench gave a loop gain of only 16.2 dB at 0.2 uA at tt. The floor on VC (MFL) still conducted there: its replica takes MFR2 for NMI, and at 0.2 uA the conversion current is under three times the replica's 20 nA, so MFL loaded the amplifier's output and A's error grew at the low end. The loads went back to 2/4 um.
+8. MFR2 at 8/1 um, twice NMI's width, so the floor sits lower. The loop gain at 0.2 uA rose to 21.5 dB at tt, the linearity is 0.30 % at most over the crossings, and the loop keeps 62.3 degrees or more. With the pair back at 0.42/4 um and the lower floor, the copies at 0.2 uA took 5.73 us at ss_cold on the extracted core, against 5.47 us at f94c57e.
+
+An NMOS on VF3 driven by READY, which releases the floor once the core is ready, gave 0.10 % at most, but the copy at 0.2 uA then took 9.20 us at ss_cold and 6.10 us at tt on the extracted core: READY comes before the loop has closed, and VC fell from the floor while A was still under VZ. It was not kept.
+
+At commit ce81025 the four rows of sweeps/fanout_crossings.toml are met at all six crossings: the full-scale copy is 0.820 (ff_hot_highres) to 1.179 uA (ss_cold_lowres), the cascode's Vds at least 0.216 V (ss_cold_lowres), the linearity at most 0.30 % (tt_cold), and no operating point falls back to a transient one. The crossed-corner record (section 4) gives the table. The price is gate area on S, where NMI and NMO carry 20 um2 of gate in place of 5 um2, and 0.05 us of the copies' wake at 0.2 uA at ss_cold against commit 10c1c40 (5.73 against 5.68 us, extracted core). The fan-out configuration's benches on the drawn and extracted core at tt, ss_cold and ff_hot were rerun at that commit, and the README's table of the fan-out macro gives their figures.

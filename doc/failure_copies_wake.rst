@@ -137,3 +137,38 @@ Not fixed. At commit 8d8725e the wake bench on the schematic of the core (``sign
      - 1.76
 
 The copies' match, the zero-input row and the supply budget cost the wake at ss_cold 0.54 us on the schematic, of which the NMOS halves won back 0.15 us. RZS at 45 kOhm, which came last, lowers the copy at 0.2 uA to 46 nA at ss_cold and added 0.06 us. The row stays open in signoff/pending. A further attempt would need a precharge that follows the 0.2 uA working point over the corners and holds it until the loop has closed, together with a faster decay at zero input, or a loop that closes faster at low current within 55 degrees and the supply budget.
+
+7 On the extracted core after the crossed-corner fixes
+======================================================
+
+The fixes for the crossed corners (design note "Copies at the crossed corners") changed the NMOS mirror, the output cascode, RCONV and the floor on VC. At commit ce81025 the wake bench on the drawn and extracted core (``signoff sim signoff/makneuron_fanout.toml wake --corner C``) gives the following figures in us, with the copies at 0.2 uA still the slowest at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 uA
+     - 0.2 uA
+     - 1.1 uA
+     - 2.0 uA
+     - OUT
+   * - tt
+     - 2.88
+     - 4.48
+     - 3.53
+     - 3.35
+     - 2.61
+   * - ss_cold
+     - 2.80
+     - 5.73
+     - 4.41
+     - 4.17
+     - 3.50
+   * - ff_hot
+     - 2.61
+     - 3.82
+     - 3.04
+     - 2.87
+     - 2.06
+
+On the same core the sheet of commit 10c1c40 gave 5.68 us at 0.2 uA at ss_cold, and that of commit f94c57e 5.47 us. The floor on VC sits lower at ce81025 (MFR2 at twice NMI's width), so that it leaves the loop's gain alone at 0.2 uA, and the loop then starts further from its level at 0.2 uA. With that and the amplifier's pair back at 0.42/4 um, the wake there went from 5.47 us at f94c57e to 5.73 us. Releasing the floor at READY gave 9.20 us at ss_cold, since the loop had not closed by then. The row stays open in signoff/pending.

@@ -205,7 +205,7 @@ signoff/makneuron.toml lists makneuron and makneuron_open with their layout, so 
 
 ## 8 Fan-out macro
 
-makneuron_fanout is the neuron with four mirrored copies of its output current, so one neuron can feed several next-layer synapses in current mode. The core is makneuron unchanged, drawn as makneuron_taps with its bias and enable nets on pins, and a sixth leaf, output_copies, follows the voltage-to-current converter of "Novel Structure of CMOS Voltage-to-Current Converter for High-Voltage Applications" (Jankowski and Napieralski, Sections 2 and 3.1) fed from OUT. A conversion resistor RCONV (res_high_po 0.35/440 um, about 440 kOhm) takes OUT into a node A that a small amplifier holds at VZ, a replica of OUT's level at zero input made from M3 and M4 units on VGT fed with a copy of the standing current. The current through RCONV, (OUT - VZ)/RCONV, goes through a cascoded lvt NMOS mirror to an lvt PMOS turn-round, whose four cascoded copies of 98 um2 (7/14 um units) source it into the next layer's summing nodes, so two copies fill a next neuron's 0 to 2 uA. Until READY a wide diode holds the copies' gate near its working level, and with EN low every copy is cut by its source switch and every gate and node is held at a rail. output_copies is not drawn yet, so its figures are from its schematic with estimated wire loads beside the drawn and extracted core.
+makneuron_fanout is the neuron with four mirrored copies of its output current, so one neuron can feed several next-layer synapses in current mode. The core is makneuron unchanged, drawn as makneuron_taps with its bias and enable nets on pins, and a sixth leaf, output_copies, follows the voltage-to-current converter of "Novel Structure of CMOS Voltage-to-Current Converter for High-Voltage Applications" (Jankowski and Napieralski, Sections 2 and 3.1) fed from OUT. A conversion resistor RCONV (res_high_po 0.35/434 um, about 433 kOhm at tt) takes OUT into a node A that a small amplifier holds at VZ, a replica of OUT's level at zero input made from M3 and M4 units on VGT fed with a copy of the standing current. The current through RCONV, (OUT - VZ)/RCONV, goes through a cascoded lvt NMOS mirror of separate 4/1 um units to an lvt PMOS turn-round, whose four cascoded copies of 98 um2 (7/14 um units) source it into the next layer's summing nodes, so two copies fill a next neuron's 0 to 2 uA. Until READY a wide diode holds the copies' gate near its working level, and with EN low every copy is cut by its source switch and every gate and node is held at a rail. output_copies is not drawn yet, so its figures are from its schematic with estimated wire loads beside the drawn and extracted core.
 
 ```
   VGT, VBP ──> [replica: M3, M4 units, three VBP units] ──> VZ
@@ -224,21 +224,21 @@ The macro has the pins of makneuron and four more, as the following table shows.
 | IN, EN, OUT    |           | as makneuron, with RCONV beside OUT's 100 kOhm load |
 | COPY0 .. COPY3 | output    | each sources (OUT - VZ)/RCONV, about 0 to 1.0 uA, into a summing node at one Vgs; neither sources nor sinks with EN low |
 
-The following table gives the rows of the fan-out configuration from `signoff sim signoff/makneuron_fanout.toml BENCH --corner C --schematic` at commit 8d8725e, at tt and at its worst corner, with 30 fixed-seed samples at 1.62 and 1.98 V for the rows over mismatch. These runs take the core from its schematic, because the layout views were not drawn where they ran. The sign-off run on makneuron_taps as drawn and extracted was last made at commit c5f280a, before output_copies was resized, and gave 6.38 uA, 4.28 %, 5.56 % and 5.17 us for the four rows that the resizing addressed (copies_supply, copy_match, copy_zero and copy_wake). Every bench of the configuration was run at the three corners, and the specification's rows, judged again on the fan-out macro's OUT, are all met, with the supply at 40.6 uA at tt against the macro's own 45 uA.
+The following table gives the rows of the fan-out configuration from `signoff sim signoff/makneuron_fanout.toml BENCH --corner C` at commit ce81025, with makneuron_taps drawn and extracted and output_copies from its schematic, at tt and at its worst corner, with 30 fixed-seed samples at 1.62 and 1.98 V for the rows over mismatch. Every bench of the configuration was run at the three corners at that commit. The specification's rows, judged again on the fan-out macro's OUT, are all met, with the supply at 40.7 uA at tt against the macro's own 45 uA.
 
 | Row            | Figure at tt        | Worst corner              | Limit                  | Status |
 |----------------|---------------------|---------------------------|------------------------|--------|
-| supply_fanout  | 40.6 uA             | tt only                   | 45 uA or less          | met |
-| copies_supply  | 5.80 uA             | tt only                   | 6 uA or less           | met |
-| copy_gain      | 2.269 uA/V          | 2.424 uA/V ff_hot         | 1.935 to 2.615 uA/V    | met |
-| copy_linearity | 0.30 %              | 0.34 % ff_hot             | 0.5 % or less          | met |
-| copy_match     | 2.13 % (3 sigma)    | 2.39 % ss_cold, 1.98 V    | 3 % or less            | met |
-| copy_zero      | 2.39 %              | 2.55 % ss_cold, 1.98 V    | 5 % or less            | met |
-| copy_monotonic | 4.20 nA least rise  | 2.95 nA ss_cold           | rising                 | met |
+| supply_fanout  | 40.7 uA             | tt only                   | 45 uA or less          | met |
+| copies_supply  | 5.84 uA             | tt only                   | 6 uA or less           | met |
+| copy_gain      | 2.281 uA/V          | 2.535 uA/V ff_hot         | 1.935 to 2.615 uA/V    | met |
+| copy_linearity | 0.15 %              | 0.32 % ss_cold            | 0.5 % or less          | met |
+| copy_match     | 1.87 % (3 sigma)    | 2.23 % ss_cold, 1.62 V    | 3 % or less            | met |
+| copy_zero      | 2.23 %              | 3.13 % ff_hot, 1.98 V     | 5 % or less            | met |
+| copy_monotonic | 1.91 nA least rise  | 1.61 nA ss_cold           | rising                 | met |
 | compliance     | -0.10 %             | -0.14 % ss_cold           | 1 % or less            | met |
-| copy_wake      | 4.03 us             | 5.49 us ss_cold           | 5 us or less           | not met, open in signoff/pending |
-| copy_wake_goal | 1.69 us after OUT   | 2.25 us ss_cold           | 0.5 us or less         | not met (stretch) |
+| copy_wake      | 4.48 us             | 5.73 us ss_cold           | 5 us or less           | not met, open in signoff/pending |
+| copy_wake_goal | 1.87 us after OUT   | 2.21 us ss_cold           | 0.5 us or less         | not met (stretch) |
 | copy_standby   | 0.002 nA            | 0.003 nA ff_hot           | 1 nA or less           | met |
-| chain          | 91.4 mV least step  | 89.5 mV ss_cold           | 30 mV or more          | met |
+| chain          | 91.4 mV least step  | 88.9 mV ss_cold           | 30 mV or more          | met |
 
-The copies' wake at ss_cold, the model of the fan-out macro, the drawing of output_copies and its views, and the full-scale copy and the output cascode's headroom at ss_cold_lowres (crossed-corner record, section 4) are open in signoff/pending. The planted fault copies_replica leaves 16 to 23 % of full scale on the copies at zero input, which the copy_zero row catches. `make fanout` runs the fan-out benches at tt side by side, and sweeps/fanout_design.toml holds the design benches of output_copies on the schematic (A less VZ, the output cascode's Vds and the amplifier's phase margin, at 1.62 V with `--at vdd=1.62`). The design review, section 8, keeps the findings on the fan-out plan, and the design notes on the copies (their loop, wake, zero input, match, supply and crossed corners) record what failed on the way.
+The copies' wake at ss_cold, the model of the fan-out macro, and the drawing of output_copies and its views are open in signoff/pending. At the six crossed corners the copies design bench meets the full-scale copy, the output cascode's headroom and the copy's linearity (crossed-corner record, section 4, at commit ce81025). The planted fault copies_replica leaves 15 to 25 % of full scale on the copies at zero input (follower bench at tt, the patch applied to a copy of commit ce81025), which the copy_zero row catches. `make fanout` runs the fan-out benches at tt side by side, and sweeps/fanout_design.toml holds the design benches of output_copies on the schematic (A less VZ, the output cascode's Vds and the amplifier's phase margin, at 1.62 V with `--at vdd=1.62`). The design review, section 8, keeps the findings on the fan-out plan, and the design notes on the copies (their loop, wake, zero input, match, supply and crossed corners) record what failed on the way.
