@@ -15,7 +15,7 @@ vsupply VDD 0 {vdd}
 ven     ENS 0 {vdd}
 ren     ENS EN 1k
 vforce  VO 0 0.9
-xbias   VDD 0 EN VBN VGT ENB ENI NR IN READY bias
+xbias   VDD 0 EN VBN VGT ENB ENI NR IN READY VBP bias
 xtriode VO VGT NR 0                          triode_resistor
 xpair   VDD 0 VO OUT G1 VBN                  follower_pair
 xout    VDD 0 G1 OUT VBN READY ENB           output_pair
