@@ -3,49 +3,48 @@
 * -----------------------------------------------------------------------------
 * Fixture
 * -----------------------------------------------------------------------------
+* A DC sweep of the drawn core fell into transient operating points under
+* mismatch at 1.62 V, so the curve is read from a staircase in time instead
+* (design note "The DC sweeps fell into transient points").
 .param vdd=1.8
-.include spice/makneuron.spice
-
-vsupply VDD 0 {vdd}
-ven     ENS 0 {vdd}
-ren     ENS EN 1k
-iin     0 IN 1.1u
-cin     IN 0 1p
-rin     IN 0 50meg
-xdut    VDD 0 IN EN OUT makneuron
-rload   OUT 0 100k
-cload   OUT 0 2p
+.include benches/staircase.sp
 
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* Started from nothing, the first point of the drawn core's sweep fell
-* through gmin and source stepping into a transient operating point, and the
-* points after it settled only within the default reltol, about 0.5 mV off.
-* The nodeset on the labelled nets starts the sweep beside its solution, and
-* the tight reltol holds every point within a few microvolts of the one that
-* source stepping reaches alone. Three spice3 gmin steps hand a point that
-* Newton misses to source stepping at once.
-.options gminsteps=3 reltol=1e-5
-.nodeset v(xdut.vgt)=1.35 v(xdut.ready)={vdd} v(xdut.vbn)=0.58 v(xdut.vo)=0.83 v(xdut.g1)=1.3 v(out)=0.83 v(in)=0.6
 .control
-dc iin 0.2u 2.0u 0.05u
+tran 10n 107u
+* OUT, VO and IN on a uniform grid of 10 ns, so a sample is an index
+linearize v(out) v(xdut.vo) v(in)
+let grid  = 10n
+let tzero = 31u
+let tstep = 2u
+
+* zero input at the end of the wake, 30 us after enable
+let at_zero     = floor(tzero / grid) - 1
+let vout_zero_v = v(out)[at_zero]
+let vo_zero_v   = v(xdut.vo)[at_zero]
+let in_zero_v   = v(in)[at_zero]
+
+* OUT at the end of each step, and the summing node at full scale
+let cur  = vector(37)
+let vout = vector(37)
+let k = 0
+while k < 37
+  let at_step = floor((tzero + (k + 1) * tstep) / grid) - 1
+  let cur[k]  = 0.2u + 0.05u * k
+  let vout[k] = v(out)[at_step]
+  let k = k + 1
+end
+let in_full_v = v(in)[at_step]
+print vout_zero_v vo_zero_v in_zero_v in_full_v
+
+setplot new
+let i_in  = tran2.cur
+let v_out = tran2.vout
+setscale i_in
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.txt v(out)
-
-* output with no input current, where VO leaves the follower's range
-alter iin dc=0
-op
-let vout_zero_v = v(out)
-let vo_zero_v = v(xdut.vo)
-let in_zero_v = v(in)
-print vout_zero_v vo_zero_v in_zero_v
-
-* summing node at full scale
-alter iin dc=2.0u
-op
-let in_full_v = v(in)
-print in_full_v
+wrdata transfer.txt v_out
 .endc
 .end
