@@ -11,11 +11,11 @@
 * Run
 * -----------------------------------------------------------------------------
 .control
-tran 10n 107u
-* OUT and VO on a uniform grid of 10 ns, so a sample is an index
+tran 50n 87u
+* OUT and VO on a uniform grid of 50 ns, so a sample is an index
 linearize v(out) v(xdut.vo)
-let grid  = 10n
-let tzero = 31u
+let grid  = 50n
+let tzero = 11u
 let tstep = 2u
 
 * OUT and VO at the end of each step

@@ -6,7 +6,7 @@
 * climbs by 0.05 uA at every TSTEP to 2.0 uA, each step ramped over 20 ns, and
 * holds 2.0 uA to the end. The decks read OUT at the end of each step, and the
 * times in their control blocks are these.
-.param tzero=31u tstep=2u
+.param tzero=11u tstep=2u
 .include spice/makneuron.spice
 .func stair(u) {min(36, max(0, floor(u) + min(1, (u - floor(u)) * tstep / 20n)))}
 

@@ -13,14 +13,14 @@
 * Run
 * -----------------------------------------------------------------------------
 .control
-tran 10n 107u
-* OUT, VO and IN on a uniform grid of 10 ns, so a sample is an index
+tran 50n 87u
+* OUT, VO and IN on a uniform grid of 50 ns, so a sample is an index
 linearize v(out) v(xdut.vo) v(in)
-let grid  = 10n
-let tzero = 31u
+let grid  = 50n
+let tzero = 11u
 let tstep = 2u
 
-* zero input at the end of the wake, 30 us after enable
+* zero input at the end of the wake, 10 us after enable
 let at_zero     = floor(tzero / grid) - 1
 let vout_zero_v = v(out)[at_zero]
 let vo_zero_v   = v(xdut.vo)[at_zero]

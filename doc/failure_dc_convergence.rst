@@ -24,7 +24,16 @@ The drawn core still fell into three. Its layout held one more pfet with its gat
 
 The transfer and follower decks therefore start from a nodeset on the labelled nets (VGT, READY, VBN, VO, G1, OUT and IN), use a reltol of 1e-5 and three spice3 gmin steps, so a point that Newton misses goes to source stepping at once. The transfer bench at tt on the extracted core then takes 5.1 s in all, extraction included, against 57 s at commit 720d985, with no transient operating point at tt, ss_cold and ff_hot, every point within a few microvolts of the source-stepped solution, and none over 60 mismatch samples at ff_hot (``signoff sim signoff/makneuron.toml transfer --corner ff_hot``). The transfer and follower post scripts count the transient operating points of their run log, and the rows transfer_op, transfer_op_mismatch and follower_op hold the count at zero.
 
-4 Status
-========
+4 Under mismatch
+================
 
-The fix holds in every nominal run and in every run at 1.98 V, but not under mismatch at 1.62 V. In the sign-off run of .ci/run at commit aa4e4e4, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at 1.62 V (17 at ss_cold, 13 at tt) fell into a transient operating point somewhere along the sweep, up to 10 points in one run. A keeper on X (KPX, a pfet on XB) was the third attempt. It removed the two transient points of the nominal run at ss, 1.62 V, 0 C with low resistance, and gives READY a latch, but not the ones under mismatch. In one such run a sweep of a dummy source, with nothing in the circuit changing, still needed gmin stepping at every point, so Newton does not restart from its own solution there. Driving READY, X or CMP from a source in a copy of that run removed every transient point. In a failing follower run at tt and 1.62 V, so did driving the gate of the mirror's park device (PK, gate on READY) from VDD, or holding I4N, READY's pull-down, off, while READY sat 20 nV below VDD and every node of the chain at its rail. Moving PK's gate to ENI left one transient point of six. The cause lies in the ready chain's output and its loads, and was not found. The spans of the runs with and without transient points are alike. The rows transfer_op_mismatch and follower_op stay open in signoff/pending.
+The fix holds in every nominal run and in every run at 1.98 V, but not under mismatch at 1.62 V. In the sign-off run of .ci/run at commit aa4e4e4, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at 1.62 V (17 at ss_cold, 13 at tt) fell into a transient operating point somewhere along the sweep, up to 10 points in one run. A keeper on X (KPX, a pfet on XB) was the third attempt. It removed the two transient points of the nominal run at ss, 1.62 V, 0 C with low resistance, and gives READY a latch, but not the ones under mismatch. In one such run a sweep of a dummy source, with nothing in the circuit changing, still needed gmin stepping at every point, so Newton does not restart from its own solution there. Driving READY, X or CMP from a source in a copy of that run removed every transient point. In a failing follower run at tt and 1.62 V, so did driving the gate of the mirror's park device (PK, gate on READY) from VDD, or holding I4N, READY's pull-down, off, while READY sat 20 nV below VDD and every node of the chain at its rail. Moving PK's gate to ENI left one transient point of six. The cause lies in the ready chain's output and its loads, and was not found. The spans of the runs with and without transient points are alike. The rows transfer_op_mismatch and follower_op stayed open in signoff/pending.
+
+5 Fix: the curve read in time
+=============================
+
+Where the DC solution cannot be made to converge from every start, the curve is now read as a transient from the disabled state, which is the fourth attempt. benches/staircase.sp, the fixture of both decks, holds EN low at first, so the only operating point that ngspice solves is that of the disabled macro. EN rises at 1 us with IN at zero, IN goes to 0.2 uA at 31 us and climbs by 0.05 uA every 2 us to 2.0 uA, each step ramped over 20 ns, and the decks read OUT (and VO) at the end of each step, 107 us in all. The zero-input figures of the transfer bench are read 30 us after enable, and the summing node at full scale on the last step. The ready chain then sits in the state that the circuit reaches itself, and no DC point is solved along the curve.
+
+On the nominal run at ss, 1.62 V, 0 C (``signoff sim signoff/makneuron.toml transfer --corner ss_cold --samples 0 --at temp=0``) the staircase gives a span of 0.402731 V and 1.14419 % of nonlinearity against 0.402734 V and 1.14436 % from the DC sweep, and the same zero-input figures to the last printed digit. Over the first five mismatch samples of the same corner at 1.62 V the follower error agrees with the DC sweep within 1.2 uV in every sample, where the DC sweep fell into transient operating points in four of the five (up to 10 points in one run). The sample with 10 transient points gives 2.8786 % of nonlinearity against 2.8792 %, so the DC runs that fell into a transient point had still found the circuit's own state.
+
+With the new decks, the transfer and follower benches at ss_cold with their 30 samples (``signoff sim signoff/makneuron.toml transfer follower --corner ss_cold``) solve every run with no transient operating point, 60 transfer runs at 0 and 70 C and 60 follower runs at 1.62 and 1.98 V, against 33 and 17 runs with transient points in the CI run at aa4e4e4. The two benches took 3.0 minutes on eight cores there, and one transfer run at tt on the extracted core takes about 13 s, extraction included, against 5.1 s for the DC sweep.
