@@ -86,7 +86,7 @@ The project adds the rows in the following table, judged in the same run. The wa
 
 Two goals bound the energy in the same run. The energy of a settled sample is 104.4 pJ at worst against 120 pJ, and the energy of one heartbeat at 60 beats a minute, the sample plus VDD times the standby current for one second, is bounded by 0.80 nJ against 1 nJ, from the worst sample and the worst standby current at 1.98 V. Both goals are met.
 
-The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. Under mismatch at 1.62 V some DC runs still fall into transient operating points (design note "The DC sweeps fell into transient points"). The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the open items of the fan-out macro (section 8).
+The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the open items of the fan-out macro (section 8).
 
 The layout configuration, `signoff run signoff/makneuron_layout.toml` in the same CI run, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, a LEF abstract of makneuron that passes signoff's lef check, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. The results of `make crossings` are in doc/crossings.rst.
 
@@ -104,12 +104,14 @@ Pass the tests (the tests of the post scripts and of the model bench's measureme
 
     .ci/install && make check
 
-The DC benches (transfer and follower) start their sweep from a nodeset on the labelled nets with a reltol of 1e-5, because the drawn core's sweep fell into transient operating points from a cold start (design note "The DC sweeps fell into transient points"). The following table records the time of one transfer run at tt on the extracted core, extraction included, on this machine with other runs sharing its cores. It is a benchmark, not a test.
+The transfer and follower benches read the transfer curve from a staircase in time (benches/staircase.sp): the macro wakes from the disabled state, and IN climbs from 0.2 to 2.0 uA in steps of 0.05 uA held 2 us each, with OUT read at the end of each step. A DC sweep of the drawn core fell into transient operating points from a cold start, and under mismatch at 1.62 V even from a nodeset beside its solution (design note "The DC sweeps fell into transient points"). The staircase solves only the disabled macro's operating point, and its nonlinearity lies within 0.03 % of the DC sweep's where both converge. The following table records the time of one transfer run at tt on the extracted core, extraction included, on this machine with other runs sharing its cores. It is a benchmark, not a test.
 
-| Commit  | Transfer bench at tt | Transient operating points |
-|---------|----------------------|----------------------------|
-| 720d985 | 57.1 s               | 7 of 39 points             |
-| 54eda48 | 5.1 s                | none                       |
+| Commit  | Transfer bench at tt           | Transient operating points |
+|---------|--------------------------------|----------------------------|
+| 720d985 | 57.1 s, DC sweep               | 7 of 39 points             |
+| 54eda48 | 5.1 s, DC sweep from a nodeset | none                       |
+| 27eb335 | 3.9 s, the same                | none                       |
+| 9ec8d33 | 6.3 s, staircase in time       | none                       |
 
 `make crossings` runs every bench at the crossed corners (sweeps/crossings.toml) for design work, outside CI, with the fan-out macro's copies design bench beside them (sweeps/fanout_crossings.toml). Both files take their corners from sweeps/crossing_corners.toml. The design benches (triode, outstage and range) probe devices, so they are listed in sweeps/design.toml, which no sign-off run reads, and run on the schematic:
 
