@@ -289,7 +289,7 @@ The signed-off core with the ordered wake was reviewed on its extracted netlist 
      - serious
      - CLT holds the comparator's output once it has tripped, the ready buffer's first stage is loaded by a small PMOS on VBP instead of a pfet on X, KPX keeps X at VDD once READY is up, and RPU's layout dummy sits on VDD. The transfer and follower benches read the curve from a staircase in time after a wake from the disabled state, so no DC point is solved along it (design note "The DC sweeps fell into transient points").
      - transfer_op, transfer_op_mismatch and follower_op rows
-     - With the DC decks from a nodeset, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at 1.62 V at tt and ss_cold still fell into a transient point (CI run at aa4e4e4). With the staircase, no run of either bench at ss_cold falls into one over its 30 samples, 120 runs in all (commit 9ec8d33), and the nonlinearity lies within 0.03 % of the DC sweep's. The transfer bench at tt takes 6.3 s, extraction included.
+     - With the DC decks from a nodeset, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at 1.62 V at tt and ss_cold still fell into a transient point (CI run at aa4e4e4). With the staircase, no run of either bench falls into one at any sign-off corner, nominal or over its samples (sign-off run of .ci/run at commit 1675d32), and the nonlinearity lies within 0.03 % of the DC sweep's. The transfer bench at tt takes 6.3 s, extraction included.
 
 8 Review of the fan-out plan
 ============================
