@@ -289,7 +289,7 @@ The signed-off core with the ordered wake was reviewed on its extracted netlist 
      - serious
      - CLT holds the comparator's output once it has tripped, the ready buffer's first stage is loaded by a small PMOS on VBP instead of a pfet on X, KPX keeps X at VDD once READY is up, and RPU's layout dummy sits on VDD. The transfer and follower benches read the curve from a staircase in time after a wake from the disabled state, so no DC point is solved along it (design note "The DC sweeps fell into transient points").
      - transfer_op, transfer_op_mismatch and follower_op rows
-     - With the DC decks from a nodeset, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at 1.62 V at tt and ss_cold still fell into a transient point (CI run at aa4e4e4). With the staircase, no run of either bench falls into one at any sign-off corner, nominal or over its samples (sign-off run of .ci/run at commit 1675d32), and the nonlinearity lies within 0.03 % of the DC sweep's. The transfer bench at tt takes 6.3 s, extraction included.
+     - With the DC decks from a nodeset, 33 of 60 transfer runs at ss_cold and 30 of 60 follower runs at 1.62 V at tt and ss_cold still fell into a transient point (CI run at aa4e4e4). With the staircase, no run of either bench falls into one at any sign-off corner, nominal or over its samples (sign-off run of .ci/run at commit 1675d32), and where the DC sweep solved every point the two agree within 8 uV of span and 0.0003 % of nonlinearity. The transfer bench at tt takes 6.3 s, extraction included.
 
 8 Review of the fan-out plan
 ============================
@@ -311,28 +311,28 @@ The first plan of the fan-out macro (copies of OUT/RCONV through an NMOS regulat
      - serious
      - The turn-round and the copies are pfet_01v8_lvt 7/14 um units, and the NMOS mirror and its cascodes are lvt too, in separate units: NMI 4/1 um for a low Vgs, and NCO at half NCI's width a unit, so ND sits under S and the output cascode keeps its headroom at 1.62 V (design note "Copies at the crossed corners").
      - copy_gain and compliance rows at 1.62 V, and the design bench of sweeps/fanout_design.toml (A less VZ and the output cascode's Vds at 1.62 V, schematic)
-     - The copy gain is 2.281 uA/V at tt and 2.086 uA/V at ss_cold, and a copy moves 0.14 % of full scale at most with its pin anywhere from 0.3 V to VDD - 0.5 V at 1.62 V (compliance row, extracted core, commit ce81025). The output cascode keeps 0.277 V of Vds at ss_cold and 1.62 V with 2.0 uA in, and A stands up to 5.5 mV off VZ with input over the corners (design bench at commit ce81025). At the crossed corners the cascode keeps 0.216 V at least (ss_cold_lowres).
+     - The copy gain is 2.281 uA/V at tt and 2.086 uA/V at ss_cold, and a copy moves 0.14 % of full scale at most with its pin anywhere from 0.3 V to VDD - 0.5 V at 1.62 V (compliance row, extracted core with output_copies from its schematic, commit ce81025). The output cascode keeps 0.277 V of Vds at ss_cold and 1.62 V with 2.0 uA in, and A stands up to 5.5 mV off VZ with input over the corners (design bench at commit ce81025). At the crossed corners the cascode keeps 0.216 V at least (ss_cold_lowres).
    * - F2
      - Copies of 4/8 um pfet_01v8 units differ by 1.71 % at 0.75 uA at one sigma, 3.6 to 5.1 % at three.
      - serious
      - Each copy is one 98 um2 unit (7/14 um lvt, two fingers) of one array with the four diode units, set against the full-scale copy. VK comes from a 0.42/20 um diode, so the copies stay out of triode at full scale and their cascodes' mismatch does not reach them (design note "Copies that matched worst at ss_cold").
      - copy_match row, 30 samples at both supply ends
-     - The largest copy less the mean of the four is 1.87 % of full scale at 3 sigma at tt and 1.49 % at ff_hot, both at 1.98 V, and 2.23 % at ss_cold at 1.62 V, against 3 % (extracted core, commit ce81025).
+     - The largest copy less the mean of the four is 1.87 % of full scale at 3 sigma at tt and 1.49 % at ff_hot, both at 1.98 V, and 2.23 % at ss_cold at 1.62 V, against 3 % (extracted core with output_copies from its schematic, commit ce81025).
    * - F3
      - Gates of about 100 um2 parked at VDD took 2 to 2.8 us to slew with OUT already settled.
      - serious
      - Until READY a wide lvt diode with a 2.2 uA pull (MR, MPL) holds the copies' gate near its working level through switches with NMOS halves, then lets go, and a gate floor holds the amplifier's output just under conduction (design note "Copies that woke slowly at low inputs").
      - copy_wake row at four levels from the disabled state, and the goal of 0.5 us after OUT
-     - The slowest copy is within 1 % of full scale 4.48 us after EN at tt, 5.73 us at ss_cold (0.2 uA) and 3.82 us at ff_hot, against 5 us, and lags OUT by up to 2.21 us against the goal of 0.5 us (extracted core, commit ce81025). The row at ss_cold is open in signoff/pending.
+     - The slowest copy is within 1 % of full scale 4.48 us after EN at tt, 5.73 us at ss_cold (0.2 uA) and 3.82 us at ff_hot, against 5 us, and lags OUT by up to 2.21 us against the goal of 0.5 us (extracted core with output_copies from its schematic, commit ce81025). The row at ss_cold is open in signoff/pending.
    * - F4
      - The plan's resistor spread came from a deck that divided by 1.8 V at every corner.
      - serious
      - RCONV (res_high_po 0.35/434 um, about 433 kOhm at tt) is judged by the copy gain within 15 % of its value at tt, at every corner's own supply.
      - copy_gain row
-     - The gain is 2.086, 2.281 and 2.535 uA/V at ss_cold, tt and ff_hot, 8.3 % below and 11.4 % above the row's centre of 2.2754 uA/V, against 15 % (extracted core, commit ce81025).
+     - The gain is 2.086, 2.281 and 2.535 uA/V at ss_cold, tt and ff_hot, 8.3 % below and 11.4 % above the row's centre of 2.2754 uA/V, against 15 % (extracted core with output_copies from its schematic, commit ce81025).
    * - F5
      - A copy of OUT/RCONV is two thirds offset, so two copies overfill a next neuron's input.
      - moderate
      - A is held at VZ, a replica of OUT's level at zero input (M3 and M4 units on VGT fed by three VBP units, a copy of the standing current), set about 24 mV above it on average by RZS (45 kOhm), so each copy is (OUT - VZ)/RCONV.
      - copy_zero and copy_monotonic rows over 30 samples, chain row, and the planted fault copies_replica
-     - At zero input the copies carry 0.57 to 2.23 % of full scale over 60 samples at tt, and 3.13 % at most at ff_hot, and the chain's next neuron moves by 88.9 mV at least at each step (extracted core, commit ce81025). With the planted fault the copies carry 15 to 25 % at zero input at tt, so the row catches it.
+     - At zero input the copies carry 0.57 to 2.23 % of full scale over 60 samples at tt, and 3.13 % at most at ff_hot, and the chain's next neuron moves by 88.9 mV at least at each step (extracted core with output_copies from its schematic, commit ce81025). With the planted fault the copies carry 15 to 25 % at zero input at tt, so the row catches it.

@@ -141,7 +141,7 @@ The copies' match, the zero-input row and the supply budget cost the wake at ss_
 7 On the extracted core after the crossed-corner fixes
 ======================================================
 
-The fixes for the crossed corners (design note "Copies at the crossed corners") changed the NMOS mirror, the output cascode, RCONV and the floor on VC. At commit ce81025 the wake bench on the drawn and extracted core (``signoff sim signoff/makneuron_fanout.toml wake --corner C``) gives the following figures in us, with the copies at 0.2 uA still the slowest at every corner.
+The fixes for the crossed corners (design note "Copies at the crossed corners") changed the NMOS mirror, the output cascode, RCONV and the floor on VC. At commit ce81025 the wake bench on the drawn and extracted core, with output_copies from its schematic (``signoff sim signoff/makneuron_fanout.toml wake --corner C``), gives the following figures in us, with the copies at 0.2 uA still the slowest at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -171,4 +171,4 @@ The fixes for the crossed corners (design note "Copies at the crossed corners") 
      - 2.87
      - 2.06
 
-On the same core the sheet of commit 10c1c40 gave 5.68 us at 0.2 uA at ss_cold, and that of commit f94c57e 5.47 us. The floor on VC sits lower at ce81025 (MFR2 at twice NMI's width), so that it leaves the loop's gain alone at 0.2 uA, and the loop then starts further from its level at 0.2 uA. With that and the amplifier's pair back at 0.42/4 um, the wake there went from 5.47 us at f94c57e to 5.73 us. Releasing the floor at READY gave 9.20 us at ss_cold, since the loop had not closed by then. The row stays open in signoff/pending.
+On the same core the sheet of commit 10c1c40 gave 5.68 us at 0.2 uA at ss_cold, and that of commit f94c57e 5.47 us. The floor on VC sits lower at ce81025 (MFR2 at twice NMI's width), so that it leaves the loop's gain alone at 0.2 uA, and the loop then starts further from its level at 0.2 uA. With that and the amplifier's pair back at 0.42/4 um, the wake there went from 5.47 us at f94c57e to 5.73 us. Releasing the floor at READY gave 9.20 us at ss_cold, since the loop had not closed by then. The row stays open in signoff/pending. In the waveform at ss_cold the copies dip from 24 to 9 nA while OUT rises (3.5 to 5 us after the start of the run), and at 0.2 uA COPY0 then climbs from 8.8 nA at 5 us of the run to 40 nA at 8 us and 41.3 nA at the end, while at 1.1 and 2.0 uA it is within 1 % by 5.5 us. VGT and the supply current were not saved by this bench and were not looked at.

@@ -34,6 +34,8 @@ The fix holds in every nominal run and in every run at 1.98 V, but not under mis
 
 Where the DC solution cannot be made to converge from every start, the curve is now read as a transient from the disabled state, which is the fourth attempt. benches/staircase.sp, the fixture of both decks, holds EN low at first, so the only operating point that ngspice solves is that of the disabled macro. EN rises at 1 us with IN at zero, IN goes to 0.2 uA at 11 us and climbs by 0.05 uA every 2 us to 2.0 uA, each step ramped over 20 ns, and the decks read OUT (and VO) 50 ns before the end of each step, on a grid of 50 ns, 87 us in all. The zero-input figures of the transfer bench are read 10 us after enable, and the summing node at full scale on the last step. The ready chain then sits in the state that the circuit reaches itself, and no DC point is solved along the curve.
 
-The steps are long enough for the curve's slow tail. On the nominal run at ss, 1.62 V, 0 C (``signoff sim signoff/makneuron.toml transfer --corner ss_cold --samples 0 --at temp=0``) the DC sweep gives a span of 0.402734 V and 1.14436 % of nonlinearity. Steps of 1 us gave 1.1415 %, of 1.5 us 1.1432 %, and of 2 us 1.1441 %, with the span within 5 uV and the zero-input figures the same to the last printed digit. Over the first five mismatch samples of the same corner at 1.62 V, the follower error agrees with the DC sweep within 2.1 uV in every sample, where the DC sweep fell into transient operating points in four of the five (up to 10 points in one run). The sample with 10 transient points gives 2.8785 % of nonlinearity against 2.8792 % from the DC sweep, so the DC runs that fell into a transient point had still found the circuit's own state.
+The steps are long enough for the curve's slow tail. On the nominal run at ss, 1.62 V, 0 C (``signoff sim signoff/makneuron.toml transfer --corner ss_cold --samples 0 --at temp=0``, extracted core) the DC sweep solved every point directly and gives a span of 0.402734 V and 1.14436 % of nonlinearity. Steps of 1 us gave 1.1415 %, of 1.5 us 1.1432 %, and of 2 us 1.1441 %, with the span within 5 uV and the zero-input figures the same to the last printed digit. In that run's waveform OUT moves by 5.0 uV at most over the last 0.5 us of any step (the largest on the first, after the jump from zero), the macro draws 26.3 uA settled at zero input from 6 us on, and VGT has settled at 1.3069 V by 8 us.
+
+A DC run that fell back to a transient operating point has no result, so the staircase is compared only with DC runs that solved every point. Over the first five mismatch samples of the same corner, the DC sweep fell into transient operating points in four of the five transfer runs at 0 C and four of the five follower runs at 1.62 V (up to 10 points in one run). In the sample where both DC sweeps solved every point, the staircase gives a span of 0.430697 V and 0.715094 % against 0.430705 V and 0.715253 %, and a follower error of 0.4176 mV against 0.4169 mV. In the other four samples the staircase's figures stand on their own.
 
 At commit 9ec8d33 the transfer and follower benches at ss_cold with their 30 samples (``signoff sim signoff/makneuron.toml transfer follower --corner ss_cold``) solve every run with no transient operating point, 60 transfer runs at 0 and 70 C and 60 follower runs at 1.62 and 1.98 V, against 33 and 17 runs with transient points in the CI run at aa4e4e4. The two benches took 50 s on eight cores there, and one transfer run at tt on the extracted core takes 6.3 s, extraction included, against 3.9 s for the DC sweep at tt on the same machine at commit 27eb335.

@@ -104,7 +104,7 @@ Pass the tests (the tests of the post scripts and of the model bench's measureme
 
     .ci/install && make check
 
-The transfer and follower benches read the transfer curve from a staircase in time (benches/staircase.sp): the macro wakes from the disabled state, and IN climbs from 0.2 to 2.0 uA in steps of 0.05 uA held 2 us each, with OUT read at the end of each step. A DC sweep of the drawn core fell into transient operating points from a cold start, and under mismatch at 1.62 V even from a nodeset beside its solution (design note "The DC sweeps fell into transient points"). The staircase solves only the disabled macro's operating point, and its nonlinearity lies within 0.03 % of the DC sweep's where both converge. The following table records the time of one transfer run at tt on the extracted core, extraction included, on this machine with other runs sharing its cores. It is a benchmark, not a test.
+The transfer and follower benches read the transfer curve from a staircase in time (benches/staircase.sp): the macro wakes from the disabled state, and IN climbs from 0.2 to 2.0 uA in steps of 0.05 uA held 2 us each, with OUT read at the end of each step. A DC sweep of the drawn core fell into transient operating points from a cold start, and under mismatch at 1.62 V even from a nodeset beside its solution (design note "The DC sweeps fell into transient points"). The staircase solves only the disabled macro's operating point, and where the DC sweep solved every point (ss_cold, 0 C, nominal and one mismatch sample) the two agree within 8 uV of span and 0.0003 % of nonlinearity (design note, section 5). The following table records the time of one transfer run at tt on the extracted core, extraction included, on this machine with other runs sharing its cores. It is a benchmark, not a test.
 
 | Commit  | Transfer bench at tt           | Transient operating points |
 |---------|--------------------------------|----------------------------|
