@@ -309,7 +309,7 @@ The first plan of the fan-out macro (copies of OUT/RCONV through an NMOS regulat
    * - F1
      - With a standard-Vt turn-round the diode needs 1.27 to 1.31 V at 2 uA, so at ss_cold the NMOS output cascode keeps 1.7 mV of Vds and the copy is 16.8 % low.
      - serious
-     - The turn-round and the copies are pfet_01v8_lvt 7/14 um units, and the NMOS mirror and its cascodes are lvt too, in separate units: NMI 4/1 um for a low Vgs, and NCO at half NCI's width a unit, so ND sits under S and the output cascode keeps its headroom at 1.62 V (design note "Copies at the crossed corners").
+     - The turn-round and the copies are pfet_01v8_lvt 7/14 um units, and the NMOS mirror and its cascodes are lvt too, in separate units: NMI 4/1 um for a low Vgs, and NCO at half NCI's width a unit, so ND sits up to 38 mV under S at full scale and the output cascode keeps its headroom at 1.62 V (design note "Copies at the crossed corners").
      - copy_gain and compliance rows at 1.62 V, and the design bench of sweeps/fanout_design.toml (A less VZ and the output cascode's Vds at 1.62 V, schematic)
      - The copy gain is 2.281 uA/V at tt and 2.086 uA/V at ss_cold, and a copy moves 0.14 % of full scale at most with its pin anywhere from 0.3 V to VDD - 0.5 V at 1.62 V (compliance row, extracted core with output_copies from its schematic, commit ce81025). The output cascode keeps 0.277 V of Vds at ss_cold and 1.62 V with 2.0 uA in, and A stands up to 5.5 mV off VZ with input over the corners (design bench at commit ce81025). At the crossed corners the cascode keeps 0.216 V at least (ss_cold_lowres).
    * - F2

@@ -85,7 +85,7 @@ The copies bench was run at the crossings after each of the following steps, on 
 2. NMI and NMO 2/1 um per unit, for a lower Vgs. The cascode's Vds rises to 0.144 V, but the linearity worsens to 1.18 % at tt_cold and 0.94 % at ff_cold: the clamp MFL on VC is set by a replica whose MFR2 stands for NMI, so with MFR2 still 1 um wide the clamp reaches into the working range and A falls 2.9 mV under VZ at 0.2 uA. With MFR2 at the width of NMI, the linearity is back at 0.60 % at tt_cold.
 3. The amplifier's pair MA1 and MA2 at 2/4 um in place of 0.42/4 um, at the same tail. A then moves at most 3.3 mV from 0.2 to 2.0 uA in at tt_cold, and the linearity is 0.45 % at tt_cold and 0.34 % at ff_cold. Step 7 undid it.
 4. NMI, NMO and MFR2 at 4/1 um per unit: 0.182 V at ss_cold_lowres. At 4/0.5 um the Vds was 0.175 V, since the shorter device needs more Vgs at that current in the kit's models, so L stays at 1 um.
-5. NCO as four units of 0.5/1 um, half the width of NCI. ND then sits 4 to 38 mV under S, and the cascode keeps 0.219 V. The NMOS ratio falls to 3.95 to 3.99, with NMO's Vds 38 mV under NMI's at full scale, and the full-scale copy at ff_hot_highres to 0.809 uA.
+5. NCO as four units of 0.5/1 um, half the width of NCI. ND then sits 4 to 38 mV under S at ss_cold_lowres, and the cascode keeps 0.219 V there. The NMOS ratio falls to 3.95 to 3.99, with NMO's Vds 38 mV under NMI's at full scale, and the full-scale copy at ff_hot_highres to 0.809 uA.
 6. RCONV 0.35/434 um in place of 440 um, 1.4 % more conversion, which centres the full-scale copy in the budget and the copy gain of the sign-off corners in the copy_gain row.
 
 At commit f94c57e the four rows of sweeps/fanout_crossings.toml were met at all six crossings, but the design loop bench (``signoff sim sweeps/fanout_design.toml loop --corner C --schematic --at vdd=1.62``) gave 40.2 to 41.6 degrees of phase margin at 2.0 uA at tt, ss_cold and ff_hot, against the 55 degrees of the design note on the loop: the wider pair's gates load A, and A's pole fell towards the crossover. Two more trials followed.

@@ -291,7 +291,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 T {Four half-width units of
-NCI, so ND sits under S and
+NCI, so ND sits lower and
 NCO keeps 0.2 V at ss, 0 C} 840 -480 0 0 0.22 0.22 {}
 N 1020 -830 1020 -900 {lab=VDD}
 N 1020 -800 1060 -800 {lab=VDD}
