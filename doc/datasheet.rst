@@ -160,6 +160,18 @@ The macro is specified over the conditions in the following table.
      - 2.0
      - uA
      - 1.1 uA is mid-scale. The transfer rows are judged from 0.2 to 2.0 uA.
+   * - Capacitance on IN
+     -
+     -
+     - 1
+     - pF
+     - Summing node and synapse outputs. More capacitance slows the wake at zero input, since only the standing current charges the node after a sleep.
+   * - Resistance from IN to VSS
+     -
+     - 50
+     -
+     - MOhm
+     - The input source's output resistance in every bench.
    * - Load resistance on OUT
      -
      - 100
@@ -537,6 +549,8 @@ The published follower ends in a complementary common-source pair, M10 at 90/1 u
 The published circuit has no enable. Here EN drives two inverters in the bias, which give ENB and ENI. When EN is low, the bias parks VBP at VDD (PD1), VBR and VBN at VSS (PD2, PD3) and VGT low (PDG), and SUO holds the start-up node low. Every other node of the start-up and ready circuits is held at a rail: NA and NB at VDD through the always-on long pair, SN at VSS (SNR), CMP and XB at VDD (PCU, XBR) and X at VSS (RPD), so a wake after a short EN low starts from the same state as one after a long sleep. The input mirror opens SW and parks NP (section 6.1), because READY is low. The output stage pulls G1 to VDD (PU), clamps OUT to VSS (CL), and opens a pfet_01v8 switch SW of 20/0.5 um in series with M10, because the lvt M10 alone would leak at ff, 70 C. Every pfet that is off in standby with VDD across it has L of 0.5 um or more, since a minimum-length device leaked 29 nA at ff_hot (design note "The ready driver brought the leak back").
 
 When EN rises the blocks wake in order. The kick starts the reference (section 6.3), MPR brings VGT up to its level from below, and a comparator watches it. The comparator sets seven PMOS units (PT) against one 0.5/20 um unit on VGT (MT), which carries a fifth of MR's current when VGT has settled, so it trips when VGT's unit carries 7/8 of its final current. The ratio holds alike at every corner. Once the comparator has tripped, a weak nfet (CLT) holds its output low, so the decision is kept and the DC operating point is well defined. Once the kick has ended, one PMOS unit (RPU) charges a MOS capacitor (CX, about 0.48 pF) to the threshold of I3N, whose load (I3P) is a small PMOS on VBP, and READY rises. A keeper (KPX) then holds X at VDD. The delay follows the bias current, so it scales with VGT's settling at every corner. RPD resets the delay with EN, RCM holds it while VGT is low and NSR while the kick runs. READY closes the input mirror's switch and releases G1, so VO and OUT rise once, with M4 already at its operating point. The rows that judge the power-down and the wake are in section 5.1.
+
+At 1.62 V and 70 C the ready comparator can stay low on a die under mismatch, and that die never wakes. One of 180 dies did so at ff in the crossings run, and it also fails at the skewed corner sf. The item is open in signoff/pending.
 
 The wake misses the 2 us that the plan budgets for it at every level. The slowest level takes 2.67 us at tt, 3.70 us at ss_cold and 2.13 us at ff_hot, so the specification's 5 us holds with 1.30 us to spare at the worst corner. The reference loop and VGT's own settling take most of it (design note "The wake missed its budget of 2 us"), and the project's row wake_budget stays open with these figures.
 
@@ -1152,7 +1166,7 @@ An input that arrives with EN wakes within 18 ns of the held input's delay at ev
 8.3 Accuracy
 ------------
 
-The model bench runs the model in Icarus against the transistors in three ways. Its DC sweep over 0 to 2.0 uA in 10 nA steps into 100 kOhm is compared with a separate DC sweep of OUT on the whole core (out.sp), four points between each two points of the table. Its waveforms are compared 0.5, 1, 2 and 4 us after EN or a step, for the wakes at the five levels held and arriving, a wake held at 0.8 uA that no table holds, and the steps of section 8.2. Its supply shift is compared at the supply ends and its return after each dip 0.5, 1 and 2 us after the supply is back. The following table gives the largest difference of each, against 15 mV for the model row (DC) and the model_dynamic row.
+The model bench runs the model in Icarus against the transistors in three ways. Its DC sweep over 0 to 2.0 uA in 10 nA steps into 100 kOhm is compared with a separate DC sweep of OUT on the whole core (out.sp), four points between each two points of the table. Its waveforms are compared 0.5, 1, 2 and 4 us after EN or a step, for the wakes at the five levels held and arriving, a wake held at 0.8 uA that no table holds, and the steps of section 8.2. The transistor records are simulated at the model bench's 10 ns time step. At a finer step the transistors wake earlier, so the model trails them through a wake's rise by more than the 15 mV of model_dynamic, and its wake-up delay is late. Its supply shift is compared at the supply ends and its return after each dip 0.5, 1 and 2 us after the supply is back. The following table gives the largest difference of each, against 15 mV for the model row (DC) and the model_dynamic row.
 
 .. list-table::
    :header-rows: 1
@@ -1165,7 +1179,7 @@ The model bench runs the model in Icarus against the transistors in three ways. 
      - 0.05 at 0.02 uA
      - 0.07 at 0.02 uA
      - 0.05 at 0.02 uA
-   * - Waveforms (mV)
+   * - Waveforms against the transistors at the 10 ns step (mV)
      - 6.59, held at 0.8 uA, 2 us after EN
      - 1.36, step from zero to 2.0 uA, 0.5 us after it
      - 2.44, held at 1.1 uA, 2 us after EN
@@ -1177,21 +1191,21 @@ The model bench runs the model in Icarus against the transistors in three ways. 
      - 0.07
      - 0.24
      - 0.38
-   * - Wake-up at mid-scale, transistors and model (us)
+   * - Wake-up at mid-scale, transistors at the 10 ns step and model (us)
      - 2.449, 2.474
      - 3.298, 3.324
      - 1.889, 1.904
-   * - Wake-up at IN = 0, transistors and model (us)
+   * - Wake-up at IN = 0, transistors at the 10 ns step and model (us)
      - 2.463, 2.489
      - 3.332, 3.364
      - 1.894, 1.909
 
-The model enters the 1 % band 15 to 32 ns after the transistors, because its second-order settling is smoother than their last approach. The waveforms are compared with the records they were fitted to, except the wake held at 0.8 uA. Between the sample times the difference during a wake's rise is larger (up to about 25 mV at tt in a fit of the records made while the model was built), and the dip of 7 to 24 mV below VSS just before OUT rises (section 9) is not modelled. Through a supply dip OUT is NaN, and on the supply's return the transistors pass their final value by 57 to 227 mV for about 0.1 us after a dip to 1.5 V and by up to 0.60 V after one to 0.9 V, which the model does not carry. READY held through every dip, so no dip above 0.9 V wakes the macro from zero. The table holds at the corner's own temperature, and mismatch is not modelled.
+The model enters the 1 % band 15 to 32 ns after these transistor records, because its second-order settling is smoother than their last approach. The waveforms are compared with the records they were fitted to, except the wake held at 0.8 uA. Between the sample times the difference during a wake's rise is larger (up to about 25 mV at tt in a fit of the records made while the model was built), and the dip of 7 to 24 mV below VSS just before OUT rises (section 9) is not modelled. Through a supply dip OUT is NaN, and on the supply's return the transistors pass their final value by 57 to 227 mV for about 0.1 us after a dip to 1.5 V and by up to 0.60 V after one to 0.9 V, which the model does not carry. READY held through every dip, so no dip above 0.9 V wakes the macro from zero. The table holds at the corner's own temperature, and mismatch is not modelled.
 
 8.4 Wake-sample-sleep records
 -----------------------------
 
-model/makneuron_tb.sv runs 1000 windows on the model, each enabling the neuron for 5 us and disabling it for 20 us. OUT is sampled when the slowest of the four wake levels is within 1 % of its final value on the extracted core (2.46 us at tt, 3.35 us at ss_cold and 1.94 us at ff_hot, wake_levels row of the CI run at aa4e4e4), and a parameter set of any other corner fails. There the transistors are just entering their 1 % band, so each sample must lie within 1 % of the settled transfer value widened by the model's 15 mV accuracy of the model_dynamic row, and within 1 mV of it by the end of the window. The levels, and a pattern of windows whose input is held through sleep or arrives with EN, come from the testbench's own linear congruential generator with seed 1, so both simulators draw the same ones (486 held and 514 arriving windows). With the typical set the worst sample lies 1.91 % off its table value and every window is within 1 mV after 2.735 us, alike in Icarus and Verilator (``make test`` in the same CI run). OUT must never be NaN while enabled and must be 0 V while disabled. Verilator has two states, so there the checks of EN at X and Z are not run, and the testbench says so. The testbench then checks the bad inputs of section 8.5. Its own figures are tested on parameter sets of tests/cases/model with known wakes, one of which must report its sample error and settling time and others must fail at the sample, never wake or name a corner without a sample time.
+model/makneuron_tb.sv runs 1000 windows on the model, each enabling the neuron for 5 us and disabling it for 20 us. OUT is sampled when the slowest of the four wake levels is within 1 % of its final value on the extracted core (2.46 us at tt, 3.35 us at ss_cold and 1.94 us at ff_hot, wake_levels row of the CI run at aa4e4e4), and a parameter set of any other corner fails. There the transistors are just entering their 1 % band, so each sample must lie within 1 % of the settled transfer value widened by the 15 mV of the model_dynamic row, and within 1 mV of it by the end of the window. The levels, and a pattern of windows whose input is held through sleep or arrives with EN, come from the testbench's own linear congruential generator with seed 1, so both simulators draw the same ones (486 held and 514 arriving windows). With the typical set the worst sample lies 1.91 % off its table value and every window is within 1 mV after 2.735 us, alike in Icarus and Verilator (``make test`` in the same CI run). OUT must never be NaN while enabled and must be 0 V while disabled. Verilator has two states, so there the checks of EN at X and Z are not run, and the testbench says so. The testbench then checks the bad inputs of section 8.5. Its own figures are tested on parameter sets of tests/cases/model with known wakes, one of which must report its sample error and settling time and others must fail at the sample, never wake or name a corner without a sample time.
 
 ``make model-test`` prints each simulator's windows per second, 51 in Icarus and 1372 in Verilator in the CI run, with other runs sharing the machine. ``make model-speed`` times one wake-sample-sleep window of the transistors on the extracted core at tt, EN high for 5 us at mid-scale and low for 20 us, beside the model's time a window in each simulator, all in one run. At commit 845b02b, with other runs sharing the machine (load average about 4), ngspice took 7.24 s of CPU time for the window, against 27.5 ms a window in Icarus and 1.11 ms in Verilator, so the model runs about 260 times faster than the transistors in Icarus and about 6500 times faster in Verilator.
 
@@ -1266,7 +1280,7 @@ makneuron is placed on the chip as a hard block. It comes with the views in the 
    * - Layout (GDS)
      - build/extracted/makneuron.gds
      - ``make extract``
-     - layout/makneuron.tcl and the block scripts, drawn by ``make layout`` into layout/*.mag
+     - layout/makneuron.tcl and the block scripts, drawn by ``make layout`` into ``layout/*.mag``
    * - LEF abstract
      - build/lef/makneuron.lef
      - ``make lef``
@@ -1276,7 +1290,7 @@ makneuron is placed on the chip as a hard block. It comes with the views in the 
      - ``make extract``
      - the drawn core, extracted by Magic with its wiring capacitance
    * - Schematic netlist
-     - spice/makneuron.spice and build/xschem/*.spice
+     - spice/makneuron.spice and ``build/xschem/*.spice``
      - ``make netlists``
      - spice/makneuron.spice and the xschem leaves
    * - Symbol

@@ -175,6 +175,12 @@ The model, its bench and the datasheet were reviewed against the extracted core 
      - The follower is characterised by forcing VO over the whole range of the table, and the model is compared with a separate DC sweep of OUT on the whole core, in 10 nA steps, four points between each two points of the table.
      - model row, and the follower_load fault (the mirror load drawn as pfet_01v8), which the row must catch
      - With the fault the model misses the transistors by 419 mV at tt and 350 mV at ss_cold, so the row fails. At ff_hot, at 1.98 V, the follower does not clip and the miss is 0.32 mV (the fault's rerun of the model row at commit f7429e2).
+   * - R23
+     - The documents held the model within 15 mV through a wake, left IN's capacitance unbounded and read as if every die wakes.
+     - moderate
+     - Datasheet sections 4, 6.7 and 8.3 and the README state each limit.
+     - documents only
+     - none
 
 
 5 Review of the drawn and extracted neuron

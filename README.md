@@ -31,7 +31,7 @@ The macro has the five pins in the following table.
 |-----|-----------|-------------|
 | VDD | supply    | 1.62 to 1.98 V |
 | VSS | ground    | 0 V |
-| IN  | input     | summing node, 0 to 2 uA flowing in; while enabled 0.53 to 0.60 V at zero input and 0.61 to 0.69 V at 2.0 uA over the three corners (transfer bench on the extracted core) |
+| IN  | input     | summing node, 0 to 2 uA flowing in, 1 pF at most; while enabled 0.53 to 0.60 V at zero input and 0.61 to 0.69 V at 2.0 uA over the three corners (transfer bench on the extracted core) |
 | EN  | input     | high enables, VDD logic levels |
 | OUT | output    | quasi-linear in IN, clamped to VSS when disabled |
 
@@ -57,7 +57,7 @@ The following table gives each row of the specification at tt (1.8 V, 27 C) and 
 | supply            | 34.8 uA                   | tt only                  | 50 uA or less    | met |
 | model             | 0.05 mV                   | 0.07 mV ss_cold          | 15 mV or less    | met |
 
-The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state. wake_zero wakes with IN at 0 and at 20 nA and compares the output 50 us after enable with its operating point, and wake_levels and the rows after it wake at 0, 0.2, 1.1 and 2.0 uA. The drop rows let EN fall 0.1, 0.3 and 0.5 us into a wake at 2.0 uA and rise again 0.2 us later. The settled rows let EN fall after a settled wake and rise again 0.2, 1 and 4 us later, at 0 and 2.0 uA, over 30 samples. Both over-VDD rows probe VO, G1, VGT and the start-up and ready nodes NA, NB, NS, SN, CMP, X and XB. input_zero times a 50 nA step after 10 us at zero and 50 nA and 0.2 uA that arrive with EN. The energies are VDD times the supply charge from EN, to the 1 % point at the slowest level for a sample and over 5 us at mid-scale for a window. The span rows over 30 samples run at 0 and 70 C at every sign-off corner, the transient-operating-point rows count the points of the DC benches that ngspice solved as a transient, and model_dynamic compares the model's waveforms with the transistors' 0.5, 1, 2 and 4 us after EN or an input step (section 5).
+The project adds the rows in the following table, judged in the same run. The wake rows start every node from its disabled state. wake_zero wakes with IN at 0 and at 20 nA and compares the output 50 us after enable with its operating point, and wake_levels and the rows after it wake at 0, 0.2, 1.1 and 2.0 uA. The drop rows let EN fall 0.1, 0.3 and 0.5 us into a wake at 2.0 uA and rise again 0.2 us later. The settled rows let EN fall after a settled wake and rise again 0.2, 1 and 4 us later, at 0 and 2.0 uA, over 30 samples. Both over-VDD rows probe VO, G1, VGT and the start-up and ready nodes NA, NB, NS, SN, CMP, X and XB. input_zero times a 50 nA step after 10 us at zero and 50 nA and 0.2 uA that arrive with EN. The energies are VDD times the supply charge from EN, to the 1 % point at the slowest level for a sample and over 5 us at mid-scale for a window. The span rows over 30 samples run at 0 and 70 C at every sign-off corner, the transient-operating-point rows count the operating points that ngspice solved as a transient in the run logs of the transfer and follower benches, and model_dynamic compares the model's waveforms with the transistors' 0.5, 1, 2 and 4 us after EN or an input step (section 5).
 
 | Row                      | Figure at tt             | Worst corner                | Limit           | Status |
 |--------------------------|--------------------------|-----------------------------|-----------------|--------|
@@ -79,14 +79,14 @@ The project adds the rows in the following table, judged in the same run. The wa
 | input_zero               | 2.48 us                  | 3.34 us ss_cold             | 5 us or less    | met |
 | sample_energy            | 103.4 pJ                 | 104.4 pJ ff_hot             | 120 pJ or less  | met (stretch) |
 | window_energy            | 257.6 pJ                 | 333.4 pJ ff_hot             | 1000 pJ or less | met (stretch) |
-| model_dynamic            | 6.59 mV                  | 6.59 mV tt                  | 15 mV or less   | met |
+| model_dynamic            | 6.59 mV                  | 6.59 mV tt                  | 15 mV or less   | met against the model bench's 10 ns records, fails against a finer step during a wake's rise |
 | transfer_op              | 0                        | 0                           | 0               | met |
-| transfer_op_mismatch     | 0                        | 10 ss_cold                  | 0               | not met, open in signoff/pending |
-| follower_op              | 6 at 1.62 V              | 10 ss_cold at 1.62 V        | 0               | not met, open in signoff/pending |
+| transfer_op_mismatch     | 0 (CI run at 1675d32)    | 0 (CI run at 1675d32)       | 0               | met |
+| follower_op              | 0 (CI run at 1675d32)    | 0 (CI run at 1675d32)       | 0               | met |
 
 Two goals bound the energy in the same run. The energy of a settled sample is 104.4 pJ at worst against 120 pJ, and the energy of one heartbeat at 60 beats a minute, the sample plus VDD times the standby current for one second, is bounded by 0.80 nJ against 1 nJ, from the worst sample and the worst standby current at 1.98 V. Both goals are met.
 
-The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the open items of the fan-out macro (section 8).
+The span over 30 samples falls below 0.30 V on 4 of 30 dies at ff_hot with the temperature at 0 C, and its sigma is 24.9 to 38.1 mV over the sign-off corners at both temperature ends, against a plan of 15 mV. Three sizings, recorded in the design note on the span spread, moved the span into 0.385 to 0.515 V at every crossing on the schematic only by giving up about 2 % of linearity, so the item stays open. The wake misses the plan's budget of 2 us at every corner. These items are open in signoff/pending, which CI prints, beside the open items of the fan-out macro (section 8). At 1.62 V and 70 C the ready comparator can stay low on a die under mismatch, and that die never wakes. One of 180 dies did so at ff in the crossings run, and it also fails at the skewed corner sf. The item is open in signoff/pending.
 
 The layout configuration, `signoff run signoff/makneuron_layout.toml` in the same CI run, finds no DRC error in either cell with Magic's and KLayout's decks, an LVS match for makneuron and makneuron_open, a LEF abstract of makneuron that passes signoff's lef check, and a smallest step of 94.9, 97.8 and 96.7 mV at tt, ss_cold and ff_hot on the extracted core. The results of `make crossings` are in doc/crossings.rst.
 
@@ -132,7 +132,7 @@ The four planted faults are the following. Each is a patch that signoff applies 
 
 ## 5 Model
 
-model/makneuron.sv is a real-number SystemVerilog model for the chip's own simulations. It carries the transfer curve as a table of VO from 0 to 2.0 uA, the follower's offset and gain, OUT's shift with the supply from 1.62 to 1.98 V, the output resistance into the load, and the clamp while EN is low. Every wake and input step moves OUT after a delay with a slew and a second-order settling, whose parameters are tabulated at 0, 0.2, 0.5, 1.1 and 2.0 uA for an input held through sleep, one that arrives with EN and steps from zero, and interpolated between them. Its parameters come from simulations of the extracted core at one corner, made by the model bench of signoff/makneuron.toml, and the typical set is committed as model/tt/makneuron_params.svh. In the sign-off run at fdff1f6 it is within 0.05, 0.07 and 0.05 mV of a whole-circuit DC sweep of OUT at tt, ss_cold and ff_hot (model row), and within 6.59, 1.36 and 2.44 mV of the transistors' waveforms 0.5, 1, 2 and 4 us after EN or a step (model_dynamic row).
+model/makneuron.sv is a real-number SystemVerilog model for the chip's own simulations. It carries the transfer curve as a table of VO from 0 to 2.0 uA, the follower's offset and gain, OUT's shift with the supply from 1.62 to 1.98 V, the output resistance into the load, and the clamp while EN is low. Every wake and input step moves OUT after a delay with a slew and a second-order settling, whose parameters are tabulated at 0, 0.2, 0.5, 1.1 and 2.0 uA for an input held through sleep, one that arrives with EN and steps from zero, and interpolated between them. Its parameters come from simulations of the extracted core at one corner, made by the model bench of signoff/makneuron.toml, and the typical set is committed as model/tt/makneuron_params.svh. In the sign-off run at fdff1f6 it is within 0.05, 0.07 and 0.05 mV of a whole-circuit DC sweep of OUT at tt, ss_cold and ff_hot (model row), and within 6.59, 1.36 and 2.44 mV of the transistors' waveforms 0.5, 1, 2 and 4 us after EN or a step, as the model bench simulates them at a 10 ns time step (model_dynamic row, and datasheet, section 8.3, for a finer step).
 
 Instantiate it with its ports in the order of the SPICE subcircuit, `VDD` and `VSS` (real, V), `IN` (real, A), `EN` (logic) and `OUT` (real, V, referred to VSS), and set the load with the parameter `RLOAD` (100 kOhm by default). Compile it with the corner's folder on the include path:
 
