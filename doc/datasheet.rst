@@ -550,7 +550,7 @@ The published circuit has no enable. Here EN drives two inverters in the bias, w
 
 When EN rises the blocks wake in order. The kick starts the reference (section 6.3), MPR brings VGT up to its level from below, and a comparator watches it. The comparator sets seven PMOS units (PT) against one 0.5/20 um unit on VGT (MT), which carries a fifth of MR's current when VGT has settled, so it trips when VGT's unit carries 7/8 of its final current. The ratio holds alike at every corner. Once the comparator has tripped, a weak nfet (CLT) holds its output low, so the decision is kept and the DC operating point is well defined. Once the kick has ended, one PMOS unit (RPU) charges a MOS capacitor (CX, about 0.48 pF) to the threshold of I3N, whose load (I3P) is a small PMOS on VBP, and READY rises. A keeper (KPX) then holds X at VDD. The delay follows the bias current, so it scales with VGT's settling at every corner. RPD resets the delay with EN, RCM holds it while VGT is low and NSR while the kick runs. READY closes the input mirror's switch and releases G1, so VO and OUT rise once, with M4 already at its operating point. The rows that judge the power-down and the wake are in section 5.1.
 
-At 1.62 V and 70 C the ready comparator can stay low on a die under mismatch, and that die never wakes. One of 180 dies did so at ff in the crossings run, and it also fails at the skewed corner sf. The item is open in signoff/pending.
+At 1.62 V and 70 C the ready comparator can stay low on a die under mismatch, and that die never wakes. One of 180 dies did so at ff in the crossings run (``make crossings`` at commit aa4e4e4, extracted core), and in decks outside the project's benches it also fails at the skewed corner sf. The item is open in signoff/pending.
 
 The wake misses the 2 us that the plan budgets for it at every level. The slowest level takes 2.67 us at tt, 3.70 us at ss_cold and 2.13 us at ff_hot, so the specification's 5 us holds with 1.30 us to spare at the worst corner. The reference loop and VGT's own settling take most of it (design note "The wake missed its budget of 2 us"), and the project's row wake_budget stays open with these figures.
 
